@@ -1,0 +1,49 @@
+# lynpll
+
+PYTHON ?= python3
+CONFIG := signoff/lynpll.toml
+CORNER ?= tt_025C_1v80
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LOOP_RUN := build/signoff/lynpll.sim.loop/spec/loop/$(CORNER)
+
+.PHONY: all setup loop plots test pytest signoff bench bringup clean
+
+all: loop
+
+# Install the Python packages that the benches and tests import
+setup:
+	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
+
+# Run the closed transistor loop at one corner and plot it
+loop:
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) model/plots.py $(LOOP_RUN)
+
+plots:
+	$(PYTHON) model/plots.py $(LOOP_RUN)
+
+# Run one bench at one corner, e.g. make bench BENCH=ring
+bench:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Close the loop on the behavioural stand-ins
+bringup:
+	cd benches && ngspice -b loop_behavioural.sp
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Every configuration in signoff/, whole, then the open items
+signoff:
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .; \
+	exit $$status
+
+test: pytest signoff
+
+clean:
+	rm -rf build

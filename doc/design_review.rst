@@ -1,0 +1,113 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and again by a second reading of the plan and the
+specification. This table keeps every failing case that was found, how the design answers it, and
+the test or run that covers it. Where no test or run exists yet, the last column says so, and the
+part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - R1
+     - Control devices of the standard PMOS are off or barely on over half the window, so the
+       bands nest on one latch-only floor and the gain at the lock point reaches 0.9 to
+       1.8 GHz/V.
+     - high
+     - Control devices are ``pfet_01v8_lvt`` at L = 0.7 um. Only the fixed leg's gate is on
+       ``vctrl``. Switched legs take ``vband`` (the vmid level) when on and ``vddr`` when off.
+       The window's top comes from a replica control device in ``lynpll_bias``.
+     - Ring bench at every corner and both temperature ends: each band's frequency at both
+       window ends, the q4 count at vmid (``q4_count_b0`` .. ``b7``) and the gain at each
+       level's lock voltage (``kvco_400_mhz_per_v`` ..). The 1.5:1 slope limit is not yet
+       checked by any row.
+   * - R2
+     - PMOS-driven edges are slower cold than hot, so a 300 to 1100 MHz plan misses 750 MHz at
+       ss 1.71 V -40 C and 400 MHz at ff 1.89 V 105 C.
+     - high
+     - The schematic spans about 270 to 1300 MHz at tt, set from runs at ss cold and ff hot.
+     - Rows ``range_low``, ``range_high`` and ``band_overlap`` at all three corners, each at -40
+       and 105 C, on the schematic. Not yet on an extracted ring.
+   * - R3
+     - A 12-cycle count of q4 is coarser than the band overlaps, so the band search picks a
+       band that cannot reach the level and loops without raising ``cal_fail``.
+     - high
+     - Power-up calibration counts each band at both window ends over 64 cycles and stores the
+       reaches. A level change uses the stored band, and a second failure raises ``cal_fail``.
+     - None yet: the logic and its bench are not built (pending ``logic``).
+   * - R4
+     - The loss-of-lock count of fb is made on ref, which in lock samples a constant, so lock is
+       lost 1.28 us after every lock.
+     - high
+     - fb and q4 are counted in their own clock domains and passed to ref in Gray code.
+     - None yet: the logic and its bench are not built (pending ``logic``).
+   * - R5
+     - The detector has no reset. At release it swallows a ref edge, the pump sinks for about
+       21 ns and vctrl leaves the window.
+     - medium
+     - ``lynpll_pfd`` has a ``rst`` input. Detector reset and divider ``rstb`` are released
+       together just after a ref edge.
+     - Loop bench: ``first_up_ns`` and ``vctrl_excursion_mv`` after the release.
+   * - R6
+     - A ring that only meets the -140 dB figure of merit gives about 12 ps of thermal jitter.
+     - medium
+     - The ring's own target is -146 dB at tt and 750 MHz.
+     - None yet: the noise estimate is part of the model (pending ``model``).
+   * - R7
+     - A relock kicks vctrl out of the window, while the model is fitted only inside it.
+     - medium
+     - The ring bench sweeps ``vctrl`` from 0 V to vdd in every band for the model's fit.
+     - Ring bench sweep from 0 V to vdd. ``make freqstep`` is not built yet (pending ``model``).
+   * - R8
+     - The phase margin leaves out the detector's sampling delay.
+     - medium
+     - C2 is 1.6 pF, and the model will include the sampling delay.
+     - None yet (pending ``model``).
+   * - R9
+     - Counting disabled legs makes ``leg_falling_pct`` read 50 to 100%.
+     - low
+     - The figure is taken over enabled legs only, from each control device's channel current.
+     - ``tests/test_measure.py``: an off leg is excluded, and on-legs at 3% and 7% read 7% in
+       both orders. Row ``leg_off_falling`` on the loop bench.
+   * - R10
+     - Power from one source misses ``vddr`` and the logic.
+     - low
+     - The loop deck feeds ``vddr`` from its own source, and ``power_mw`` sums every source.
+       The logic's power will come from the flow.
+     - Loop bench ``power_mw``, from separate ``vdd`` and ``vddr`` sources.
+   * - S1
+     - Calibration counts q4 while the divider is held in reset, or with the level's p loaded,
+       so every band reads 0 (or fvco/5).
+     - high
+     - During each count preset and the detector reset stay asserted while ``rstb`` is
+       released with p = 0. The divider holds q4 while ``rstb`` is low and gives fvco/4 at
+       p = 0. The rule is written in the logic description.
+     - Divider bench ``q4_ratio``. The logic part is not built yet (pending
+       ``review_calibration_count``).
+   * - S2
+     - One brief disturbance steps a good band, and the relock in the neighbour band fails and
+       raises ``cal_fail``.
+     - high
+     - Step only when a new measurement puts the level outside the band, and towards it.
+       Clear the failure count once lock is regained.
+     - None yet (pending ``review_band_step``).
+   * - S3
+     - Level changes use reaches calibrated at another supply and temperature, and measuring
+       the band again breaks the 4 us relock.
+     - medium
+     - The confirming count runs 24 cycles, corrects the stored reach and selects the band
+       again. Relock is also run with calibration at the opposite supply and temperature.
+     - None yet (pending ``review_stale_bands``).
+   * - S4
+     - The pump current's spread over temperature is left out of the bandwidth budget.
+     - medium
+     - ``lynpll_bias`` flattens its current over temperature. The model bench will use the
+       single default pump table at every corner.
+     - Bias bench ``ib_spread_pct``. The model part is not built yet (pending
+       ``review_pump_table``).

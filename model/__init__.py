@@ -1,0 +1,1 @@
+"""lynpll loop model and measurements"""
