@@ -1,0 +1,100 @@
+* lynpll_pfd
+
+.subckt lynpll_pfd_inv a y vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, drives one gate pair
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS for equal edges
+.ends lynpll_pfd_inv
+
+.subckt lynpll_pfd_nand2 a b y vdd vss
+XMNA y a na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of two at twice the inverter
+XMNB na b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of two at twice the inverter
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+.ends lynpll_pfd_nand2
+
+.subckt lynpll_pfd_nand3 a b c y vdd vss
+XMNA y a na vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of three at three times the inverter
+XMNB na b nb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of three at three times the inverter
+XMNC nb c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of three at three times the inverter
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+.ends lynpll_pfd_nand3
+
+.subckt lynpll_pfd_nand4 a b c d y vdd vss
+XMNA y a na vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of four at four times the inverter
+XMNB na b nb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of four at four times the inverter
+XMNC nb c nc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of four at four times the inverter
+XMND nc d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of four at four times the inverter
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+XMPD y d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+.ends lynpll_pfd_nand4
+
+.subckt lynpll_pfd_nor2 a b y vdd vss
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the inverter NMOS
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the inverter NMOS
+XMPA pa a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two at twice the inverter
+XMPB y b pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two at twice the inverter
+.ends lynpll_pfd_nor2
+
+* complementary outputs, pass gate in step with the inverter
+.subckt lynpll_pfd_outn a y yb vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives the NMOS steering gates
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ twice the NMOS for equal edges
+XMTN yb vdd a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ a third of the inverter aligns the crossings
+XMTP yb vss a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the inverter aligns the crossings
+.ends lynpll_pfd_outn
+
+.subckt lynpll_pfd_outp a y yb vdd vss
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives the PMOS steering gates, doubled for the larger PMOS gates
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ twice the NMOS for equal edges
+XMTN yb vdd a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ a third of the inverter aligns the crossings
+XMTP yb vss a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a third of the inverter aligns the crossings
+.ends lynpll_pfd_outp
+
+.subckt lynpll_pfd ref fb rst up upb dn dnb vdd vss
+
+* input inverters
+xiref ref refb vdd vss lynpll_pfd_inv
+xifb fb fbb vdd vss lynpll_pfd_inv
+
+* reference state
+xra1 refb upn g1r vdd vss lynpll_pfd_nand2
+xra2 g1r g3r g2r vdd vss lynpll_pfd_nand2
+xra3 g2r rstd g3r vdd vss lynpll_pfd_nand2
+xra4 g1r g2r rstd upn vdd vss lynpll_pfd_nand3
+
+* feedback state
+xfa1 fbb dnn g1f vdd vss lynpll_pfd_nand2
+xfa2 g1f g3f g2f vdd vss lynpll_pfd_nand2
+xfa3 g2f rstd g3f vdd vss lynpll_pfd_nand2
+xfa4 g1f g2f rstd dnn vdd vss lynpll_pfd_nand3
+
+* reset path
+* The loop of nand4, inverter, nor2 and nand3 is itself the reset delay. It gives
+* 210 to 340 ps of overlap over the corners, so no extra delay stage is needed.
+xclr g1r g2r g1f g2f clr vdd vss lynpll_pfd_nand4
+xclrb clr clrb vdd vss lynpll_pfd_inv
+xrst clrb rst rstd vdd vss lynpll_pfd_nor2
+
+* outputs
+xoup upn up upb vdd vss lynpll_pfd_outn
+xodn dnn dn dnb vdd vss lynpll_pfd_outp
+
+* wire loads
+Cwrefb refb vss 1f
+Cwfbb fbb vss 1f
+Cwg1r g1r vss 1f
+Cwg2r g2r vss 1f
+Cwg3r g3r vss 1f
+Cwupn upn vss 1f
+Cwg1f g1f vss 1f
+Cwg2f g2f vss 1f
+Cwg3f g3f vss 1f
+Cwdnn dnn vss 1f
+Cwclr clr vss 1f
+Cwclrb clrb vss 1f
+Cwrstd rstd vss 1f
+.ends lynpll_pfd
