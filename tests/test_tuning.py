@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model.measure import MeasureError
+from model.ring_figures import figures
 from model.tuning import Curve, band_overlap_pct, lock_point
 
 VBOT = 0.45
@@ -103,3 +104,47 @@ def test_lock_point_takes_most_margin(flip):
 def test_lock_point_out_of_reach_fails():
     with pytest.raises(MeasureError):
         lock_point([linear_band(0, 300e6, 400e6)], 750e6)
+
+
+def ring_log(spans, window=(0.45, 0.775, 1.10)):
+    """Return a ring bench log whose bands run linearly between the given ends in MHz."""
+    vbot, vmid, vtop = window
+    lines = [f"window: vbot {vbot} V, vmid {vmid} V, vtop {vtop} V"]
+    for band, (f_vtop, f_vbot) in enumerate(spans):
+        for vctrl in (0.0, 0.45, 0.58, 0.71, 0.84, 0.97, 1.10, 1.8):
+            freq = f_vbot + (f_vtop - f_vbot) * (vctrl - vbot) / (vtop - vbot)
+            lines.append(f"curve: band {band} vctrl {vctrl} V f {freq} MHz")
+    return "\n".join(lines) + "\n"
+
+
+SPANS = [(300 + 80 * k, 400 + 80 * k) for k in range(8)]
+
+
+def test_ring_figures_known_answer():
+    values = dict(figures(ring_log(SPANS)))
+    assert values["f_min_mhz"] == pytest.approx(300)
+    assert values["f_max_mhz"] == pytest.approx(960)
+    assert values["overlap_pct"] == pytest.approx(20)
+    # 350 MHz at vmid over 64 cycles of 20 ns is 22.4 us x 87.5 MHz of q4
+    assert values["q4_count_b0"] == 112
+    assert values["q4_gap_min_counts"] == 25
+    assert values["band_400"] == 1
+    assert values["kvco_400_mhz_per_v"] == pytest.approx(-100 / 0.65)
+
+
+def test_ring_figures_garbled_point_fails():
+    text = ring_log(SPANS).replace("curve: band 3 vctrl 0.58 V f", "curve: band 3 vctrl 0.58 V f x")
+    with pytest.raises(MeasureError):
+        figures(text)
+
+
+def test_ring_figures_missing_window_fails():
+    text = "\n".join(line for line in ring_log(SPANS).splitlines() if not line.startswith("window"))
+    with pytest.raises(MeasureError):
+        figures(text)
+
+
+def test_ring_figures_missing_band_fails():
+    text = "\n".join(line for line in ring_log(SPANS).splitlines() if "band 7" not in line)
+    with pytest.raises(MeasureError):
+        figures(text)

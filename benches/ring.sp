@@ -1,0 +1,374 @@
+lynpll_ring tuning bands
+
+* supplies, the ring on its own
+Vddr vddr 0 {vdd}
+Vdd vdd 0 {vdd}
+
+* enable and band bits through driver impedance
+Ven en_drive 0 pulse(0 {vdd} 0.3n 80p 80p 1 2)
+Ren en_drive en 300
+Vb0 b0_drive 0 0
+Rb0 b0_drive b0 300
+Vb1 b1_drive 0 0
+Rb1 b1_drive b1 300
+Vb2 b2_drive 0 0
+Rb2 b2_drive b2 300
+
+* bias and window levels, ib into a diode as in the pump
+Ven_bias en_bias 0 {vdd}
+Xbias en_bias ib vband vbot vmid vtop vdd 0 lynpll_bias
+XMib ib ib 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* control voltage
+Vctrl vctrl 0 0.45
+
+* oscillator
+Xring en vctrl vband b0 b1 b2 r0 r1 r2 r3 r4 r5 r6 r7 vddr 0 lynpll_ring
+
+* wiring to the buffers
+Cwire0 r0 0 3f
+Cwire1 r1 0 3f
+Cwire2 r2 0 3f
+Cwire3 r3 0 3f
+Cwire4 r4 0 3f
+Cwire5 r5 0 3f
+Cwire6 r6 0 3f
+Cwire7 r7 0 3f
+
+* phase buffers, each into 50 fF
+Xob0 r0 r4 ph0 vdd 0 lynpll_obuf
+Xob1 r1 r5 ph1 vdd 0 lynpll_obuf
+Xob2 r2 r6 ph2 vdd 0 lynpll_obuf
+Xob3 r3 r7 ph3 vdd 0 lynpll_obuf
+Xob4 r4 r0 ph4 vdd 0 lynpll_obuf
+Xob5 r5 r1 ph5 vdd 0 lynpll_obuf
+Xob6 r6 r2 ph6 vdd 0 lynpll_obuf
+Xob7 r7 r3 ph7 vdd 0 lynpll_obuf
+Cph0 ph0 0 50f
+Cph1 ph1 0 50f
+Cph2 ph2 0 50f
+Cph3 ph3 0 50f
+Cph4 ph4 0 50f
+Cph5 ph5 0 50f
+Cph6 ph6 0 50f
+Cph7 ph7 0 50f
+
+* stopped-state phases for the start of every transient
+.ic v(r0)={vdd} v(r1)={vdd} v(r2)={vdd} v(r3)={vdd} v(r4)=0 v(r5)=0 v(r6)=0 v(r7)=0
+
+.control
+set num_threads=1
+option method=trap
+option klu
+
+* take the window from the bias block
+op
+let supply = v(vddr)
+let bottom = v(vbot)
+let middle = v(vmid)
+let top = v(vtop)
+let stopped = v(r0) - v(r4)
+set supply_text = "$&supply"
+set bottom_text = "$&bottom"
+set middle_text = "$&middle"
+set top_text = "$&top"
+set stopped_text = "$&stopped"
+destroy $curplot
+
+* keep results in the constant plot, which every later plot can see
+setplot const
+let vsup = $supply_text
+let vbot = $bottom_text
+let vmid = $middle_text
+let vtop = $top_text
+echo "window: vbot $&vbot V, vmid $&vmid V, vtop $&vtop V"
+echo "stopped: r0 above r4 by $stopped_text V with en low"
+let errors = 0
+if $stopped_text < 0.8 * vsup
+  echo "error: en low does not hold r0 high and r4 low"
+  let errors = errors + 1
+end
+let vpoint = vector(8)
+let vpoint[0] = 0
+let vpoint[7] = vsup
+foreach point 1 2 3 4 5 6
+  let vpoint[$point] = vbot + ($point - 1) * (vtop - vbot) / 5
+end
+let fcurve = vector(64)
+let fband0 = 300e6
+let fstart = 2e9
+
+* Sweep with en held high, starting each run from the stopped state's phases set by .ic.
+* Raising en instead moves every enabled band gate from vddr to vband, and the bias block
+* then needs far longer than these runs to pull vband back.
+alter @ven[pulse] = [ $supply_text $supply_text 0.3n 80p 80p 1 2 ]
+
+* sweep every band over the control points
+save v(r0) v(r4)
+foreach band 0 1 2 3 4 5 6 7
+  let bit0 = $band - 2 * floor($band / 2)
+  let bit1 = floor($band / 2) - 2 * floor($band / 4)
+  let bit2 = floor($band / 4)
+  let level0 = bit0 * vsup
+  let level1 = bit1 * vsup
+  let level2 = bit2 * vsup
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  let fhigh = fstart
+  let flow = fband0
+  foreach point 0 1 2 3 4 5 6 7
+    let vnow = vpoint[$point]
+    alter vctrl dc = $&vnow
+    let tmax = 1 / (50 * fhigh)
+    let tstop = 1e-9 + 6.6 / flow
+    let ta = -1
+    let tb = -1
+    let attempt = 0
+    while attempt < 2 and tb <= ta
+      if attempt > 0
+        destroy $curplot
+        let tstop = 2 * tstop
+      end
+      tran $&tmax $&tstop 0 $&tmax
+      let diff = v(r0) - v(r4)
+      let ta = -1
+      let tb = -1
+      meas tran ta when diff=0 rise=2 td=1n > /dev/null
+      meas tran tb when diff=0 rise=6 td=1n > /dev/null
+      let attempt = attempt + 1
+    end
+    if ta < 0 or tb <= ta
+      echo "error: band $band at vctrl $&vnow V gave no four periods"
+      let errors = errors + 1
+      let fnow = 0
+    else
+      let fnow = 4 / (tb - ta)
+    end
+    let index = $band * 8 + $point
+    let fcurve[index] = fnow / 1e6
+    if fnow > 0
+      let fhigh = fnow
+      let flow = 0.9 * fnow
+    end
+    if $point = 0
+      let fband0 = 0.9 * fnow
+      let fstart = 2 * fnow
+    end
+    destroy $curplot
+  end
+end
+
+* lock band and voltage of 750 MHz for the leg check
+* The figures of range, overlap, counts and gain come from the post script, which reads the
+* curve lines below.
+let lockband = vector(8)
+let lockv = vector(8)
+foreach level 400 450 500 550 600 650 700 750
+  let best = -1
+  let margin = -1
+  foreach band 0 1 2 3 4 5 6 7
+    let ftop = fcurve[$band * 8 + 6]
+    let fbot = fcurve[$band * 8 + 1]
+    let room = $level - ftop
+    if fbot - $level < room
+      let room = fbot - $level
+    end
+    if room > margin
+      let margin = room
+      let best = $band
+    end
+  end
+  if margin < 0
+    echo "error: no band reaches $level MHz inside the window"
+    let errors = errors + 1
+  else
+    let vlock = -1
+    let kvco = 0
+    foreach segment 1 2 3 4 5
+      let fa = fcurve[best * 8 + $segment]
+      let fb = fcurve[best * 8 + $segment + 1]
+      if fa >= $level and fb <= $level
+        let va = vpoint[$segment]
+        let vb = vpoint[$segment + 1]
+        let kvco = (fb - fa) / (vb - va)
+        let vlock = va + ($level - fa) / kvco
+      end
+    end
+    let slot = ($level - 400) / 50
+    let lockband[slot] = best
+    let lockv[slot] = vlock
+    echo "lock: level $level MHz band $&best vctrl $&vlock V gain $&kvco MHz/V"
+  end
+end
+
+* tuning curves for the model fit
+foreach band 0 1 2 3 4 5 6 7
+  foreach point 0 1 2 3 4 5 6 7
+    let vnow = vpoint[$point]
+    let fnow = fcurve[$band * 8 + $point]
+    echo "curve: band $band vctrl $&vnow V f $&fnow MHz"
+  end
+end
+
+* start from en low in bands 0 and 7 at both ends of vctrl
+alter @ven[pulse] = [ 0 $supply_text 0.3n 80p 80p 1 2 ]
+foreach band 0 7
+  let level = vsup * floor($band / 4)
+  alter vb0 dc = $&level
+  alter vb1 dc = $&level
+  alter vb2 dc = $&level
+  foreach point 0 7
+    let vnow = vpoint[$point]
+    alter vctrl dc = $&vnow
+    let fnow = fcurve[$band * 8 + $point] * 1e6
+    let tmax = 1 / (50 * fnow)
+    let tstop = 1e-9 + 5 / (0.7 * fnow)
+    tran $&tmax $&tstop 0 $&tmax
+    let diff = v(r0) - v(r4)
+    let ta = -1
+    let tb = -1
+    meas tran ta when diff=0 rise=2 td=1n > /dev/null
+    meas tran tb when diff=0 rise=4 td=1n > /dev/null
+    if ta < 0 or tb <= ta
+      echo "error: no start from en in band $band at vctrl $&vnow V"
+      let errors = errors + 1
+    else
+      let fstartup = 2e-6 / (tb - ta)
+      echo "start: band $band vctrl $&vnow V runs at $&fstartup MHz while vband settles"
+    end
+    destroy $curplot
+  end
+end
+alter @ven[pulse] = [ $supply_text $supply_text 0.3n 80p 80p 1 2 ]
+
+* control-leg current through falling edges
+* Case 0 is the 750 MHz lock point. Cases 1 and 2 are bands 0 and 7 at the window end
+* nearest 750 MHz.
+let caseband = vector(3)
+let casev = vector(3)
+let caseband[0] = lockband[7]
+let casev[0] = lockv[7]
+let caseband[1] = 0
+let casev[1] = vbot
+let caseband[2] = 7
+let casev[2] = vtop
+let caseworst = vector(3) * 0
+let legworst = 0
+let power = -1
+save v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) i(vddr)
+foreach cell 1 2 3 4
+  foreach leg f 1 2 4
+    save @m.xring.x{$cell}.xmc{$leg}p.msky130_fd_pr__pfet_01v8_lvt[id]
+    save @m.xring.x{$cell}.xmc{$leg}n.msky130_fd_pr__pfet_01v8_lvt[id]
+  end
+end
+foreach case 0 1 2
+  let band = caseband[$case]
+  let bit = vector(3)
+  let bit[0] = band - 2 * floor(band / 2)
+  let bit[1] = floor(band / 2) - 2 * floor(band / 4)
+  let bit[2] = floor(band / 4)
+  let level0 = bit[0] * vsup
+  let level1 = bit[1] * vsup
+  let level2 = bit[2] * vsup
+  alter vb0 dc = $&level0
+  alter vb1 dc = $&level1
+  alter vb2 dc = $&level2
+  let vnow = casev[$case]
+  alter vctrl dc = $&vnow
+  let ffast = fcurve[band * 8 + 1] * 1e6
+  let fslow = fcurve[band * 8 + 6] * 1e6
+  let tmax = 1 / (200 * ffast)
+  let tstop = 0.6e-9 + 5 / fslow
+  tran $&tmax $&tstop 0 $&tmax
+  let diff = v(r0) - v(r4)
+  let ta = -1
+  let tb = -1
+  meas tran ta when diff=0 rise=2 td=0.6n > /dev/null
+  meas tran tb when diff=0 rise=4 td=0.6n > /dev/null
+  if ta < 0 or tb <= ta
+    echo "error: leg check case $case gave no two periods"
+    let errors = errors + 1
+  else
+    let period = (tb - ta) / 2
+    let fnow = 1e-6 / period
+    echo "leg check: case $case band $&band vctrl $&vnow V f $&fnow MHz"
+    if $case = 0
+      let isupply = 0
+      meas tran isupply avg i(vddr) from=$&ta to=$&tb > /dev/null
+      let power = -1000 * isupply * vsup
+    end
+    let vhigh = 0.9 * vsup
+    let vlow = 0.1 * vsup
+    foreach cell 1 2 3 4
+      let half = 0
+      foreach side p n
+        let node = $cell - 1 + 4 * half
+        set node_text = "$&node"
+        let half = half + 1
+        let thigh = -1
+        let tlow = -1
+        meas tran thigh when v(r{$node_text})=$&vhigh fall=1 td=$&tb > /dev/null
+        meas tran tlow when v(r{$node_text})=$&vlow fall=1 td=$&thigh > /dev/null
+        if thigh < 0 or tlow <= thigh
+          echo "error: no falling edge on r{$node_text} in leg check case $case"
+          let errors = errors + 1
+        else
+          let tcycle = tlow - period
+          let legnumber = 0
+          foreach leg f 1 2 4
+            let enabled = 1
+            if legnumber > 0
+              let enabled = bit[legnumber - 1]
+            end
+            let legnumber = legnumber + 1
+            if enabled > 0.5
+              let ileg = abs(@m.xring.x{$cell}.xmc{$leg}{$side}.msky130_fd_pr__pfet_01v8_lvt[id])
+              let ipeak = -1
+              let ifall = -1
+              meas tran ipeak max ileg from=$&tcycle to=$&tlow > /dev/null
+              meas tran ifall max ileg from=$&thigh to=$&tlow > /dev/null
+              if ipeak <= 0 or ifall < 0
+                echo "error: no current on xmc{$leg}{$side} of x{$cell}"
+                let errors = errors + 1
+              else
+                let ratio = 100 * ifall / ipeak
+                if ratio > legworst
+                  let legworst = ratio
+                end
+                if ratio > caseworst[$case]
+                  let caseworst[$case] = ratio
+                end
+              end
+            end
+          end
+        end
+      end
+    end
+  end
+  destroy $curplot
+end
+let worst750 = caseworst[0]
+let worstb0 = caseworst[1]
+let worstb7 = caseworst[2]
+echo "leg_falling_pct = $&legworst"
+echo "leg_falling_750_pct = $&worst750"
+echo "leg_falling_b0_pct = $&worstb0"
+echo "leg_falling_b7_pct = $&worstb7"
+if power > 0
+  echo "power_mw = $&power"
+end
+
+* window levels
+echo "vbot_v = $&vbot"
+echo "vtop_v = $&vtop"
+
+if errors > 0
+  echo "error: $&errors measurements missing"
+  quit 1
+end
+quit 0
+.endc
+
+.end
