@@ -280,7 +280,7 @@ foreach case 0 1 2
   let ffast = fcurve[band * 8 + 1] * 1e6
   let fslow = fcurve[band * 8 + 6] * 1e6
   let tmax = 1 / (200 * ffast)
-  let tstop = 0.6e-9 + 5 / fslow
+  let tstop = 0.6e-9 + 7 / fslow
   tran $&tmax $&tstop 0 $&tmax
   let diff = v(r0) - v(r4)
   let ta = -1

@@ -3,3 +3,93 @@
 Each entry gives what failed, the figure that showed it, the cause and the fix. Figures are from
 schematic runs unless an entry says otherwise.
 
+## Bias start-up detector too weak
+The constant-gm core stayed on its start-up kick (ib read 4.41 uA and the kick node sat at 1.6 V)
+because the 1/0.5 um detector lost to the 0.42/8 um pull-up. The detector is now 4 um wide and the
+kick node rests at 10 to 30 mV at every corner.
+
+## Bias pull-up with no model at ss
+A 20 um long pull-up stopped the simulator at ss with a negative Pclm. The pull-up went back to
+8 um, with the stronger detector above.
+
+## Bias falling leg in triode
+With pfet_01v8 mirrors the falling-slope leg sat in triode and its current was not monotonic in
+temperature. pfet_01v8_lvt mirrors give it headroom.
+
+## Bias window top too low
+4 uA of the level network ran through the 0.25 V resistor, which dropped 0.25 to 0.30 V and put
+vtop 26 to 69 mV under its replica check. The network current is now 2 uA and the sink 20 uA,
+and vtop lies within 2 mV of the check at tt.
+
+## Bias vband too slow
+vband taken from vmid through a resistor and 2 pF had a 185 ns time constant, and a band switch
+kicked it by about 200 mV. A unity-gain follower with 2 pF brings the kick to 45 to 76 mV,
+recovered within 5 mV in 180 ns.
+
+## Sizing runs in another simulator mode
+Sizing runs without ngspice's hsa compatibility mode read devices with nf > 1 differently (ib
+3.5% high, vtop 26 mV low). Every sizing script now sets the same mode as the benches.
+
+## Detector reset delay too long
+Three long-channel delay inverters in the reset path gave 860 ps of overlap of up and dn. The
+NAND4 and NOR2 of the reset path already give enough, so one ordinary inverter brings the overlap
+to 210 to 340 ps over the corners.
+
+## Detector complement skew
+dn lagged dnb by 46 ps under the pump's larger PMOS steering load. A stronger inverter and a pass
+gate of a third its size give 14 to 32 ps.
+
+## One-stage replica buffer
+A five-transistor follower had a gain of about 17, with 17 mV of offset at 0.45 V and 60 to
+100 mV of error at 40 uA of load. The buffer is now two-stage with matched current density.
+
+## Replica buffer starved near vtop
+With the PMOS pair fed straight from vtop, the tail lost its headroom and the preset step took
+over 150 ns. The vtop input pair now takes level-shifted inputs.
+
+## Charge sharing on vmid
+A pass-gate input mux and a W = 40 um pair kicked vmid by 0.3 V and the preset settled in 212 ns.
+One small pair for each source (w = 8, l = 0.5) brings it to 145 ns.
+
+## Replica buffer offset at ss
+vctrl settled 15 to 27 mV off the preset level at ss because the preset boost broke the ratio of
+the first and second stage currents. The tail boost went from 24 to 12 units.
+
+## Preset slower than 100 ns
+The preset settles in 107 to 157 ns over the corners against the relock budget's 100 ns, because
+the output stage pulls up with a fixed current and overshoots by about 0.1 V on the vbot to vtop
+step. A class-AB output stage is the planned fix. It stays open.
+
+## Pump current measured with the filter on the pump
+A ramp through the filter gave a step of I x R (0.64 to 1.36 V) that crossed the window within
+the run, and the up current read 48.9 uA. The cp bench now measures a second pump on a slow forced
+ramp with no filter on vctrl.
+
+## Ring control devices with fingers
+The 4x leg's pfet_01v8_lvt at w = 4, nf = 4 stopped the simulator ("Vsat not positive") at 25 C,
+and band 4 was not monotonic in the unit width. The model takes its bin from the total width and
+its equations from the finger width. Every ring device is now nf = 1.
+
+## Leg current through falling edges at 9.6%
+The leg's middle node was still recharging through the control device when the output fell.
+The control and input devices of a leg now share one diffusion strip with no wire load on the
+middle node, which gives 1.9% at the 750 MHz lock point at tt.
+
+## Bands without overlap in the bias window
+Against the window that lynpll_bias gives (0.45 to 1.08 V at tt, 0.42 to 0.80 V at ss cold) the
+first sizes left the bands with no overlap. A larger ratio of fixed to unit leg, set from the sweep
+at the two crossings, gives 36 to 54%.
+
+## Bands measured while vband recovered
+Band 7 read 1014 to 1040 MHz against 1450 MHz in the sweep because each run started from en low,
+and raising en moved every enabled band gate from vddr to vband and lifted vband. The sweep now
+runs with en high from the stopped state set by .ic, and start-up from en is checked apart.
+
+## Leg current through falling edges at ff 105 C
+At ff 1.89 V 105 C the control-leg current through falling edges reads 12.4% at the 750 MHz lock
+point in the ring bench, against the 5% row. It stays open.
+
+## Oscillator gain above the plan
+The in-band gain is about -450 MHz/V at tt against the plan's 200 MHz/V, because 15% overlap in
+the narrow window at ss cold needs band spans of about two band steps. The pump table must absorb
+it. At N = 8 the table's lowest current (10 uA) gives 560 uA MHz/V against the plan's 400 to 680.
