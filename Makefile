@@ -16,7 +16,7 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # Run the closed transistor loop at one corner and plot it
-loop:
+loop: setup
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 	$(PYTHON) model/plots.py $(LOOP_RUN)
 
@@ -43,7 +43,9 @@ signoff:
 	echo "Open items (signoff/pending):"; grep -v '^#' signoff/pending | grep .; \
 	exit $$status
 
-test: pytest signoff
+test: setup
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 clean:
 	rm -rf build

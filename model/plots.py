@@ -34,7 +34,7 @@ def lock_transient(record, path):
     lower.axhline(-0.1, color="grey", linewidth=0.8, linestyle="--")
     lower.set_ylabel("t_fb - t_ref (UI)")
     lower.set_xlabel("time after release (us)")
-    lower.set_xlim(left=min(0.0, time_us[0]) if time_us[0] > -0.05 else -0.05)
+    lower.set_xlim(left=time_us[0])
     for axis in (upper, lower):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()

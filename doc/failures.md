@@ -93,3 +93,18 @@ point in the ring bench, against the 5% row. It stays open.
 The in-band gain is about -450 MHz/V at tt against the plan's 200 MHz/V, because 15% overlap in
 the narrow window at ss cold needs band spans of about two band steps. The pump table must absorb
 it. At N = 8 the table's lowest current (10 uA) gives 560 uA MHz/V against the plan's 400 to 680.
+
+## One-stage output buffer on the ring
+A single latched stage gave 53.3% duty at 773 MHz and 51.7% at 400 MHz from the ring, though
+50.0% from a pulse source. The ring's nodes fall in about 100 ps, rise in about 500 ps and cross
+at 0.67 V, far from the 0.9 V threshold. A second identical latched stage gives 49.9 and 50.0%.
+
+## Output buffer latch at half strength
+A latch at L = 0.3 um with 0.84 um input PMOS gave 47.6% at 750 MHz from a pulse source, a
+threshold error that the latch could not average out. A latch as strong as the inverters and
+1.2 um input PMOS fix it.
+
+## Buffer bench probes off target
+The search found 773 MHz for a 750 MHz target and took 3 to 4 minutes a run, because pulsing en
+kicked vband and the operating points were slow. The ring now runs from the start and a secant
+search places the probes.
