@@ -1,23 +1,22 @@
 * ring driving the eight phase buffers, duty cycle of ph0
 
-* supplies, ring and phase buffers on their own
+* feed the ring and the phase buffers from their own supplies
 vdd vdd 0 {vdd}
 vddr vddr 0 {vdd}
 vddb vddb 0 {vdd}
 vss vss 0 0
 
-* bias with its pump-side mirror load
+* bias the ring, with the pump's mirror as the load on ib
 ven_bias enbx 0 {vdd}
 renb enbx en_bias 300
 xbias en_bias ib vband vbot vmid vtop vdd vss lynpll_bias
 XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ring enabled from the start, with a short kick to leave the balanced point.
-* Raising en during the run would switch the band gates onto vband and kick it,
-* and vband needs far longer to recover than these runs last.
+* hold en high from the start
+* Raising en during a run would switch the band gates onto vband and kick it, and vband
+* needs far longer to recover than these runs last.
 ven_ring enrx 0 {vdd}
 renr enrx en_ring 300
-ikick 0 r0 pulse(0 20u 0.1n 50p 50p 200p 1)
 vb0 b0x 0 0
 vb1 b1x 0 0
 vb2 b2x 0 0
@@ -26,7 +25,7 @@ rb1 b1x b1 300
 rb2 b2x b2 300
 vctrl vctrl 0 0.9
 
-* oscillator and phase outputs as in lynpll_top
+* connect the ring and the phase buffers as in lynpll_top
 xring en_ring vctrl vband b0 b1 b2 r0 r1 r2 r3 r4 r5 r6 r7 vddr vss lynpll_ring
 xob0 r0 r4 ph0 vddb vss lynpll_obuf
 xob1 r1 r5 ph1 vddb vss lynpll_obuf
@@ -45,8 +44,9 @@ cph5 ph5 vss 50f
 cph6 ph6 vss 50f
 cph7 ph7 vss 50f
 
-* divider on ph0 held in reset, so its clock stage loads ph0 while its
-* dynamic nodes stay static and every operating point converges quickly
+* hold the divider on ph0 in reset
+* Its clock stage still loads ph0, and its dynamic nodes stay static, which keeps every
+* operating point quick.
 vprog progx 0 0
 rp0 progx p0 500
 rp1 progx p1 500
@@ -57,7 +57,7 @@ xdiv ph0 p0 p1 p2 rstb fb q4 vdd vss lynpll_div
 cfb fb vss 5f
 cq4 q4 vss 5f
 
-* dummy divider inputs on the other phases
+* load the other phases with divider inputs
 xld1 ph1 nc1 vdd vss lynpll_div_clkin
 xld2 ph2 nc2 vdd vss lynpll_div_clkin
 xld3 ph3 nc3 vdd vss lynpll_div_clkin
@@ -66,17 +66,26 @@ xld5 ph5 nc5 vdd vss lynpll_div_clkin
 xld6 ph6 nc6 vdd vss lynpll_div_clkin
 xld7 ph7 nc7 vdd vss lynpll_div_clkin
 
+* start every transient from the phases of the stopped ring
+* Left free, the operating point can settle where both outputs of each cell are equal,
+* low and high in turn around the ring. With mismatch that state can be stable, and a
+* 40 fC kick on r0 does not move it.
+.ic v(r0)={vdd} v(r1)={vdd} v(r2)={vdd} v(r3)={vdd} v(r4)=0 v(r5)=0 v(r6)=0 v(r7)=0
+
 .control
 set num_threads=1
 option method=trap
+option klu
 
 * read the window from the bias at this corner
 op
 let vsup_now = v(vdd)
 let vbot_now = v(vbot)
+let vmid_now = v(vmid)
 let vtop_now = v(vtop)
 set vsup_text = "$&vsup_now"
 set vbot_text = "$&vbot_now"
+set vmid_text = "$&vmid_now"
 set vtop_text = "$&vtop_now"
 save v(ph0) vddb#branch
 destroy $curplot
@@ -85,30 +94,69 @@ destroy $curplot
 setplot const
 let vsup = $vsup_text
 let vbot = $vbot_text
+let vmid = $vmid_text
 let vtop = $vtop_text
 let half = vsup/2
 let errors = 0
-echo "window: vbot $&vbot V, vtop $&vtop V"
+echo "window: vbot $&vbot V, vmid $&vmid V, vtop $&vtop V"
 if vtop le vbot + 0.1
   echo "error: control window from the bias is empty"
   quit 1
 end
 
+* start the tuning model
+* It keeps band 0 at vmid, the step between bands, and the slope of each pair of band 0
+* probes at the pair's mid-point.
+let fzero = 0
+let fstep = 0
+let gain = 0
+let pairs = 0
+let runs = 0
+
 foreach target 400e6 750e6
   let ftarget = $target
-  * start from the ring's band table at tt
-  let band = 1
-  if ftarget gt 600e6
-    let band = 5
+
+  * pick the band and vctrl from the tuning seen so far
+  if fzero eq 0
+    let band = 0
+    let vnow = vmid
+    let fguess = ftarget
+    let fine = 0
+  else
+    let band = floor((ftarget - fzero)/fstep + 0.5)
+    if band lt 0
+      let band = 0
+    end
+    if band gt 7
+      let band = 7
+    end
+    let vq = vmid
+    let distance = abs(pairmid - vq)
+    let pick = distance le vecmin(distance)
+    let gain = mean(pick*pairslope)/mean(pick)
+    let vnow = vmid + (ftarget - fzero - band*fstep)/gain
+    let vq = (vmid + vnow)/2
+    let distance = abs(pairmid - vq)
+    let pick = distance le vecmin(distance)
+    let gain = mean(pick*pairslope)/mean(pick)
+    let vnow = vmid + (ftarget - fzero - band*fstep)/gain
+    if vnow lt vbot
+      let vnow = vbot
+    end
+    if vnow gt vtop
+      let vnow = vtop
+    end
+    let fguess = fzero + band*fstep + gain*(vnow - vmid)
+    let fine = 1
   end
   let move = 0
   let reached = 1
   let probes = 0
-  let points = 0
-  let vnow = (vbot + vtop)/2
+  let lastband = -1
   let vlast = 0
   let flast = 0
   let fnow = 0
+  let exact = 0
   let searching = 1
 
   while searching eq 1
@@ -124,121 +172,229 @@ foreach target 400e6 750e6
     alter vb2 dc = $&level2
     alter vctrl dc = $&vnow
 
-    * short run for the frequency
-    let tmax = 1/(60*ftarget)
-    let tstop = 2e-9 + 4/ftarget
-    tran $&tmax $&tstop 0 $&tmax
-    let t1 = -1
-    let t4 = -1
-    meas tran t1 when v(ph0)=$&half rise=1 td=1.5n > /dev/null
-    meas tran t4 when v(ph0)=$&half rise=3 td=1.5n > /dev/null
+    * size the run
+    * A rough probe times one cycle with a fiftieth of the cycle as step. A fine probe times
+    * three cycles with a hundredth, because a fiftieth moves the duty by up to 0.15%.
+    let needed = 3
+    let tmax = 1/(50*1.1*fguess)
+    if fine gt 0
+      let needed = 5
+      let tmax = 1/(100*1.1*fguess)
+    end
+    let tcheck = 0.6e-9 + (needed + 0.3)/fguess
+    let tlimit = 0.6e-9 + 40/fguess
+    let runs = runs + 1
+    stop when time > $&tcheck
+    tran $&tmax $&tlimit 0 $&tmax
+
+    * pause where the guess puts the last rise, and resume until enough rises have come
+    * Deleting the pause also drops the save list, so the list is given again.
+    let waits = 0
+    while waits lt 4
+      let above = v(ph0) gt half
+      let points = length(above)
+      let last = points - 1
+      let before = points - 2
+      let rises = mean((above[1,$&last] - above[0,$&before]) gt 0.5)*last
+      let tnow = time[last]
+      if rises ge needed or tnow ge 0.999*tlimit
+        break
+      end
+      let tnext = 2*tnow
+      if rises ge 2
+        let tnext = tnow*(needed + 0.6)/rises
+      end
+      delete all
+      save v(ph0) vddb#branch
+      stop when time > $&tnext
+      resume
+      let waits = waits + 1
+    end
+    delete all
+    save v(ph0) vddb#branch
+    set rises_text = "$&rises"
+    set points_text = "$&points"
+
+    * time whole cycles of ph0 after the first rise
+    let r1 = -1
+    let r2 = -1
+    let r3 = -1
+    let r4 = -1
+    let f1 = -1
+    let f2 = -1
+    let f3 = -1
+    let ib = 99
     let fprobe = 0
-    if t1 gt 0 and t4 gt t1
-      let fprobe = 2/(t4 - t1)
+    let duty = 0
+    let drift = 1
+    let power = 0
+    if rises ge needed
+      meas tran r1 when v(ph0)=$&half rise=2 > /dev/null
+      meas tran r2 when v(ph0)=$&half rise=3 > /dev/null
+      let missing = (r1 le 0) + (r2 le r1)
+      if missing eq 0
+        let fprobe = 1/(r2 - r1)
+      end
+    end
+    if rises ge needed and fine gt 0
+      meas tran r3 when v(ph0)=$&half rise=4 > /dev/null
+      meas tran r4 when v(ph0)=$&half rise=5 > /dev/null
+      meas tran f1 when v(ph0)=$&half fall=1 td=$&r1 > /dev/null
+      meas tran f2 when v(ph0)=$&half fall=2 td=$&r1 > /dev/null
+      meas tran f3 when v(ph0)=$&half fall=3 td=$&r1 > /dev/null
+      meas tran ib avg vddb#branch from=$&r1 to=$&r4 > /dev/null
+      let missing = missing + (r3 le r2) + (r4 le r3) + (ib eq 99)
+      let missing = missing + (f1 le r1) + (f1 ge r2) + (f2 le r2) + (f2 ge r3) + (f3 le r3) + (f3 ge r4)
+      let fprobe = 0
+      if missing eq 0
+        let fprobe = 3/(r4 - r1)
+        let duty = 100*(f1 - r1 + f2 - r2 + f3 - r3)/(r4 - r1)
+        let drift = abs((r4 - r3) - (r2 - r1))*fprobe
+        let power = -ib*vsup*1000
+      end
     end
     set probe_text = "$&fprobe"
+    set duty_text = "$&duty"
+    set drift_text = "$&drift"
+    set power_text = "$&power"
     destroy $curplot
     setplot const
     let fprobe = $probe_text
     let probes = probes + 1
-    let points = points + 1
+    let fprobe_mhz = fprobe/1e6
+    echo "probe: band $&band, vctrl $&vnow V, fine $&fine, $rises_text rises, $points_text points, $&fprobe_mhz MHz"
 
-    * secant on vctrl, frequency falls as vctrl rises
     if fprobe eq 0
-      echo "error: no oscillation in band $&band at vctrl $&vnow V"
+      echo "error: too few cycles in band $&band at vctrl $&vnow V"
       let errors = errors + 1
+      let fnow = 0
       let searching = 0
     else
       let fnow = fprobe
       let vprobe = vnow
-      if abs(fnow - ftarget) lt 0.01*ftarget or probes ge 10 or reached eq 0
-        let searching = 0
-      else
-        if points eq 1
-          let vnext = vnow - 0.15
-          if fnow gt ftarget
-            let vnext = vnow + 0.15
-          end
-        else
-          let vnext = vnow + (ftarget - fnow)*(vnow - vlast)/(fnow - flast)
+      let dnow = $duty_text
+      let drift = $drift_text
+      let pnow = $power_text
+      let exact = fine gt 0 and tmax*fnow*80 le 1.001
+
+      * learn the tuning from this probe
+      if fzero eq 0
+        let fzero = fnow
+        let fstep = 0.34*fzero
+        let pairmid = vector(8)*0 + 100
+        let pairslope = vector(8)*0 - 1.2*fzero
+      end
+      let slope = 0
+      if lastband eq band and abs(vnow - vlast) gt 1e-3
+        let slope = (fnow - flast)/(vnow - vlast)
+      end
+      if band eq 0 and slope lt 0 and pairs lt 8
+        let pairmid[pairs] = (vnow + vlast)/2
+        let pairslope[pairs] = slope
+        let pairs = pairs + 1
+      end
+      if band gt 0
+        let vq = (vnow + vmid)/2
+        let distance = abs(pairmid - vq)
+        let pick = distance le vecmin(distance)
+        let gain = mean(pick*pairslope)/mean(pick)
+        let fstep = (fnow - fzero - gain*(vnow - vmid))/band
+      end
+
+      * step vctrl by secant, frequency falls as vctrl rises
+      * The slope barely changes with the band. A new band therefore takes the band 0
+      * slope nearest the middle of the step.
+      let vq = vnow
+      let distance = abs(pairmid - vq)
+      let pick = distance le vecmin(distance)
+      let gain = mean(pick*pairslope)/mean(pick)
+      let vq = vnow + (ftarget - fnow)/(2*gain)
+      let distance = abs(pairmid - vq)
+      let pick = distance le vecmin(distance)
+      let gain = mean(pick*pairslope)/mean(pick)
+      if slope lt 0
+        let gain = slope
+      end
+      let vnext = vnow + (ftarget - fnow)/gain
+      let bandnext = band
+      if vnext lt vbot
+        if band lt 7 and move ge 0
+          let bandnext = band + 1
+          let move = 1
+          let vnext = vnow + (ftarget - fnow - fstep)/gain
         end
+      end
+      if vnext gt vtop
+        if band gt 0 and move le 0
+          let bandnext = band - 1
+          let move = -1
+          let vnext = vnow + (ftarget - fnow + fstep)/gain
+        end
+      end
+      let edge = vnext lt vbot or vnext gt vtop
+      if vnext lt vbot
+        let vnext = vbot
+      end
+      if vnext gt vtop
+        let vnext = vtop
+      end
+
+      * stop within 2% of the target, at the end of reach, or after six probes
+      let close = abs(fnow - ftarget) lt 0.02*ftarget
+      let stuck = bandnext eq band and abs(vnext - vnow) lt 1e-6
+      if exact gt 0
+        if close gt 0
+          let searching = 0
+        end
+        if stuck gt 0
+          let searching = 0
+          let reached = close
+        end
+      end
+      if probes ge 6
+        let searching = 0
+      end
+
+      * probe finely once the search is near the target or at the end of the window
+      if searching eq 1
+        let fguess = fnow + gain*(vnext - vnow) + (bandnext - band)*fstep
+        let fine = abs(fnow - ftarget) lt 0.1*ftarget or edge gt 0
+        let lastband = band
         let vlast = vnow
         let flast = fnow
+        let band = bandnext
         let vnow = vnext
-        * step the band when the point leaves the window, one way only
-        if vnow lt vbot
-          if band lt 7 and move ge 0
-            let band = band + 1
-            let move = 1
-            let points = 0
-            let vnow = (vbot + vtop)/2
-          else
-            let vnow = vbot
-            let reached = 0
-          end
-        end
-        if vnow gt vtop
-          if band gt 0 and move le 0
-            let band = band - 1
-            let move = -1
-            let points = 0
-            let vnow = (vbot + vtop)/2
-          else
-            let vnow = vtop
-            let reached = 0
-          end
-        end
       end
     end
   end
 
-  * longer run at the found point for the duty cycle
+  * report the duty of the last probe
   if fnow gt 0
-    alter vctrl dc = $&vprobe
-    let tmax = 1/(120*fnow)
-    let tstop = 2e-9 + 6/fnow
-    tran $&tmax $&tstop 0 $&tmax
-    let r2 = -1
-    let r6 = -1
-    let f2 = -1
-    let f3 = -1
-    let f4 = -1
-    let f5 = -1
-    let ib = 99
-    meas tran r2 when v(ph0)=$&half rise=1 td=1.5n > /dev/null
-    meas tran r6 when v(ph0)=$&half rise=5 td=1.5n > /dev/null
-    meas tran f2 when v(ph0)=$&half fall=1 td=$&r2 > /dev/null
-    meas tran f3 when v(ph0)=$&half fall=2 td=$&r2 > /dev/null
-    meas tran f4 when v(ph0)=$&half fall=3 td=$&r2 > /dev/null
-    meas tran f5 when v(ph0)=$&half fall=4 td=$&r2 > /dev/null
-    meas tran ib avg i(vddb) from=$&r2 to=$&r6 > /dev/null
-    let missing = (r2 lt 0) + (r6 le r2) + (f2 lt 0) + (f3 lt 0) + (f4 lt 0) + (f5 lt 0) + (ib eq 99)
-    let period = (r6 - r2)/4
-    let high = f2 + f3 + f4 + f5 - 4*r2 - 6*period
-    let duty = 100*high/(r6 - r2)
-    let fmhz = 1e-6/period
-    let power = -ib*vsup*1000
-    set missing_text = "$&missing"
-    set duty_text = "$&duty"
-    set fmhz_text = "$&fmhz"
-    set power_text = "$&power"
-    destroy $curplot
-    setplot const
-    if $missing_text gt 0
-      echo "error: duty measures missing at $&ftarget Hz"
+    let fmhz = fnow/1e6
+    if exact eq 0
+      echo "error: the search at $&fmhz MHz ended without a fine probe"
       let errors = errors + 1
-    else
-      echo "duty_pct = $duty_text"
+    end
+    if drift gt 0.01
+      echo "error: ring not settled at $&fmhz MHz, first and last cycles differ by $&drift of a period"
+      let errors = errors + 1
+    end
+    if exact gt 0 and drift le 0.01
+      echo "duty_pct = $&dnow"
       if ftarget lt 600e6
-        echo "f_400_mhz = $fmhz_text"
+        echo "f_400_mhz = $&fmhz"
       else
-        echo "f_750_mhz = $fmhz_text"
-        echo "power_mw = $power_text"
+        echo "f_750_mhz = $&fmhz"
+        echo "power_mw = $&pnow"
       end
-      echo "note: band $&band, vctrl $&vprobe V, reached $&reached, $&probes probes"
+    end
+    echo "note: band $&band, vctrl $&vprobe V, $&probes probes"
+    if reached eq 0
+      echo "note: no band reaches the target inside the window, this is the nearest point"
     end
   end
 end
+echo "note: $&runs transient runs"
 
 if errors gt 0
   echo "error: $&errors failures"
