@@ -79,10 +79,12 @@ XMGP3 gp3 i3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XMP3 psum gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 units for bit 3
 
 * steering, up sinks from vctrl and dn sources into it
-XMSU vctrl up nsum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ low threshold still conducts at vtop
-XMSUB idle upb nsum vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the vctrl side
-XMSD vctrl dnb psum vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold still conducts at vbot
-XMSDB idle dn psum vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the vctrl side
+* The PMOS pair sits in its own n-well tied to psum. Without body effect it keeps its overdrive
+* at vbot, and its pulse width no longer grows with vctrl.
+XMSU vctrl up nsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small channel charge into vctrl, low threshold still conducts at vtop
+XMSUB idle upb nsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the vctrl side
+XMSD vctrl dnb psum psum sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold and no body effect still conduct at vbot
+XMSDB idle dn psum psum sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the vctrl side
 
 * replica buffer input select
 xipre preset presetb vdd vss lynpll_cp_inv
@@ -133,7 +135,7 @@ xpc idle vc1 preset presetb vdd vss lynpll_cp_tgout
 
 * wire loads
 Cwnsum nsum vss 2f
-Cwpsum psum vss 2f
+Cwpsum psum vss 5f
 Cwcs cs vss 2f
 Cwcsctrl csctrl vss 2f
 Cwcsbot csbot vss 2f

@@ -53,7 +53,11 @@ part stands in ``signoff/pending``.
      - medium
      - ``lynpll_pfd`` has a ``rst`` input. Detector reset and divider ``rstb`` are released
        together just after a ref edge.
-     - Loop bench: ``first_up_ns`` and ``vctrl_excursion_mv`` after the release.
+     - Loop bench: ``first_up_ns`` and ``vctrl_excursion_mv`` after the release. The divider's
+       first fb edge comes 7 ph0 cycles (about 10 ns at 750 MHz) after ``rstb`` rises, so a
+       release just after a ref edge would start the loop 10 ns out with fb leading. The bench
+       releases 12.2 ns after a ref edge for its 2 ns step, and the sequencer must do the same
+       or the divider's reset state must change (pending ``release_latency``).
    * - R6
      - A ring that only meets the -140 dB figure of merit gives about 12 ps of thermal jitter.
      - medium
@@ -80,7 +84,8 @@ part stands in ``signoff/pending``.
      - low
      - The loop deck feeds ``vddr`` from its own source, and ``power_mw`` sums every source.
        The logic's power will come from the flow.
-     - Loop bench ``power_mw``, from separate ``vdd`` and ``vddr`` sources.
+     - Loop bench ``power_mw``, from separate ``vdd`` and ``vddr`` sources. The comparison with
+       a single-source run has not been run.
    * - S1
      - Calibration counts q4 while the divider is held in reset, or with the level's p loaded,
        so every band reads 0 (or fvco/5).

@@ -108,3 +108,16 @@ threshold error that the latch could not average out. A latch as strong as the i
 The search found 773 MHz for a 750 MHz target and took 3 to 4 minutes a run, because pulsing en
 kicked vband and the operating points were slow. The ring now runs from the start and a secant
 search places the probes.
+
+## Ring stuck in an equal-output state
+With mismatch, the ring's free operating point can be a static state in which both outputs of
+each cell are equal, alternating low and high around the ring (r0 = r4 at 0.06 V, r1 = r5 at
+1.7 V). Samples 1, 2, 4 and 5 of a 20-sample tt run sat there after the buffer bench's start kick
+(up to 40 fC) at ordinary operating points, and en low does not clear it. From its stopped state
+(en low through the supply ramp) the ring started in every probe of every sample, so the benches
+now start it from there by .ic with en high. The state itself is still open in the ring.
+
+## Duty read on a coarse time grid
+At a step of a fiftieth of the cycle, sample 15 read 45.27% or 45.41% depending on where the time
+points fell. The buffer bench's fine probes use a hundredth of the cycle (45.39%, as at a
+two-hundredth and an eight-hundredth).
