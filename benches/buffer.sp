@@ -27,6 +27,17 @@ vctrl vctrl 0 0.9
 
 * connect the ring and the phase buffers as in lynpll_top
 xring en_ring vctrl vband b0 b1 b2 r0 r1 r2 r3 r4 r5 r6 r7 vddr vss lynpll_ring
+
+* route from the ring to the phase buffers, as in lynpll_top
+Cwr0 r0 vss 3f
+Cwr1 r1 vss 3f
+Cwr2 r2 vss 3f
+Cwr3 r3 vss 3f
+Cwr4 r4 vss 3f
+Cwr5 r5 vss 3f
+Cwr6 r6 vss 3f
+Cwr7 r7 vss 3f
+
 xob0 r0 r4 ph0 vddb vss lynpll_obuf
 xob1 r1 r5 ph1 vddb vss lynpll_obuf
 xob2 r2 r6 ph2 vddb vss lynpll_obuf

@@ -97,6 +97,18 @@ X2 r0 r4 r7 r3 r1 r5 vctrl g1 g2 g4 vddr vss vddr vss lynpll_ring_cell
 X3 r1 r5 r0 r4 r2 r6 vctrl g1 g2 g4 vddr vss vddr vss lynpll_ring_cell
 X4 r2 r6 r1 r5 r3 r7 vctrl g1 g2 g4 vddr vss vddr vss lynpll_ring_cell
 
+* frequency trim
+* The ring's range sits about 12% high for band 0 at ff cold. Equal MIM loads on every
+* phase slow all bands alike and keep the edge shapes, where a weaker latch loses swing.
+XCr0 r0 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
+XCr1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
+XCr2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
+XCr3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
+XCr4 r4 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
+XCr5 r5 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
+XCr6 r6 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
+XCr7 r7 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
+
 * ring wiring
 Cwr0 r0 vss 3f
 Cwr1 r1 vss 3f

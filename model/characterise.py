@@ -115,6 +115,16 @@ def ring_deck(corner, behavioural, points):
 
 xbias en_bias ib vband vbot vmid vtop vdd 0 lynpll_bias
 xring en_ring vctrl vband b0 b1 b2 r0 r1 r2 r3 r4 r5 r6 r7 vddr 0 lynpll_ring
+
+* route from the ring to the phase buffers, as in lynpll_top
+Cwr0 r0 0 3f
+Cwr1 r1 0 3f
+Cwr2 r2 0 3f
+Cwr3 r3 0 3f
+Cwr4 r4 0 3f
+Cwr5 r5 0 3f
+Cwr6 r6 0 3f
+Cwr7 r7 0 3f
 xob0 r0 r4 ph0 vdd 0 lynpll_obuf
 xob1 r1 r5 ph1 vdd 0 lynpll_obuf
 xob2 r2 r6 ph2 vdd 0 lynpll_obuf

@@ -121,3 +121,57 @@ now start it from there by .ic with en high. The state itself is still open in t
 At a step of a fiftieth of the cycle, sample 15 read 45.27% or 45.41% depending on where the time
 points fell. The buffer bench's fine probes use a hundredth of the cycle (45.39%, as at a
 two-hundredth and an eight-hundredth).
+
+## Static phase offset of 204 ps in the first transistor loop
+The whole transistor loop at tt locked in frequency but settled with fb leading ref by 204 ps
+(0.159 UI) at pump code 1. The new lock-point bench (cp_lock) showed -4.4 fC a cycle at zero phase
+error: dnb came from a small pass gate on the weak NAND3 output, reached only 0.23 V and rose over
+about 350 ps, so the vctrl-side PMOS switch barely turned on and dn gave 0.64 fC against up's
+5.09 fC. Each detector output now splits into an inverter and a matched pass gate at a light node,
+followed by two equal full-swing drivers.
+
+## Pump charge that moved with vctrl
+After the driver fix the offset still ran from +15 ps at vbot to -39 ps at vtop at code 1. The
+PMOS switches' body effect near vbot stretched the dn conduction, and the NMOS switches' channel
+charge sank at vbot (w = 2, 4, 8 um gave +34, +85, +170 ps). The PMOS switch pair now sits in
+its own n-well tied to its source node, and the NMOS switches are w = 1. Code 1 reads within
+15.4 ps at every window point and corner. Stronger detector drivers (+80 ps), break-before-make
+drivers (-57 ps), a w = 2 PMOS switch (53 ps spread) and NMOS switches on their own body (+51 ps,
+with a deep n-well) were tried and dropped.
+
+## Charge read from an ammeter current
+Integrating the pump's output current read +0.47 to -0.55 fC where the drift of vc1 gave 0.12 fC,
+because trapezoidal integration rings on the current. The cp_lock bench reads the drift of vc1.
+At the default reltol it read 0.46 fC, and ngspice's reset after each alterparam drops the option,
+so the bench sets reltol = 1e-4 again after every reset.
+
+## Range guard at ff cold, and the leg current at ff hot (second ring pass)
+The first ring meets range_low at ff 1.89 V -40 C with no guard (band 0 at vtop reads 397.4 MHz
+against 400 MHz), and its control legs carry 12.3% of their peak through falling edges at the
+750 MHz lock point at ff 105 C. A second pass kept every size and added one 1.4 x 1.4 um MIM from
+each phase to vss: band 0 at vtop then reads 347 MHz at ff -40 C, band 7 at vbot 855 MHz at ss
+-40 C, and the least overlap 35.7%, but the leg figure at ff 105 C stays at 10.5%, which stays
+open.
+At 105 C the NMOS inputs turn on about 0.3 V into their slow rising gate, while a leg's PMOS
+input turns off only when its gate passes vdd - |Vtp|, so about 5 of the leg's 43 uA flow into
+the falling edge. Tried and dropped: a weaker latch (L = 0.2) with longer leg inputs (L = 0.25),
+whose nodes peaked under 0.9 vdd at ff; weak cross-coupled NMOS keepers against the static state,
+which pulled band 7 at ss -40 C down to 623 to 757 MHz; leg inputs at L = 0.3, with the same loss
+of range; MIM trims of 2.5 and 3.5 um, which slowed band 0 below the latch-only floor. A latch
+of W = 1 cut the leg figure to 3 to 4% but raised band 0 to 449 MHz.
+
+## Ring's static state under mismatch
+Cells X1 and X3 can rest with both outputs high and X2 and X4 with both low: the common mode sees
+four inverting stages, which latch, while the differential path carries the crossing. Mismatch
+makes the state stable, and the operating-point solver finds it (seed 1, band 0, vctrl 0.91 V).
+From en low the ring is held in its differential stopped state, and it started from en rising in
+all 20 samples at tt in bands 0, 3 and 7 at both window ends. The benches start it from that
+state. The sequencer must hold en low until the supplies are up, and the state stays open in the
+ring.
+
+## Route load missing from the loop
+The ring bench loads each phase with 3 fF of route to the phase buffers, but lynpll_top, the
+buffer bench and the loop bench's ring measurement did not, so they ran the ring about 12% faster
+at ff -40 C (band 0 at vtop read 447 MHz in the buffer bench against 397 MHz in the ring bench,
+and the loop picked band 2 for 750 MHz where the ring bench picks band 3). The route load now
+stands in lynpll_top and in every bench that wires the ring to the buffers itself.
