@@ -175,3 +175,9 @@ buffer bench and the loop bench's ring measurement did not, so they ran the ring
 at ff -40 C (band 0 at vtop read 447 MHz in the buffer bench against 397 MHz in the ring bench,
 and the loop picked band 2 for 750 MHz where the ring bench picks band 3). The route load now
 stands in lynpll_top and in every bench that wires the ring to the buffers itself.
+
+## Duty-cycle spread under mismatch
+Over the 20 fixed-seed mismatch samples at tt the duty of ph0 spreads from 45.15 to 54.73%, a
+sigma of about 2% against the architecture's 1%. The row is met with 0.15% to spare. The two
+latched stages of the buffer average the ring's crossing, but their own thresholds still differ
+by sample. It stays open.
