@@ -26,7 +26,7 @@ F_TARGET = 750e6
 DIVIDE = 15
 GAIN_PRODUCT = 510e-6 * 1e6  # Icp x |Kvco| / N in A Hz/V
 STEP_S = 2e-9
-RUN_S = 1.5e-6
+RUN_S = 2.0e-6
 LOCK_UI = 0.1
 WINDOW_CYCLES = 20
 RING_RUN_S = 10e-9
@@ -193,7 +193,7 @@ def measure_ring(corner, behavioural, points, name):
         rises = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
         settled = rises[rises > RING_RUN_S / 3]
         if settled.size < 2:
-            note(f"band {band}", f"ph0 does not run at {float(volts[number]):.3f} V")
+            note(f"band {band}", f"fewer than two settled ph0 edges at {float(volts[number]):.3f} V in the short run")
             results.append((band, float(volts[number]), None))
         else:
             results.append((band, float(volts[number]), measure.mean_frequency(settled)))
