@@ -25,15 +25,18 @@ part stands in ``signoff/pending``.
        The window's top comes from a replica control device in ``lynpll_bias``.
      - Ring bench at every corner and both temperature ends: each band's frequency at both
        window ends, the q4 count at vmid (``q4_count_b0`` .. ``b7``) and the gain at each
-       level's lock voltage (``kvco_400_mhz_per_v`` ..). The 1.5:1 slope limit is not yet
-       checked by any row.
+       level's lock voltage (``kvco_400_mhz_per_v`` ..). The counts are at least 24 apart and
+       rise with band at every corner and temperature end. The gain at the lock points is -296
+       to -625 MHz/V against the plan's -200 MHz/V, and the 1.5:1 slope limit is not checked by
+       any row yet.
    * - R2
      - PMOS-driven edges are slower cold than hot, so a 300 to 1100 MHz plan misses 750 MHz at
        ss 1.71 V -40 C and 400 MHz at ff 1.89 V 105 C.
      - high
      - The schematic spans about 270 to 1300 MHz at tt, set from runs at ss cold and ff hot.
      - Rows ``range_low``, ``range_high`` and ``band_overlap`` at all three corners, each at -40
-       and 105 C, on the schematic. Not yet on an extracted ring.
+       and 105 C, on the schematic: 347 MHz at ff -40 C, 855 MHz at ss -40 C, 35.7% at ss -40 C.
+       Not yet on an extracted ring.
    * - R3
      - A 12-cycle count of q4 is coarser than the band overlaps, so the band search picks a
        band that cannot reach the level and loops without raising ``cal_fail``.
@@ -96,7 +99,7 @@ part stands in ``signoff/pending``.
      - Divider bench ``q4_ratio``. The logic part is not built yet (pending
        ``review_calibration_count``).
    * - S2
-     - One brief disturbance steps a good band, and the relock in the neighbour band fails and
+     - One short disturbance steps a good band, and the relock in the neighbour band fails and
        raises ``cal_fail``.
      - high
      - Step only when a new measurement puts the level outside the band, and towards it.
@@ -114,5 +117,6 @@ part stands in ``signoff/pending``.
      - medium
      - ``lynpll_bias`` flattens its current over temperature. The model bench will use the
        single default pump table at every corner.
-     - Bias bench ``ib_spread_pct``. The model part is not built yet (pending
-       ``review_pump_table``).
+     - Bias bench ``ib_spread_pct``: 1.5 to 2.8% over -40 to 105 C at each corner. Over the
+       corners ib still spans 4.49 to 5.67 uA, since every current is a voltage over a
+       res_high_po resistor. The model part is not built yet (pending ``review_pump_table``).

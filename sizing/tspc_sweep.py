@@ -8,7 +8,7 @@ import subprocess
 import sys
 import tempfile
 
-LIB = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
+LIB = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
 HERE = os.path.dirname(os.path.abspath(__file__))
 CORNERS = [("tt", 1.8, 25, [1.3, 2.0, 2.6, 3.2, 4.0]), ("ss", 1.71, 105, [0.9, 1.3, 1.7, 2.1, 2.6])]
 WN = [0.42, 0.65, 0.84]

@@ -31,7 +31,34 @@ Every figure below is from the schematic (junction areas and estimated wire load
 at tt_025C_1v80 unless the row says otherwise, and names the bench that made it. No figure comes
 from the model or an extracted layout yet.
 
-RESULTS_TABLE
+| row of the specification | figure | limit | worst value, where | run |
+|---|---|---|---|---|
+| range_low | ring.f_min_mhz | at most 400 MHz | 347.4 MHz, ff_n40C_1v89 at -40 C | ring bench, `make test` |
+| range_high | ring.f_max_mhz | at least 750 MHz | 854.9 MHz, ss_105C_1v71 at -40 C | ring bench, `make test` |
+| band_overlap | ring.overlap_pct | at least 15% | 35.7%, ss_105C_1v71 at -40 C | ring bench, `make test` |
+| duty | buffer.duty_pct | 45 to 55% | 49.87 to 50.95% over the corners | buffer bench, `make test` |
+| duty_mismatch | buffer.duty_pct | 45 to 55% in each sample | 45.15 to 54.73% over 20 samples at tt | buffer bench, `make test` |
+| lock_tt_phase, lock_phase | loop.phase_error_ui | at most 0.1 UI | LOOP_PHASE | loop bench, `make test` |
+| lock_tt_freq, lock_freq | loop.freq_error_ppm | at most 100 ppm | LOOP_FREQ | loop bench, `make test` |
+| leg_off_falling | loop.leg_falling_pct | at most 5% | LOOP_LEG | loop bench, `make test` |
+| power | loop.power_mw | at most 14 mW at tt | LOOP_POWER | loop bench, `make test` |
+| bandwidth, phase_margin, jitter, fom, ref_spur, relock, model_agreement | model.* | | not measured, the model is not built | none |
+| logic_bench, logic_cases, flow_setup, flow_hold, flow_routed | logic.*, flow.* | | not measured, the logic is not built | none |
+
+The block benches below have no row of their own. Their figures come from `signoff sim
+signoff/lynpll.toml div pfd cp cp_lock bias` at the three corners, run by hand on the schematic.
+
+| block | figure | value over tt, ss, ff |
+|---|---|---|
+| lynpll_div | division at 1.3 GHz and 250 MHz, N = 8 and 15 | exact at every corner; 0.16 to 0.19 mW at 750 MHz |
+| lynpll_pfd | up and dn overlap | 229 to 360 ps (with the pump's earlier w = 2 switch load) |
+| lynpll_cp | Icp at code 6, up and dn | 35.8 to 46.0 uA; 3.4 to 4.3% mismatch; 2.2 to 2.6% over the window |
+| lynpll_cp | preset settling, vbot to vtop | 107 to 156 ns |
+| lynpll_cp | static phase offset at zero error (cp_lock) | within 15.4 ps at code 1, within 25.5 ps at code 15 |
+| lynpll_bias | ib | 4.49 to 5.67 uA; 1.5 to 2.8% over -40 to 105 C at each corner |
+
+Random jitter, phase noise and the oscillator figure of merit are not estimated yet: ngspice's
+devices are silent in transient, and the ISF estimate belongs to the model.
 
 ## Set-up and use
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last line is
@@ -58,6 +85,7 @@ both -40 and 105 C.
 | bench | what it prints |
 |---|---|
 | ring | tuning curves of the eight bands from 0 V to vdd with the window from lynpll_bias, range, overlap, q4 counts, lock band, voltage and gain of each level, control-leg current through falling edges |
+| ring_start | start from en in bands 0, 3 and 7 at both window ends (`started = 1`), run by hand with `--samples 20` |
 | buffer | duty cycle of ph0 driven by the ring at about 400 and 750 MHz, also in 20 mismatch samples |
 | div | division ratios at 400 MHz and 1.3 GHz, q4 ratio, latency from release, power |
 | pfd | up and dn overlap, pulse widths, reset |

@@ -181,3 +181,10 @@ Over the 20 fixed-seed mismatch samples at tt the duty of ph0 spreads from 45.15
 sigma of about 2% against the architecture's 1%. The row is met with 0.15% to spare. The two
 latched stages of the buffer average the ring's crossing, but their own thresholds still differ
 by sample. It stays open.
+
+## Loop run too short at ss
+With the trimmed ring the loop at ss 1.71 V 105 C locked in phase (0.053 UI) but read 108 ppm of
+frequency error over the last 20 reference cycles of a 1.52 us run, against 100 ppm: the phase
+was still creeping back on the loop's slow tail, which the filter zero at 0.4 MHz sets. The loop
+now runs 2.0 us after release, so the window starts about 1.1 us after the error first falls
+within 0.1 UI.
