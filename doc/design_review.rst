@@ -56,7 +56,8 @@ part stands in ``signoff/pending``.
      - medium
      - ``lynpll_pfd`` has a ``rst`` input. Detector reset and divider ``rstb`` are released
        together just after a ref edge.
-     - Loop bench: ``first_up_ns`` and ``vctrl_excursion_mv`` after the release. The divider's
+     - Loop bench: ``first_up_ns`` 2.24 to 2.42 ns and ``vctrl_excursion_mv`` 14 to 23 mV after
+       the release, so the 20 mV bound is missed at tt and ss (pending ``r5_excursion``). The divider's
        first fb edge comes 7 ph0 cycles (about 10 ns at 750 MHz) after ``rstb`` rises, so a
        release just after a ref edge would start the loop 10 ns out with fb leading. The bench
        releases 12.2 ns after a ref edge for its 2 ns step, and the sequencer must do the same

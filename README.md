@@ -38,12 +38,23 @@ from the model or an extracted layout yet.
 | band_overlap | ring.overlap_pct | at least 15% | 35.7%, ss_105C_1v71 at -40 C | ring bench, `make test` |
 | duty | buffer.duty_pct | 45 to 55% | 49.87 to 50.95% over the corners | buffer bench, `make test` |
 | duty_mismatch | buffer.duty_pct | 45 to 55% in each sample | 45.15 to 54.73% over 20 samples at tt | buffer bench, `make test` |
-| lock_tt_phase, lock_phase | loop.phase_error_ui | at most 0.1 UI | LOOP_PHASE | loop bench, `make test` |
-| lock_tt_freq, lock_freq | loop.freq_error_ppm | at most 100 ppm | LOOP_FREQ | loop bench, `make test` |
-| leg_off_falling | loop.leg_falling_pct | at most 5% | LOOP_LEG | loop bench, `make test` |
-| power | loop.power_mw | at most 14 mW at tt | LOOP_POWER | loop bench, `make test` |
+| lock_tt_phase, lock_phase | loop.phase_error_ui | at most 0.1 UI | 0.0113 UI tt, 0.0157 UI ss, 0.0111 UI ff | loop bench, `make test` |
+| lock_tt_freq, lock_freq | loop.freq_error_ppm | at most 100 ppm | 39.8 ppm tt, 5.8 ppm ss, 3.2 ppm ff | loop bench, `make test` |
+| leg_off_falling | loop.leg_falling_pct | at most 5% | 2.25% tt, 1.64% ss, 1.87% ff | loop bench, `make test` |
+| power | loop.power_mw | at most 14 mW at tt | 4.20 mW at tt (3.73 ss, 4.83 ff) | loop bench, `make test` |
 | bandwidth, phase_margin, jitter, fom, ref_spur, relock, model_agreement | model.* | | not measured, the model is not built | none |
 | logic_bench, logic_cases, flow_setup, flow_hold, flow_routed | logic.*, flow.* | | not measured, the logic is not built | none |
+
+The `make test` figures are those of the clean-clone run of `.ci/run` on this design (23.9 min
+on 8 cores; the loop bench took 16.2 min at tt, 15.8 min at ss and 20.5 min at ff). At 750 MHz
+the loop picked band 4 at tt, 6 at ss and 1 at ff, with gains of -416, -314 and -634 MHz/V and
+pump codes 2, 3 and 0. After release the first up pulse lasted 2.24 to 2.42 ns and vctrl moved by
+14 to 23 mV in the first reference cycle. The phase error stayed within 0.1 UI from 0.71 us (tt),
+0.83 us (ss) and 0.89 us (ff) after release.
+
+![Lock from a 2 ns phase step at tt](doc/img/loop_lock.png)
+
+![A control leg's current through its output edges at tt](doc/img/loop_leg.png)
 
 The block benches below have no row of their own. Their figures come from `signoff sim
 signoff/lynpll.toml div pfd cp cp_lock bias` at the three corners, run by hand on the schematic.
