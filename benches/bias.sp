@@ -4,7 +4,7 @@
 vsup vdd 0 pwl(0 0 100n {vdd})
 ven enx 0 pwl(0 0 100n {vdd} 3u {vdd} 3.05u 0 4u 0 4.05u {vdd})
 Ren enx en 300
-xdut en ibx vband vbot vmid vtop vdd 0 lynpll_bias
+xdut en ibx vband vbot vmid vtop vdd vdd 0 lynpll_bias
 
 * pump's unit current mirror input
 vib ibx ib 0
@@ -31,7 +31,7 @@ XMg4 vdd g4 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.7 nf=8 ad=6.96 as=8.7 p
 
 * second copy on a slow 20 us ramp, for start-up only
 vslow vdds 0 pwl(0 0 20u {vdd})
-xslow vdds ibs vbands vbots vmids vtops vdds 0 lynpll_bias
+xslow vdds ibs vbands vbots vmids vtops vdds vdds 0 lynpll_bias
 vibs ibs ibl 0
 XMloads ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

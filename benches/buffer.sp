@@ -9,7 +9,7 @@ vss vss 0 0
 * bias the ring, with the pump's mirror as the load on ib
 ven_bias enbx 0 {vdd}
 renb enbx en_bias 300
-xbias en_bias ib vband vbot vmid vtop vdd vss lynpll_bias
+xbias en_bias ib vband vbot vmid vtop vdd vddr vss lynpll_bias
 XMib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold en high from the start

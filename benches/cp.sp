@@ -36,10 +36,10 @@ Vclk clks 0 pulse(0 {vdd} 1320n 80p 80p 9.92n 20n)
 Rclk clks clkr 200
 xdref clkr ref vd 0 bench_drv
 xdfb clkr fb vd 0 bench_drv
-xbiasa en iba vbanda vbota vmida vtopa vd 0 lynpll_bias
+xbiasa en iba vbanda vbota vmida vtopa vd vd 0 lynpll_bias
 xpfd ref fb preset up upb dn dnb va 0 lynpll_pfd
 xcpa up upb dn dnb i0 i1 i2 i3 preset psel0 psel1 vbota vmida vtopa iba vctrl vc1 va 0 lynpll_cp
-xlfa vctrl vc1 0 lynpll_lf
+xlfa vctrl vc1 va 0 lynpll_lf
 
 * pump B: output held by a slow ramp, up from 420 to 980 ns, dn from 1020 to 1580 ns
 Vup ups 0 pwl(0 0 400n 0 400.08n {vdd} 1000n {vdd} 1000.08n 0)
@@ -51,7 +51,7 @@ xdupb upbs upbr vd 0 bench_drv
 xddn dns dnr vd 0 bench_drv
 xddnb dnbs dnbr vd 0 bench_drv
 Vforce vforce 0 pwl(0 0.4 420n 0.4 980n 1.2 1020n 1.2 1580n 0.4)
-xbiasb en ibb vbandb vbotb vmidb vtopb vd 0 lynpll_bias
+xbiasb en ibb vbandb vbotb vmidb vtopb vd vd 0 lynpll_bias
 xcpb upr upbr dnr dnbr i0 i1 i2 i3 0 0 0 vbotb vmidb vtopb ibb vforce vc1b vb 0 lynpll_cp
 * filter capacitor on vc1 only, since the ramp source would carry the filter's current
 XCb vc1b 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65

@@ -39,14 +39,14 @@ xdref refr ref vd 0 bench_drv
 xdfb fbr fb vd 0 bench_drv
 
 * connect bias, detector, pump and filter as in lynpll_top
-xbias vd ib vband vbot vmid vtop vdd 0 lynpll_bias
+xbias vd ib vband vbot vmid vtop vdd vdd 0 lynpll_bias
 xpfd ref fb rst up upb dn dnb vdd 0 lynpll_pfd
 xcp up upb dn dnb i0 i1 i2 i3 preset psel0 psel1 vbot vmid vtop ib vctrl vc1 vdd 0 lynpll_cp
-xlf vctrl vc1 0 lynpll_lf
+xlf vctrl vc1 vdd 0 lynpll_lf
 
 * calibrate the filter's capacitance at this corner on a known current
 Ical 0 vcal 1u
-xlfcal vcal vcal1 0 lynpll_lf
+xlfcal vcal vcal1 vdd 0 lynpll_lf
 
 .ic v(vctrl)={vstart} v(vc1)={vstart} v(vcal)={vstart} v(vcal1)={vstart}
 

@@ -16,7 +16,7 @@ Rb2 b2_drive b2 300
 
 * bias and window levels
 Ven_bias en_bias 0 {vdd}
-Xbias en_bias ib vband vbot vmid vtop vdd 0 lynpll_bias
+Xbias en_bias ib vband vbot vmid vtop vdd vddr 0 lynpll_bias
 XMib ib ib 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * control voltage

@@ -1,5 +1,5 @@
 * lynpll_bias
-.subckt lynpll_bias en ib vband vbot vmid vtop vdd vss
+.subckt lynpll_bias en ib vband vbot vmid vtop vdd vddr vss
 
 * enable
 XMenp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ inverter, twice the NMOS
@@ -36,7 +36,7 @@ XMnd nd nd vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 
 XMs vtop nd vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74 $ four times the copy, 20 uA
 
 * window levels
-XMr a a vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.7 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ ring control device type and L, 0.2 uA/um puts VSG near |Vt|
+XMr a a vddr vddr sky130_fd_pr__pfet_01v8_lvt w=120 l=0.7 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1 $ ring control device type and L, 0.2 uA/um puts VSG near |Vt|
 XR2 a vtop vss sky130_fd_pr__res_high_po w=0.35 l=9.9 $ 0.25 V at 23 uA
 XRm1 vtop vmid vss sky130_fd_pr__res_high_po w=0.35 l=161.5 $ 2 uA from vtop to vbot
 XRm2 vmid vbot vss sky130_fd_pr__res_high_po w=0.35 l=161.5 $ matches XRm1

@@ -3,12 +3,12 @@
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb q4 up dn vctrl vdd vddr vss
 
 * bias and window levels
-xbias en_bias ib vband vbot vmid vtop vdd vss lynpll_bias
+xbias en_bias ib vband vbot vmid vtop vdd vddr vss lynpll_bias
 
 * detector, pump and filter
 xpfd ref fb rst up upb dn dnb vdd vss lynpll_pfd
 xcp up upb dn dnb i0 i1 i2 i3 preset psel0 psel1 vbot vmid vtop ib vctrl vc1 vdd vss lynpll_cp
-xlf vctrl vc1 vss lynpll_lf
+xlf vctrl vc1 vddr vss lynpll_lf
 
 * oscillator
 xring en_ring vctrl vband b0 b1 b2 r0 r1 r2 r3 r4 r5 r6 r7 vddr vss lynpll_ring

@@ -66,7 +66,7 @@ def deck(size, corner, temp, points, check_legs):
     text += f".include {ROOT}/circuits/lynpll_bias.sp\n.include {ROOT}/circuits/lynpll_obuf.sp\n"
     text += cell(size)
     text += f"Vddr vddr 0 {supply}\nVen_bias en_bias 0 {supply}\n"
-    text += "Xbias en_bias ib vband vbot vmid vtop vddr 0 lynpll_bias\n"
+    text += "Xbias en_bias ib vband vbot vmid vtop vddr vddr 0 lynpll_bias\n"
     text += "XMload ib ib 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58\n"
     text += f"Ven en_drive 0 pulse(0 {supply} 0.3n 80p 80p 1 2)\nRen en_drive en 300\n"
     text += f"Venb enb_drive 0 pulse({supply} 0 0.3n 80p 80p 1 2)\nRenb enb_drive enb 300\n"

@@ -2,7 +2,8 @@
 
 import pytest
 
-from model.characterise import bits, pump_code
+from model.bench import bits
+from model.loopbench import pump_code
 
 
 @pytest.mark.parametrize("kvco, code", [(-200e6, 6), (-560e6, 1), (-76.5e6, 15), (-2e9, 0)])

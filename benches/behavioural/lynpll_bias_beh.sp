@@ -19,6 +19,6 @@ Bib vdd ib i = v(on,vss)*iref
 Cen en vss 2f
 .ends lynpll_bias_beh
 
-.subckt lynpll_bias en ib vband vbot vmid vtop vdd vss
+.subckt lynpll_bias en ib vband vbot vmid vtop vdd vddr vss
 xbeh en ib vband vbot vmid vtop vdd vss lynpll_bias_beh
 .ends lynpll_bias

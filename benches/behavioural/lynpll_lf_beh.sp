@@ -5,6 +5,6 @@ C1 vc1 vss 25p
 C2 vctrl vss 1.6p
 .ends lynpll_lf_beh
 
-.subckt lynpll_lf vctrl vc1 vss
-xbeh vctrl vc1 vss lynpll_lf_beh
+.subckt lynpll_lf vctrl vc1 vddr vss
+xbeh vctrl vc1 vddr lynpll_lf_beh
 .ends lynpll_lf

@@ -1,0 +1,69 @@
+"""Shared parts of the command benches"""
+
+import os
+import time
+from pathlib import Path
+
+from model import ngspice
+
+ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = ["lynpll_ring", "lynpll_obuf", "lynpll_div", "lynpll_pfd", "lynpll_cp", "lynpll_lf", "lynpll_bias"]
+BEHAVIOURAL = ROOT / "benches" / "behavioural"
+TOP = ROOT / "circuits" / "lynpll_top.sp"
+
+
+class Corner:
+    """The corner that the sign-off tool sets, and the run folder."""
+
+    def __init__(self):
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+                   if not os.environ.get(name)]
+        if missing:
+            raise SystemExit(f"error: {', '.join(missing)} not set; run this through signoff")
+        self.header = Path(os.environ["SIGNOFF_HEADER"]).resolve()
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"]).resolve()
+        self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
+        self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.name = os.environ.get("SIGNOFF_CORNER", "unnamed")
+
+
+def note(name, text):
+    print(f"{name}: {text}", flush=True)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def includes(corner, behavioural):
+    """Lines that load the corner, the blocks and the top level.
+
+    ngspice keeps the first definition of a subcircuit, so stand-ins placed ahead of the
+    netlist replace the transistor blocks of the same name.
+    """
+    lines = [f'.include "{corner.header}"']
+    lines += [f'.include "{BEHAVIOURAL / (block + "_beh.sp")}"' for block in behavioural]
+    lines += [f'.include "{corner.netlist}"', f'.include "{TOP}"']
+
+    # KLU and device bypass halve the run time. Bypass moved the ring's frequency by 0.015%.
+    lines.append(".option klu bypass=1")
+    return "\n".join(lines)
+
+
+def xspice(behavioural):
+    """ngspice drops trtol to 1 for the whole circuit once an XSPICE gate is in it, which
+    slows a mixed run several times over. Restore the default for the stand-ins' gates."""
+    return ["set xtrtol=7"] if {"lynpll_div", "lynpll_pfd"} & set(behavioural) else []
+
+
+def bits(value, count):
+    return [(value >> index) & 1 for index in range(count)]
+
+
+def simulate(corner, name, text, timeout_s):
+    deck = corner.folder / f"{name}.sp"
+    deck.write_text(text)
+    started = time.time()
+    log = ngspice.run(deck, corner.folder / f"{name}.log", timeout_s)
+    note(name, f"ran in {time.time() - started:.0f} s")
+    return log
