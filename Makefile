@@ -7,7 +7,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOP_RUN := build/signoff/lynpll.sim.loop/spec/loop/$(CORNER)
 
-.PHONY: all setup loop plots test pytest signoff bench bringup clean
+.PHONY: all setup loop plots test pytest signoff bench bringup crossings clean
 
 all: loop
 
@@ -30,6 +30,10 @@ bench:
 # Close the loop on the behavioural stand-ins
 bringup:
 	cd benches && ngspice -b loop_behavioural.sp
+
+# Run each block's bench once at the crossings, outside CI, and record it in doc/crossings.md
+crossings: setup
+	$(PYTHON) model/crossings.py --jobs 8
 
 pytest:
 	$(PYTHON) -m pytest -q tests
