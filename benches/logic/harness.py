@@ -1,0 +1,301 @@
+"""lynpll_ctrl closed around the time-domain loop"""
+
+import dataclasses
+import random
+import sys
+from pathlib import Path
+
+from cocotb.simtime import get_sim_time
+from cocotb.triggers import ReadOnly, RisingEdge, Timer
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+
+from model.timeloop import T_REF, VBOT, VMID, VTOP, Controls, TimeLoop, lock_time  # noqa: E402
+
+PS = 1e-12
+T_REF_PS = 20000
+FIRST_REF_PS = 10000
+
+# The loop takes the logic's outputs 200 ps after each ref edge, a register's clock to
+# output, so the detector never sees the ref edge on which its reset lets go.
+DELAY_PS = 200
+PLAN_SIZES = {"fb": 40, "q4": 40, "inwin": 4}
+PRESET_SELECT = {0: VBOT, 1: VMID, 2: VTOP, 3: VMID}
+PROBE = (("en_bias", 1), ("en_ring", 1), ("band", 3), ("p", 3), ("icp", 4), ("preset", 1), ("psel", 2),
+         ("pfd_rst", 1), ("rstb", 1), ("lock", 1), ("cal_done", 1), ("cal_fail", 1), ("rdata", 8),
+         ("count_state", 2), ("last_count", 10))
+
+CTRL, LEVEL, STATUS, LOOP, TABLE_INDEX, TABLE_CODE = 0, 1, 2, 3, 4, 5
+COUNT_LOW, COUNT_HIGH, REACH_INDEX, REACH_LOW, REACH_HIGH = 6, 7, 8, 9, 10
+COUNT_STATE = 2
+
+
+class BenchError(AssertionError):
+    """A rule of the logic that the bench saw broken."""
+
+
+def scaled_params(params, scale):
+    """The same blocks with every band's frequency scaled."""
+    return dataclasses.replace(params, ring_freq=params.ring_freq * scale)
+
+
+class SyntheticFb:
+    """fb at a ratio of the reference, offset from its edges, with Gaussian jitter.
+
+    It starts with a fall half a period before its first rise, so that it takes over
+    from the loop's own fb without losing an edge.
+    """
+
+    def __init__(self, start, offset=0.0, jitter=0.0, ratio=1.0, seed=1):
+        self.random = random.Random(seed)
+        self.start = start + offset
+        self.jitter = jitter
+        self.ratio = ratio
+        self.period = T_REF / ratio
+        self.index = 0
+        self.queue = [(self.start - 0.5 * self.period, 0)]
+
+    def edges(self, t_from, t_to):
+        """Edges in [t_from, t_to); the rises in that span are the second list."""
+        found = []
+        while True:
+            if not self.queue:
+                rise = self.start + self.index * self.period
+                rise += self.random.gauss(0.0, self.jitter) if self.jitter else 0.0
+                self.index += 1
+                self.queue = [(rise, 1), (rise + 0.5 * self.period, 0)]
+            if self.queue[0][0] >= t_to:
+                return found, [time for time, level in found if level]
+            edge = self.queue.pop(0)
+            if edge[0] >= t_from:
+                found.append(edge)
+
+
+class ClosedLoop:
+    """One reference cycle at a time: read the logic, step the loop, play its edges."""
+
+    def __init__(self, dut, params, seed=1, q4_phase=None, log=None):
+        self.dut = dut
+        self.params = params
+        self.random = random.Random(seed)
+        phase = self.random.random() if q4_phase is None else q4_phase
+        held = Controls(en_ring=False, rstb=False, pfd_rst=True, preset=True)
+        self.model = TimeLoop(params, held, vctrl=params.vmid, t=get_sim_time("ps") * PS,
+                              t_ref0=FIRST_REF_PS * PS, q4_phase=phase)
+        self.base = None
+        self.log = log or dut._log
+        self.probe = dut.probe
+        self.plans = {name: (getattr(dut, f"{name}_plan"), getattr(dut, f"{name}_size")) for name in PLAN_SIZES}
+        self.index = 0
+        self.history = []
+        self.edges = []
+        self.windows = []
+        self.bus = []
+        self.reads = []
+        self.carry = {"fb": [], "q4": [], "inwin": []}
+        self.go = 0
+        self.force_inwin = {}
+        self.fb_source = None
+        self.previous = None
+        self.count_start = None
+
+    # ---- set-up ----
+
+    async def reset(self, cycles=4):
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.we.value = 0
+        dut.addr.value = 0
+        dut.wdata.value = 0
+        for _ in range(cycles):
+            await self.cycle()
+        dut.rst_n.value = 1
+
+    # ---- bus ----
+
+    def write(self, address, value):
+        self.bus.append(("write", address, value))
+
+    def read(self, address):
+        self.bus.append(("read", address, None))
+
+    async def read_now(self, address):
+        self.read(address)
+        while self.bus:
+            await self.cycle()
+        await self.cycle()
+        return self.reads[-1][1]
+
+    # ---- one cycle ----
+
+    def outputs(self):
+        """The logic's outputs, each of which must be 0 or 1 in every bit."""
+        probe = self.probe.value
+        if not probe.is_resolvable:
+            raise BenchError(f"an output is unknown or floating at cycle {self.index}: {probe}")
+        word = int(probe)
+        values = {}
+        for name, width in PROBE:
+            values[name] = word & ((1 << width) - 1)
+            word >>= width
+        return values
+
+    def controls(self, out):
+        return Controls(
+            en_ring=bool(out["en_ring"]), band=out["band"], p=out["p"], code=out["icp"],
+            preset=bool(out["preset"] and out["en_bias"]), psel=PRESET_SELECT[out["psel"]],
+            pfd_rst=bool(out["pfd_rst"]), rstb=bool(out["rstb"]),
+        )
+
+    def check(self, out):
+        """Rules of the releases and of the divider, each reference edge."""
+        before = self.previous
+        if before is None:
+            return
+        if before["pfd_rst"] and not out["pfd_rst"]:
+            if before["rstb"] or not out["rstb"] or not before["preset"] or out["preset"]:
+                raise BenchError(f"cycle {self.index}: detector reset let go without rstb and preset on the same edge")
+        if out["p"] != before["p"] and (before["rstb"] or out["rstb"]):
+            raise BenchError(f"cycle {self.index}: p moved from {before['p']} to {out['p']} with rstb high")
+        if out["en_ring"] and not out["en_bias"]:
+            raise BenchError(f"cycle {self.index}: ring enabled without the bias")
+
+    def watch_counts(self, out):
+        """Take each q4 count window of the band calibration with the model's own fvco/4."""
+        state = out["count_state"]
+        if state == COUNT_STATE and self.count_start is None:
+            self.count_start = self.index
+        if state != COUNT_STATE and self.count_start is not None:
+            start, end = self.count_start, self.index
+            self.count_start = None
+
+            # the synchroniser makes a window hold the q4 edges of three cycles before its ends
+            first, last = start - 3, end - 3
+            phases = {record["index"]: record["ring_cycles"] for record in self.history[first:last + 1]}
+            if first not in phases or last not in phases:
+                raise BenchError(f"count window {start}..{end} has no model phase")
+            rows = self.history[first:last + 1]
+            held = all(row["rstb"] and row["p"] == 0 and row["preset"] and row["pfd_rst"] for row in rows[:-1])
+            self.windows.append({
+                "start": start, "end": end, "cycles": end - start,
+                "count": out["last_count"],
+                "expected": (phases[last] - phases[first]) / 4,
+                "band": rows[0]["band"], "psel": rows[0]["psel"], "held": held,
+            })
+
+    async def cycle(self):
+        dut = self.dut
+        await RisingEdge(dut.ref_clk)
+        await ReadOnly()
+        now = get_sim_time("ps")
+        if self.base is None:
+            self.base = round((now - FIRST_REF_PS) / T_REF_PS)
+        out = self.outputs() if dut.rst_n.value == 1 else {}
+        if out:
+            self.check(out)
+        record = dict(out, index=self.index, t=now * PS, ring_cycles=None, phase_error=None)
+        if self.reads and self.reads[-1][1] is None:
+            self.reads[-1] = (self.reads[-1][0], out.get("rdata"))
+        self.history.append(record)
+        if out:
+            self.watch_counts(out)
+            self.previous = out
+        await Timer(DELAY_PS, "ps")
+
+        # drive the bus for the edge to come
+        dut.we.value = 0
+        if self.bus:
+            kind, address, value = self.bus.pop(0)
+            dut.addr.value = address
+            if kind == "write":
+                dut.wdata.value = value
+                dut.we.value = 1
+            else:
+                self.reads.append((address, None))
+
+        # step the loop over this cycle
+        t_start = (now + DELAY_PS) * PS
+        if self.index == 0:
+            self.model.advance(t_start)
+            for name in self.carry:
+                self.carry[name] = []
+        if out:
+            self.model.set_controls(self.controls(out))
+        span = self.model.advance(t_start + T_REF)
+        self.edges += span.edges
+        for edge in span.edges:
+            for row in reversed(self.history):
+                if abs(row["t"] - edge.t_ref) < 1e-12:
+                    row["ring_cycles"] = edge.ring_cycles
+                    row["phase_error"] = edge.phase_error
+                    break
+
+        fb = span.fb
+        inwin = span.inwin
+        if self.fb_source is not None:
+            fb, inwin = self.synthetic(t_start)
+        if self.index in self.force_inwin:
+            inwin = [(time, self.force_inwin[self.index]) for time, _ in inwin]
+        self.load({"fb": fb, "q4": span.q4, "inwin": inwin}, t_start)
+        self.index += 1
+
+    def synthetic(self, t_start):
+        """fb edges of the synthetic source in this cycle, and the window flag they give."""
+        t_end = t_start + T_REF
+        edges, rises = self.fb_source.edges(t_start, t_end)
+        t_ref = t_start - DELAY_PS * PS + T_REF
+        near = [abs(rise - t_ref) for rise in rises]
+        inwin = int(bool(near) and min(near) < self.params.lockwin_s)
+        return edges, [(t_ref + 0.5 * T_REF, inwin)]
+
+    def load(self, spans, t_start):
+        """Write each signal's edges as offsets from now and start the players."""
+        dut = self.dut
+        for name, edges in spans.items():
+            plan = list(self.carry[name])
+            self.carry[name] = []
+            for time, level in edges:
+                offset = round((time - t_start) / PS)
+                if offset >= T_REF_PS:
+                    self.carry[name].append((offset - T_REF_PS, level))
+                else:
+                    plan.append((max(offset, 0), level))
+            plan.sort()
+            if len(plan) > PLAN_SIZES[name]:
+                raise BenchError(f"{len(plan)} {name} edges in one cycle, room for {PLAN_SIZES[name]}")
+            word = 0
+            for slot, (offset, level) in enumerate(plan):
+                word |= (offset | (level << 31)) << (32 * slot)
+            plan_signal, size_signal = self.plans[name]
+            plan_signal.value = word
+            size_signal.value = len(plan)
+        self.go ^= 1
+        dut.go.value = self.go
+
+    # ---- runs ----
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await self.cycle()
+
+    async def until(self, condition, limit, what):
+        """Run until condition(outputs) holds; fail after limit cycles."""
+        for _ in range(limit):
+            await self.cycle()
+            if self.previous and condition(self.previous):
+                return self.index
+        raise BenchError(f"{what} not reached within {limit} cycles")
+
+    async def power_up(self, level, limit=4000):
+        self.write(LEVEL, level)
+        self.write(CTRL, 1)
+        await self.until(lambda out: out["lock"] or out["cal_fail"], limit, "lock or cal_fail after power-up")
+        return self.previous
+
+    def model_lock_time(self, since):
+        """When the model entered lock for good among the edges after a time."""
+        return lock_time([edge for edge in self.edges if edge.t_ref >= since])
+
+    def edge_time(self, index):
+        """Time of a reference edge by its index, past or to come."""
+        return (FIRST_REF_PS + (self.base + index) * T_REF_PS) * PS

@@ -1,0 +1,265 @@
+// Band calibration and selection
+
+module lynpll_bandcal #(
+    parameter int WIDTH = 10,
+    parameter int CAL_SETTLE = 12,
+    parameter int CHANGE_SETTLE = 7
+) (
+    input  logic             ref_clk,
+    input  logic             rst_n,
+    input  logic             cal_start,
+    input  logic             change_start,
+    input  logic             recover_start,
+    input  logic             abort,
+    input  logic [2:0]       level,
+    input  logic             div_free,
+    input  logic [WIDTH-1:0] q4_count,
+    input  logic [4:0]       reach_index,
+    output logic [2:0]       band,
+    output logic [1:0]       psel,
+    output logic             div_run,
+    output logic             busy,
+    output logic             done,
+    output logic             fail,
+    output logic [WIDTH-1:0] last_count,
+    output logic [WIDTH-1:0] reach_read
+);
+
+  localparam logic [1:0] Vbot = 2'd0;
+  localparam logic [1:0] Vmid = 2'd1;
+  localparam logic [1:0] Vtop = 2'd2;
+  localparam int LongWindow = 64;
+  localparam int ShortWindow = 24;
+
+  typedef enum logic [1:0] {
+    Idle,
+    Settle,
+    Count,
+    Choose
+  } state_t;
+
+  typedef enum logic [1:0] {
+    Calibrate,
+    Change,
+    Recover
+  } operation_t;
+
+  state_t           state;
+  operation_t       operation;
+  logic [3:0]       settle;
+  logic [1:0]       free_age;
+  logic [5:0]       timer;
+  logic [WIDTH-1:0] start;
+  logic [WIDTH-1:0] counted;
+  logic             confirmed_once;
+
+  // Keep each band's q4 counts over 64 cycles at vtop, vmid and vbot. The vmid count lets a
+  // confirming count at vmid correct the band without the bow of the curve between its ends.
+  logic [WIDTH-1:0] reach_low  [0:7];
+  logic [WIDTH-1:0] reach_mid  [0:7];
+  logic [WIDTH-1:0] reach_high [0:7];
+
+  // target count of a level, 16 N
+  logic [WIDTH:0] target;
+  assign target = (WIDTH + 1)'(16 * (8 + level));
+
+  // band with the most margin, the lower band on a tie
+  logic signed [WIDTH+1:0] above  [0:7];
+  logic signed [WIDTH+1:0] below  [0:7];
+  logic signed [WIDTH+1:0] margin [0:7];
+  logic        [2:0]       best;
+  logic signed [WIDTH+1:0] best_margin;
+
+  always_comb begin
+    for (int b = 0; b < 8; b++) begin
+      above[b]  = $signed({2'b00, reach_high[b]}) - $signed({1'b0, target});
+      below[b]  = $signed({1'b0, target}) - $signed({2'b00, reach_low[b]});
+      margin[b] = (above[b] < below[b]) ? above[b] : below[b];
+    end
+    best = 3'd0;
+    best_margin = margin[0];
+    for (int b = 1; b < 8; b++) begin
+      if (margin[b] > best_margin) begin
+        best = 3'(b);
+        best_margin = margin[b];
+      end
+    end
+  end
+
+  // a 24-cycle count scaled to 64 cycles, 683/256 standing for 8/3
+  logic [WIDTH+9:0]        scaled_wide;
+  logic [WIDTH-1:0]        scaled;
+  logic signed [WIDTH+1:0] shift;
+  logic [WIDTH-1:0]        shifted_low;
+  logic [WIDTH-1:0]        shifted_high;
+
+  assign scaled_wide = counted * 10'd683 + 20'd128;
+  assign scaled = (scaled_wide[WIDTH+9:8] > (WIDTH + 2)'({WIDTH{1'b1}})) ? '1 : scaled_wide[WIDTH+7:8];
+  assign shift = $signed({2'b00, scaled}) - $signed({2'b00, reach_mid[band]});
+
+  function automatic logic [WIDTH-1:0] moved(input logic [WIDTH-1:0] value,
+                                             input logic signed [WIDTH+1:0] by);
+    logic signed [WIDTH+2:0] sum;
+    sum = $signed({3'b000, value}) + by;
+    if (sum < 0) return '0;
+    if (sum > $signed({3'b000, {WIDTH{1'b1}}})) return '1;
+    return sum[WIDTH-1:0];
+  endfunction
+
+  assign shifted_low = moved(reach_low[band], shift);
+  assign shifted_high = moved(reach_high[band], shift);
+
+  // count over the window, whose settle time includes the synchroniser's three cycles
+  assign counted = q4_count - start;
+  assign busy = state != Idle;
+  assign reach_read = (reach_index[1:0] == 2'd0) ? reach_high[reach_index[4:2]] :
+                      (reach_index[1:0] == 2'd1) ? reach_mid[reach_index[4:2]] :
+                      (reach_index[1:0] == 2'd2) ? reach_low[reach_index[4:2]] : '0;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state          <= Idle;
+      operation      <= Calibrate;
+      band           <= 3'd0;
+      psel           <= Vmid;
+      div_run        <= 1'b0;
+      done           <= 1'b0;
+      fail           <= 1'b0;
+      settle         <= '0;
+      free_age       <= '0;
+      timer          <= '0;
+      start          <= '0;
+      last_count     <= '0;
+      confirmed_once <= 1'b0;
+      for (int b = 0; b < 8; b++) begin
+        reach_low[b]  <= '0;
+        reach_mid[b]  <= '0;
+        reach_high[b] <= '0;
+      end
+    end else begin
+      done <= 1'b0;
+      fail <= 1'b0;
+      free_age <= !div_free ? 2'd0 : (free_age == 2'd3) ? free_age : free_age + 1'b1;
+
+      if (abort) begin
+        state   <= Idle;
+        div_run <= 1'b0;
+        psel    <= Vmid;
+      end else begin
+        case (state)
+          Idle: begin
+            confirmed_once <= 1'b0;
+            if (cal_start) begin
+              operation <= Calibrate;
+              band      <= 3'd0;
+              psel      <= Vbot;
+              div_run   <= 1'b1;
+              settle    <= 4'(CAL_SETTLE);
+              state     <= Settle;
+            end else if (change_start) begin
+              operation <= Change;
+              psel      <= Vmid;
+              if (best_margin < 0) begin
+                done  <= 1'b1;
+                fail  <= 1'b1;
+              end else begin
+                band    <= best;
+                div_run <= 1'b1;
+                settle  <= 4'(CHANGE_SETTLE);
+                state   <= Settle;
+              end
+            end else if (recover_start) begin
+              operation <= Recover;
+              psel      <= Vbot;
+              div_run   <= 1'b1;
+              settle    <= 4'(CAL_SETTLE);
+              state     <= Settle;
+            end
+          end
+
+          // wait for the preset, the divider and the count's latency
+          Settle: begin
+            if (settle != 0) settle <= settle - 1'b1;
+            else if (free_age == 2'd3) begin
+              start <= q4_count;
+              timer <= '0;
+              state <= Count;
+            end
+          end
+
+          // let the divider stop three cycles before the count is read, then store it
+          Count: begin
+            timer <= timer + 1'b1;
+            if (operation == Change && timer == 6'(ShortWindow - 4)) div_run <= 1'b0;
+            if (operation == Recover && psel == Vmid && timer == 6'(LongWindow - 4)) div_run <= 1'b0;
+            if (operation == Change ? timer == 6'(ShortWindow - 1) : timer == 6'(LongWindow - 1)) begin
+              last_count <= counted;
+              state      <= Settle;
+              settle     <= 4'(CAL_SETTLE);
+              if (operation == Change) begin
+                reach_mid[band]  <= scaled;
+                reach_low[band]  <= shifted_low;
+                reach_high[band] <= shifted_high;
+                state            <= Choose;
+              end else begin
+                case (psel)
+                  Vbot: begin
+                    reach_high[band] <= counted;
+                    psel <= Vtop;
+                  end
+                  Vtop: begin
+                    reach_low[band] <= counted;
+                    psel <= Vmid;
+                  end
+                  default: begin
+                    reach_mid[band] <= counted;
+                    if (operation == Recover) state <= Choose;
+                    else if (band == 3'd7) begin
+                      div_run <= 1'b0;
+                      state   <= Idle;
+                      done    <= 1'b1;
+                    end else begin
+                      band <= band + 1'b1;
+                      psel <= Vbot;
+                    end
+                  end
+                endcase
+              end
+            end
+          end
+
+          // after a confirming count: select again, and count once more if the band moved
+          // after a loss: keep the band unless the level lies outside it, then step towards it
+          Choose: begin
+            state <= Idle;
+            done  <= 1'b1;
+            if (operation == Change) begin
+              if (best_margin < 0) begin
+                fail <= 1'b1;
+                div_run <= 1'b0;
+              end else if (best != band && !confirmed_once) begin
+                band           <= best;
+                confirmed_once <= 1'b1;
+                div_run        <= 1'b1;
+                settle         <= 4'(CHANGE_SETTLE);
+                state          <= Settle;
+                done           <= 1'b0;
+              end else begin
+                band <= best;
+              end
+            end else if ({1'b0, reach_high[band]} < target) begin
+              if (band == 3'd7) fail <= 1'b1;
+              else band <= band + 1'b1;
+            end else if ({1'b0, reach_low[band]} > target) begin
+              if (band == 3'd0) fail <= 1'b1;
+              else band <= band - 1'b1;
+            end
+          end
+
+          default: state <= Idle;
+        endcase
+      end
+    end
+  end
+
+endmodule

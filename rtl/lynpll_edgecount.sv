@@ -1,0 +1,51 @@
+// Edge count across clock domains
+
+module lynpll_edgecount #(
+    parameter int WIDTH = 10
+) (
+    input  logic             clk,
+    input  logic             ref_clk,
+    input  logic             rst_n,
+    output logic [WIDTH-1:0] count
+);
+
+  logic [WIDTH-1:0] binary;
+  logic [WIDTH-1:0] next;
+  logic [WIDTH-1:0] gray;
+  logic [WIDTH-1:0] meta;
+  logic [WIDTH-1:0] sync;
+  logic [WIDTH-1:0] decoded;
+
+  // count in the counted clock's own domain, one Gray bit changing an edge
+  assign next = binary + 1'b1;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      binary <= '0;
+      gray   <= '0;
+    end else begin
+      binary <= next;
+      gray   <= next ^ (next >> 1);
+    end
+  end
+
+  // bring the Gray count into the ref domain
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      meta  <= '0;
+      sync  <= '0;
+      count <= '0;
+    end else begin
+      meta  <= gray;
+      sync  <= meta;
+      count <= decoded;
+    end
+  end
+
+  // decode to binary
+  always_comb begin
+    decoded[WIDTH-1] = sync[WIDTH-1];
+    for (int i = WIDTH - 2; i >= 0; i--) decoded[i] = decoded[i+1] ^ sync[i];
+  end
+
+endmodule

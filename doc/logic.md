@@ -1,31 +1,197 @@
 # Control logic
 
-lynpll_ctrl runs on ref and is not built yet. This page holds the rules that its sequences must
-keep, so that the logic, its bench and the model are written to them. Each rule has a row in
-signoff/pending until the logic and its bench show it.
+lynpll_ctrl is the PLL's control logic, written as synthesisable SystemVerilog in `rtl/`, one
+module a file. It runs on the 50 MHz reference (`ref_clk`). The divider outputs fb and q4 are
+clocks of their own: each is counted in its own domain by `lynpll_edgecount`, and the count crosses
+to the reference domain in Gray code through two flip-flops. Every register has an active-low
+asynchronous reset, and every output is registered.
 
-## Counting q4 during calibration
-q4 is the divider's second 2/3 cell, so it counts only while rstb is high and equals fvco/4 only
-with p = 0. During every count (the power-up reaches of each band and the confirming count at a
-level change) lynpll_seq keeps preset and the detector's reset asserted, releases rstb with p = 0,
-and counts q4. After the count it pulls rstb low, loads the level's p, and then releases rst,
-rstb and preset together just after a ref edge. The logic bench's divider model obeys rstb and p,
-so a count taken with rstb low or with the level's p reads wrong and fails the bench.
+| module | function |
+|---|---|
+| lynpll_ctrl | top level, wires the modules below |
+| lynpll_seq | power-up order, level changes, loop release, failure count, cal_fail |
+| lynpll_bandcal | q4 counts, the stored reach of each band, band choice and the confirming count |
+| lynpll_pump_table | Icp code for each band and level, reset to the default table and writable |
+| lynpll_lockdet | lock and loss of lock from inwin and the fb count |
+| lynpll_regs | register block |
+| lynpll_edgecount | edge counter of fb or q4 with its Gray-code crossing |
 
-## Loss of lock
-After a loss of lock the band in use is measured again. The band is stepped only when the new
-measurement puts the level outside the band's window, and then towards the level. Otherwise the
-loop relocks in the same band. The failure count of a level is cleared once lock is regained, so
-only two failures in a row at one level raise cal_fail.
+## Ports
+| port | direction | function |
+|---|---|---|
+| ref_clk | in | 50 MHz reference, the logic's clock (`ref` is a keyword of SystemVerilog) |
+| rst_n | in | asynchronous reset, active low |
+| fb, q4 | in | divider output and its second 2/3 cell, counted in their own domains |
+| inwin | in | the lock window's flag: the net pump pulse of the last cycle was shorter than τw |
+| addr[3:0], wdata[7:0], we, rdata[7:0] | in, out | register bus, written on the rising edge of ref_clk |
+| en_bias, en_ring | out | bias and ring enables |
+| band[2:0], psel[1:0] | out | ring band and preset level (0 vbot, 1 vmid, 2 vtop) |
+| p[2:0] | out | divider setting, N = 8 + p |
+| icp[3:0] | out | pump code, Icp = 10 µA + 5 µA × code |
+| preset, pfd_rst, rstb | out | filter preset, detector reset, divider reset (active low) |
+| lock, cal_done, cal_fail | out | status, also in STATUS |
 
-## Stale reaches at a level change
-Supply and temperature move the bands after power-up calibration. The confirming count at a level
-change runs for 24 reference cycles, corrects the stored reach of the band from it, and selects
-the band again before the loop is released. The relock figure is also taken with calibration done
-at the opposite supply and temperature to the relock.
+## Registers
+Writes take effect on the rising edge of ref_clk on which `we` is high. Reads are combinational
+from `addr`. Every register reads 0 after reset apart from LOOP and TABLE_CODE, which show the
+default table's code for band 0 and level 0.
+
+| address | name | access | bits |
+|---|---|---|---|
+| 0x0 | CTRL | read, write | [0] enable: power-up when set, everything off when cleared |
+| 0x1 | LEVEL | read, write | [2:0] level, 0 for 400 MHz to 7 for 750 MHz (a write asks for a level change) |
+| 0x2 | STATUS | read | [0] lock, [1] cal_done, [2] cal_fail, [7:4] sequencer state |
+| 0x3 | LOOP | read | [2:0] band in use, [7:4] pump code in use |
+| 0x4 | TABLE_INDEX | read, write | [5:0] pump table entry, 8 × band + level |
+| 0x5 | TABLE_CODE | read, write | [3:0] pump code of the entry at TABLE_INDEX |
+| 0x6 | COUNT_LOW | read | last q4 count [7:0] |
+| 0x7 | COUNT_HIGH | read | [1:0] last q4 count [9:8] |
+| 0x8 | REACH_INDEX | read, write | [4:0] 4 × band + point (0 vbot, 1 vmid, 2 vtop) |
+| 0x9 | REACH_LOW | read | stored 64-cycle count at that band and point [7:0] |
+| 0xA | REACH_HIGH | read | [1:0] stored count [9:8] |
+
+Sequencer states in STATUS are 0 off, 1 bias, 2 ring, 3 calibration, 4 level change,
+5 recovery, 6 release, 7 tracking and 8 failed.
+
+## Power-up
+You write LEVEL, then set CTRL.enable. Edge 0 below is the reference edge on which the enable is
+written, and the cycle counts come from the logic bench.
+
+| edge | event |
+|---|---|
+| 1 | en_bias rises, with the detector reset, divider reset and preset held |
+| 33 | en_ring rises, after 32 cycles for the bias to start (its bench reads 175 ns, levels in 455 ns) |
+| 37 | calibration starts in band 0 at vbot, and rstb rises with p = 0 on edge 38 |
+| 50 + 77 k | count k of 24, 64 cycles each, after 13 cycles of settling: every band at vbot, vtop and vmid |
+| 1886 | cal_done rises and the level change below starts |
+| 1920 | release |
+
+The ring stays stopped until the bias is up, because en low is the only way out of the ring's
+static state. A ring that reaches no level never locks: the level change after calibration ends in
+cal_fail.
+
+## Level change
+A write to LEVEL starts a level change from any state. Edge 0 is the edge on which the write is
+taken.
+
+| edge | event |
+|---|---|
+| 1 | lock falls, detector reset and preset (vmid) assert, rstb falls and the stored band for the level is selected |
+| 2 | p = 0 |
+| 3 | rstb rises, so q4 runs at fvco/4 |
+| 9 to 33 | confirming count of 24 cycles, on the q4 edges from edge 6 to edge 30 |
+| 31 | rstb falls |
+| 32 | the level's p loads |
+| 33 | the band's stored reach is corrected from the count |
+| 34 | the band is selected again |
+| 35 | detector reset, divider reset and preset let go together |
+
+The loop is therefore released 0.70 µs after the request, against the 0.63 µs that the
+architecture's relock budget gives request, preset and confirming count. The rest of the 4 µs is
+acquisition and the lock flag (16 in-window cycles after two cycles of synchronisation).
+
+## Band calibration
+Every count holds preset and the detector reset and releases rstb with p = 0, so q4 is fvco/4
+(3.125 MHz of fvco a count over 64 cycles, 8.33 MHz over 24). rstb falls before p moves, and p
+moves only while rstb is low. After the count, rstb falls, the level's p loads, and rst, rstb
+and preset let go on one reference edge.
+
+At power-up each band is counted at vbot, vtop and vmid. The level's target is 16 N counts, and
+each level takes the band with the most margin, min(count at vbot − target, target − count at
+vtop), the lower band on a tie. No band with a margin of zero or more gives cal_fail.
+
+The vmid count is there for the confirming count. A level change counts the stored band at vmid
+for 24 cycles, scales the count to 64 cycles (× 683/256), and moves the band's three stored counts
+by the difference from its stored vmid count. Taking the mean of the window ends instead would
+carry the curve's bow into every correction (17 MHz on band 3 of the example). The band is then
+selected again. If another band now has the most margin, that band is counted once more and the
+choice after that count stands, so a change takes at most two confirming counts.
+
+A loss of lock measures the band in use again at vbot, vtop and vmid. The band steps by one,
+towards the level, only when the level lies outside the new counts, and otherwise the loop relocks
+in the same band. A second failure in a row at one level (a loss of lock, or no lock within 511
+cycles of release) raises cal_fail. The logic then holds the detector reset, the divider reset
+and preset and counts nothing until the next write to LEVEL or CTRL. Lock clears the failure
+count.
+
+## Lock detector
+Lock rises after 16 consecutive in-window cycles of inwin. Lock falls after 4 consecutive misses,
+or when the fb count over a 64-cycle window is off by more than one from 64. fb is counted in its
+own domain, because in lock fb and ref are tens of picoseconds apart and a count in the ref domain
+would read nothing.
 
 ## Pump table
-The chip holds one default pump table, so the model bench uses the logic's single default table at
-every corner, never a table fitted at each corner. The spread of the pump current over temperature
-and corner counts in the bandwidth budget, and lynpll_bias flattens its current over temperature
-for that reason.
+`rtl/lynpll_pump_table.svh` holds the single default table as
+`localparam logic [3:0] PUMP_DEFAULT [0:7][0:7]`, indexed [band][level]. Its first line says
+how it was made. The codes in it now are placeholders for Icp × |Kvco| / N = 510 µA·MHz/V on the
+example parameters. Icarus 13 cannot read unpacked array parameters, so the bench runner writes
+the table as one packed vector into its build folder, and the logic reads that copy only under
+`LYNPLL_PACKED_TABLE`. The bench reads every entry back through the registers against the
+include file.
+
+## Bench
+The bench closes the logic around the time-domain loop of `model/timeloop.py` on Icarus with
+cocotb. Each reference cycle it reads the logic's outputs, steps the loop model through that
+cycle, and plays the model's fb and q4 edges and the lock-window flag into the logic at 1 ps
+resolution. The model's divider obeys rstb and p, and its detector ignores the reference edge on
+which its reset lets go. A Params file gives the blocks, by default `tests/cases/params_example.json`.
+
+Run everything with:
+
+```
+python3 benches/logic/run.py [--out FOLDER] [--params PARAMS.json]
+```
+
+It works in FOLDER, else in `$SIGNOFF_DIR`, else in `build/logic_bench`, prints each case as it
+runs and ends with `tests = N` and `failures = M`. It exits non-zero only when Icarus or cocotb
+cannot run. The bench also checks, on every reference edge, that the detector reset lets go
+only together with rstb and preset, that p moves only with rstb low, and that no output is
+unknown.
+
+| case | what it shows | result with the example parameters |
+|---|---|---|
+| power_up_at_n8, power_up_at_n15 | bias before ring, 24 counts and one confirming count within one count of fvco/4, the band with the most margin, lock | pass, counts within 0.93 and 0.72 |
+| level_change | 3 to 7, 7 to 0, 0 to 7, 7 to 4 and 4 to 3: one 24-cycle count, one release, relock within 4 µs | pass, 2.26 to 2.84 µs |
+| short_disturbance_twice | two 4-cycle losses at 700 MHz relock in the same band without cal_fail | pass |
+| loss_steps_towards_level | ring 10% slower in lock: band measured again and stepped up by one | pass |
+| second_failure_raises_cal_fail | ring 40% slower: one step, no lock, cal_fail, then 1000 cycles with nothing moving | pass |
+| no_band_reaches_the_level | rings at 0.45 and 2.2 of the example: cal_fail and no loop | pass |
+| band_search_low, band_search_high | targets 0, ±8.5 and ±17 MHz about each band's midpoint, random q4 phase: the chosen band holds the target | pass, 40 targets |
+| band_search_crossovers | targets where two adjacent bands have equal margin, and ±8.5 MHz | pass, 21 targets |
+| stale_reaches_corrected | calibrated on a ring 15% slow: two confirming counts at 700 MHz, the corrected vmid count within 3 of the true one, relock within 4 µs | pass, 3.16 µs |
+| lock_holds_with_fb_on_ref | fb at 0 and ±50 ps from ref with 10 ps rms jitter: lock held for 10⁴ cycles each | pass |
+| fb_step_loses_lock | a 2% fb step loses lock within 128 cycles, and so does a 5% step with inwin held high, through the count alone | pass, 9 and 87 cycles |
+| registers_and_table | reset values, the default table read back, an override reaching icp, stored reaches, disable | pass |
+| reset test (plain Icarus) | no unknown or floating output in reset and for 64 cycles after, at every address | pass, 1044 checks |
+
+The whole bench takes 190 to 230 s on one core.
+
+## Relock over every level pair
+`benches/logic/relock.py` powers up once and walks all 56 ordered level pairs as one circuit. Each
+relock runs from the request to the later of the lock flag's rise and the model's entry into
+lock for good (phase error within 0.1 UI at every edge and the mean frequency over 20 reference
+cycles within 100 ppm). Give it a second Params file to calibrate on other blocks than those of
+the relock.
+
+```
+python3 benches/logic/relock.py PARAMS.json [--calibrate-with OTHER.json] --out FOLDER
+```
+
+It prints every pair and `relock_us = X` for the worst pair. From Python, call
+`relock(params, folder, calibrate=None)`, which returns the worst time in µs, its pair and every
+pair's time. A corner takes 13 to 26 s.
+
+## Loop model in time
+`model/timeloop.py` steps the loop one reference cycle at a time with the detector, divider and
+preset events inside the cycle. The filter is integrated exactly for a constant pump current, and
+the pump current is taken again every nanosecond of a pulse at the present vctrl. To predict the
+transistor loop from its measured start, call
+
+```
+run_from(params, band, divide, code, vctrl, vc1, phase_error=..., cycles=K)
+run_from(params, band, divide, code, vctrl, vc1, release=..., cycles=K)
+```
+
+with either the first edge's phase error (t_fb − t_ref in seconds) or the time after a reference
+edge at which the releases happen. It returns the reference edges' times, phase errors, vctrl and
+vc1.
