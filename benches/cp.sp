@@ -56,6 +56,27 @@ xcpb upr upbr dnr dnbr i0 i1 i2 i3 0 0 0 vbotb vmidb vtopb ibb vforce vc1b vb 0 
 * filter capacitor on vc1 only, since the ramp source would carry the filter's current
 XCb vc1b 0 sky130_fd_pr__cap_mim_m3_1 w=111.65 l=111.65
 
+* pump C: the same preset steps onto levels at the ends of the range, 0.4, 0.8 and 1.2 V
+Vc vc 0 {vdd}
+Vlow lows 0 0
+Vhigh highs 0 {vdd}
+xdprec pres presetc vd 0 bench_drv
+xdps0c ps0s psel0c vd 0 bench_drv
+xdps1c ps1s psel1c vd 0 bench_drv
+xdupc lows upc vd 0 bench_drv
+xdupbc highs upbc vd 0 bench_drv
+xddnc lows dnc vd 0 bench_drv
+xddnbc highs dnbc vd 0 bench_drv
+Vlevb levbs 0 0.4
+Vlevm levms 0 0.8
+Vlevt levts 0 1.2
+Rlevb levbs vbotc 10k
+Rlevm levms vmidc 10k
+Rlevt levts vtopc 10k
+xbiasc en ibc vbandc vbotx vmidx vtopx vd vd 0 lynpll_bias
+xcpc upc upbc dnc dnbc i0 i1 i2 i3 presetc psel0c psel1c vbotc vmidc vtopc ibc vctrlc vc1c vc 0 lynpll_cp
+xlfc vctrlc vc1c vc 0 lynpll_lf
+
 .control
 set num_threads=1
 option method=trap
@@ -78,22 +99,36 @@ while code < 16
   meas tran vtb find v(vtopb) at=1290n > /dev/null
 
   * preset steps: vtop from vbot, vbot from vtop, vmid from vbot; both filter nodes within 10 mV
-  let settle = vector(3)
-  let targets = vector(3)
+  * Pump A takes the bias's levels and pump C the ends of the range.
+  meas tran vbc find v(vbotc) at=1290n > /dev/null
+  meas tran vmc find v(vmidc) at=1290n > /dev/null
+  meas tran vtc find v(vtopc) at=1290n > /dev/null
+  let settle = vector(6)
+  let targets = vector(6)
   let targets[0] = vt
   let targets[1] = vb
   let targets[2] = vm
+  let targets[3] = vtc
+  let targets[4] = vbc
+  let targets[5] = vmc
   let starts = vector(3)
   let starts[0] = 400n
   let starts[1] = 700n
   let starts[2] = 1000n
   let k = 0
-  while k < 3
+  while k < 6
     let target = targets[k]
-    let t0 = starts[k]
+    let t0 = starts[k % 3]
     let t1 = t0 + 299n
-    let errv = abs(v(vctrl) - target)
-    let errc = abs(v(vc1) - target)
+    if k < 3
+      let errv = abs(v(vctrl) - target)
+      let errc = abs(v(vc1) - target)
+    else
+      let errv = abs(v(vctrlc) - target)
+      let errc = abs(v(vc1c) - target)
+    end
+    let endv = 1
+    let endc = 1
     meas tran endv find errv at=$&t1 > /dev/null
     meas tran endc find errc at=$&t1 > /dev/null
     if endv > 0.01 or endc > 0.01
@@ -168,6 +203,13 @@ while code < 16
     quit 1
   end
   echo "levels: vbot $&vb V, vmid $&vm V, vtop $&vt V"
+  let s0 = 1e9*settle[0]
+  let s1 = 1e9*settle[1]
+  let s2 = 1e9*settle[2]
+  let s3 = 1e9*settle[3]
+  let s4 = 1e9*settle[4]
+  let s5 = 1e9*settle[5]
+  echo "settling to vtop, vbot, vmid: bias levels $&s0 $&s1 $&s2 ns, range ends $&s3 $&s4 $&s5 ns"
   print icp_up_ua
   print icp_dn_ua
   print window_var_pct

@@ -33,6 +33,12 @@ XMN y en a vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.
 XMP y enb a vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ about 300 Ohm with the NMOS, small against the filter
 .ends lynpll_cp_tgout
 
+* preset switch onto the integrating capacitor
+.subckt lynpll_cp_tgc1 a y en enb vdd vss
+XMN y en a vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ three fingers of the vctrl switch, about 100 Ohm with the PMOS, so vc1 trails idle by 2.5 ns
+XMP y enb a vdd sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=3 ad=11.6 as=11.6 pd=81.16 ps=81.16 $ three fingers of the vctrl switch, carries the upper levels at 1.71 V
+.ends lynpll_cp_tgc1
+
 .subckt lynpll_cp up upb dn dnb i0 i1 i2 i3 preset psel0 psel1 vbot vmid vtop ib vctrl vc1 vdd vss
 
 * unit current references
@@ -118,20 +124,50 @@ XMFTS sftop ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=1
 XMFI vdd idle sfidle vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XMFT
 XMFIS sfidle ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
 
-* first-stage load and output stage
-XMC db db vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ mirror load at the output stage's current density
-XMD o1 db vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches the diode side
-XMO idle o1 vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 6.67 times the load for equal gate voltages, no systematic offset
-XML idle vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.4 $ 20 units, 100 uA, sources a whole 85 uA sink leg
-XMLB idle vbl boost vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=1 nf=40 ad=46.4 as=48.72 pd=331.6 ps=348.2 $ 40 more units in preset slew the filter upward, 300 uA
-XMSB boost presetb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ tens of mV at the boosted current
-XRZ idle oz vss sky130_fd_pr__res_high_po w=1 l=2.0 $ about 1 kOhm, puts the Miller zero in the left half plane
+* first-stage load
+XMC db db vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror load at the output stage's current density, low threshold leaves the pairs headroom at vbot
+XMD o1 db vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches the diode side
+
+* class-AB output stage
+XMO idle o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 12 replicas, 60 uA at the mirror load's density, 180 uA in preset
+XMPO idle gp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=0.5 nf=12 ad=5.22 as=6.09 pd=39.48 ps=46.06 $ 12 replicas, 60 uA, short so that gp stays light
+
+* quiescent current, translinear replicas of the output pair and the floating control
+XMQB1 qn vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+XMQB2 qn vbl boost vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two more units in preset, the tail's ratio
+XMQN1 qn1 qn1 vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ replica finger of XMO
+XMQN2 qn qn qn1 vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ twice XMFN at twice its current, wide to keep qn low for XMQB1
+XMQS qp ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+XMQSB qp ib boostn vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two more units in preset
+XMQP1 qp1 qp1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ replica finger of XMPO
+XMQP2 qp qp qp1 vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.5 nf=4 ad=9.28 as=13.92 pd=65.16 ps=97.74 $ twice XMFP at twice its current, wide to keep qp high for XMQS
+
+* floating control between the output gates
+XMFN gp qn o1 vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ half of Ip at XMQN2's density
+XMFP o1 qp gp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.5 nf=2 ad=4.64 as=9.28 pd=32.58 ps=65.16 $ half of Ip at XMQP2's density
+
+* Ip into gp and In out of o1, one unit each and three in preset
+* Both come from ib through equal long devices, because any difference flows through the first
+* stage and appears as offset.
+XMQT qr ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit, matches XMIN
+XMQTB qr ib boostn vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ matches XMINB
+XMQR qr qr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long for matching and output resistance
+XMIP gp qr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XMQR
+XMIN o1 ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
+XMINB o1 ib boostn vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two more units in preset
+
+* preset boost of the PMOS and NMOS units
+XMSB boost presetb vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ a few mV at the boosted current
+XMSBN boostn preset vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 1 mV at 30 uA
+
+* compensation
+XRZ idle oz vss sky130_fd_pr__res_high_po w=1.41 l=17 $ about 4.2 kOhm, the Miller zero lifts the preset phase margin by about 14 degrees
 XCC oz o1 sky130_fd_pr__cap_mim_m3_1 w=22.0 l=22.0 $ 0.98 pF Miller capacitor
 XCO idle vss sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66 $ 0.50 pF holds idle through steering
 
 * preset switches onto both filter nodes
 xpv idle vctrl preset presetb vdd vss lynpll_cp_tgout
-xpc idle vc1 preset presetb vdd vss lynpll_cp_tgout
+xpc idle vc1 preset presetb vdd vss lynpll_cp_tgc1
 
 * wire loads
 Cwnsum nsum vss 2f
@@ -148,6 +184,13 @@ Cwo1 o1 vss 2f
 Cwvbp vbp vss 2f
 Cwvbl vbl vss 2f
 Cwidle idle vss 5f
+Cwoz oz vss 1f
+Cwgp gp vss 3f
+Cwqn qn vss 1f
+Cwqn1 qn1 vss 1f
+Cwqp qp vss 2f
+Cwqp1 qp1 vss 1f
+Cwqr qr vss 1f
 Cwpresetb presetb vss 1f
 Cwpsel0b psel0b vss 1f
 Cwpsel1b psel1b vss 1f
@@ -155,6 +198,7 @@ Cwselbotb selbotb vss 1f
 Cwseltopb seltopb vss 1f
 Cwselmidb selmidb vss 1f
 Cwboost boost vss 1f
+Cwboostn boostn vss 1f
 Cwi0b i0b vss 1f
 Cwi1b i1b vss 1f
 Cwi2b i2b vss 1f
