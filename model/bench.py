@@ -1,5 +1,6 @@
 """Shared parts of the command benches"""
 
+import copy
 import os
 import time
 from pathlib import Path
@@ -25,6 +26,17 @@ class Corner:
         self.folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.name = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        self.temp_override = None
+
+    def moved(self, vdd, temp, folder):
+        """The same process at another supply and temperature, working in its own folder."""
+        other = copy.copy(self)
+        other.vdd = vdd
+        other.temp_override = temp
+        other.name = f"{self.name}_at_{vdd:g}V_{temp:g}C"
+        other.folder = Path(folder).resolve()
+        other.folder.mkdir(parents=True, exist_ok=True)
+        return other
 
 
 def note(name, text):
@@ -42,6 +54,8 @@ def includes(corner, behavioural):
     netlist replace the transistor blocks of the same name.
     """
     lines = [f'.include "{corner.header}"']
+    if getattr(corner, "temp_override", None) is not None:
+        lines.append(f".temp {corner.temp_override:g}")
     lines += [f'.include "{BEHAVIOURAL / (block + "_beh.sp")}"' for block in behavioural]
     lines += [f'.include "{corner.netlist}"', f'.include "{TOP}"']
 

@@ -28,8 +28,11 @@ def lock_transient(record, path):
     upper.legend(loc="upper right", fontsize=8)
     upper.set_title(f"Lock from a phase step, {record['corner']}", fontsize=10)
 
-    # phase error at each reference edge, fb against ref
-    lower.plot(edge_us, record["phase_error_s"] * f_out, ".-", markersize=3)
+    # phase error at each reference edge, fb against ref, and the model from the same start
+    lower.plot(edge_us, record["phase_error_s"] * f_out, ".-", markersize=3, label="transistors")
+    if "model_error_s" in record:
+        lower.plot(edge_us, record["model_error_s"] * f_out, "-", linewidth=1, label="model")
+        lower.legend(loc="upper right", fontsize=8)
     lower.axhline(0.1, color="grey", linewidth=0.8, linestyle="--")
     lower.axhline(-0.1, color="grey", linewidth=0.8, linestyle="--")
     lower.set_ylabel("t_fb - t_ref (UI)")

@@ -1,0 +1,1193 @@
+"""Phase noise, jitter and figure of merit estimate"""
+
+import re
+import time
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.optimize import brentq, least_squares
+
+from model import blocks, isf, loop, measure, ngspice, spur
+from model.bench import TOP, bits, figure, note, simulate
+from model.measure import MeasureError
+from model.params import F_REF, LEVELS, level_divide, level_hz
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+# the output and its integration band
+TOP_LEVEL = LEVELS - 1
+JITTER_BAND_HZ = (10e3, 25e6)
+PLOT_BAND_HZ = (10e3, 100e6)
+OFFSETS = np.geomspace(PLOT_BAND_HZ[0], PLOT_BAND_HZ[1], 321)
+REFERENCE_FLOOR_DBC = -150.0
+EDGE_BANDWIDTH_HZ = 1.5e6
+FOM_OFFSET_HZ = 1e6
+
+# kick transient
+STEPS_PER_CYCLE = 200
+WARM_CYCLES = 4.3
+KICK_SPACING_CYCLES = 1.9
+GOLDEN = (np.sqrt(5) - 1) / 2
+FIT_START_CYCLES = 3.0
+LATE_CYCLES = 4
+KICKS = 36
+KICK_WIDTH_S = 10e-12
+KICK_LIMIT = 0.01
+AC_HZ = 1e9
+
+# Charge left on a leg's shared node while its input device is off reaches the output only
+# on the next rising edge, so a kick's step is read from 1.2 cycles after it.
+SETTLE_CYCLES = 1.2
+
+# Kick charges are fixed and checked against each node's q_max after the run. The outputs
+# swing about 60 fC, the legs' shared nodes about 2 fC and the tail under 0.5 fC. The
+# outputs' kicks are kept small too: a larger one rings for cycles and blurs the next steps.
+KICK_CHARGE_C = {"out": 0.02e-15, "leg": 0.006e-15, "tail": 0.002e-15}
+
+# band-gate gain: the kicked ring's band-gate input steps after its last kick
+BAND_STEP_V = 0.01
+BAND_EDGE_S = 100e-12
+BAND_SETTLE_CYCLES = 1.0
+BAND_CYCLES = 2.0
+
+# device noise fixtures
+BIAS_POINTS = 40
+NOISE_FREQ = (1e3, 1e9, 2)
+# Above a few hundred MHz the fixtures' noise rises again through the devices' capacitances,
+# which the white floor of eq. 1 leaves out, so the fit stops short of it.
+FIT_MAX_HZ = 2e8
+OFF_VOLTS = 0.05
+ENABLED_BELOW_V = 0.3
+NOISE_SWEEP = (1e3, 1e9, 10)
+# The pump's noise current into a held vctrl rolls off from about 10 MHz, where the loop
+# passes little of it, so its floor and 1/f rise are fitted below that.
+PUMP_FIT_MAX_HZ = 5e6
+
+# detector and divider estimate
+UNIT_DEVICES = (("sky130_fd_pr__nfet_01v8", "w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"),
+                ("sky130_fd_pr__pfet_01v8", "w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58"))
+
+# keep the kick transient's waveforms for inspection
+KEEP_DATA = False
+RING = "lynpll_ring"
+CELL_OUTPUTS = ("outp", "outn")
+CELL_CONTROL = "vctrl"
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
+ESTIMATE_NOTE = ("estimate from simulated sensitivities and .noise device noise; "
+                 "ngspice's devices are silent in transient, so no run here shows random jitter")
+
+
+# ---- netlist ----
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    lines: list
+
+
+@dataclass
+class Mos:
+    """A kit transistor, its nets by terminal and its size text."""
+
+    name: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    model: str
+    size: str
+
+    @property
+    def pmos(self):
+        return "pfet" in self.model
+
+    def width(self):
+        found = re.search(r"(?:^|\s)w=(\S+)", self.size)
+        if not found:
+            raise MeasureError(f"{self.name}: no width in {self.size!r}")
+        return float(found.group(1))
+
+
+def read_subckts(text):
+    """Every subcircuit of a netlist by lower-case name, comments and continuations removed."""
+    text = re.sub(r"\n\+", " ", text)
+    subckts = {}
+    current = None
+    for raw in text.splitlines():
+        line = raw.split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1:
+            current = Subckt(fields[1].lower(), [port.lower() for port in fields[2:]], [])
+            subckts[current.name] = current
+        elif keyword == ".ends":
+            current = None
+        elif current is not None:
+            current.lines.append(fields)
+    return subckts
+
+
+def subckt_of(subckts, name):
+    if name not in subckts:
+        raise MeasureError(f"subcircuit {name} is not in the netlist")
+    return subckts[name]
+
+
+def instances(subckt, known):
+    """(name, nets, subcircuit) of each instance of a known subcircuit."""
+    found = []
+    for fields in subckt.lines:
+        if fields[0][0].lower() != "x":
+            continue
+        nets = [field.lower() for field in fields[1:] if "=" not in field]
+        if nets and nets[-1] in known:
+            found.append((fields[0].lower(), nets[:-1], nets[-1]))
+    return found
+
+
+def transistors(subckt):
+    devices = []
+    for fields in subckt.lines:
+        if fields[0][0].lower() in "xm" and len(fields) > 5 and MOS_MODEL.fullmatch(fields[5]):
+            drain, gate, source, bulk = (net.lower() for net in fields[1:5])
+            devices.append(Mos(fields[0].lower(), drain, gate, source, bulk, fields[5], " ".join(fields[6:])))
+    return devices
+
+
+# ---- the ring's first cell ----
+
+@dataclass
+class Cell:
+    """The ring cell that drives r0, its devices and where each of its nets lives in the deck."""
+
+    devices: list
+    top: dict
+    outputs: dict
+    kind: dict
+    half: dict
+    control: dict
+
+
+def ring_wrapper(top_text, subckts):
+    """lynpll_top cut to the ring and its loads, as the model bench cuts it, with three changes.
+
+    The divider is replaced by its clock input stage, which is all of it that the ring's
+    buffer sees; the ring gets a supply of its own (vddr_ring) so that its power can be read;
+    and its band-gate input (vband_ring) is brought out so that the deck can offset it.
+    """
+    text, _, _ = blocks.ring_top(top_text)
+    lines = text.strip().splitlines()
+    header = lines[0].split()
+    body = [line.split() for line in lines[1:-1]]
+    ring_ports = subckt_of(subckts, RING).ports
+    divider_ports = subckt_of(subckts, "lynpll_div").ports
+    ring_name = None
+    ring_nets = {}
+    changed = []
+    for fields in body:
+        cell = fields[-1].lower()
+        if cell == RING:
+            nets = fields[1:-1]
+            if len(nets) != len(ring_ports):
+                raise MeasureError(f"{RING} takes {len(ring_ports)} nets, lynpll_top gives {len(nets)}")
+            nets[ring_ports.index("vddr")] = "vddr_ring"
+            nets[ring_ports.index("vband")] = "vband_ring"
+            ring_name = fields[0].lower()
+            ring_nets = dict(zip(ring_ports, (net.lower() for net in nets)))
+            fields = [fields[0], *nets, fields[-1]]
+        elif cell == "lynpll_div":
+            nets = dict(zip(divider_ports, fields[1:-1]))
+            fields = [fields[0], nets["clk"], "divider_ck", nets["vdd"], nets["vss"], "lynpll_div_clkin"]
+        changed.append(fields)
+    if ring_name is None:
+        raise MeasureError(f"the ring cut holds no {RING}")
+
+    # keep the ports that the cut still uses, and add the two new ones
+    used = {net for fields in changed for net in fields[1:-1]} | {"vband"}
+    ports = [port for port in header[2:] if port in used] + ["vband", "vband_ring", "vddr_ring"]
+    ports = list(dict.fromkeys(ports))
+    body_text = "\n".join(" ".join(fields) for fields in changed)
+    subckt = f".subckt noise_ring_top {' '.join(ports)}\n{body_text}\n.ends noise_ring_top\n"
+    return subckt, ports, ring_name, ring_nets
+
+
+def ring_cell(subckts, ports, ring_name, ring_nets):
+    """The cell whose outp drives r0, with each of its nets named as the deck sees it."""
+    ring = subckt_of(subckts, RING)
+    cells = instances(ring, subckts)
+    first = None
+    for name, nets, cell in cells:
+        cell_ports = subckts[cell].ports
+        if all(port in cell_ports for port in CELL_OUTPUTS) and len(nets) == len(cell_ports):
+            if nets[cell_ports.index("outp")] == "r0":
+                first = (name, nets, cell)
+    if first is None:
+        raise MeasureError(f"no cell of {RING} drives r0 from its outp")
+    name, nets, cell = first
+    definition = subckts[cell]
+    mapping = dict(zip(definition.ports, nets))
+
+    # name every net of the cell as the top level sees it
+    def top_net(net):
+        if net in mapping:
+            ring_net = mapping[net]
+            if ring_net in ring.ports:
+                wrapper_net = ring_nets[ring_net]
+                if wrapper_net in ports:
+                    return "0" if wrapper_net == "vss" else wrapper_net
+                return f"xdut.{wrapper_net}"
+            return f"xdut.{ring_name}.{ring_net}"
+        return f"xdut.{ring_name}.{name}.{net}"
+
+    devices = transistors(definition)
+    if not devices:
+        raise MeasureError(f"{cell} holds no kit transistor")
+    nets_used = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
+    top = {net: top_net(net) for net in nets_used | set(definition.ports)}
+    outputs = {port: mapping[port] for port in CELL_OUTPUTS}
+
+    # sort the cell's channel nets: outputs, legs' shared nodes (one output side), tail (both)
+    internal = {net for device in devices for net in (device.drain, device.source)} - set(definition.ports)
+    kind = {}
+    half = {}
+    control = {}
+    for net in sorted(internal):
+        sides = set()
+        for device in devices:
+            ends = {device.drain, device.source}
+            if net in ends:
+                sides |= ends & set(CELL_OUTPUTS)
+        if len(sides) == 2:
+            kind[net] = "tail"
+        elif len(sides) == 1:
+            kind[net] = "leg"
+            half[net] = sides.pop()
+            gates = [device for device in devices if device.pmos and {device.drain, device.source} == {net, "vddr"}]
+            if len(gates) != 1:
+                raise MeasureError(f"leg node {net} of {cell} has {len(gates)} control devices to vddr, one expected")
+            control[net] = gates[0]
+        else:
+            raise MeasureError(f"net {net} of {cell} reaches no output through a channel")
+    for port in CELL_OUTPUTS:
+        kind[port] = "out"
+    return Cell(devices=devices, top=top, outputs=outputs, kind=kind, half=half, control=control)
+
+
+def kick_nodes(cell, band):
+    """The nets of r0's side that take kicks: the output, the fixed leg, the widest enabled band leg, the tail.
+
+    The band legs take the band bits in order of width (1x, 2x, 4x).
+    """
+    legs = [net for net, side in cell.half.items() if side == "outp"]
+    fixed = [net for net in legs if cell.control[net].gate == CELL_CONTROL]
+    if len(fixed) != 1:
+        raise MeasureError(f"r0's side has {len(fixed)} fixed legs on {CELL_CONTROL}, one expected")
+    switched = sorted((net for net in legs if net not in fixed), key=lambda net: cell.control[net].width())
+    if len(switched) != 3:
+        raise MeasureError(f"r0's side has {len(switched)} band legs, three expected")
+    enabled = [net for net, bit in zip(switched, bits(band, 3)) if bit]
+    nodes = {"out": "outp", "fixed": fixed[0]}
+    if enabled:
+        nodes["band"] = enabled[-1]
+    tails = [net for net, kind in cell.kind.items() if kind == "tail"]
+    if len(tails) == 1:
+        nodes["tail"] = tails[0]
+    return nodes, switched, enabled
+
+
+# ---- kick transient ----
+
+def kick_schedule(period, count, types):
+    """Kick times for nodes kicked in turn, about KICK_SPACING_CYCLES apart.
+
+    Each node's kicks advance by the golden ratio's fraction of a cycle, so that however
+    many there are, and whatever the true period, they spread evenly over the cycle.
+    """
+    turns = round(KICK_SPACING_CYCLES * types - GOLDEN)
+    step = (turns + GOLDEN) / types * period
+    return WARM_CYCLES * period + step * np.arange(count)
+
+
+def kick_sign(number, types):
+    """Each node's kicks alternate in sign, so that its ISF rests on charge of both signs."""
+    return -1.0 if (number // types) % 2 else 1.0
+
+
+# nets that the kicked ring and its twin share, all held by sources
+SHARED = {"en_bias", "en_ring", "b0", "b1", "b2", "p0", "p1", "p2", "rstb", "vctrl", "vdd", "vddr", "vss"}
+
+
+def twin_net(net):
+    """The twin's name for a net of the kicked ring."""
+    if net.startswith("xdut."):
+        return "xtwin." + net[len("xdut."):]
+    if net == "0" or net in SHARED:
+        return net
+    return "twin_" + net
+
+
+def ring_deck(corner, wrapper, ports, band, vctrl, period, kicks, band_step_at, stop, ac_nets, saves):
+    """The ring at a lock point twice, one kicked and one not, after the nodes' capacitances."""
+    vdd = corner.vdd
+    step = period / STEPS_PER_CYCLE
+    levels = {"en_bias": 1, "en_ring": 1, "p0": 0, "p1": 0, "p2": 0, "rstb": 0}
+    levels.update({f"b{index}": bit for index, bit in enumerate(bits(band, 3))})
+    sources = "\n".join(blocks.held(node, vdd, level) for node, level in levels.items() if node in ports)
+    instance = " ".join("0" if port == "vss" else port for port in ports)
+    twin = " ".join(twin_net("0" if port == "vss" else port) for port in ports)
+    loads = "\n".join(f"Cph{k} ph{k} 0 50f\nCtph{k} {twin_net(f'ph{k}')} 0 50f" for k in range(8) if f"ph{k}" in ports)
+
+    # one current source a node, a triangle for each of its kicks
+    by_node = {}
+    for when, net, charge in kicks:
+        by_node.setdefault(net, []).append((when, charge))
+    kick_lines = []
+    for number, (net, entries) in enumerate(by_node.items()):
+        points = ["0 0"]
+        for when, charge in entries:
+            peak = 2 * charge / KICK_WIDTH_S
+            start = when - KICK_WIDTH_S / 2
+            points += [f"{start:.9g} 0", f"{when:.9g} {peak:.6g}", f"{start + KICK_WIDTH_S:.9g} 0"]
+        kick_lines.append(f"Ikick{number} 0 {net} pwl({' '.join(points)})")
+    ac_lines = [f"Iac{number} 0 {net} dc 0 ac 0" for number, net in enumerate(ac_nets)]
+    shift = (f"pwl(0 0 {band_step_at:.9g} 0 {band_step_at + BAND_EDGE_S:.9g} {BAND_STEP_V:g} "
+             f"{stop:.9g} {BAND_STEP_V:g})")
+
+    # node capacitances with the ring stopped, one AC source at a time
+    controls = ["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap",
+                "alter ven_ring dc=0", "op"]
+    for number, net in enumerate(ac_nets):
+        controls += [f"alter @iac{number}[acmag] = 1", f"ac lin 1 {AC_HZ:g} {AC_HZ:g}",
+                     f"let admittance = 1/v({net})", f"let farads = imag(admittance)/(2*pi*{AC_HZ:g})",
+                     f'echo "capacitance {net} $&farads"', f"alter @iac{number}[acmag] = 0", "destroy all"]
+    save_text = " ".join(saves)
+    controls += [f"alter ven_ring dc={vdd}", f"save {save_text}",
+                 f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", f"wrdata ring_kicks.txt {save_text}",
+                 "rusage time tranpoints"]
+    ring_ic = " ".join(f"v({prefix}.r{k})={vdd if k < 4 else 0}" for prefix in ("xdut", "xtwin") for k in range(8))
+    return f"""* lynpll ring kicks, band {band} at vctrl {vctrl:.4f} V, {corner.name}
+{spur.exact_includes(corner)}
+{wrapper}
+xdut {instance} noise_ring_top
+xtwin {twin} noise_ring_top
+{loads}
+Vdd vdd 0 {vdd}
+Vddr vddr 0 {vdd}
+Vddrr vddr_ring 0 {vdd}
+Vddrt {twin_net("vddr_ring")} 0 {vdd}
+Vbandshift vband_ring vband {shift}
+Vbandtwin {twin_net("vband_ring")} {twin_net("vband")} dc 0
+Vvctrl vctrl 0 {vctrl:.6f}
+{sources}
+{chr(10).join(ac_lines)}
+{chr(10).join(kick_lines)}
+.ic {ring_ic}
+
+.control
+{chr(10).join(controls)}
+.endc
+.end
+"""
+
+
+def capacitances(log):
+    found = {net.lower(): float(value) for net, value in re.findall(r"(?m)^capacitance (\S+) (\S+)\s*$", log)}
+    if not found:
+        raise MeasureError("the ring deck printed no node capacitance")
+    return found
+
+
+def parting_rate(kicked, twin, t_from):
+    """How fast the kicked ring's edges part from the twin's after t_from, in seconds a second.
+
+    Each series keeps its own offset and all share one rate, fitted by least squares.
+    """
+    rows = []
+    for number, (edges, partners) in enumerate(zip(kicked, twin)):
+        edges = np.asarray(edges, dtype=float)
+        partners = np.asarray(partners, dtype=float)
+        keep = partners > t_from
+        count = min(edges.size, partners.size)
+        keep = keep[:count]
+        rows += [(number, when, gap) for when, gap in zip(partners[:count][keep],
+                                                          edges[:count][keep] - partners[:count][keep])]
+    if len(rows) < 2 * len(kicked):
+        raise MeasureError(f"too few edges after {t_from:.4g} s to read the rings' parting")
+    rows = np.array(rows)
+    which = rows[:, 0].astype(int)
+    columns = [(which == number).astype(float) for number in range(len(kicked))] + [rows[:, 1]]
+    solution, _, rank, _ = np.linalg.lstsq(np.column_stack(columns), rows[:, 2], rcond=None)
+    if rank < len(columns):
+        raise MeasureError("the rings' parting cannot be fitted")
+    return float(solution[-1])
+
+
+@dataclass
+class RingRun:
+    f_osc: float
+    power_w: float
+    q_max: float
+    isf: dict
+    lags: dict
+    bias_phases: np.ndarray
+    bias: dict
+    band_gain: float
+    enabled: list
+    switched: list
+    kick_fraction: dict
+    fit_residual_s: float
+    isf_error: dict
+    buffer_delay_s: float
+    seconds: float
+
+
+def kick_plan(cell, nodes, period):
+    """Kick times, nets and charges, nodes taken in turn with alternating signs."""
+    types = list(nodes)
+    count = KICKS // len(types) * len(types)
+    times = kick_schedule(period, count, len(types))
+    kicks = []
+    for number, when in enumerate(times):
+        role = types[number % len(types)]
+        kind = role if role in ("out", "tail") else "leg"
+        kicks.append((when, cell.top[nodes[role]], kick_sign(number, len(types)) * KICK_CHARGE_C[kind]))
+    return types, kicks
+
+
+def probed_nets(cell, nodes):
+    """The nets of each kicked node whose capacitance is read: r0's side and, where there is one, its twin side."""
+    mirror = {}
+    for role, net in nodes.items():
+        if role == "out":
+            mirror[role] = (cell.top["outp"], cell.top["outn"])
+        elif role == "tail":
+            mirror[role] = (cell.top[net],)
+        else:
+            twin = [other for other, side in cell.half.items()
+                    if side == "outn" and cell.control[other].gate == cell.control[net].gate]
+            mirror[role] = (cell.top[net], cell.top[twin[0]]) if len(twin) == 1 else (cell.top[net],)
+    return mirror
+
+
+@dataclass
+class RingSetup:
+    """The ring's cut, its first cell and the nets that the kicks reach, for one band."""
+
+    wrapper: str
+    ports: list
+    cell: Cell
+    nodes: dict
+    switched: list
+    enabled: list
+
+
+def ring_setup(subckts, band):
+    wrapper, ports, ring_name, ring_nets = ring_wrapper(TOP.read_text(), subckts)
+    cell = ring_cell(subckts, ports, ring_name, ring_nets)
+    nodes, switched, enabled = kick_nodes(cell, band)
+    return RingSetup(wrapper, ports, cell, nodes, switched, enabled)
+
+
+def run_ring(corner, params, band, vctrl, setup):
+    """The kick transient at a lock point and everything read from it."""
+    wrapper, ports, cell, nodes = setup.wrapper, setup.ports, setup.cell, setup.nodes
+    switched, enabled = setup.switched, setup.enabled
+    period = 1.0 / float(params.freq(band, vctrl))
+    types, kicks = kick_plan(cell, nodes, period)
+    count = len(kicks)
+    kick_times = np.array([entry[0] for entry in kicks])
+    band_step_at = kick_times[-1] + KICK_SPACING_CYCLES * period
+    stop = band_step_at + (BAND_SETTLE_CYCLES + BAND_CYCLES) * period
+
+    # run both rings, saving the twin's terminal nets for the bias points
+    mirror = probed_nets(cell, nodes)
+    ac_nets = [net for group in mirror.values() for net in group]
+    terminal_nets = sorted({twin_net(cell.top[net]) for net in cell.top} - {"0"})
+    ring_nets = [f"{prefix}.r{k}" for prefix in ("xdut", "xtwin") for k in range(8)]
+    saves = [f"v({net})" for net in dict.fromkeys(ring_nets + terminal_nets + [twin_net("ph0")])]
+    saves.append("i(vddrt)")
+    text = ring_deck(corner, wrapper, ports, band, vctrl, period, kicks, band_step_at, stop, ac_nets, saves)
+    started = time.time()
+    log = simulate(corner, "noise_ring", text, 3600)
+    seconds = time.time() - started
+    data = ngspice.read_wrdata(corner.folder / "ring_kicks.txt")
+    t = data["time"]
+    level = corner.vdd / 2
+
+    # kick steps against the twin, from the edges before the band-gate step, timed at the
+    # differential crossings, which a common-mode ringing after a kick leaves alone
+    kicked = isf.edge_series(t, [data[f"v(xdut.r{k})"] - data[f"v(xdut.r{k + 4})"] for k in range(4)], 0.0)
+    waves = [data[f"v(xtwin.r{k})"] for k in range(8)]
+    series = isf.edge_series(t, [waves[k] - waves[k + 4] for k in range(4)], 0.0)
+    before = [edges[edges < band_step_at] for edges in kicked]
+    twin_before = [edges[edges < band_step_at] for edges in series]
+    fit = isf.fit_kicks(before, twin_before, kick_times, SETTLE_CYCLES * period, FIT_START_CYCLES * period)
+
+    # band-gate gain from the rate at which the rings part after the step
+    rate = parting_rate(kicked, series, band_step_at + BAND_SETTLE_CYCLES * period)
+
+    # the twin's last cycles give the waveforms, bias points, power and frequency
+    rises = series[0]
+    late = rises[-(LATE_CYCLES + 1):]
+    if late.size < LATE_CYCLES + 1 or late[0] < FIT_START_CYCLES * period:
+        raise MeasureError(f"the twin ran fewer than {LATE_CYCLES} whole cycles after its warm-up")
+    quiet = (t >= late[0]) & (t <= late[-1])
+    f_osc = LATE_CYCLES / (late[-1] - late[0])
+    power = measure.power_mw(t, [(corner.vdd, data["i(vddrt)"])], late[0], late[-1]) * 1e-3
+    band_gain = -rate / (1 + rate) * f_osc / BAND_STEP_V
+
+    # q_max of each kicked node from its capacitance, averaged over its sides, and its swing
+    farads = capacitances(log)
+    q_max = {}
+    for role, group in mirror.items():
+        values = [farads.get(net.lower()) for net in group]
+        if any(value is None or not value > 0 for value in values):
+            raise MeasureError(f"no positive capacitance for the {role} node")
+        wave = data[f"v({twin_net(group[0])})".lower()]
+        q_max[role] = float(np.mean(values)) * float(np.ptp(wave[quiet]))
+    reference_q = q_max["out"]
+
+    # one ISF for each kicked node, all normalised to the output node's q_max
+    gammas = {}
+    fractions = {}
+    spreads = {}
+    for number, role in enumerate(types):
+        chosen = np.arange(number, count, len(types))
+        part = isf.KickFit(jumps_s=fit.jumps_s[chosen], phases=fit.phases[chosen],
+                           periods_s=fit.periods_s[chosen], residual_s=fit.residual_s, edges_used=fit.edges_used)
+        charges = np.array([kicks[index][2] for index in chosen])
+        gammas[role] = isf.Isf(part.phases, isf.gamma(part, charges, reference_q))
+        spreads[role] = float(np.median(2 * np.pi * fit.errors_s[chosen] / fit.periods_s[chosen]
+                                        * reference_q / np.abs(charges)))
+        fractions[role] = float(np.max(np.abs(charges)) / q_max[role])
+        if fractions[role] > KICK_LIMIT:
+            raise MeasureError(f"the {role} node's kicks reach {100 * fractions[role]:.2f}% of its q_max, "
+                               f"over {100 * KICK_LIMIT:.0f}%")
+
+    # lag of each ring node behind r0, in cycles
+    reference = rises[rises > FIT_START_CYCLES * period]
+    lags = {}
+    for k, wave in enumerate(waves):
+        node_rises = measure.crossings(t, wave, level, "rise")
+        node_rises = node_rises[(node_rises > reference[0]) & (node_rises < reference[-1])]
+        cycle = np.searchsorted(reference, node_rises, side="right") - 1
+        lags[f"r{k}"] = float(np.median((node_rises - reference[cycle]) / (reference[cycle + 1] - reference[cycle])))
+
+    # bias points over the twin's last cycle
+    phases = np.arange(BIAS_POINTS) / BIAS_POINTS
+    at = late[-2] + phases * (late[-1] - late[-2])
+    bias = {net: (np.zeros(BIAS_POINTS) if top == "0" else np.interp(at, t, data[f"v({twin_net(top)})".lower()]))
+            for net, top in cell.top.items()}
+
+    # enabled legs must match the band bits
+    for net in switched:
+        on = bool(np.all(bias[cell.control[net].gate] < corner.vdd - ENABLED_BELOW_V))
+        if on != (net in enabled):
+            raise MeasureError(f"band {band}: leg {net} is {'on' if on else 'off'} against the band bits")
+
+    # buffer delay, ring crossing to ph0
+    ring_edges = measure.differential_edges(t, waves[0], waves[4], "rise")
+    buffered = measure.crossings(t, data[f"v({twin_net('ph0')})"], level, "rise")
+    ring_edges = ring_edges[ring_edges >= late[0]]
+    index = np.searchsorted(buffered, ring_edges)
+    inside = index < buffered.size
+    if not np.any(inside):
+        raise MeasureError("no ph0 edge follows a ring edge")
+    delay = float(np.median(buffered[index[inside]] - ring_edges[inside]))
+    if not 0 < delay < 1 / f_osc:
+        raise MeasureError(f"the buffer's delay reads {delay * 1e12:.1f} ps")
+
+    if not KEEP_DATA:
+        (corner.folder / "ring_kicks.txt").unlink()
+    run = RingRun(f_osc=f_osc, power_w=power, q_max=reference_q, isf=gammas, lags=lags, bias_phases=phases,
+                  bias=bias, band_gain=band_gain, enabled=enabled, switched=switched, kick_fraction=fractions,
+                  fit_residual_s=fit.residual_s, isf_error=spreads, buffer_delay_s=delay, seconds=seconds)
+    return run
+
+
+# ---- device noise at the cycle's bias points ----
+
+@dataclass
+class DeviceNoise:
+    """Channel noise current of a device at each bias point: S(f) = thermal + flicker / f^slope."""
+
+    thermal: np.ndarray
+    flicker: np.ndarray
+    slope: np.ndarray
+
+
+def fit_spectrum(f_hz, psd):
+    """Thermal floor and flicker coefficient and slope of a one-sided noise PSD.
+
+    psd = thermal + flicker / f^slope, fitted on a log scale. A spectrum without a 1/f rise
+    gives a zero coefficient.
+    """
+    f = np.asarray(f_hz, dtype=float)
+    s = np.asarray(psd, dtype=float)
+    if f.ndim != 1 or f.shape != s.shape or f.size < 4:
+        raise MeasureError("a noise spectrum needs four or more points, one value a frequency")
+    if not (np.all(np.isfinite(s)) and np.all(np.isfinite(f)) and np.all(f > 0)):
+        raise MeasureError("a noise spectrum holds NaN, infinity or a frequency that is not positive")
+    if np.any(np.diff(f) <= 0):
+        raise MeasureError("noise frequencies must rise")
+    if np.all(s <= 0):
+        return 0.0, 0.0, 1.0
+    if np.any(s <= 0):
+        raise MeasureError("a noise spectrum mixes zero and positive values")
+    floor = float(s[-1])
+    if s[0] < 1.05 * floor:
+        return float(np.mean(s)), 0.0, 1.0
+
+    # fit log PSD with a positive floor and coefficient
+    def error(x):
+        return np.log(np.exp(x[0]) + np.exp(x[1]) * f ** -x[2]) - np.log(s)
+
+    start = [np.log(0.9 * floor), np.log(max(s[0] - floor, 1e-40) * f[0]), 1.0]
+    result = least_squares(error, start, bounds=([-np.inf, -np.inf, 0.3], [np.inf, np.inf, 2.0]))
+    if not result.success or np.max(np.abs(result.fun)) > 0.1:
+        raise MeasureError(f"the noise spectrum does not fit a floor and a 1/f rise within 10% "
+                           f"(worst {np.max(np.abs(result.fun)):.3f} in log)")
+    return float(np.exp(result.x[0])), float(np.exp(result.x[1])), float(result.x[2])
+
+
+def fixture_deck(corner, fixtures, units):
+    """Each device with its terminals held by sources and its drain current sensed by a CCVS.
+
+    fixtures holds (device, list of (vd, vg, vs, vb)); units holds (model, size) at the
+    switching point. ngspice's KLU solver breaks .noise, so the default solver is kept.
+    """
+    lines = ["Vin in 0 dc 0 ac 1", "Rin in 0 1k"]
+    controls = ["set num_threads=1"]
+    start, stop, per_decade = NOISE_FREQ
+    sweep = f"dec {per_decade} {start:g} {stop:g}"
+    for number, (device, _) in enumerate(fixtures):
+        lines += [f"Vd{number} d{number} 0 dc 0", f"Vg{number} g{number} 0 dc 0",
+                  f"Vs{number} s{number} 0 dc 0", f"Vb{number} b{number} 0 dc 0",
+                  f"Xf{number} d{number} g{number} s{number} b{number} {device.model} {device.size}",
+                  f"Hf{number} o{number} 0 Vd{number} 1"]
+    # a unit device driving its output through mid-rail with its input fully switched
+    for number, (model, size) in enumerate(units):
+        gate, source = (0.0, corner.vdd) if "pfet" in model else (corner.vdd, 0.0)
+        lines += [f"Vud{number} ud{number} 0 dc {corner.vdd / 2}", f"Vug{number} ug{number} 0 dc {gate}",
+                  f"Vus{number} us{number} 0 dc {source}",
+                  f"Xu{number} ud{number} ug{number} us{number} us{number} {model} {size}",
+                  f"Hu{number} uo{number} 0 Vud{number} 1"]
+    for point in range(len(fixtures[0][1]) if fixtures else 0):
+        for number, (_, biases) in enumerate(fixtures):
+            for terminal, value in zip("dgsb", biases[point]):
+                controls.append(f"alter v{terminal}{number} dc={value:.6f}")
+        for number in range(len(fixtures)):
+            controls += [f"noise v(o{number}) vin {sweep}", "setplot previous", "let s = onoise_spectrum",
+                         f'echo "noise {number} {point} $&s"', "destroy all"]
+    for number in range(len(units)):
+        controls += [f"noise v(uo{number}) vin {sweep}", "setplot previous", "let s = onoise_spectrum",
+                     f'echo "unit {number} $&s"', "destroy all", "op", f"let current = i(vud{number})",
+                     f'echo "unit current {number} $&current"', "destroy all"]
+    return f"""* lynpll device noise at the ring's bias points, {corner.name}
+.include "{corner.header}"
+{chr(10).join(lines)}
+
+.control
+{chr(10).join(controls)}
+.endc
+.end
+"""
+
+
+def noise_frequencies():
+    start, stop, per_decade = NOISE_FREQ
+    decades = int(round(np.log10(stop / start)))
+    return start * 10 ** (np.arange(decades * per_decade + 1) / per_decade)
+
+
+def read_noise_lines(log, prefix, count, points):
+    """Spectra echoed by the fixture deck, keyed by (device, point) or by device."""
+    found = {}
+    for groups in re.findall(rf'(?m)^"?{prefix} ((?:\d+ )+)(.*?)"?\s*$', log):
+        keys = tuple(int(value) for value in groups[0].split())
+        try:
+            values = np.array([float(value) for value in groups[1].split()])
+        except ValueError:
+            raise MeasureError(f"unreadable {prefix} line for {keys}") from None
+        if values.size != points:
+            raise MeasureError(f"{prefix} line {keys} holds {values.size} values, {points} expected")
+        found[keys] = values
+    if len(found) != count:
+        raise MeasureError(f"the fixture deck printed {len(found)} {prefix} spectra, {count} expected")
+    return found
+
+
+def device_noise(corner, cell, run, effective):
+    """Fit each device's noise at the bias points, and the unit devices' at the switching point."""
+    fixtures = []
+    for device in cell.devices:
+        if device.name not in effective:
+            continue
+        biases = np.column_stack([run.bias[device.drain], run.bias[device.gate],
+                                  run.bias[device.source], run.bias[device.bulk]])
+        fixtures.append((device, [tuple(row) for row in biases]))
+    text = fixture_deck(corner, fixtures, UNIT_DEVICES)
+    started = time.time()
+    log = simulate(corner, "noise_devices", text, 1200)
+    seconds = time.time() - started
+    f = noise_frequencies()
+    spectra = read_noise_lines(log, "noise", len(fixtures) * BIAS_POINTS, f.size)
+    fitted = f <= FIT_MAX_HZ
+    result = {}
+    for number, (device, _) in enumerate(fixtures):
+        rows = [fit_spectrum(f[fitted], spectra[(number, point)][fitted] ** 2) for point in range(BIAS_POINTS)]
+        thermal, flicker, slope = (np.array(column) for column in zip(*rows))
+        result[device.name] = DeviceNoise(thermal, flicker, slope)
+
+    # unit devices: thermal PSD and current at the switching point
+    unit_spectra = read_noise_lines(log, "unit", len(UNIT_DEVICES), f.size)
+    currents = {int(number): abs(float(value)) for number, value in
+                re.findall(r'(?m)^"?unit current (\d+) (\S+?)"?\s*$', log)}
+    if len(currents) != len(UNIT_DEVICES) or not all(value > 0 for value in currents.values()):
+        raise MeasureError("the fixture deck gave no switching current for a unit device")
+    units = [(fit_spectrum(f[fitted], unit_spectra[(number,)][fitted] ** 2)[0], currents[number])
+             for number in range(len(UNIT_DEVICES))]
+    return result, units, seconds
+
+
+# ---- phase noise of the ring ----
+
+def node_isf(cell, run):
+    """The ISF of every channel net of the cell, by symmetry from the kicked ones."""
+    lag_outn = run.lags[cell.outputs["outn"]] - run.lags[cell.outputs["outp"]]
+    zero = isf.Isf(np.arange(8) / 8, np.zeros(8))
+    table = {}
+    for net, kind in cell.kind.items():
+        if kind == "out":
+            table[net] = run.isf["out"] if net == "outp" else run.isf["out"].shifted(lag_outn)
+        elif kind == "tail":
+            table[net] = run.isf.get("tail", zero)
+        else:
+            side = cell.half[net]
+            shift = 0.0 if side == "outp" else lag_outn
+            gate = cell.control[net].gate
+            if gate == CELL_CONTROL:
+                source = run.isf["fixed"]
+            elif any(cell.control[other].gate == gate for other in run.enabled):
+                source = run.isf["band"]
+            else:
+                # a leg that is off follows its output through its input device
+                source = run.isf["out"]
+            table[net] = source.shifted(shift)
+    return table
+
+
+def effective_isf(cell, run):
+    """Each device's ISF at the bias points: its drain net's less its source net's, in rad per coulomb."""
+    table = node_isf(cell, run)
+    result = {}
+    for device in cell.devices:
+        values = np.zeros(BIAS_POINTS)
+        for net, sign in ((device.drain, 1.0), (device.source, -1.0)):
+            if net in table:
+                values += sign * table[net].at(run.bias_phases)
+        values /= run.q_max
+
+        # devices off through the whole cycle carry no channel noise worth a fixture
+        vgs = run.bias[device.gate] - run.bias[device.source]
+        on = np.any(-vgs > OFF_VOLTS) if device.pmos else np.any(vgs > OFF_VOLTS)
+        if np.max(np.abs(values)) > 0 and on:
+            result[device.name] = values
+    return result
+
+
+def ring_phase_noise(effective, noise, cells, f_hz):
+    """Free-running L(f) of the ring's devices, thermal and flicker apart, and each device's share.
+
+    Thermal: L = sum of mean(h^2 S) / (8 pi^2 f^2), the reference paper's eq. 1 with the
+    noise's modulation inside the ISF. Flicker: L = sum of mean(h sqrt(S_flicker(f)))^2 /
+    (8 pi^2 f^2), where only the effective ISF's dc value converts the 1/f noise.
+    """
+    f = np.asarray(f_hz, dtype=float)
+    thermal = np.zeros(f.size)
+    flicker = np.zeros(f.size)
+    shares = {}
+    for name, h in effective.items():
+        device = noise[name]
+        white = cells * np.mean(h ** 2 * device.thermal) / (8 * np.pi ** 2 * f ** 2)
+        slow = np.sqrt(device.flicker[:, None] / f[None, :] ** device.slope[:, None])
+        pink = cells * np.mean(h[:, None] * slow, axis=0) ** 2 / (8 * np.pi ** 2 * f ** 2)
+        thermal += white
+        flicker += pink
+        shares[name] = (white, pink)
+    return thermal, flicker, shares
+
+
+# ---- band gate and pump noise ----
+
+def bias_pump_deck(corner, subckts, cell, enabled, vlock, code):
+    """.noise of vband loaded by the enabled band legs' control gates, and of the pump current with up and dn on."""
+    vdd = corner.vdd
+    gates = [device for device in cell.control.values()
+             if device.gate != CELL_CONTROL and any(cell.control[other].gate == device.gate for other in enabled)]
+    loads = []
+    for copy in range(ring_cells(subckts)):
+        for number, device in enumerate(gates):
+            loads.append(f"Xg{copy}_{number} vddr vband vddr vddr {device.model} {device.size}")
+    statics = {"en": 1, "preset": 0, "psel0": 0, "psel1": 0, "up": 1, "upb": 0, "dn": 1, "dnb": 0}
+    statics.update({f"i{index}": bit for index, bit in enumerate(bits(code, 4))})
+    sources = "\n".join(blocks.held(node, vdd, level) for node, level in statics.items())
+    start, stop, per_decade = NOISE_SWEEP
+    sweep = f"dec {per_decade} {start:g} {stop:g}"
+    load = blocks.IB_LOAD.format(ib="ib", vss="0")
+    return f"""* lynpll band gate and pump noise, {corner.name}
+.include "{corner.header}"
+.include "{corner.netlist}"
+Vin in 0 dc 0 ac 1
+Rin in 0 1k
+Vdd vdd 0 {vdd}
+Vddr vddr 0 {vdd}
+{sources}
+
+* band gate, loaded by the control gates of the enabled band legs
+xbias en ib vband vbot vmid vtop vdd vddr 0 lynpll_bias
+{load}
+{chr(10).join(loads)}
+
+* pump with both switches on, vctrl held and its current sensed
+xbiasp en ibp vbandp vbotp vmidp vtopp vdd vddr 0 lynpll_bias
+xcp up upb dn dnb i0 i1 i2 i3 preset psel0 psel1 vbotp vmidp vtopp ibp vctrl vc1 vdd 0 lynpll_cp
+Vhold vctrl 0 dc {vlock:.6f}
+Vhold1 vc1 0 dc {vlock:.6f}
+Hpump pumpout 0 Vhold 1
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+noise v(vband) vin {sweep}
+setplot previous
+wrdata noise_vband.txt onoise_spectrum
+destroy all
+noise v(pumpout) vin {sweep}
+setplot previous
+wrdata noise_pump.txt onoise_spectrum
+destroy all
+.endc
+.end
+"""
+
+
+def read_spectrum(path):
+    data = ngspice.read_wrdata(path)
+    if "frequency" not in data or "onoise_spectrum" not in data:
+        raise MeasureError(f"{path.name}: frequency or onoise_spectrum missing")
+    f = data["frequency"]
+    psd = data["onoise_spectrum"] ** 2
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError(f"{path.name}: frequencies do not rise")
+    path.unlink()
+    return f, psd
+
+
+def on_grid(f, psd, grid):
+    """Interpolate a PSD on a log scale, refusing to extrapolate."""
+    if grid[0] < f[0] * 0.999 or grid[-1] > f[-1] * 1.001:
+        raise MeasureError(f"a noise sweep from {f[0]:.3g} to {f[-1]:.3g} Hz does not cover the offsets")
+    return np.exp(np.interp(np.log(grid), np.log(f), np.log(psd)))
+
+
+# ---- loop transfers and integrals ----
+
+def single_sideband(phase_psd):
+    """L(f) from the one-sided phase PSD."""
+    return 0.5 * np.asarray(phase_psd, dtype=float)
+
+
+def jitter_s(f_hz, l_ssb, f_out, band=JITTER_BAND_HZ):
+    """RMS jitter of L(f) integrated from band[0] to band[1]: sqrt(2 int L df) / (2 pi f_out).
+
+    L is interpolated on a log-log scale between its points, and integrated in closed form on
+    each piece, so that a power law integrates exactly.
+    """
+    f = np.asarray(f_hz, dtype=float)
+    l_values = np.asarray(l_ssb, dtype=float)
+    if f.ndim != 1 or f.shape != l_values.shape or f.size < 2:
+        raise MeasureError("jitter needs two or more offsets, one L value each")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(l_values))):
+        raise MeasureError("L(f) holds NaN or infinity")
+    if np.any(f <= 0) or np.any(np.diff(f) <= 0):
+        raise MeasureError("offsets must be positive and rising")
+    if np.any(l_values < 0):
+        raise MeasureError("L(f) must not be negative")
+    if not (np.isfinite(f_out) and f_out > 0):
+        raise MeasureError(f"carrier {f_out} Hz is not positive")
+    low, high = band
+    if not (0 < low < high) or low < f[0] * (1 - 1e-9) or high > f[-1] * (1 + 1e-9):
+        raise MeasureError(f"band {low:.4g} to {high:.4g} Hz is not inside the offsets")
+
+    # cut the grid to the band, with the ends interpolated
+    log_f = np.log(f)
+    floor = np.finfo(float).tiny
+    log_l = np.log(np.maximum(l_values, floor))
+    inside = (f > low) & (f < high)
+    grid = np.concatenate(([low], f[inside], [high]))
+    values = np.interp(np.log(grid), log_f, log_l)
+
+    # integrate each piece as a power law
+    total = 0.0
+    for a, b, la, lb in zip(grid[:-1], grid[1:], values[:-1], values[1:]):
+        if la <= np.log(floor) * 0.999 and lb <= np.log(floor) * 0.999:
+            continue
+        slope = (lb - la) / (np.log(b) - np.log(a))
+        start = np.exp(la)
+        if abs(slope + 1) < 1e-9:
+            total += start * a * np.log(b / a)
+        else:
+            total += start * a / (slope + 1) * ((b / a) ** (slope + 1) - 1)
+    return float(np.sqrt(2 * total) / (2 * np.pi * f_out))
+
+
+def fom_db(l_offset_dbc, f_osc, f_offset, power_w):
+    """The reference paper's eq. 5: L - 20 log10(f_osc / f_offset) + 10 log10(P / 1 mW)."""
+    values = (l_offset_dbc, f_osc, f_offset, power_w)
+    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
+        raise MeasureError(f"figure of merit inputs are not all numbers: {values}")
+    if f_osc <= 0 or f_offset <= 0 or power_w <= 0:
+        raise MeasureError("f_osc, the offset and the power must be positive")
+    return float(l_offset_dbc - 20 * np.log10(f_osc / f_offset) + 10 * np.log10(power_w / 1e-3))
+
+
+def scaled_loop(model, bandwidth_hz):
+    """The loop with its pump current scaled to put the bandwidth at a given value, and the scale."""
+    def excess(log_scale):
+        scaled = loop.Loop(icp=model.icp * np.exp(log_scale), kvco=model.kvco, r=model.r, c1=model.c1,
+                           c2=model.c2, divide=model.divide, delay=model.delay)
+        return np.log(loop.bandwidth_hz(scaled) / bandwidth_hz)
+
+    log_scale = brentq(excess, np.log(1e-3), np.log(1e3), xtol=1e-9)
+    scale = float(np.exp(log_scale))
+    return loop.Loop(icp=model.icp * scale, kvco=model.kvco, r=model.r, c1=model.c1, c2=model.c2,
+                     divide=model.divide, delay=model.delay), scale
+
+
+@dataclass
+class Sources:
+    """Phase-noise sources, each as its own spectrum at the loop's input or at the oscillator."""
+
+    ring_thermal: np.ndarray
+    ring_flicker: np.ndarray
+    band_gate: np.ndarray
+    pump_white: np.ndarray
+    pump_flicker: np.ndarray
+    resistor_v2: float
+    reference: float
+    detector: float
+    kvco: float
+    temp_k: float
+
+
+def output_noise(model, sources, f_hz, pump_scale=1.0):
+    """Output L(f) of each source through the loop, by name.
+
+    Oscillator sources see |1/(1+G)|^2, reference-side sources |H|^2 with H = N G/(1+G), the
+    pump current 2 pi H / Icp and the resistor's noise voltage the divider of the filter
+    capacitors into the oscillator's gain.
+    """
+    f = np.asarray(f_hz, dtype=float)
+    gain = model.open_loop(f)
+    error = np.abs(1 / (1 + gain)) ** 2
+    closed = np.abs(model.closed_loop(f)) ** 2
+    s = 2j * np.pi * f
+    divider = model.c1 / (model.c1 + model.c2 + s * model.r * model.c1 * model.c2)
+    resistor = single_sideband(sources.resistor_v2 * np.abs(divider) ** 2 * sources.kvco ** 2 / f ** 2) * error
+    pump = (sources.pump_white + sources.pump_flicker) * pump_scale
+    return {
+        "ring_thermal": sources.ring_thermal * error,
+        "ring_flicker": sources.ring_flicker * error,
+        "band_gate": sources.band_gate * error,
+        "pump": single_sideband(pump * (2 * np.pi / model.icp) ** 2) * closed,
+        "resistor": resistor,
+        "reference": sources.reference * closed,
+        "detector": sources.detector * closed,
+    }
+
+
+# ---- the whole estimate ----
+
+@dataclass
+class NoiseResult:
+    figures: list = field(default_factory=list)
+    notes: list = field(default_factory=list)
+    plot: dict = field(default_factory=dict)
+    seconds: dict = field(default_factory=dict)
+
+
+LINES = (("ring_thermal", "ring thermal"), ("ring_flicker", "ring flicker"), ("band_gate", "band gate and bias"),
+         ("pump", "pump"), ("resistor", "filter resistor"), ("reference", "reference"),
+         ("detector", "divider and detector"))
+
+
+def ring_cells(subckts):
+    """How many noise cells the ring holds: its instances with both outputs."""
+    ring = subckt_of(subckts, RING)
+    cells = [entry for entry in instances(ring, subckts)
+             if all(port in subckts[entry[2]].ports for port in CELL_OUTPUTS)]
+    if not cells:
+        raise MeasureError(f"{RING} holds no cell with {' and '.join(CELL_OUTPUTS)}")
+    return len(cells)
+
+
+def at_offset(f_hz, values, offset):
+    return float(np.exp(np.interp(np.log(offset), np.log(f_hz), np.log(np.maximum(values, 1e-300)))))
+
+
+def noise_figures(corner, params, table):
+    """Every noise figure of the model bench at a corner, the spur's included, with the plot's data.
+
+    The loop is level 7 (750 MHz) in the band that calibration picks, with the table's code.
+    """
+    result = NoiseResult()
+    started = time.time()
+    level = loop.level_figures(params, TOP_LEVEL, table)
+    band, code, vlock = level["band"], level["code"], level["vlock"]
+    model, _ = loop.lock_loop(params, band, TOP_LEVEL, code)
+    f_out = level_hz(TOP_LEVEL)
+    subckts = read_subckts(corner.netlist.read_text())
+    cells = ring_cells(subckts)
+    setup = ring_setup(subckts, band)
+    cell = setup.cell
+    note("noise", f"{f_out / 1e6:.0f} MHz in band {band} at {vlock:.4f} V, pump code {code}")
+
+    # band gate and pump
+    note("noise", "band gate and pump current by .noise")
+    begun = time.time()
+    simulate(corner, "noise_bias_pump", bias_pump_deck(corner, subckts, cell, setup.enabled, vlock, code), 600)
+    result.seconds["bias_pump"] = time.time() - begun
+    f_band, s_band = read_spectrum(corner.folder / "noise_vband.txt")
+    f_pump, s_pump = read_spectrum(corner.folder / "noise_pump.txt")
+    below = f_pump <= PUMP_FIT_MAX_HZ
+    pump_floor, pump_coefficient, pump_slope = fit_spectrum(f_pump[below], s_pump[below])
+    duty = params.pfd_overlap_s * F_REF
+
+    # spur decks, which also time the detector, and the divider's delay
+    note("noise", "reference spur, one detector and pump deck a pump code")
+    spurs = spur.spur_figures(corner, params, table)
+    result.seconds["spur"] = spurs.seconds
+    begun = time.time()
+    divider_delay = divider_delay_s(corner)
+    result.seconds["divider"] = time.time() - begun
+
+    # kick transient: ISF, bias points, power and band-gate gain
+    note("noise", f"ring and its twin at {STEPS_PER_CYCLE} steps a cycle, {KICKS} kicks in turn")
+    run = run_ring(corner, params, band, vlock, setup)
+    result.seconds["ring"] = run.seconds
+
+    # device noise at the bias points, then the free-running ring
+    effective = effective_isf(cell, run)
+    note("noise", f".noise of {len(effective)} devices at {BIAS_POINTS} points of the cycle")
+    noise, units, result.seconds["devices"] = device_noise(corner, cell, run, effective)
+    thermal, flicker, shares = ring_phase_noise(effective, noise, cells, OFFSETS)
+    free = thermal + flicker
+    l_1mhz = 10 * np.log10(at_offset(OFFSETS, free, FOM_OFFSET_HZ))
+    fom = fom_db(l_1mhz, run.f_osc, FOM_OFFSET_HZ, run.power_w)
+
+    # divider and detector: each stage's thermal noise over its transition, as a white edge jitter
+    stage_rate = float(np.mean([psd / (2 * current ** 2) for psd, current in units]))
+    path = run.buffer_delay_s + divider_delay + spurs.ref_delay_s + spurs.fb_delay_s
+    edge_jitter = np.sqrt(stage_rate * path)
+
+    # every source through the loop, and through the loop scaled to 1.5 MHz
+    temp_k = params.temp + KELVIN
+    sources = Sources(
+        ring_thermal=thermal, ring_flicker=flicker,
+        band_gate=single_sideband(run.band_gain ** 2 * on_grid(f_band, s_band, OFFSETS) / OFFSETS ** 2),
+        pump_white=duty * pump_floor * np.ones(OFFSETS.size),
+        pump_flicker=duty ** 2 * pump_coefficient / OFFSETS ** pump_slope,
+        resistor_v2=4 * BOLTZMANN * temp_k * params.r_ohm,
+        reference=10 ** (REFERENCE_FLOOR_DBC / 10), detector=4 * np.pi ** 2 * F_REF * edge_jitter ** 2,
+        kvco=model.kvco, temp_k=temp_k)
+    lines = output_noise(model, sources, OFFSETS)
+    total = sum(lines.values())
+    edge_loop, scale = scaled_loop(model, EDGE_BANDWIDTH_HZ)
+    edge_lines = output_noise(edge_loop, sources, OFFSETS, pump_scale=scale)
+    jitter = {key: jitter_s(OFFSETS, values, f_out) for key, values in lines.items()}
+    edge_jitter_lines = {key: jitter_s(OFFSETS, values, f_out) for key, values in edge_lines.items()}
+
+    # figures
+    out = result.figures
+    out += [("isf_rms", run.isf["out"].rms), ("isf_dc", run.isf["out"].dc), ("qmax_fc", run.q_max * 1e15)]
+    for role, value in run.isf.items():
+        if role != "out":
+            out += [(f"isf_{role}_rms", value.rms), (f"isf_{role}_dc", value.dc)]
+    out += [(f"kick_{role}_pct", 100 * value) for role, value in run.kick_fraction.items()]
+    out += [("f_osc_mhz", run.f_osc / 1e6), ("ring_power_mw", run.power_w * 1e3),
+            ("band_gain_mhz_per_v", run.band_gain / 1e6),
+            ("phase_noise_thermal_1mhz_dbc", 10 * np.log10(at_offset(OFFSETS, thermal, FOM_OFFSET_HZ))),
+            ("phase_noise_flicker_1mhz_dbc", 10 * np.log10(at_offset(OFFSETS, flicker, FOM_OFFSET_HZ))),
+            ("phase_noise_1mhz_dbc", l_1mhz), ("fom_db", fom), ("bw_jitter_mhz", loop.bandwidth_hz(model) / 1e6)]
+    out += [(f"jitter_{key}_ps", jitter[key] * 1e12) for key, _ in LINES]
+    out.append(("jitter_ps", jitter_s(OFFSETS, total, f_out) * 1e12))
+    out += [(f"jitter_bw1p5_{key}_ps", edge_jitter_lines[key] * 1e12) for key, _ in LINES]
+    out.append(("jitter_bw1p5_ps", jitter_s(OFFSETS, sum(edge_lines.values()), f_out) * 1e12))
+    out += spurs.figures
+
+    # notes
+    by_device = sorted(((at_offset(OFFSETS, white + pink, FOM_OFFSET_HZ), name) for name, (white, pink) in shares.items()),
+                       reverse=True)
+    thermal_line = max(jitter["ring_thermal"], edge_jitter_lines["ring_thermal"])
+    result.notes += [
+        ("noise estimate", ESTIMATE_NOTE),
+        ("ring", f"{cells} cells of {len(effective)} noisy devices each, ISF from {len(run.isf)} kicked nodes, "
+                 f"kick steps fitted to {run.fit_residual_s * 1e15:.2f} fs rms; each ISF sample within "
+                 + ", ".join(f"{value:.3f} ({role})" for role, value in run.isf_error.items())
+                 + " for one standard error"),
+        ("ring devices at 1 MHz", ", ".join(f"{name} {10 * np.log10(value):.1f} dBc/Hz"
+                                            for value, name in by_device[:5])),
+        ("ring power", f"the budget's 6 ps thermal line needs {run.power_w * (thermal_line / 6e-12) ** 2 * 1e3:.2f} mW "
+                       f"at this figure of merit (thermal jitter falls as the square root of power)"),
+        ("band gate", f"{np.sqrt(np.trapezoid(s_band[(f_band >= 1e3) & (f_band <= 1e8)], f_band[(f_band >= 1e3) & (f_band <= 1e8)])) * 1e6:.1f} uV rms "
+                      f"on vband from 1 kHz to 100 MHz, {run.band_gain / 1e6:.0f} MHz/V into the ring"),
+        ("pump", f"{pump_floor:.3g} A2/Hz and {pump_coefficient:.3g}/f^{pump_slope:.2f} while both switches conduct, "
+                 f"weighted by the detector's overlap {duty:.4f} (white) and its square (flicker)"),
+        ("divider and detector", f"{edge_jitter * 1e15:.1f} fs rms an edge: switching devices' thermal noise over "
+                                 f"their transitions, {stage_rate * 1e18:.3g} fs2 a ps of path, over "
+                                 f"{path * 1e12:.0f} ps of buffer, divider and detector delay"),
+        ("bandwidth", f"{loop.bandwidth_hz(model) / 1e6:.2f} MHz at level 7; 1.5 MHz takes {scale:.3f} of the pump "
+                      "current, whose noise is scaled with it"),
+    ]
+    result.plot = {"corner": corner.name, "f_hz": OFFSETS, "total": total,
+                   "lines": {label: lines[key] for key, label in LINES}, "f_out": f_out}
+    result.seconds["total"] = time.time() - started
+    return result
+
+
+def divider_delay_s(corner):
+    """Delay from a falling ph0 edge to the rising fb edge that it launches, at the top level."""
+    f_clock = level_hz(TOP_LEVEL)
+    divide = level_divide(TOP_LEVEL)
+    period = 1.0 / f_clock
+    simulate(corner, "noise_divider", blocks.divider_deck(corner, divide, f_clock, 5 * period), 300)
+    path = corner.folder / f"divider_{divide}.txt"
+    data = ngspice.read_wrdata(path)
+    half = corner.vdd / 2
+    falls = measure.crossings(data["time"], data["v(ph0)"], half, "fall")
+    rises = measure.crossings(data["time"], data["v(fb)"], half, "rise")
+    if rises.size == 0:
+        raise MeasureError("the divider deck gave no fb edge")
+    before = falls[falls < rises[-1]]
+    if before.size == 0:
+        raise MeasureError("no ph0 edge before fb")
+    path.unlink()
+    delay = float(rises[-1] - before[-1])
+    if not 0 < delay < period:
+        raise MeasureError(f"the divider's delay reads {delay * 1e12:.1f} ps")
+    return delay
+
+
+def report(result):
+    """Print the figures and notes as the model bench prints its own."""
+    for name, text in result.notes:
+        note(name, text)
+    for name, value in result.figures:
+        figure(name, value)
+    note("noise run time", ", ".join(f"{name} {value:.0f} s" for name, value in result.seconds.items()))

@@ -1,0 +1,104 @@
+"""Reference spur arithmetic with known answers"""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.measure import MeasureError
+from model.params import LEVELS, Params
+from model.spur import levels_by_code, locked_ripple, ripple_amplitude, ripple_phasor, spur_dbc
+
+F_REF = 50e6
+EXAMPLE = Path(__file__).resolve().parent / "cases" / "params_example.json"
+
+
+def test_spur_formula_worked_by_hand():
+    # 500 MHz/V and 100 uV at 50 MHz: 20 log10(5e8 x 1e-4 / 1e8) = 20 log10(5e-4)
+    assert spur_dbc(-500e6, 100e-6, F_REF) == pytest.approx(-66.0206, abs=1e-4)
+    assert spur_dbc(500e6, 100e-6, F_REF) == spur_dbc(-500e6, 100e-6, F_REF)
+
+    # twice the ripple is 6 dB more, twice the reference 6 dB less
+    assert spur_dbc(-500e6, 200e-6, F_REF) - spur_dbc(-500e6, 100e-6, F_REF) == pytest.approx(6.0206, abs=1e-4)
+    assert spur_dbc(-500e6, 100e-6, 2 * F_REF) - spur_dbc(-500e6, 100e-6, F_REF) == pytest.approx(-6.0206, abs=1e-4)
+
+
+def test_spur_formula_refuses_garbled_input():
+    with pytest.raises(MeasureError):
+        spur_dbc(0.0, 100e-6)
+    with pytest.raises(MeasureError):
+        spur_dbc(-500e6, 0.0)
+    with pytest.raises(MeasureError):
+        spur_dbc(-500e6, float("nan"))
+    with pytest.raises(MeasureError):
+        spur_dbc(-500e6, 100e-6, -F_REF)
+
+
+def test_ripple_of_a_sine_on_a_ramp_with_harmonics():
+    t = np.linspace(0, 12 / F_REF, 24001)
+    first = 80e-6
+    wave = (0.7 + 2e3 * t + first * np.sin(2 * np.pi * F_REF * t + 0.4)
+            + 300e-6 * np.cos(4 * np.pi * F_REF * t) + 50e-6 * np.sin(6 * np.pi * F_REF * t))
+    amplitude = ripple_amplitude(t, wave, F_REF, 2 / F_REF, 8)
+    print(f"ripple {amplitude * 1e6:.4f} uV against {first * 1e6} uV")
+    assert amplitude == pytest.approx(first, rel=2e-3)
+
+    # the second harmonic alone gives nothing at the reference
+    assert ripple_amplitude(t, 300e-6 * np.cos(4 * np.pi * F_REF * t), F_REF, 2 / F_REF, 8) < 1e-9
+
+
+def test_ripple_refuses_garbled_input():
+    t = np.linspace(0, 12 / F_REF, 2001)
+    wave = 1e-4 * np.sin(2 * np.pi * F_REF * t)
+    with pytest.raises(MeasureError):
+        ripple_amplitude(t, wave, F_REF, 6 / F_REF, 8)
+    with pytest.raises(MeasureError):
+        ripple_amplitude(t[::-1], wave, F_REF, 2 / F_REF, 8)
+    with pytest.raises(MeasureError):
+        ripple_amplitude(t, np.where(t > 1e-7, np.nan, wave), F_REF, 2 / F_REF, 8)
+    with pytest.raises(MeasureError):
+        ripple_amplitude(t, wave, F_REF, 2 / F_REF, 2.5)
+    with pytest.raises(MeasureError):
+        ripple_amplitude(t, wave[:-1], F_REF, 2 / F_REF, 8)
+
+
+def test_levels_share_a_deck_by_pump_code():
+    params = Params.load(EXAMPLE)
+    table = [[band * 2 % 16 for _ in range(LEVELS)] for band in range(8)]
+    groups = levels_by_code(params, table)
+    levels = sorted(level for members in groups.values() for level, *_ in members)
+    assert levels == list(range(LEVELS))
+    for code, members in groups.items():
+        for level, band, vlock, kvco in members:
+            assert table[band][level] == code
+            assert params.vbot <= vlock <= params.vtop
+            assert kvco < 0
+
+
+def test_ripple_at_zero_net_charge_lies_between_two_runs():
+    # charge rises 20 uA x offset from -0.1 fC at 5 ps, so it is zero at 10 ps, a third of the way
+    leads = [5e-12, 20e-12]
+    charges = [-0.1e-15, 0.2e-15]
+    phasors = [30e-6 + 0j, 0 + 60e-6j]
+    lead, ripple = locked_ripple(leads, charges, phasors)
+    assert lead == pytest.approx(10e-12, rel=1e-9)
+    assert ripple == pytest.approx(abs(30e-6 * 2 / 3 + 20e-6j), rel=1e-9)
+
+    # the runs in the other order give the same point
+    assert locked_ripple(leads[::-1], charges[::-1], phasors[::-1]) == pytest.approx((lead, ripple), rel=1e-9)
+
+    with pytest.raises(MeasureError):
+        locked_ripple(leads, [0.1e-15, 0.1e-15], phasors)
+    with pytest.raises(MeasureError):
+        locked_ripple(leads, [np.nan, 0.1e-15], phasors)
+    with pytest.raises(MeasureError):
+        locked_ripple(leads[:1], charges[:1], phasors[:1])
+
+
+def test_ripple_phasor_keeps_the_phase():
+    t = np.linspace(0, 10 / F_REF, 20001)
+    sine = ripple_phasor(t, 1e-4 * np.sin(2 * np.pi * F_REF * t), F_REF, 1 / F_REF, 8)
+    cosine = ripple_phasor(t, 1e-4 * np.cos(2 * np.pi * F_REF * t), F_REF, 1 / F_REF, 8)
+    assert abs(sine) == pytest.approx(1e-4, rel=1e-3)
+    assert cosine.real == pytest.approx(1e-4, rel=1e-3)
+    assert sine.imag == pytest.approx(-1e-4, rel=1e-3)
