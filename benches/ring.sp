@@ -16,8 +16,11 @@ Rb2 b2_drive b2 300
 
 * bias and window levels, ib into a diode as in the pump
 Ven_bias en_bias 0 {vdd}
-Xbias en_bias ib vband vbot vmid vtop vdd vddr 0 lynpll_bias
+Xbias en_bias ib vband_bias vbot vmid vtop vdd vddr 0 lynpll_bias
 XMib ib ib 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* a zero step on the band gate, moved only to measure the band legs' gain
+Vgate vband vband_bias 0
 
 * control voltage
 Vctrl vctrl 0 0.45
@@ -98,9 +101,8 @@ let fcurve = vector(64)
 let fband0 = 300e6
 let fstart = 2e9
 
-* Sweep with en held high, starting each run from the stopped state's phases set by .ic.
-* Raising en instead moves every enabled band gate from vddr to vband, and the bias block
-* then needs far longer than these runs to pull vband back.
+* Sweep with en held high, starting each run from the stopped state's phases set by .ic,
+* which saves the start from en that the cases further down check.
 alter @ven[pulse] = [ $supply_text $supply_text 0.3n 80p 80p 1 2 ]
 
 * sweep every band over the control points
@@ -235,7 +237,7 @@ foreach band 0 7
       let errors = errors + 1
     else
       let fstartup = 2e-6 / (tb - ta)
-      echo "start: band $band vctrl $&vnow V runs at $&fstartup MHz while vband settles"
+      echo "start: band $band vctrl $&vnow V runs at $&fstartup MHz"
     end
     destroy $curplot
   end
@@ -359,6 +361,75 @@ echo "leg_falling_b7_pct = $&worstb7"
 if power > 0
   echo "power_mw = $&power"
 end
+
+* supply pushing at the 750 MHz lock point
+* Each run takes its operating point at its own vddr, so the bias block's levels and vband
+* follow vddr as in the loop. Referred to vddr, vctrl keeps its distance below vddr, as the
+* filter's charge does. Referred to vss, it keeps its value.
+let band = lockband[7]
+let bit = vector(3)
+let bit[0] = band - 2 * floor(band / 2)
+let bit[1] = floor(band / 2) - 2 * floor(band / 4)
+let bit[2] = floor(band / 4)
+let level0 = bit[0] * vsup
+let level1 = bit[1] * vsup
+let level2 = bit[2] * vsup
+alter vb0 dc = $&level0
+alter vb1 dc = $&level1
+alter vb2 dc = $&level2
+let vlock = lockv[7]
+let tmax = 1 / (100 * 750e6)
+let tstop = 1e-9 + 12 / 700e6
+save v(r0) v(r4)
+foreach referred 1 0
+  foreach side -1 1
+    let supply_now = vsup + $side * 0.02
+    let vnow = vlock + $referred * $side * 0.02
+    alter vddr dc = $&supply_now
+    alter vctrl dc = $&vnow
+    tran $&tmax $&tstop 0 $&tmax
+    let diff = v(r0) - v(r4)
+    let ta = -1
+    let tb = -1
+    meas tran ta when diff=0 rise=3 td=1n > /dev/null
+    meas tran tb when diff=0 rise=11 td=1n > /dev/null
+    if ta < 0 or tb <= ta
+      echo "error: no eight periods in the pushing run at vddr $&supply_now V"
+      let errors = errors + 1
+    else
+      let fnow = 8e-6 / (tb - ta)
+      if $referred = 1
+        echo "push: vctrl from vddr, vddr $&supply_now V, f $&fnow MHz"
+      else
+        echo "push: vctrl from vss, vddr $&supply_now V, f $&fnow MHz"
+      end
+    end
+    destroy $curplot
+  end
+end
+alter vddr dc = $&vsup
+alter vctrl dc = $&vlock
+
+* band legs' gain at the same point, from a step of vband alone
+foreach side -1 1
+  let step = $side * 0.01
+  alter vgate dc = $&step
+  tran $&tmax $&tstop 0 $&tmax
+  let diff = v(r0) - v(r4)
+  let ta = -1
+  let tb = -1
+  meas tran ta when diff=0 rise=3 td=1n > /dev/null
+  meas tran tb when diff=0 rise=11 td=1n > /dev/null
+  if ta < 0 or tb <= ta
+    echo "error: no eight periods with vband stepped by $&step V"
+    let errors = errors + 1
+  else
+    let fnow = 8e-6 / (tb - ta)
+    echo "band gate: vband step $&step V, f $&fnow MHz"
+  end
+  destroy $curplot
+end
+alter vgate dc = 0
 
 * window levels
 echo "vbot_v = $&vbot"

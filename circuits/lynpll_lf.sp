@@ -3,7 +3,7 @@
 .subckt lynpll_lf vctrl vc1 vddr vss
 
 * zero resistor
-XR1 vctrl vc1 vss sky130_fd_pr__res_high_po w=1 l=48.1 $ 16.0 kOhm, about 49 squares of 325 Ohm plus the heads
+XR1 vctrl vc1 vss sky130_fd_pr__res_high_po w=1.41 l=68.3 $ 16.0 kOhm at tt, at a drawn width of the kit (18.9 kOhm at ss 105 C, 13.4 kOhm at ff -40 C)
 
 * integrating capacitor, sixteen units of 1.562 pF
 XC1a vc1 vddr sky130_fd_pr__cap_mim_m3_1 w=27.8 l=27.8 $ 2 fF/um2 over 27.95 um squared, 16 give 25.0 pF

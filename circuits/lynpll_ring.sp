@@ -3,8 +3,8 @@
 .subckt lynpll_ring_cell inp inn skewp skewn outp outn vctrl g1 g2 g4 run stop vddr vss
 
 * input pair and footer
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the latch, sets band 0 at the window top
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ with the latch, sets band 0 at the window top
+XM1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.18 holds the fall until the skewed PMOS input is off at 105 C, and with the latch sets band 0 at the window top
+XM2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM1
 XMT tail run vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice one input device, little speed lost
 Cwtail tail vss 1f
 
@@ -23,9 +23,9 @@ XMCFN legfn vctrl vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7 nf=1 ad=0.21
 XMIFN outn skewp legfn vddr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.2175 pd=3.58 ps=1.79 $ as wide as its control device
 
 * switched legs 1x
-XMC1P leg1p g1 vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.45 l=0.7 nf=1 ad=0.2102 as=0.4205 pd=1.74 ps=3.48 $ band step, band 7 reaches 825 MHz at ss cold with room
+XMC1P leg1p g1 vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.45 l=0.7 nf=1 ad=0.2102 as=0.4205 pd=1.74 ps=3.48 $ band step, band 7 reaches 950 MHz at ss cold
 XMI1P outp skewn leg1p vddr sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 nf=1 ad=0.4205 as=0.2102 pd=3.48 ps=1.74 $ as wide as its control device
-XMC1N leg1n g1 vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.45 l=0.7 nf=1 ad=0.2102 as=0.4205 pd=1.74 ps=3.48 $ band step, band 7 reaches 825 MHz at ss cold with room
+XMC1N leg1n g1 vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.45 l=0.7 nf=1 ad=0.2102 as=0.4205 pd=1.74 ps=3.48 $ band step, band 7 reaches 950 MHz at ss cold
 XMI1N outn skewp leg1n vddr sky130_fd_pr__pfet_01v8 w=1.45 l=0.15 nf=1 ad=0.4205 as=0.2102 pd=3.48 ps=1.74 $ as wide as its control device
 
 * switched legs 2x
@@ -53,6 +53,11 @@ XMSP outp vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 XENN enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XENP enb en vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 
+* band switches
+* A line that turns on brings the charge of its gates from vddr down to vband. Its dummy, held
+* at vss while the band is off, joins vband on the same edge and takes that charge back, so a
+* band switch does not kick vband, which is filtered far below the loop bandwidth.
+
 * band bit 0
 XN0A nb0 b0 nd0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair of the gate with en
 XN0B nd0 en vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair of the gate with en
@@ -60,10 +65,13 @@ XP0A nb0 b0 vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 XP0B nb0 en vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static
 XN0I on0 nb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XP0I on0 nb0 vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
-XT0N g1 on0 vband vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vband near mid-rail
-XT0P g1 nb0 vband vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vband near mid-rail
-XU0 g1 on0 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the legs off hard
+XT0N g1 on0 vband vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS alone, whose gate sits at least 0.6 V below vband when off, so an idle line leaks almost nothing into vband
+XU0 g1 on0 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the legs off hard, long so that it leaks little into vband while the band is on
 Cwg1 g1 vss 5f
+XD0N d0 on0 vband vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switches with the line's pass gate
+XD0R d0 nb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the dummy while the band is off
+XCD0 d0 vddr sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 $ 52 fF takes the charge that the 1x line brings at tt
+Cwd0 d0 vss 2f
 
 * band bit 1
 XN1A nb1 b1 nd1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair of the gate with en
@@ -72,10 +80,13 @@ XP1A nb1 b1 vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 XP1B nb1 en vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static
 XN1I on1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XP1I on1 nb1 vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
-XT1N g2 on1 vband vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vband near mid-rail
-XT1P g2 nb1 vband vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vband near mid-rail
-XU1 g2 on1 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the legs off hard
+XT1N g2 on1 vband vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS alone, whose gate sits at least 0.6 V below vband when off, so an idle line leaks almost nothing into vband
+XU1 g2 on1 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the legs off hard, long so that it leaks little into vband while the band is on
 Cwg2 g2 vss 5f
+XD1N d1 on1 vband vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switches with the line's pass gate
+XD1R d1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the dummy while the band is off
+XCD1 d1 vddr sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35 $ 85 fF takes the charge that the 2x line brings at tt
+Cwd1 d1 vss 2f
 
 * band bit 2
 XN2A nb2 b2 nd2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair of the gate with en
@@ -84,10 +95,13 @@ XP2A nb2 b2 vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.
 XP2B nb2 en vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ static
 XN2I on2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
 XP2I on2 nb2 vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
-XT2N g4 on2 vband vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vband near mid-rail
-XT2P g4 nb2 vband vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes vband near mid-rail
-XU2 g4 on2 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the legs off hard
+XT2N g4 on2 vband vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS alone, whose gate sits at least 0.6 V below vband when off, so an idle line leaks almost nothing into vband
+XU2 g4 on2 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the legs off hard, long so that it leaks little into vband while the band is on
 Cwg4 g4 vss 5f
+XD2N d2 on2 vband vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switches with the line's pass gate
+XD2R d2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the dummy while the band is off
+XCD2 d2 vddr sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ 175 fF takes the charge that the 4x line brings at tt
+Cwd2 d2 vss 2f
 
 * four cells, crossed from X4 back to X1
 * Only X1 has a live footer and stop device. With en low they hold r0 high and r4 low, and
@@ -96,18 +110,6 @@ X1 r7 r3 r6 r2 r0 r4 vctrl g1 g2 g4 en enb vddr vss lynpll_ring_cell
 X2 r0 r4 r7 r3 r1 r5 vctrl g1 g2 g4 vddr vss vddr vss lynpll_ring_cell
 X3 r1 r5 r0 r4 r2 r6 vctrl g1 g2 g4 vddr vss vddr vss lynpll_ring_cell
 X4 r2 r6 r1 r5 r3 r7 vctrl g1 g2 g4 vddr vss vddr vss lynpll_ring_cell
-
-* frequency trim
-* The ring's range sits about 12% high for band 0 at ff cold. Equal MIM loads on every
-* phase slow all bands alike and keep the edge shapes, where a weaker latch loses swing.
-XCr0 r0 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
-XCr1 r1 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
-XCr2 r2 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
-XCr3 r3 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
-XCr4 r4 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
-XCr5 r5 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
-XCr6 r6 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
-XCr7 r7 vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4 $ about 4 fF, band 0 at vtop under 360 MHz at ff cold, band 7 over 825 MHz at ss
 
 * ring wiring
 Cwr0 r0 vss 3f

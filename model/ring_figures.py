@@ -1,10 +1,12 @@
-"""Range, band and gain figures of the ring bench"""
+"""Range, band, gain and supply figures of the ring bench"""
 
 import math
 import os
 import re
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -18,6 +20,8 @@ COUNT_CYCLES = 64
 
 WINDOW = re.compile(r"^window: vbot (\S+) V, vmid (\S+) V, vtop (\S+) V\s*$")
 POINT = re.compile(r"^curve: band (\d+) vctrl (\S+) V f (\S+) MHz\s*$")
+PUSH = re.compile(r"^push: vctrl from (vddr|vss), vddr (\S+) V, f (\S+) MHz\s*$")
+GATE = re.compile(r"^band gate: vband step (\S+) V, f (\S+) MHz\s*$")
 
 
 def read_log(text):
@@ -46,6 +50,19 @@ def read_log(text):
     return (vbot, vmid, vtop), points
 
 
+def slope_ratio(curve):
+    """Return the largest over the smallest slope magnitude of a band inside its window."""
+    volts, freq = curve.window_curve()
+    keep = np.concatenate(([True], np.diff(volts) > 1e-9))
+    volts, freq = volts[keep], freq[keep]
+    if volts.size < 3:
+        raise MeasureError(f"band {curve.band}: fewer than two segments inside the window")
+    slopes = np.abs(np.diff(freq) / np.diff(volts))
+    if not np.all(slopes > 0):
+        raise MeasureError(f"band {curve.band}: a flat segment inside the window")
+    return float(slopes.max() / slopes.min())
+
+
 def figures(text):
     """Return the ring bench's figures as (name, value) pairs."""
     (vbot, vmid, vtop), points = read_log(text)
@@ -58,17 +75,21 @@ def figures(text):
     least, _ = band_overlap_pct(curves)
     result.append(("overlap_pct", least))
 
-    # band ends and the q4 count that a 64-cycle window gives at vmid
+    # band ends, slope spread and the q4 count that a 64-cycle window gives at vmid
     counts = []
+    ratios = []
     for curve in curves:
         count = math.floor(curve.at(vmid) * COUNT_CYCLES / REF_HZ / 4)
         counts.append(count)
+        ratios.append(slope_ratio(curve))
         result += [
             (f"f_b{curve.band}_vtop_mhz", curve.low / 1e6),
             (f"f_b{curve.band}_vbot_mhz", curve.high / 1e6),
             (f"q4_count_b{curve.band}", count),
+            (f"slope_ratio_b{curve.band}", ratios[-1]),
         ]
     result.append(("q4_gap_min_counts", min(b - a for a, b in zip(counts[:-1], counts[1:]))))
+    result.append(("slope_ratio_max", max(ratios)))
 
     # lock band, voltage and gain of each level
     for level in LEVELS_MHZ:
@@ -81,13 +102,55 @@ def figures(text):
     return result
 
 
+def _slope(pairs, what):
+    """Return the slope of frequency in MHz against volts through two points."""
+    if len(pairs) != 2:
+        raise MeasureError(f"{what}: {len(pairs)} points, two expected")
+    (x_a, f_a), (x_b, f_b) = sorted(pairs)
+    if not (x_b - x_a > 1e-6):
+        raise MeasureError(f"{what}: the two points share one voltage")
+    if not (f_a > 0 and f_b > 0 and np.isfinite(f_a) and np.isfinite(f_b)):
+        raise MeasureError(f"{what}: a point has no frequency")
+    return (f_b - f_a) / (x_b - x_a)
+
+
+def _number(text, line):
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"unreadable number {text!r} in {line!r}") from None
+
+
+def supply_figures(text):
+    """Return the pushing and band gate gain at the 750 MHz lock point, in MHz/V."""
+    pushes = {"vddr": [], "vss": []}
+    gate = []
+    for line in text.splitlines():
+        if line.startswith("push:"):
+            match = PUSH.match(line)
+            if not match:
+                raise MeasureError(f"unreadable pushing point: {line!r}")
+            pushes[match[1]].append((_number(match[2], line), _number(match[3], line)))
+        elif line.startswith("band gate:"):
+            match = GATE.match(line)
+            if not match:
+                raise MeasureError(f"unreadable band gate point: {line!r}")
+            gate.append((_number(match[1], line), _number(match[2], line)))
+    return [
+        ("pushing_mhz_per_v", _slope(pushes["vddr"], "pushing with vctrl from vddr")),
+        ("pushing_vss_mhz_per_v", _slope(pushes["vss"], "pushing with vctrl from vss")),
+        ("kband_750_mhz_per_v", _slope(gate, "band gate gain")),
+    ]
+
+
 def main():
     log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
     if not log.is_file():
         print(f"error: no bench log at {log}")
         return 1
     try:
-        for name, value in figures(log.read_text()):
+        text = log.read_text()
+        for name, value in figures(text) + supply_figures(text):
             print(f"{name} = {value:.6g}")
     except MeasureError as error:
         print(f"error: {error}")

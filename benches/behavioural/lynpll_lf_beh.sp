@@ -1,8 +1,8 @@
 * lynpll_lf_beh
-.subckt lynpll_lf_beh vctrl vc1 vss
+.subckt lynpll_lf_beh vctrl vc1 vddr
 R1 vctrl vc1 16k
-C1 vc1 vss 25p
-C2 vctrl vss 1.6p
+C1 vc1 vddr 25p
+C2 vctrl vddr 1.6p
 .ends lynpll_lf_beh
 
 .subckt lynpll_lf vctrl vc1 vddr vss
