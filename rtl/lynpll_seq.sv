@@ -1,7 +1,7 @@
 // Start-up and loop sequencer
 
 module lynpll_seq #(
-    parameter int BIAS_CYCLES = 32,
+    parameter int BIAS_CYCLES = 12500,
     parameter int RING_CYCLES = 4,
     parameter int ACQUIRE_CYCLES = 511
 ) (
@@ -49,7 +49,7 @@ module lynpll_seq #(
 
   state_t     state;
   logic [2:0] level_run;
-  logic [8:0] timer;
+  logic [13:0] timer;
   logic       pending;
   logic       failed_once;
   logic       failure;
@@ -59,10 +59,10 @@ module lynpll_seq #(
   assign track = state == Track;
   assign div_free = rstb && p == 3'd0;
   assign measuring = state == Calibrate || state == Change || state == Recover || state == Release;
-  assign failure = state == Track && (loss || (!locked && timer == 9'(ACQUIRE_CYCLES)));
+  assign failure = state == Track && (loss || (!locked && timer == 14'(ACQUIRE_CYCLES)));
 
   // operations of the band calibration, started from here
-  assign cal_start = state == Ring && timer == 9'(RING_CYCLES - 1);
+  assign cal_start = state == Ring && timer == 14'(RING_CYCLES - 1);
   assign change_start = (state == Calibrate && cal_done_pulse && !cal_fail_pulse) ||
                         ((state == Track || state == Fail) && (change || pending));
   assign recover_start = failure && !failed_once;
@@ -120,8 +120,9 @@ module lynpll_seq #(
           state   <= Bias;
         end
 
-        // hold en_ring low until the bias is up, since only en low clears the ring's static state
-        Bias: if (timer == 9'(BIAS_CYCLES - 1)) begin
+        // Hold en_ring low until the bias is up, since only en low clears the ring's static state.
+        // The band gate's filter needs about 0.2 ms to settle, so the wait is 0.25 ms.
+        Bias: if (timer == 14'(BIAS_CYCLES - 1)) begin
           en_ring <= 1'b1;
           timer   <= '0;
           state   <= Ring;

@@ -196,6 +196,52 @@ def test_release_start_gives_first_edge_after_latency():
     assert -2e-9 < run["phase_error"][1] < 0
 
 
+
+# ---- a long hold passed over in one step ----
+
+def start_up(loop, t):
+    """Ring on, a 64-cycle count with p = 0, then p = 7 and the release; what the loop gives."""
+    spans = []
+    base = Controls(band=3, pfd_rst=True, rstb=False, preset=True, psel=VMID)
+    steps = ((dict(), 4), (dict(rstb=True), 64), (dict(), 1), (dict(p=7), 1),
+             (dict(p=7, preset=False, pfd_rst=False), 60))
+    for changes, cycles in steps:
+        loop.set_controls(dataclasses.replace(base, **changes))
+        for _ in range(cycles):
+            t += T_REF
+            spans.append(loop.advance(t))
+    return spans
+
+
+@pytest.mark.parametrize("hold_cycles, same", [(1000, True), (2, False)])
+def test_held_loop_built_again_later_runs_on_the_same(hold_cycles, same):
+    params = linear_params()
+    held = Controls(band=3, en_ring=False, rstb=False, pfd_rst=True, preset=True, psel=VMID)
+    start = 0.2e-9
+    stepped = TimeLoop(params, dataclasses.replace(held, en_ring=True), vctrl=1.2, vc1=0.4, t=start, q4_phase=0.3)
+    t = start + 10 * T_REF
+    stepped.advance(t)
+    stepped.set_controls(dataclasses.replace(held))
+    for _ in range(hold_cycles):
+        t += T_REF
+        stepped.advance(t)
+    rebuilt = TimeLoop(params, dataclasses.replace(held), vctrl=params.vmid, vc1=params.vmid, t=t, q4_phase=0.3)
+    rebuilt.phase = stepped.phase
+
+    first = start_up(stepped, t)
+    second = start_up(rebuilt, t)
+    fb = [[edge for span in spans for edge in span.fb] for spans in (first, second)]
+    q4 = [[edge for span in spans for edge in span.q4] for spans in (first, second)]
+    errors = [[(edge.phase_error, edge.ring_cycles) for span in spans[1:] for edge in span.edges]
+              for spans in (first, second)]
+    assert len(fb[0]) > 100 and len(q4[0]) > 100
+    if same:
+        assert fb[0] == fb[1] and q4[0] == q4[1]
+        assert np.array_equal(errors[0], errors[1], equal_nan=True)
+    else:
+        assert fb[0] != fb[1]
+
+
 # ---- garbled input ----
 
 def test_garbled_parameters_fail():

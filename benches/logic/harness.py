@@ -3,10 +3,11 @@
 import dataclasses
 import random
 import sys
+import time
 from pathlib import Path
 
 from cocotb.simtime import get_sim_time
-from cocotb.triggers import ReadOnly, RisingEdge, Timer
+from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
@@ -20,10 +21,21 @@ FIRST_REF_PS = 10000
 # output, so the detector never sees the ref edge on which its reset lets go.
 DELAY_PS = 200
 PLAN_SIZES = {"fb": 40, "q4": 40, "inwin": 4}
+BIAS_CYCLES = 12500
+POWER_UP_CYCLES = BIAS_CYCLES + 4000
+BIAS_STATE = 1
+
+# Stepping goes back to one cycle at a time this many cycles before en_ring is due, so that
+# a ring enabled early or late is seen on its own edge.
+RESUME_CYCLES = 8
+
+# A skip must be long against the preset's settling, so that the filter ends on its level.
+SKIP_CYCLES = 1000
+SETTLED_PRESETS = 50
 PRESET_SELECT = {0: VBOT, 1: VMID, 2: VTOP, 3: VMID}
 PROBE = (("en_bias", 1), ("en_ring", 1), ("band", 3), ("p", 3), ("icp", 4), ("preset", 1), ("psel", 2),
          ("pfd_rst", 1), ("rstb", 1), ("lock", 1), ("cal_done", 1), ("cal_fail", 1), ("rdata", 8),
-         ("count_state", 2), ("last_count", 10))
+         ("count_state", 2), ("last_count", 10), ("seq_state", 4))
 
 CTRL, LEVEL, STATUS, LOOP, TABLE_INDEX, TABLE_CODE = 0, 1, 2, 3, 4, 5
 COUNT_LOW, COUNT_HIGH, REACH_INDEX, REACH_LOW, REACH_HIGH = 6, 7, 8, 9, 10
@@ -37,6 +49,25 @@ class BenchError(AssertionError):
 def scaled_params(params, scale):
     """The same blocks with every band's frequency scaled."""
     return dataclasses.replace(params, ring_freq=params.ring_freq * scale)
+
+
+def held_loop(model, t):
+    """The loop at a later time t, held all the while with the ring stopped and the filter preset.
+
+    Held so, the loop keeps its phase and its filter settles on the preset level, so it is
+    built again at t instead of being stepped through every reference cycle. The hold must
+    last many preset settling times, so that the filter sits on its level exactly.
+    """
+    controls = model.controls
+    if controls.en_ring or controls.rstb or not controls.pfd_rst or not controls.preset:
+        raise BenchError(f"the loop is not held at {model.t * 1e6:.3f} us: {controls}")
+    if t - model.t < SETTLED_PRESETS * model.params.preset_settle_s:
+        raise BenchError(f"a hold of {(t - model.t) * 1e9:.1f} ns is too short for the preset to settle")
+    level = model.levels[controls.psel]
+    loop = TimeLoop(model.params, controls, vctrl=level, vc1=level, t=t, t_ref0=model.t_ref0,
+                    q4_phase=model.q4_phase)
+    loop.phase = model.phase
+    return loop
 
 
 class SyntheticFb:
@@ -98,6 +129,8 @@ class ClosedLoop:
         self.fb_source = None
         self.previous = None
         self.count_start = None
+        self.bias_since = None
+        self.skipped = []
 
     # ---- set-up ----
 
@@ -184,15 +217,22 @@ class ClosedLoop:
             })
 
     async def cycle(self):
-        dut = self.dut
-        await RisingEdge(dut.ref_clk)
+        await RisingEdge(self.dut.ref_clk)
         await ReadOnly()
         now = get_sim_time("ps")
         if self.base is None:
             self.base = round((now - FIRST_REF_PS) / T_REF_PS)
-        out = self.outputs() if dut.rst_n.value == 1 else {}
+        out = self.outputs() if self.dut.rst_n.value == 1 else {}
+        self.record(out, now)
+        await Timer(DELAY_PS, "ps")
+        self.step(out, now)
+
+    def record(self, out, now):
+        """Check and keep the outputs read on this cycle's reference edge."""
         if out:
             self.check(out)
+            if out["en_bias"] and not (self.previous or {}).get("en_bias"):
+                self.bias_since = self.index
         record = dict(out, index=self.index, t=now * PS, ring_cycles=None, phase_error=None)
         if self.reads and self.reads[-1][1] is None:
             self.reads[-1] = (self.reads[-1][0], out.get("rdata"))
@@ -200,7 +240,10 @@ class ClosedLoop:
         if out:
             self.watch_counts(out)
             self.previous = out
-        await Timer(DELAY_PS, "ps")
+
+    def step(self, out, now):
+        """Drive the bus, run the loop over this cycle and load its edges."""
+        dut = self.dut
 
         # drive the bus for the edge to come
         dut.we.value = 0
@@ -239,6 +282,58 @@ class ClosedLoop:
         self.load({"fb": fb, "q4": span.q4, "inwin": inwin}, t_start)
         self.index += 1
 
+    # ---- the bias wait ----
+
+    def idle_cycles(self):
+        """Cycles from now that lie in the bias wait and can pass without the model."""
+        out = self.previous
+        if self.dut.rst_n.value != 1 or not out or out["seq_state"] != BIAS_STATE or self.bias_since is None:
+            return 0
+        if self.bus or self.fb_source is not None or any(index >= self.index for index in self.force_inwin):
+            return 0
+        if any(self.carry.values()):
+            return 0
+        return max(0, self.bias_since + BIAS_CYCLES - RESUME_CYCLES - self.index)
+
+    async def skip(self, count):
+        """Let count cycles of the bias wait run in Icarus alone, then bring the loop up to date.
+
+        The ring is stopped and the filter held by preset, so the loop has no edge to play.
+        The outputs can only move with the sequencer's state, so they are read at the end
+        of the skip, where they must equal those before it.
+        """
+        dut = self.dut
+        before = self.previous
+        first = self.index
+        last = first + count - 1
+        began = time.perf_counter()
+        await ClockCycles(dut.ref_clk, count)
+        await ReadOnly()
+        now = get_sim_time("ps")
+        if abs(now * PS - self.edge_time(last)) > 0.5 * PS:
+            raise BenchError(f"skip of cycles {first} to {last} ended at {now} ps, not on edge {last}")
+        out = self.outputs()
+        if out != before:
+            moved = {name: (before[name], out[name]) for name in out if out[name] != before[name]}
+            raise BenchError(f"outputs moved during the bias wait, cycles {first} to {last}: {moved}")
+
+        # keep a row for each cycle passed over
+        if len(self.history) != first:
+            raise BenchError(f"history holds {len(self.history)} rows at cycle {first}")
+        for index in range(first, last):
+            self.history.append(dict(out, index=index, t=self.edge_time(index), ring_cycles=None,
+                                     phase_error=None, skipped=True))
+        self.index = last
+        self.record(out, now)
+        await Timer(DELAY_PS, "ps")
+
+        # bring the loop up to this cycle in one step
+        self.model = held_loop(self.model, (now + DELAY_PS) * PS)
+        self.skipped.append((first, count))
+        self.log.info("bias wait: cycles %d to %d passed in Icarus alone in %.2f s", first, last,
+                      time.perf_counter() - began)
+        self.step(out, now)
+
     def synthetic(self, t_start):
         """fb edges of the synthetic source in this cycle, and the window flag they give."""
         t_end = t_start + T_REF
@@ -274,19 +369,30 @@ class ClosedLoop:
 
     # ---- runs ----
 
+    async def pass_cycles(self, most):
+        """Run one cycle, or up to most cycles of the bias wait at once; give the count."""
+        count = min(self.idle_cycles(), most)
+        if count >= SKIP_CYCLES:
+            await self.skip(count)
+            return count
+        await self.cycle()
+        return 1
+
     async def cycles(self, count):
-        for _ in range(count):
-            await self.cycle()
+        done = 0
+        while done < count:
+            done += await self.pass_cycles(count - done)
 
     async def until(self, condition, limit, what):
         """Run until condition(outputs) holds; fail after limit cycles."""
-        for _ in range(limit):
-            await self.cycle()
+        done = 0
+        while done < limit:
+            done += await self.pass_cycles(limit - done)
             if self.previous and condition(self.previous):
                 return self.index
         raise BenchError(f"{what} not reached within {limit} cycles")
 
-    async def power_up(self, level, limit=4000):
+    async def power_up(self, level, limit=POWER_UP_CYCLES):
         self.write(LEVEL, level)
         self.write(CTRL, 1)
         await self.until(lambda out: out["lock"] or out["cal_fail"], limit, "lock or cal_fail after power-up")

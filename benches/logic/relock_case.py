@@ -6,7 +6,7 @@ import time
 
 import cocotb
 
-from harness import CTRL, LEVEL, BenchError, ClosedLoop
+from harness import CTRL, LEVEL, POWER_UP_CYCLES, BenchError, ClosedLoop
 from model.params import LEVELS, Params
 from model.timeloop import in_lock, lock_time, relock_time
 
@@ -65,7 +65,7 @@ async def relock_pairs(dut):
     await loop.reset()
     loop.write(LEVEL, 0)
     loop.write(CTRL, 1)
-    await loop.until(lambda out: out["cal_done"], 4000, "power-up calibration")
+    await loop.until(lambda out: out["cal_done"], POWER_UP_CYCLES, "power-up calibration")
     loop.model.use_params(params)
     await loop.until(lambda out: out["lock"], 1000, "first lock")
     await loop.cycles(HOLD_CYCLES)

@@ -69,10 +69,10 @@ module tb_lynpll_ctrl;
   tb_edge_player #(.SIZE(40)) u_q4 (.go(go), .size(q4_size), .plan(q4_plan), .out(q4));
   tb_edge_player #(.SIZE(4)) u_inwin (.go(go), .size(inwin_size), .plan(inwin_plan), .out(inwin));
 
-  // every output and the band calibration's state and count, for one read a cycle
-  logic [44:0] probe;
-  assign probe = {u_ctrl.u_bandcal.last_count, 2'(u_ctrl.u_bandcal.state), rdata, cal_fail, cal_done,
-                  lock, rstb, pfd_rst, psel, preset, icp, p, band, en_ring, en_bias};
+  // every output, the band calibration's state and count and the sequencer's state, for one read a cycle
+  logic [48:0] probe;
+  assign probe = {u_ctrl.state_code, u_ctrl.u_bandcal.last_count, 2'(u_ctrl.u_bandcal.state), rdata,
+                  cal_fail, cal_done, lock, rstb, pfd_rst, psel, preset, icp, p, band, en_ring, en_bias};
 
   lynpll_ctrl u_ctrl (
       .ref_clk(ref_clk), .rst_n(rst_n), .fb(fb), .q4(q4), .inwin(inwin), .addr(addr),

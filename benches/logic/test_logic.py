@@ -6,8 +6,8 @@ from pathlib import Path
 import cocotb
 
 from harness import (
-    CTRL, LEVEL, LOOP, REACH_HIGH, REACH_INDEX, REACH_LOW, STATUS, TABLE_CODE, TABLE_INDEX,
-    BenchError, ClosedLoop, SyntheticFb, scaled_params,
+    BIAS_CYCLES, CTRL, LEVEL, LOOP, POWER_UP_CYCLES, REACH_HIGH, REACH_INDEX, REACH_LOW, STATUS, TABLE_CODE,
+    TABLE_INDEX, BenchError, ClosedLoop, SyntheticFb, scaled_params,
 )
 from model.params import FIRST_DIVIDE, F_REF, Params
 from model.timeloop import T_REF, in_lock
@@ -92,8 +92,19 @@ async def power_up_case(dut, level):
     # bias first, then the ring, then the counts
     bias = next(row["index"] for row in rows if row.get("en_bias"))
     ring = next(row["index"] for row in rows if row.get("en_ring"))
-    if ring - bias < 32:
-        raise BenchError(f"en_ring {ring - bias} cycles after en_bias, 32 needed")
+    if ring - bias < BIAS_CYCLES:
+        raise BenchError(f"en_ring {ring - bias} cycles after en_bias, {BIAS_CYCLES} (0.25 ms) needed")
+    if rows[ring].get("skipped") or not loop.skipped:
+        raise BenchError("the bias wait was not passed over, or en_ring rose on a cycle passed over")
+
+    # edges of the sequence, counted from the one that takes the enable
+    enable = bias - 1
+    counting = next(row["index"] for row in rows[ring:] if row.get("rstb"))
+    done = next(row["index"] for row in rows[ring:] if row.get("cal_done"))
+    release = next(row["index"] for row in rows[done:] if not row.get("pfd_rst"))
+    loop.log.info("power-up edges: en_bias %d, en_ring %d, rstb %d, counts from %d every %d, cal_done %d, release %d",
+                  bias - enable, ring - enable, counting - enable, loop.windows[0]["start"] - enable,
+                  loop.windows[1]["start"] - loop.windows[0]["start"], done - enable, release - enable)
     calibration = [window for window in loop.windows if window["cycles"] == 64]
     if len(calibration) != 24 or {(w["band"], w["psel"]) for w in calibration} != {(b, s) for b in range(8) for s in range(3)}:
         raise BenchError(f"power-up took {len(calibration)} counts, not every band at vbot, vmid and vtop")
@@ -232,7 +243,7 @@ async def band_search(dut, band, middle, offsets):
         await loop.reset()
         loop.write(LEVEL, level)
         loop.write(CTRL, 1)
-        await loop.until(lambda out: not out["pfd_rst"] or out["cal_fail"], 2500, "release after calibration")
+        await loop.until(lambda out: not out["pfd_rst"] or out["cal_fail"], POWER_UP_CYCLES, "release after calibration")
         chosen = loop.previous["band"]
         bottom, top = ring.reach(chosen)
         loop.log.info("band %d %+5.1f MHz: band %d holds %.1f MHz in %.1f..%.1f", band, offset / 1e6, chosen,
@@ -278,7 +289,7 @@ async def stale_reaches_corrected(dut):
     await loop.reset()
     loop.write(LEVEL, 0)
     loop.write(CTRL, 1)
-    await loop.until(lambda out: out["cal_done"], 2500, "power-up calibration")
+    await loop.until(lambda out: out["cal_done"], POWER_UP_CYCLES, "power-up calibration")
     loop.model.use_params(params)
     stale = await read_reach(loop, 3)
     await loop.until(lambda out: out["lock"], 600, "first lock")

@@ -60,15 +60,18 @@ written, and the cycle counts come from the logic bench.
 | edge | event |
 |---|---|
 | 1 | en_bias rises, with the detector reset, divider reset and preset held |
-| 33 | en_ring rises, after 32 cycles for the bias to start (its bench reads 175 ns, levels in 455 ns) |
-| 37 | calibration starts in band 0 at vbot, and rstb rises with p = 0 on edge 38 |
-| 50 + 77 k | count k of 24, 64 cycles each, after 13 cycles of settling: every band at vbot, vtop and vmid |
-| 1886 | cal_done rises and the level change below starts |
-| 1920 | release |
+| 12501 | en_ring rises, 12,500 cycles (0.25 ms) after en_bias |
+| 12505 | calibration starts in band 0 at vbot, and rstb rises with p = 0 on edge 12506 |
+| 12518 + 77 k | count k of 24, 64 cycles each, after 13 cycles of settling: every band at vbot, vtop and vmid |
+| 14354 | cal_done rises and the level change below starts |
+| 14388 | release |
 
 The ring stays stopped until the bias is up, because en low is the only way out of the ring's
-static state. A ring that reaches no level never locks: the level change after calibration ends in
-cal_fail.
+static state. The wait is set by the band gate's level (vband), which lynpll_bias filters at about
+4 kHz (1 MΩ into 41 pF). Five time constants of that filter take 0.2 ms, and every band's reach is
+counted at that level, so the counts must not start earlier. The wait is the `BIAS_CYCLES`
+parameter of lynpll_seq. A ring that reaches no level never locks: the level change after
+calibration ends in cal_fail.
 
 ## Level change
 A write to LEVEL starts a level change from any state. Edge 0 is the edge on which the write is
@@ -145,12 +148,22 @@ python3 benches/logic/run.py [--out FOLDER] [--params PARAMS.json]
 It works in FOLDER, else in `$SIGNOFF_DIR`, else in `build/logic_bench`, prints each case as it
 runs and ends with `tests = N` and `failures = M`. It exits non-zero only when Icarus or cocotb
 cannot run. The bench also checks, on every reference edge, that the detector reset lets go
-only together with rstb and preset, that p moves only with rstb low, and that no output is
-unknown.
+only together with rstb and preset, that p moves only with rstb low, that the ring is never
+enabled without the bias, and that no output is unknown.
+
+The bench passes over the bias wait instead of stepping the loop model through its 12,500
+cycles, which would cost about 5 s of Python in every power-up. Once the sequencer's state reads
+bias, Icarus runs the reference clock alone up to 8 cycles before en_ring is due. The outputs
+read at the end of that stretch must equal those at its start, with the state still bias, and the
+checks above are applied across it. The loop model is then built again at the new time with
+its filter on the preset level, which is exact because the ring is stopped and preset holds the
+filter throughout. Cycle-by-cycle stepping resumes before en_ring rises, so the power-up cases
+see en_ring on its own edge. A logic whose wait is shorter than the bench's `BIAS_CYCLES` fails
+at the end of the stretch.
 
 | case | what it shows | result with the example parameters |
 |---|---|---|
-| power_up_at_n8, power_up_at_n15 | bias before ring, 24 counts and one confirming count within one count of fvco/4, the band with the most margin, lock | pass, counts within 0.93 and 0.72 |
+| power_up_at_n8, power_up_at_n15 | en_ring 12,500 cycles or more after en_bias, 24 counts and one confirming count within one count of fvco/4, the band with the most margin, lock | pass, en_ring on edge 12501, counts within 0.93 and 0.72 |
 | level_change | 3 to 7, 7 to 0, 0 to 7, 7 to 4 and 4 to 3: one 24-cycle count, one release, relock within 4 µs | pass, 2.26 to 2.84 µs |
 | short_disturbance_twice | two 4-cycle losses at 700 MHz relock in the same band without cal_fail | pass |
 | loss_steps_towards_level | ring 10% slower in lock: band measured again and stepped up by one | pass |
@@ -164,7 +177,7 @@ unknown.
 | registers_and_table | reset values, the default table read back, an override reaching icp, stored reaches, disable | pass |
 | reset test (plain Icarus) | no unknown or floating output in reset and for 64 cycles after, at every address | pass, 1044 checks |
 
-The whole bench takes 190 to 230 s on one core.
+The whole bench takes about 270 s on one core, of which the 61 power-ups of the band search take 186 s.
 
 ## Relock over every level pair
 `benches/logic/relock.py` powers up once and walks all 56 ordered level pairs as one circuit. Each
@@ -179,7 +192,7 @@ python3 benches/logic/relock.py PARAMS.json [--calibrate-with OTHER.json] --out 
 
 It prints every pair and `relock_us = X` for the worst pair. From Python, call
 `relock(params, folder, calibrate=None)`, which returns the worst time in µs, its pair and every
-pair's time. A corner takes 13 to 26 s.
+pair's time. It takes about 12 s on the example's parameters.
 
 ## Loop model in time
 `model/timeloop.py` steps the loop one reference cycle at a time with the detector, divider and
