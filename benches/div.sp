@@ -66,6 +66,12 @@ foreach period 769.2e-12 1.3333e-9 2.5e-9 4e-9
   let f15c = -1
   let q4a = -1
   let q4b = -1
+  let c8 = -1
+  let c9 = -1
+  let c10 = -1
+  let c15 = -1
+  let c16 = -1
+  let c17 = -1
   let ib = 99
   let fbmax = 99
   let fbmin = 99
@@ -85,6 +91,14 @@ foreach period 769.2e-12 1.3333e-9 2.5e-9 4e-9
   meas tran q4a when v(q4)=$&half rise=2 td=$&trel1 > /dev/null
   meas tran q4b when v(q4)=$&half rise=6 td=$&trel1 > /dev/null
 
+  * falling clk edges after each release, around the first fb edge
+  meas tran c8 when v(ph0)=$&half fall=8 td=$&tr1 > /dev/null
+  meas tran c9 when v(ph0)=$&half fall=9 td=$&tr1 > /dev/null
+  meas tran c10 when v(ph0)=$&half fall=10 td=$&tr1 > /dev/null
+  meas tran c15 when v(ph0)=$&half fall=15 td=$&tr2 > /dev/null
+  meas tran c16 when v(ph0)=$&half fall=16 td=$&tr2 > /dev/null
+  meas tran c17 when v(ph0)=$&half fall=17 td=$&tr2 > /dev/null
+
   * outputs held while rstb is low
   meas tran fbmax max v(fb) from=$&holdfrom to=$&trel2 > /dev/null
   meas tran fbmin min v(fb) from=$&holdfrom to=$&trel2 > /dev/null
@@ -95,6 +109,7 @@ foreach period 769.2e-12 1.3333e-9 2.5e-9 4e-9
   let missing = (tr1 lt 0) + (tr2 lt 0) + (f8a lt 0) + (f8b lt 0) + (f8c lt 0)
   let missing = missing + (f15a lt 0) + (f15b lt 0) + (f15c lt 0) + (q4a lt 0) + (q4b lt 0)
   let missing = missing + (fbmax eq 99) + (fbmin eq 99) + (q4max eq 99) + (q4min eq 99) + (ib eq 99)
+  let missing = missing + (c8 lt 0) + (c9 lt 0) + (c10 lt 0) + (c15 lt 0) + (c16 lt 0) + (c17 lt 0)
   if missing gt 0
     echo "error: $&missing measures missing at period $period s"
     let failed = failed + 1
@@ -104,6 +119,7 @@ foreach period 769.2e-12 1.3333e-9 2.5e-9 4e-9
     if per gt 3e-9
       echo "ok_250 = 0"
     end
+    echo "latency_ok = 0"
   else
     let ndiv8 = (f8c - f8b)/(2*per)
     let ndiv15 = (f15c - f15b)/(2*per)
@@ -113,6 +129,14 @@ foreach period 769.2e-12 1.3333e-9 2.5e-9 4e-9
     let held = (fbmax - fbmin lt 0.1) * (q4max - q4min lt 0.1)
     let exact = (abs(ndiv8 - 8) lt 0.01) * (abs(ndiv15 - 15) lt 0.01) * (abs(q4ratio - 4) lt 0.01) * held
     let pmw = -ib*vsup*1000
+
+    * The first fb edge must follow the Nth falling clk edge after rstb rises, or the
+    * (N+1)th when rstb rises while clk is high, N = 8 and 15.
+    let falls8 = 8*(c8 lt f8a)*(f8a lt c9) + 9*(c9 lt f8a)*(f8a lt c10)
+    let falls15 = 15*(c15 lt f15a)*(f15a lt c16) + 16*(c16 lt f15a)*(f15a lt c17)
+    let latency = (falls8 gt 0) * (falls15 gt 0)
+    echo "latency_ok = $&latency"
+    echo "note: first fb edge on falling clk edge $&falls8 and $&falls15 after rstb"
     if per lt 1e-9
       echo "n_div_8 = $&ndiv8"
       echo "n_div_15 = $&ndiv15"

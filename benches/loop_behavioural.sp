@@ -7,6 +7,7 @@
 .include behavioural/lynpll_cp_beh.sp
 .include behavioural/lynpll_lf_beh.sp
 .include behavioural/lynpll_bias_beh.sp
+.include behavioural/lynpll_lockwin_beh.sp
 .include ../circuits/lynpll_top.sp
 
 * band 3, N = 15, pump code 6, released 2.5 ns after a ref edge
@@ -17,7 +18,7 @@
 .param vdd=1.8
 
 xdut ref en_bias en_ring b0 b1 b2 p0 p1 p2 rstb rst i0 i1 i2 i3 preset psel0 psel1
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb q4 up dn vctrl vdd vddr 0 lynpll_top
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb q4 up dn inwin vctrl vdd vddr 0 lynpll_top
 
 * supplies
 Vdd vdd 0 {vdd}

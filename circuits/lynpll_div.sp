@@ -27,8 +27,29 @@ Cwn2 n2 vss 0.5f
 Cwqb qb vss 0.5f
 .ends lynpll_div_dff
 
+* TSPC flip-flop, rs high sets q
+.subckt lynpll_div_dffs d clk rs q vdd vss
+XM1 a d vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as in lynpll_div_dff
+XM2 n1 clk a vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series with XM1
+XM3 n1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, n1 drives one gate
+XM4 n2 clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.63 l=0.15 nf=1 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ precharge, as in lynpll_div_dff
+XM5 n2 n1 b vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, twice the single NMOS
+XM6 b clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with XM5
+XM7 qb n2 f vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ two in series, twice the clear-type pull-up
+XM8 f rs vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series with XM7, opens the pull-up while setting
+XM9 qb clk c vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series, the same strength as the clear type's three at 1.26
+XM10 c n2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with XM9
+XM11 qb rs vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, only holds qb low while setting
+XM12 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as in lynpll_div_dff
+XM13 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ as in lynpll_div_dff
+Cwn1 n1 vss 0.5f
+Cwn2 n2 vss 0.5f
+Cwqb qb vss 0.5f
+.ends lynpll_div_dffs
+
 * 2/3 cell, d1 = not(q1 or q2 and mc), d2 = q1; mc high in state q2 adds one clock cycle
-.subckt lynpll_div_cell clk mc rstb q1 q2 vdd vss
+* Reset holds q1 low and q2 high, the state in which fb has just risen.
+.subckt lynpll_div_cell clk mc rstb rs q1 q2 vdd vss
 XM1 x q1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ AOI21, two PMOS in series at twice the single PMOS
 XM2 d1 q2 x vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ series with XM1
 XM3 d1 mc x vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ parallel with XM2
@@ -37,7 +58,7 @@ XM5 d1 q2 y vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 p
 XM6 y mc vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series with XM5
 Cwd1 d1 vss 0.5f
 xf1 d1 clk rstb q1 vdd vss lynpll_div_dff
-xf2 q1 clk rstb q2 vdd vss lynpll_div_dff
+xf2 q1 clk rs q2 vdd vss lynpll_div_dffs
 Cwq1 q1 vss 1f
 Cwq2 q2 vss 1f
 .ends lynpll_div_cell
@@ -47,21 +68,54 @@ Cwq2 q2 vss 1f
 * p0 to p2 are not registered. Each cell reads its bit on the falling clk edge
 * that ends its q2 state, once in every division cycle, so change p only while
 * rstb is low. A value set in reset holds from the first cycle after release.
-* The first rising edge of fb comes on the eighth falling edge of clk after
-* rstb rises, for every p (7.4 to 7.6 clk cycles from the rstb crossing at tt).
+* Reset leaves the chain in the state just after an fb rising edge, so fb is
+* high while rstb is low and falls with the first falling clk edges after release.
+* Note that rstb falling sets fb high at once, which is an fb rising edge.
 
-* clock and reset buffers
+* rstb asserts at once and is released on a rising clk edge by xsync. A TSPC
+* output stage evaluates when its reset opens while its clock is high, so a release
+* straight from rstb in the second half of the clk cycle acted as an extra edge and
+* cut the first division cycle short by one.
+* The first rising edge of fb comes on the Nth falling clk edge (N = 8 + p) after
+* the rising clk edge that releases the chain. That is the Nth falling edge after
+* rstb rises while clk is low and the (N+1)th when clk is high, one whole division
+* cycle, so a release just after a ref edge puts the first fb edge next to the
+* following ref edge. rstb rising close after a rising clk edge (up to about 60 ps
+* at tt) may be taken on that edge or the next.
+
+* clock buffer
 xin clk ck vdd vss lynpll_div_clkin
-XM1 rb rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small load on the reset line
-XM2 rb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
-XM3 rsi rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the six flip-flops' reset gates
+XM31 ckb ck vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, light load on the chain's clock
+XM32 ckb ck vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
+
+* reset input buffer
+XM1 rn rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, small load on the reset line
+XM2 rn rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
+XM33 rp rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, drives the sampler and one NAND input
+XM34 rp rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
+
+* release sampled on rising clk
+xsync rp ckb vdd rsync vdd vss lynpll_div_dff
+
+* rb = not(rp and rsync), high while the chain is held
+XM35 rb rp g6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two in series, as a 1 um inverter for XM3, XM4 and the three set flip-flops
+XM36 g6 rsync vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ series with XM35
+XM37 rb rp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the PMOS of a 1 um inverter
+XM38 rb rsync vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XM37
+XM3 rsi rb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the three clear flip-flops' reset gates
 XM4 rsi rb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS
+Cwckb ckb vss 1f
+Cwrn rn vss 0.5f
+Cwrp rp vss 1f
+Cwrsync rsync vss 1f
+Cwg6 g6 vss 0.5f
 Cwrsi rsi vss 3f
+Cwrb rb vss 3f
 
 * modulus chain
-xc0 ck mc0 rsi o0 s0 vdd vss lynpll_div_cell
-xc1 o0 mc1 rsi o1 s1 vdd vss lynpll_div_cell
-xc2 o1 p2 rsi o2 s2 vdd vss lynpll_div_cell
+xc0 ck mc0 rsi rb o0 s0 vdd vss lynpll_div_cell
+xc1 o0 mc1 rsi rb o1 s1 vdd vss lynpll_div_cell
+xc2 o1 p2 rsi rb o2 s2 vdd vss lynpll_div_cell
 
 * modulus enables, mc0 = p0 s1 s2 and mc1 = p1 s2
 XM5 m0b p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ NAND3 pull-ups, minimum

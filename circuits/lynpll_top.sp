@@ -1,6 +1,6 @@
 * lynpll_top
 .subckt lynpll_top ref en_bias en_ring b0 b1 b2 p0 p1 p2 rstb rst i0 i1 i2 i3 preset psel0 psel1
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb q4 up dn vctrl vdd vddr vss
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb q4 up dn inwin vctrl vdd vddr vss
 
 * bias and window levels
 xbias en_bias ib vband vbot vmid vtop vdd vddr vss lynpll_bias
@@ -9,6 +9,9 @@ xbias en_bias ib vband vbot vmid vtop vdd vddr vss lynpll_bias
 xpfd ref fb rst up upb dn dnb vdd vss lynpll_pfd
 xcp up upb dn dnb i0 i1 i2 i3 preset psel0 psel1 vbot vmid vtop ib vctrl vc1 vdd vss lynpll_cp
 xlf vctrl vc1 vddr vss lynpll_lf
+
+* lock window, sampled by the logic on rising ref
+xlw ref fb inwin vdd vss lynpll_lockwin
 
 * oscillator
 xring en_ring vctrl vband b0 b1 b2 r0 r1 r2 r3 r4 r5 r6 r7 vddr vss lynpll_ring

@@ -59,7 +59,7 @@ def loop_deck(corner, point, release, ref_delay, stop, saves, name, step):
 {includes(corner, [])}
 
 xdut ref en_bias en_ring b0 b1 b2 p0 p1 p2 rstb rst i0 i1 i2 i3 preset psel0 psel1
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb q4 up dn vctrl vdd vddr 0 lynpll_top
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb q4 up dn inwin vctrl vdd vddr 0 lynpll_top
 {loads()}
 
 Vdd vdd 0 {vdd}
