@@ -13,6 +13,7 @@ BANDS = 8
 CODES = 16
 LEVELS = 8
 FIRST_DIVIDE = 8
+LATENCY_DIVIDE = 15
 
 
 def level_divide(level):
@@ -107,6 +108,14 @@ class Params:
     def reach(self, band):
         """Band's frequencies at vtop and vbot (low, high) in Hz."""
         return float(self.freq(band, self.vtop)), float(self.freq(band, self.vbot))
+
+    def first_edge_cycles(self, divide):
+        """Ring cycles from rstb rising to the first fb edge at a division ratio.
+
+        The divider's reset state is the state just after an fb edge, so its first edge comes a
+        fixed number of ring cycles from N, and the latency measured at N = 15 serves every N.
+        """
+        return self.div_latency_cycles + divide - LATENCY_DIVIDE
 
     def lock_voltage(self, band, target):
         """Control voltage at which a band runs at target, or None outside the fitted curve."""

@@ -150,7 +150,7 @@ class TimeLoop:
             self._stop_divider()
 
     def _start_divider(self):
-        self.next_fb = self.phase + self.params.div_latency_cycles
+        self.next_fb = self.phase + self.params.first_edge_cycles(self.controls.divide)
         self.next_q4 = self.phase + self.q4_phase * self.controls.q4_cycles
 
     def _stop_divider(self):

@@ -72,6 +72,19 @@ def test_fb_edges_follow_latency_and_divide():
     assert np.diff(rises) == pytest.approx([15 * period] * (len(rises) - 1), abs=1e-15)
 
 
+@pytest.mark.parametrize("p", [0, 3])
+def test_first_fb_edge_moves_with_divide(p):
+    # the latency is fitted at N = 15 and the first edge keeps its distance from N
+    params = linear_params()
+    held = Controls(band=3, p=p, pfd_rst=True, rstb=False)
+    loop = TimeLoop(params, held, vctrl=0.7)
+    loop.advance(10e-9)
+    loop.set_controls(dataclasses.replace(held, rstb=True))
+    rises = [t for t, level in loop.advance(200e-9).fb if level == 1]
+    period = 1 / 750e6
+    assert rises[0] == pytest.approx(10e-9 + (8.0 - 7 + p) * period, abs=1e-15)
+
+
 @pytest.mark.parametrize("p, ratio", [(0, 4.0), (7, 5.0), (4, 4.0), (1, 4.5)])
 def test_q4_rate_follows_p(p, ratio):
     params = linear_params()
