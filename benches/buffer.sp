@@ -1,4 +1,4 @@
-* ring driving the eight phase buffers, duty cycle of ph0
+* ring driving the eight phase buffers, duty cycle of every phase
 
 * feed the ring and the phase buffers from their own supplies
 vdd vdd 0 {vdd}
@@ -83,22 +83,41 @@ xld7 ph7 nc7 vdd vss lynpll_div_clkin
 * 40 fC kick on r0 does not move it.
 .ic v(r0)={vdd} v(r1)={vdd} v(r2)={vdd} v(r3)={vdd} v(r4)=0 v(r5)=0 v(r6)=0 v(r7)=0
 
+* set the buffers' latches and outputs to match
+* Left free, the latched buffers send the operating point of a sample through true gmin
+* stepping, which cost 5 to 15 s a probe at ff.
+.ic v(xob0.a1)=0 v(xob0.b1)={vdd} v(xob0.a2)={vdd} v(xob0.b2)=0 v(xob0.c)=0 v(ph0)={vdd}
+.ic v(xob1.a1)=0 v(xob1.b1)={vdd} v(xob1.a2)={vdd} v(xob1.b2)=0 v(xob1.c)=0 v(ph1)={vdd}
+.ic v(xob2.a1)=0 v(xob2.b1)={vdd} v(xob2.a2)={vdd} v(xob2.b2)=0 v(xob2.c)=0 v(ph2)={vdd}
+.ic v(xob3.a1)=0 v(xob3.b1)={vdd} v(xob3.a2)={vdd} v(xob3.b2)=0 v(xob3.c)=0 v(ph3)={vdd}
+.ic v(xob4.a1)={vdd} v(xob4.b1)=0 v(xob4.a2)=0 v(xob4.b2)={vdd} v(xob4.c)={vdd} v(ph4)=0
+.ic v(xob5.a1)={vdd} v(xob5.b1)=0 v(xob5.a2)=0 v(xob5.b2)={vdd} v(xob5.c)={vdd} v(ph5)=0
+.ic v(xob6.a1)={vdd} v(xob6.b1)=0 v(xob6.a2)=0 v(xob6.b2)={vdd} v(xob6.c)={vdd} v(ph6)=0
+.ic v(xob7.a1)={vdd} v(xob7.b1)=0 v(xob7.a2)=0 v(xob7.b2)={vdd} v(xob7.c)={vdd} v(ph7)=0
+
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option method=trap
 option klu
 
+* clear the waveforms of an earlier run in this folder
+shell rm -f wave_400.txt wave_750.txt
+
 * read the window from the bias at this corner
-op
-let vsup_now = v(vdd)
-let vbot_now = v(vbot)
-let vmid_now = v(vmid)
-let vtop_now = v(vtop)
+* A one-step transient takes the operating point from the states above, which a plain op
+* ignores.
+tran 1p 1p
+let vsup_now = v(vdd)[0]
+let vbot_now = v(vbot)[0]
+let vmid_now = v(vmid)[0]
+let vtop_now = v(vtop)[0]
 set vsup_text = "$&vsup_now"
 set vbot_text = "$&vbot_now"
 set vmid_text = "$&vmid_now"
 set vtop_text = "$&vtop_now"
-save v(ph0) vddb#branch
+save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(vddb) vddb#branch
 destroy $curplot
 
 * keep results in the constant plot, which later plots can see
@@ -126,6 +145,10 @@ let runs = 0
 
 foreach target 400e6 750e6
   let ftarget = $target
+  set wavefile = wave_750.txt
+  if ftarget lt 600e6
+    set wavefile = wave_400.txt
+  end
 
   * pick the band and vctrl from the tuning seen so far
   if fzero eq 0
@@ -185,11 +208,12 @@ foreach target 400e6 750e6
 
     * size the run
     * A rough probe times one cycle with a fiftieth of the cycle as step. A fine probe times
-    * three cycles with a hundredth, because a fiftieth moves the duty by up to 0.15%.
+    * four cycles from the third rise with a hundredth, because a fiftieth moves the duty by up
+    * to 0.15%, and the ring's period still moves by about 1% over the first two cycles.
     let needed = 3
     let tmax = 1/(50*1.1*fguess)
     if fine gt 0
-      let needed = 5
+      let needed = 7
       let tmax = 1/(100*1.1*fguess)
     end
     let tcheck = 0.6e-9 + (needed + 0.3)/fguess
@@ -216,56 +240,52 @@ foreach target 400e6 750e6
         let tnext = tnow*(needed + 0.6)/rises
       end
       delete all
-      save v(ph0) vddb#branch
+      save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(vddb) vddb#branch
       stop when time > $&tnext
       resume
       let waits = waits + 1
     end
     delete all
-    save v(ph0) vddb#branch
+    save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(vddb) vddb#branch
     set rises_text = "$&rises"
     set points_text = "$&points"
 
     * time whole cycles of ph0 after the first rise
-    let r1 = -1
-    let r2 = -1
-    let r3 = -1
-    let r4 = -1
-    let f1 = -1
-    let f2 = -1
-    let f3 = -1
+    * The names rise2 to rise7 keep clear of the ring's node vectors r0 to r7.
+    let rise2 = -1
+    let rise3 = -1
+    let rise4 = -1
+    let rise6 = -1
+    let rise7 = -1
     let ib = 99
     let fprobe = 0
-    let duty = 0
     let drift = 1
     let power = 0
     if rises ge needed
-      meas tran r1 when v(ph0)=$&half rise=2 > /dev/null
-      meas tran r2 when v(ph0)=$&half rise=3 > /dev/null
-      let missing = (r1 le 0) + (r2 le r1)
+      meas tran rise2 when v(ph0)=$&half rise=2 > /dev/null
+      meas tran rise3 when v(ph0)=$&half rise=3 > /dev/null
+      let missing = (rise2 le 0) + (rise3 le rise2)
       if missing eq 0
-        let fprobe = 1/(r2 - r1)
+        let fprobe = 1/(rise3 - rise2)
       end
     end
+
+    * keep the waveforms of a fine probe for the duty figures
     if rises ge needed and fine gt 0
-      meas tran r3 when v(ph0)=$&half rise=4 > /dev/null
-      meas tran r4 when v(ph0)=$&half rise=5 > /dev/null
-      meas tran f1 when v(ph0)=$&half fall=1 td=$&r1 > /dev/null
-      meas tran f2 when v(ph0)=$&half fall=2 td=$&r1 > /dev/null
-      meas tran f3 when v(ph0)=$&half fall=3 td=$&r1 > /dev/null
-      meas tran ib avg vddb#branch from=$&r1 to=$&r4 > /dev/null
-      let missing = missing + (r3 le r2) + (r4 le r3) + (ib eq 99)
-      let missing = missing + (f1 le r1) + (f1 ge r2) + (f2 le r2) + (f2 ge r3) + (f3 le r3) + (f3 ge r4)
+      meas tran rise4 when v(ph0)=$&half rise=4 > /dev/null
+      meas tran rise6 when v(ph0)=$&half rise=6 > /dev/null
+      meas tran rise7 when v(ph0)=$&half rise=7 > /dev/null
+      meas tran ib avg vddb#branch from=$&rise3 to=$&rise7 > /dev/null
+      let missing = missing + (rise4 le rise3) + (rise6 le rise4) + (rise7 le rise6) + (ib eq 99)
       let fprobe = 0
       if missing eq 0
-        let fprobe = 3/(r4 - r1)
-        let duty = 100*(f1 - r1 + f2 - r2 + f3 - r3)/(r4 - r1)
-        let drift = abs((r4 - r3) - (r2 - r1))*fprobe
+        let fprobe = 4/(rise7 - rise3)
+        let drift = abs((rise7 - rise6) - (rise4 - rise3))*fprobe
         let power = -ib*vsup*1000
+        wrdata $wavefile v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) v(vddb)
       end
     end
     set probe_text = "$&fprobe"
-    set duty_text = "$&duty"
     set drift_text = "$&drift"
     set power_text = "$&power"
     destroy $curplot
@@ -283,7 +303,6 @@ foreach target 400e6 750e6
     else
       let fnow = fprobe
       let vprobe = vnow
-      let dnow = $duty_text
       let drift = $drift_text
       let pnow = $power_text
       let exact = fine gt 0 and tmax*fnow*80 le 1.001
@@ -379,7 +398,7 @@ foreach target 400e6 750e6
     end
   end
 
-  * report the duty of the last probe
+  * report the frequency and power of the last probe, the post script reads its waveforms
   if fnow gt 0
     let fmhz = fnow/1e6
     if exact eq 0
@@ -391,7 +410,6 @@ foreach target 400e6 750e6
       let errors = errors + 1
     end
     if exact gt 0 and drift le 0.01
-      echo "duty_pct = $&dnow"
       if ftarget lt 600e6
         echo "f_400_mhz = $&fmhz"
       else
