@@ -6,8 +6,9 @@ CORNER ?= tt_025C_1v80
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOP_RUN := build/signoff/lynpll.sim.loop/spec/loop/$(CORNER)
+FULL_RUN := build/signoff/lynpll.fullloop/spec/loop_full/$(CORNER)
 
-.PHONY: all setup loop plots test pytest signoff bench bringup crossings clean
+.PHONY: all setup loop fullloop plots test pytest signoff bench bringup crossings clean
 
 all: loop
 
@@ -15,10 +16,15 @@ all: loop
 setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
-# Run the closed transistor loop at one corner and plot it
+# Run the loop bench at one corner and plot it
 loop: setup
-	signoff sim $(CONFIG) loop --corner $(CORNER)
+	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/lynpll.sim.loop
 	$(PYTHON) model/plots.py $(LOOP_RUN)
+
+# Run the whole top on transistors from the phase step until settled, outside CI
+fullloop: setup
+	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/signoff/lynpll.fullloop
+	$(PYTHON) model/plots.py $(FULL_RUN) --record loop_full.npz --name loop_full_lock.png
 
 plots:
 	$(PYTHON) model/plots.py $(LOOP_RUN)

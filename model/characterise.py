@@ -17,14 +17,19 @@ def main():
     parser = argparse.ArgumentParser(description="lynpll characterisation at one corner")
     what = parser.add_mutually_exclusive_group(required=True)
     what.add_argument("--model", action="store_true", help="the block decks and the phase-domain model")
-    what.add_argument("--loop", action="store_true", help="the block fits, then the whole transistor loop")
+    what.add_argument("--loop", action="store_true",
+                      help="the block fits, a settling run with stand-ins, then the whole top on transistors in lock")
+    what.add_argument("--full-loop", action="store_true",
+                      help="the block fits, then the whole top on transistors from the phase step until settled")
     arguments = parser.parse_args()
     corner = Corner()
     try:
         if arguments.model:
             modelbench.run(corner)
-        else:
+        elif arguments.loop:
             loopbench.run_loop(corner)
+        else:
+            loopbench.run_full(corner)
     except (MeasureError, NgspiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

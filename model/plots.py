@@ -26,7 +26,8 @@ def lock_transient(record, path):
     upper.plot(time_us, record["vc1_v"], label="vc1")
     upper.set_ylabel("V")
     upper.legend(loc="upper right", fontsize=8)
-    upper.set_title(f"Lock from a phase step, {record['corner']}", fontsize=10)
+    run = f", {record['run']}" if "run" in record else ""
+    upper.set_title(f"Lock from a phase step, {record['corner']}{run}", fontsize=9)
 
     # phase error at each reference edge, fb against ref, and the model from the same start
     lower.plot(edge_us, record["phase_error_s"] * f_out, ".-", markersize=3, label="transistors")
@@ -67,8 +68,10 @@ def main():
     parser = argparse.ArgumentParser(description="plot a loop run")
     parser.add_argument("run", help="run folder that holds loop.npz")
     parser.add_argument("--out", default=str(ROOT / "doc" / "img"), help="folder for the PNG files")
+    parser.add_argument("--record", default="loop.npz", help="record in the run folder")
+    parser.add_argument("--name", default="loop_lock.png", help="file of the lock plot")
     arguments = parser.parse_args()
-    source = Path(arguments.run) / "loop.npz"
+    source = Path(arguments.run) / arguments.record
     if not source.is_file():
         print(f"error: {source} not found; run the loop bench first", file=sys.stderr)
         return 1
@@ -77,13 +80,13 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
 
     # write each plot that the record holds data for
-    lock_transient(record, out / "loop_lock.png")
-    print(f"wrote {out / 'loop_lock.png'}")
+    lock_transient(record, out / arguments.name)
+    print(f"wrote {out / arguments.name}")
     if "leg_current_a" in record:
         leg_current(record, out / "loop_leg.png")
         print(f"wrote {out / 'loop_leg.png'}")
     else:
-        print("leg plot: skipped, the run had no transistor ring")
+        print("leg plot: not written, the record holds no leg current")
     return 0
 
 

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from model.bench import bits
-from model.loopbench import LOCK_PPM, T_REF, WINDOW_CYCLES, settled_from
+from model.loopbench import LOCK_PPM, T_REF, WINDOW_CYCLES, high_time, settled_from
 from model.measure import MeasureError
 
 UNIT = T_REF / 15
@@ -44,3 +44,26 @@ def test_settled_from_late_excursion_moves_the_index(where, index):
 def test_settled_from_garbled_fails(bad):
     with pytest.raises(MeasureError):
         settled_from(bad)
+
+
+class Corner:
+    vdd = 1.8
+
+
+def pulses(width_up, width_dn, edge=100e-9):
+    t = np.arange(0, 200e-9, 5e-12)
+    up = np.where((t >= edge) & (t < edge + width_up), 1.8, 0.0)
+    dn = np.where((t >= edge) & (t < edge + width_dn), 1.8, 0.0)
+    return {"time": t, "v(up)": up, "v(dn)": dn}
+
+
+@pytest.mark.parametrize("up, dn", [(1.3e-9, 0.3e-9), (0.3e-9, 1.3e-9)])
+def test_high_time_known_answer_both_orders(up, dn):
+    data = pulses(up, dn)
+    assert high_time(Corner(), data, "up", 100e-9) == pytest.approx(up, abs=6e-12)
+    assert high_time(Corner(), data, "dn", 100e-9) == pytest.approx(dn, abs=6e-12)
+
+
+def test_high_time_outside_half_period_is_not_counted():
+    data = pulses(1e-9, 1e-9, edge=100e-9)
+    assert high_time(Corner(), data, "up", 100e-9 + 0.6 * T_REF) == 0.0
