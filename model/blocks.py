@@ -1,7 +1,11 @@
 """Block decks of the model bench and their fits"""
 
 import os
+import queue
 import re
+import signal
+import subprocess
+import threading
 import time
 
 import numpy as np
@@ -14,16 +18,25 @@ from model.params import BANDS, CODES, F_REF, Params
 
 GRID_STEP_V = 0.01
 RAMP_CORNER_V = 0.1
-WINDOW_STEP_V = 0.06
+WINDOW_STEP_V = 0.08
 OUTSIDE_STEP_V = 0.3
+WINDOW_MARGIN_V = 0.05
+# A ramp over the window alone holds about ten cycles at WINDOW_STEP_V, too few for the
+# spline; at this step it holds about 25, and still runs in a few seconds a band.
+WINDOW_ONLY_STEP_V = 0.03
 FIRST_BAND_SHAPE = ((0.0, 1.0), (0.75, 0.6), (1.1, 0.39), (1.8, 0.36))
 FIRST_BAND_RATIO = 1.3
 PROBE_V = 0.0
 PROBE_S = 12e-9
 PROBE_GUESS_HZ = 600e6
-STEPS_PER_CYCLE = 20
-START_CYCLES = 3
-END_CYCLES = 2.5
+# At 20 steps a cycle each period carried 0.1 to 0.5% of integration noise, which put up to
+# 8% into the fitted gain. At 40 the ramp takes as long, because the simulator rejects fewer
+# steps, and each period is good to about 0.05%, so the ramp can spend fewer cycles.
+STEPS_PER_CYCLE = 40
+# the hold at the ramp's start keeps two whole cycles after a start-up of up to two cycles
+# (band 1 at ff and -40 C started late enough to leave none at three)
+START_CYCLES = 5
+END_CYCLES = 1.5
 SETTLE_CYCLES = 1.2
 FIT_POINTS = 8
 FIT_RESIDUAL_MAX = 0.03
@@ -38,6 +51,7 @@ DRIVE_OHM = 300
 EDGE_S = 80e-12
 PRESET_HOLD_S = 300e-9
 PRESET_TOLERANCE_V = 0.01
+# the noise estimate takes its divider delay from this run, which is the top level's
 DIVIDER_RUNS = ((15, 750e6),)
 LOCKWIN_S = 85e-12
 
@@ -89,6 +103,93 @@ def simulate(corner, name, text, timeout_s):
     started = time.time()
     log = ngspice.run(deck, corner.folder / f"{name}.log", timeout_s)
     return log, time.time() - started
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps a circuit loaded between runs.
+
+    Loading the kit's devices costs about 2 s a deck, so decks that run the same circuit
+    many times send their runs to one session instead. The session writes its own log, and
+    fails on every line that ngspice.run would fail a deck's log on.
+    """
+
+    MARK = "@@done@@"
+    PROMPT = re.compile(r"^ngspice \d+ ->")
+
+    def __init__(self, corner, name, circuit, timeout_s):
+        self.name = name
+        self.log_path = corner.folder / f"{name}.log"
+        deck = corner.folder / f"{name}.sp"
+        deck.write_text(circuit)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+        # line-buffer ngspice's output, which it block-buffers into a pipe, so that each
+        # run's lines arrive before the mark that ends it
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "-eL", "ngspice", "-p", deck.name], cwd=corner.folder, env=environment,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+            errors="replace", start_new_session=True)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap"], timeout_s)
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def run(self, commands, timeout_s):
+        """Send commands, wait for them all, and return what they printed."""
+        started = time.time()
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except OSError:
+            self.close(kill=True)
+            raise ngspice.NgspiceError(f"{self.name}: ngspice has ended, log in {self.log_path}") from None
+        printed = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(timeout_s - (time.time() - started), 0.1))
+            except queue.Empty:
+                self.close(kill=True)
+                raise ngspice.NgspiceError(f"{self.name} ran past {timeout_s} s, log in {self.log_path}") from None
+            if line is None:
+                self.close(kill=True)
+                raise ngspice.NgspiceError(f"{self.name}: ngspice ended early, log in {self.log_path}")
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            if not self.PROMPT.match(line):
+                printed.append(line)
+        self.log.flush()
+        text = "".join(printed)
+        for line in printed:
+            if ngspice.LOG_ERRORS.search(line):
+                self.close(kill=True)
+                raise ngspice.NgspiceError(f"{self.name}: {line.strip()} (log in {self.log_path})")
+        return text
+
+    def close(self, kill=False):
+        """Quit ngspice, or end its whole process group after a failure."""
+        if self.process.poll() is None and not kill:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                pass
+        if self.process.poll() is None:
+            os.killpg(self.process.pid, signal.SIGKILL)
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 def window_levels(log, name):
@@ -156,68 +257,81 @@ def ring_top(top_text):
     return subckt, ports, nodes
 
 
-def ramp_schedule(guess, vdd, vbot, vtop):
-    """Control ramp from 0 V to vdd that spends about one ring cycle on each voltage step.
+def ramp_schedule(guess, high, vbot, vtop, low=0.0, window_step=WINDOW_STEP_V):
+    """Control ramp from low (0 V) to high (vdd) that spends about one ring cycle on each voltage step.
 
-    guess(v) is the expected frequency; the step is WINDOW_STEP_V inside the window and
+    guess(v) is the expected frequency; the step is window_step inside the window and
     OUTSIDE_STEP_V elsewhere. Returns the PWL points and the expected frequency at vbot,
     which sets the time step: cycles below vbot take fewer steps, since only acquisition
     reads the curve there.
     """
-    points = [(0.0, 0.0)]
-    t = START_CYCLES / guess(0.0)
-    points.append((t, 0.0))
+    points = [(0.0, low)]
+    t = START_CYCLES / guess(low)
+    points.append((t, low))
     # Each corner of the ramp is a breakpoint that the simulator must land on, so the rate
     # is summed over 10 mV pieces but placed as corners every RAMP_CORNER_V only.
-    grid = np.append(np.arange(0.0, vdd, GRID_STEP_V), vdd)
+    grid = np.append(np.arange(low, high - GRID_STEP_V / 2, GRID_STEP_V), high)
     every = int(round(RAMP_CORNER_V / GRID_STEP_V))
     for index, (start, end) in enumerate(zip(grid[:-1], grid[1:]), start=1):
         middle = 0.5 * (start + end)
-        step = WINDOW_STEP_V if vbot - 0.05 <= middle <= vtop + 0.05 else OUTSIDE_STEP_V
+        inside = vbot - WINDOW_MARGIN_V <= middle <= vtop + WINDOW_MARGIN_V
+        step = window_step if inside else OUTSIDE_STEP_V
         t += (end - start) / (step * guess(middle))
         if index % every == 0 or index == grid.size - 1:
             points.append((t, float(end)))
-    t += END_CYCLES / guess(vdd)
-    points.append((t, vdd))
+    t += END_CYCLES / guess(high)
+    points.append((t, high))
     return points, guess(vbot)
 
 
-def ring_deck(corner, subckt, ports, nodes, band, schedule, f_step, name=None):
+def ring_circuit(corner, subckt, ports, nodes, levels=None):
+    """The ring's cut with its loads, for a session that sets the band and the ramp of each run.
+
+    With levels (vbot, vmid, vtop from an operating point) each run starts from the ring's
+    resting state with en high, as the loop bench does, and with the bias levels held there.
+    At ff and -40 C the transient's own starting point left vmid at 1.75 V, above vtop, and
+    vband near 0.18 V behind its 41 pF, so bands 1 to 7 ran 1.4 to 2.2 times too fast.
+    Without levels the circuit is for that operating point only.
+    """
     vdd = corner.vdd
-    stop = schedule[-1][0]
-    step = 1 / (STEPS_PER_CYCLE * f_step)
-    levels = {"en_bias": 1, "en_ring": 1, "p0": 0, "p1": 0, "p2": 0, "rstb": 0}
-    levels.update({f"b{index}": bit for index, bit in enumerate(bits(band, 3))})
-    sources = "\n".join(held(node, vdd, level) for node, level in levels.items() if node in ports)
+    held_levels = {"en_bias": 1, "en_ring": 1, "p0": 0, "p1": 0, "p2": 0, "rstb": 0, "b0": 0, "b1": 0, "b2": 0}
+    sources = "\n".join(held(node, vdd, level) for node, level in held_levels.items() if node in ports)
     instance = " ".join("0" if port == "vss" else port for port in ports)
     loads = "\n".join(f"Cph{k} ph{k} 0 50f" for k in range(8) if f"ph{k}" in ports)
-
-    # start the ring from its resting state with en already high, as the loop bench does
-    kick = " ".join(f"v(xdut.r{k})={vdd if k < 4 else 0}" for k in range(8))
-    return f"""* lynpll ring, band {band}, at {corner.name}
+    start = ""
+    if levels is not None:
+        kick = [f"v(xdut.r{k})={vdd if k < 4 else 0}" for k in range(8)]
+        kick += [f"v(xdut.{nodes[name]})={value:.6g}" for name, value in zip(("vbot", "vmid", "vtop"), levels)]
+        kick.append(f"v(xdut.{nodes['vband']})={levels[1]:.6g}")
+        start = ".ic " + " ".join(kick)
+    return f"""* lynpll ring at {corner.name}
 {includes(corner, [])}
 {subckt}
 xdut {instance} model_ring_top
 {loads}
 Vdd vdd 0 {vdd}
 Vddr vddr 0 {vdd}
-Vvctrl vctrl 0 {pwl(schedule)}
+Vvctrl vctrl 0 pwl(0 0 1 0)
 {sources}
-.ic {kick}
-
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-option method=trap
-op
-echo "levels $&v(xdut.{nodes['vbot']}) $&v(xdut.{nodes['vmid']}) $&v(xdut.{nodes['vtop']})"
-tran {step:.4g} {stop:.6g} 0 {step:.4g}
-wrdata {name or f"ring_{band}"}.txt v(xdut.r0) v(xdut.r4) v(vctrl)
-rusage time tranpoints
-.endc
+{start}
 .end
 """
+
+
+def ring_run(corner, ports, nodes, band, schedule, f_step, name):
+    """Session commands of one ramp: the band bits, the ramp, the run and its data file."""
+    step = 1 / (STEPS_PER_CYCLE * f_step)
+    stop = schedule[-1][0]
+    commands = [f"alter vb{index} dc={corner.vdd * bit:g}" for index, bit in enumerate(bits(band, 3))
+                if f"b{index}" in ports]
+    # the levels come from an operating point of their own, which the initial conditions
+    # do not hold
+    commands += ["op", f'echo "levels {level_values(nodes)}"', "destroy all",
+                 "alter @vvctrl[pwl] = [ " + " ".join(f"{t:.6g} {v:.6g}" for t, v in schedule) + " ]",
+                 f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                 f"wrdata {name}.txt v(xdut.r0) v(xdut.r4) v(vctrl)",
+                 "destroy all"]
+    return commands
 
 
 def cycle_points(t, positive, negative, vctrl, settle_s):
@@ -276,7 +390,7 @@ def ring_guess(previous, grid, ratio):
     return lambda volts: float(curve(volts))
 
 
-def probe_ring(corner, subckt, ports, nodes):
+def probe_ring(corner, session, ports, nodes):
     """Band 0's frequency at PROBE_V from a short run, to pace its ramp, and the window levels.
 
     Band 0 runs from about 130 MHz (ss) to 890 MHz (ff) at the ends of its ramp, so a
@@ -284,21 +398,47 @@ def probe_ring(corner, subckt, ports, nodes):
     sits at 0 V, where the band runs fastest, so that a short run holds several cycles.
     """
     schedule = [(0.0, PROBE_V), (PROBE_S, PROBE_V)]
-    log, spent = simulate(corner, "ring_probe", ring_deck(corner, subckt, ports, nodes, 0, schedule,
-                                                          PROBE_GUESS_HZ, "ring_probe"), 300)
-    levels = window_levels(log, "ring probe")
+    printed = session.run(ring_run(corner, ports, nodes, 0, schedule, PROBE_GUESS_HZ, "ring_probe"), 300)
+    levels = window_levels(printed, "ring probe")
     data = ngspice.read_wrdata(corner.folder / "ring_probe.txt")
     _, freq = cycle_points(data["time"], data["v(xdut.r0)"], data["v(xdut.r4)"], data["v(vctrl)"], PROBE_S / 3)
     (corner.folder / "ring_probe.txt").unlink()
-    return float(np.mean(freq)), levels, spent
+    return float(np.mean(freq)), levels
 
 
-def measure_ring(corner):
-    """Every band's tuning curve from 0 V to vdd and the window levels."""
+def window_span(levels, vdd):
+    """The window with its margin, on the grid's steps and inside 0 V to vdd."""
+    low = np.floor((levels[0] - WINDOW_MARGIN_V) / GRID_STEP_V) * GRID_STEP_V
+    high = np.ceil((levels[2] + WINDOW_MARGIN_V) / GRID_STEP_V) * GRID_STEP_V
+    return round(max(float(low), 0.0), 6), round(min(float(high), vdd), 6)
+
+
+def measure_ring(corner, window_only=False):
+    """Every band's tuning curve and the window levels.
+
+    The curves run from 0 V to vdd, or with window_only over the window and its margin only,
+    which is all that calibration reads.
+    """
     subckt, ports, nodes = ring_top(TOP.read_text())
-    grid = np.round(np.arange(0.0, corner.vdd + GRID_STEP_V / 2, GRID_STEP_V), 6)
-    grid[-1] = corner.vdd
-    probe, levels, seconds = probe_ring(corner, subckt, ports, nodes)
+    started = time.time()
+    with Session(corner, "ring_op", ring_circuit(corner, subckt, ports, nodes), 300) as session:
+        levels = window_levels(session.run(["op", f'echo "levels {level_values(nodes)}"'], 300), "ring operating point")
+    with Session(corner, "ring", ring_circuit(corner, subckt, ports, nodes, levels), 300) as session:
+        levels, grid, curves = ring_ramps(corner, session, ports, nodes, window_only)
+    return levels, grid, curves, time.time() - started
+
+
+def level_values(nodes):
+    """ngspice's text of vbot, vmid and vtop at the bias instance."""
+    return " ".join(f"$&v(xdut.{nodes[level]})" for level in ("vbot", "vmid", "vtop"))
+
+
+def ring_ramps(corner, session, ports, nodes, window_only):
+    """The probe, then one ramp a band, each paced on the band below."""
+    probe, levels = probe_ring(corner, session, ports, nodes)
+    low, high = window_span(levels, corner.vdd) if window_only else (0.0, corner.vdd)
+    grid = np.round(np.arange(low, high + GRID_STEP_V / 2, GRID_STEP_V), 6)
+    grid[-1] = high
     note("band 0", f"{probe / 1e6:.1f} MHz at {PROBE_V} V in a {PROBE_S * 1e9:.0f} ns run, which paces its ramp")
     curves = []
     for band in range(BANDS):
@@ -307,17 +447,18 @@ def measure_ring(corner):
         else:
             ratio = FIRST_BAND_RATIO if band == 1 else float(np.median(curves[-1] / curves[-2]))
             guess = ring_guess(curves[-1], grid, ratio)
-        schedule, f_step = ramp_schedule(guess, corner.vdd, levels[0], levels[2])
-        log, spent = simulate(corner, f"ring_{band}", ring_deck(corner, subckt, ports, nodes, band,
-                                                                schedule, f_step), 600)
-        seconds += spent
-        band_levels = window_levels(log, f"ring band {band}")
+        schedule, f_step = ramp_schedule(guess, high, levels[0], levels[2], low,
+                                         WINDOW_ONLY_STEP_V if window_only else WINDOW_STEP_V)
+        started = time.time()
+        printed = session.run(ring_run(corner, ports, nodes, band, schedule, f_step, f"ring_{band}"), 600)
+        spent = time.time() - started
+        band_levels = window_levels(printed, f"ring band {band}")
+        data = ngspice.read_wrdata(corner.folder / f"ring_{band}.txt")
         if max(abs(a - b) for a, b in zip(levels, band_levels)) > 1e-3:
             raise MeasureError(f"window levels moved with the band: {levels} against {band_levels}")
 
-        data = ngspice.read_wrdata(corner.folder / f"ring_{band}.txt")
-        # The holds at 0 V and vdd keep a whole cycle for a guess up to 20% high.
-        settle = SETTLE_CYCLES / guess(0.0)
+        # The holds at either end hold the middle of a cycle for a guess up to 20% high.
+        settle = SETTLE_CYCLES / guess(low)
         volts, freq = cycle_points(data["time"], data["v(xdut.r0)"], data["v(xdut.r4)"], data["v(vctrl)"], settle)
         fitted, residual = fit_curve(volts, freq, grid)
         if residual > FIT_RESIDUAL_MAX:
@@ -328,7 +469,7 @@ def measure_ring(corner):
              f"{spent:.1f} s")
         curves.append(fitted)
         (corner.folder / f"ring_{band}.txt").unlink()
-    return levels, grid, np.array(curves), seconds
+    return levels, grid, np.array(curves)
 
 
 # ---- pump ----
@@ -696,8 +837,26 @@ def latency_cycles(t, ph0, rstb, fb, vdd):
     return float((firsts[0] - start) / period), place
 
 
+def launch_delay(t, ph0, fb, vdd):
+    """Delay from the falling ph0 edge that launches the last fb edge to that edge."""
+    half = vdd / 2
+    falls = measure.crossings(t, ph0, half, "fall")
+    rises = measure.crossings(t, fb, half, "rise")
+    if rises.size == 0:
+        raise MeasureError("the divider gave no fb edge")
+    before = falls[falls < rises[-1]]
+    if before.size < 2:
+        raise MeasureError("fewer than two falling ph0 edges before the last fb edge")
+    delay = float(rises[-1] - before[-1])
+    period = float(before[-1] - before[-2])
+    if not 0 < delay < period:
+        raise MeasureError(f"the divider's delay reads {delay * 1e12:.1f} ps, outside its {period * 1e12:.1f} ps cycle")
+    return delay
+
+
 def measure_divider(corner):
-    results = {}
+    """Latency in output cycles and the launch delay of each divider run, by N."""
+    latencies, delays = {}, {}
     seconds = 0.0
     for divide, f_clock in DIVIDER_RUNS:
         period = 1 / f_clock
@@ -717,9 +876,10 @@ def measure_divider(corner):
             release += (0.5 - place) * period
         else:
             raise MeasureError(f"N = {divide}: rstb stays near a falling ph0 edge")
+        delays[divide] = launch_delay(data["time"], data["v(ph0)"], data["v(fb)"], corner.vdd)
         (corner.folder / f"divider_{divide}.txt").unlink()
-        results[divide] = latency
-    return results, seconds
+        latencies[divide] = latency
+    return latencies, delays, seconds
 
 
 # ---- preset ----
@@ -823,7 +983,7 @@ def characterise(corner):
 
     note("divider", "first fb edge after rstb, " + " and ".join(f"N = {n} at {f / 1e6:g} MHz"
                                                                for n, f in DIVIDER_RUNS))
-    latency, seconds["divider"] = measure_divider(corner)
+    latency, delay, seconds["divider"] = measure_divider(corner)
 
     note("preset", "vbot to vtop and back onto the filter")
     settle_up, settle_down, seconds["preset"] = measure_preset(corner)
@@ -833,6 +993,7 @@ def characterise(corner):
 
     last_divide = DIVIDER_RUNS[-1][0]
     extra = {"div_latency_by_n": {str(n): value for n, value in latency.items()},
+             "div_delay_s_by_n": {str(n): value for n, value in delay.items()},
              "preset_up_s": settle_up, "preset_down_s": settle_down, "filter_spread": spread,
              "lockwin_source": "architecture", "seconds": seconds}
     params = Params(corner=corner.name, source="schematic", vdd=corner.vdd, temp=temperature,

@@ -97,8 +97,9 @@ def stale_params(corner, params):
     """The corner's parameters with the ring and its window measured at the opposite end (S3)."""
     vdd, temp = opposite_end(corner.vdd, params.temp)
     other = corner.moved(vdd, temp, corner.folder / "opposite")
-    note("calibration end", f"ring measured at {vdd:g} V, {temp:g} C for the stale-calibration relock")
-    levels, grid, curves, _ = blocks.measure_ring(other)
+    note("calibration end", f"ring measured at {vdd:g} V, {temp:g} C for the stale-calibration relock, "
+         "inside the window only, where calibration counts")
+    levels, grid, curves, _ = blocks.measure_ring(other, window_only=True)
     data = params.to_dict()
     data.update(vdd=vdd, temp=temp, vbot=levels[0], vmid=levels[1], vtop=levels[2], ring_vctrl=grid,
                 ring_freq=curves, extra={"calibration_end": f"{vdd:g} V, {temp:g} C"})

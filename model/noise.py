@@ -27,7 +27,9 @@ FOM_OFFSET_HZ = 1e6
 # kick transient
 STEPS_PER_CYCLE = 200
 WARM_CYCLES = 4.3
-KICK_SPACING_CYCLES = 1.9
+# Kicks 1.65 cycles apart leave about three settled edges between them. At 1.4 the steps
+# read short, and the thermal jitter fell by a fifth.
+KICK_SPACING_CYCLES = 1.6
 GOLDEN = (np.sqrt(5) - 1) / 2
 FIT_START_CYCLES = 3.0
 LATE_CYCLES = 4
@@ -41,15 +43,18 @@ AC_HZ = 1e9
 SETTLE_CYCLES = 1.2
 
 # Kick charges are fixed and checked against each node's q_max after the run. The outputs
-# swing about 60 fC, the legs' shared nodes about 2 fC and the tail under 0.5 fC. The
+# swing about 60 fC, the legs' shared nodes about 2.8 fC and the tail about 0.5 fC. The
 # outputs' kicks are kept small too: a larger one rings for cycles and blurs the next steps.
-KICK_CHARGE_C = {"out": 0.02e-15, "leg": 0.006e-15, "tail": 0.002e-15}
+# The legs' kicks take about 0.5% of their q_max. The tail's take 0.64% at tt and 0.86% at ff
+# and -40 C, where its swing is smallest (0.0035 fC reached 1.00% there); much smaller ones
+# stepped the tail by about 1 fs, no more than the fit's noise between the rings.
+KICK_CHARGE_C = {"out": 0.02e-15, "leg": 0.0135e-15, "tail": 0.0030e-15}
 
 # band-gate gain: the kicked ring's band-gate input steps after its last kick
 BAND_STEP_V = 0.01
 BAND_EDGE_S = 100e-12
 BAND_SETTLE_CYCLES = 1.0
-BAND_CYCLES = 2.0
+BAND_CYCLES = 2.5
 
 # device noise fixtures
 BIAS_POINTS = 40
@@ -302,12 +307,12 @@ def kick_nodes(cell, band):
 # ---- kick transient ----
 
 def kick_schedule(period, count, types):
-    """Kick times for nodes kicked in turn, about KICK_SPACING_CYCLES apart.
+    """Kick times for nodes kicked in turn, KICK_SPACING_CYCLES or a little more apart.
 
     Each node's kicks advance by the golden ratio's fraction of a cycle, so that however
     many there are, and whatever the true period, they spread evenly over the cycle.
     """
-    turns = round(KICK_SPACING_CYCLES * types - GOLDEN)
+    turns = int(np.ceil(KICK_SPACING_CYCLES * types - GOLDEN))
     step = (turns + GOLDEN) / types * period
     return WARM_CYCLES * period + step * np.arange(count)
 
@@ -330,8 +335,13 @@ def twin_net(net):
     return "twin_" + net
 
 
-def ring_deck(corner, wrapper, ports, band, vctrl, period, kicks, band_step_at, stop, ac_nets, saves):
-    """The ring at a lock point twice, one kicked and one not, after the nodes' capacitances."""
+def ring_deck(corner, wrapper, ports, band, vctrl, period, kicks, band_step_at, stop, ac_nets, saves, window):
+    """The ring at a lock point twice, one kicked and one not, after the nodes' capacitances.
+
+    window holds the fitted vbot, vmid and vtop. Both operating points start from them and the
+    transient holds them at its start: at ff and -40 C the solver otherwise found vmid above
+    vtop and vband near 0.18 V, where the 41 pF of vband keeps it for the whole run.
+    """
     vdd = corner.vdd
     step = period / STEPS_PER_CYCLE
     levels = {"en_bias": 1, "en_ring": 1, "p0": 0, "p1": 0, "p2": 0, "rstb": 0}
@@ -369,6 +379,15 @@ def ring_deck(corner, wrapper, ports, band, vctrl, period, kicks, band_step_at, 
                  f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", f"wrdata ring_kicks.txt {save_text}",
                  "rusage time tranpoints"]
     ring_ic = " ".join(f"v({prefix}.r{k})={vdd if k < 4 else 0}" for prefix in ("xdut", "xtwin") for k in range(8))
+    bias_levels = []
+    for name, value in zip(("vbot", "vmid", "vtop", "vband"), (*window, window[1])):
+        for prefix in ("xdut", "xtwin"):
+            if name in ports:
+                net = name if prefix == "xdut" else twin_net(name)
+            else:
+                net = f"{prefix}.{name}"
+            bias_levels.append(f"v({net})={value:.6g}")
+    bias_text = " ".join(bias_levels)
     return f"""* lynpll ring kicks, band {band} at vctrl {vctrl:.4f} V, {corner.name}
 {spur.exact_includes(corner)}
 {wrapper}
@@ -385,7 +404,8 @@ Vvctrl vctrl 0 {vctrl:.6f}
 {sources}
 {chr(10).join(ac_lines)}
 {chr(10).join(kick_lines)}
-.ic {ring_ic}
+.nodeset {bias_text}
+.ic {ring_ic} {bias_text}
 
 .control
 {chr(10).join(controls)}
@@ -510,7 +530,8 @@ def run_ring(corner, params, band, vctrl, setup):
     ring_nets = [f"{prefix}.r{k}" for prefix in ("xdut", "xtwin") for k in range(8)]
     saves = [f"v({net})" for net in dict.fromkeys(ring_nets + terminal_nets + [twin_net("ph0")])]
     saves.append("i(vddrt)")
-    text = ring_deck(corner, wrapper, ports, band, vctrl, period, kicks, band_step_at, stop, ac_nets, saves)
+    text = ring_deck(corner, wrapper, ports, band, vctrl, period, kicks, band_step_at, stop, ac_nets, saves,
+                     (params.vbot, params.vmid, params.vtop))
     started = time.time()
     log = simulate(corner, "noise_ring", text, 3600)
     seconds = time.time() - started
@@ -1069,13 +1090,11 @@ def noise_figures(corner, params, table):
     pump_floor, pump_coefficient, pump_slope = fit_spectrum(f_pump[below], s_pump[below])
     duty = params.pfd_overlap_s * F_REF
 
-    # spur decks, which also time the detector, and the divider's delay
+    # spur decks, which also time the detector, and the divider's delay from its own deck
     note("noise", "reference spur, one detector and pump deck a pump code")
     spurs = spur.spur_figures(corner, params, table)
     result.seconds["spur"] = spurs.seconds
-    begun = time.time()
-    divider_delay = divider_delay_s(corner)
-    result.seconds["divider"] = time.time() - begun
+    divider_delay = divider_delay_s(params)
 
     # kick transient: ISF, bias points, power and band-gate gain
     note("noise", f"ring and its twin at {STEPS_PER_CYCLE} steps a cycle, {KICKS} kicks in turn")
@@ -1161,25 +1180,14 @@ def noise_figures(corner, params, table):
     return result
 
 
-def divider_delay_s(corner):
+def divider_delay_s(params):
     """Delay from a falling ph0 edge to the rising fb edge that it launches, at the top level."""
-    f_clock = level_hz(TOP_LEVEL)
-    divide = level_divide(TOP_LEVEL)
-    period = 1.0 / f_clock
-    simulate(corner, "noise_divider", blocks.divider_deck(corner, divide, f_clock, 5 * period), 300)
-    path = corner.folder / f"divider_{divide}.txt"
-    data = ngspice.read_wrdata(path)
-    half = corner.vdd / 2
-    falls = measure.crossings(data["time"], data["v(ph0)"], half, "fall")
-    rises = measure.crossings(data["time"], data["v(fb)"], half, "rise")
-    if rises.size == 0:
-        raise MeasureError("the divider deck gave no fb edge")
-    before = falls[falls < rises[-1]]
-    if before.size == 0:
-        raise MeasureError("no ph0 edge before fb")
-    path.unlink()
-    delay = float(rises[-1] - before[-1])
-    if not 0 < delay < period:
+    divide = str(level_divide(TOP_LEVEL))
+    delays = params.extra.get("div_delay_s_by_n", {})
+    if divide not in delays:
+        raise MeasureError(f"the block fits hold no divider delay at N = {divide}")
+    delay = float(delays[divide])
+    if not 0 < delay < 1 / level_hz(TOP_LEVEL):
         raise MeasureError(f"the divider's delay reads {delay * 1e12:.1f} ps")
     return delay
 

@@ -14,8 +14,10 @@ from model.params import F_REF, LEVELS, level_hz
 T_REF = 1.0 / F_REF
 EDGE_S = 80e-12
 SEARCH_CYCLES = 4
-RIPPLE_CYCLES = 8
-SETTLE_CYCLES = 4
+# Two cycles settle the pump's nodes from the operating point: eight ripple cycles after four
+# of settling moved the spur by 0.1 dB at most against these.
+RIPPLE_CYCLES = 4
+SETTLE_CYCLES = 2
 STEP_S = 10e-12
 MAX_STEP_S = 100e-12
 OFFSET_TOLERANCE_S = 10e-12

@@ -30,11 +30,16 @@ module lynpll_bandcal #(
   localparam logic [1:0] Vtop = 2'd2;
   localparam int LongWindow = 64;
   localparam int ShortWindow = 24;
+  // A counted band that still holds the level by this many counts (12.5 MHz) is kept after
+  // its confirming count. A 24-cycle count reads within about 3 counts once scaled, so a
+  // near tie between two bands is not a reason to count again.
+  localparam int KeepMargin = 4;
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     Idle,
     Settle,
     Count,
+    Scale,
     Choose
   } state_t;
 
@@ -90,24 +95,36 @@ module lynpll_bandcal #(
   logic [WIDTH+9:0]        scaled_wide;
   logic [WIDTH-1:0]        scaled;
   logic signed [WIDTH+1:0] shift;
-  logic [WIDTH-1:0]        shifted_low;
-  logic [WIDTH-1:0]        shifted_high;
 
   assign scaled_wide = counted * 10'd683 + 20'd128;
   assign scaled = (scaled_wide[WIDTH+9:8] > (WIDTH + 2)'({WIDTH{1'b1}})) ? '1 : scaled_wide[WIDTH+7:8];
   assign shift = $signed({2'b00, scaled}) - $signed({2'b00, reach_mid[band]});
 
-  function automatic logic [WIDTH-1:0] moved(input logic [WIDTH-1:0] value,
-                                             input logic signed [WIDTH+1:0] by);
-    logic signed [WIDTH+2:0] sum;
-    sum = $signed({3'b000, value}) + by;
+  // Supply and temperature scale every band's frequency by about one factor, so a confirming
+  // count moves every stored count v by v * shift / mid, mid being the counted band's stored
+  // vmid count. 2^16 / mid is divided out bit by bit during the count (17 of its 24 cycles),
+  // gain = shift * 2^16 / mid is latched when the count ends, and the lows, mids and highs of
+  // all eight bands then move on three cycles, eight multipliers wide.
+  localparam int RecipBits = 17;
+  logic [RecipBits-1:0]    recip;
+  logic [WIDTH:0]          remainder;
+  logic [4:0]              divide_step;
+  logic [WIDTH:0]          trial;
+  logic signed [RecipBits+WIDTH+2:0] gain;
+  logic [1:0]              scale_step;
+
+  assign trial = {remainder[WIDTH-1:0], divide_step == 5'(RecipBits) ? 1'b1 : 1'b0};
+
+  function automatic logic [WIDTH-1:0] proportional(input logic [WIDTH-1:0] value,
+                                                    input logic signed [RecipBits+WIDTH+2:0] by);
+    logic signed [RecipBits+2*WIDTH+3:0] product;
+    logic signed [RecipBits+2*WIDTH+3:0] sum;
+    product = $signed({1'b0, value}) * by + $signed((RecipBits+2*WIDTH+4)'(1) <<< 15);
+    sum = $signed({1'b0, value}) + (product >>> 16);
     if (sum < 0) return '0;
-    if (sum > $signed({3'b000, {WIDTH{1'b1}}})) return '1;
+    if (sum > $signed((RecipBits+2*WIDTH+4)'({WIDTH{1'b1}}))) return '1;
     return sum[WIDTH-1:0];
   endfunction
-
-  assign shifted_low = moved(reach_low[band], shift);
-  assign shifted_high = moved(reach_high[band], shift);
 
   // count over the window, whose settle time includes the synchroniser's three cycles
   assign counted = q4_count - start;
@@ -131,6 +148,11 @@ module lynpll_bandcal #(
       start          <= '0;
       last_count     <= '0;
       confirmed_once <= 1'b0;
+      recip          <= '0;
+      remainder      <= '0;
+      divide_step    <= '0;
+      gain           <= '0;
+      scale_step     <= '0;
       for (int b = 0; b < 8; b++) begin
         reach_low[b]  <= '0;
         reach_mid[b]  <= '0;
@@ -181,15 +203,29 @@ module lynpll_bandcal #(
           Settle: begin
             if (settle != 0) settle <= settle - 1'b1;
             else if (free_age == 2'd3) begin
-              start <= q4_count;
-              timer <= '0;
-              state <= Count;
+              start       <= q4_count;
+              timer       <= '0;
+              state       <= Count;
+              recip       <= '0;
+              remainder   <= '0;
+              divide_step <= 5'(RecipBits);
             end
           end
 
           // let the divider stop three cycles before the count is read, then store it
           Count: begin
             timer <= timer + 1'b1;
+            // one quotient bit of 2^16 / mid a cycle, the dividend's one bit first
+            if (divide_step != 0) begin
+              divide_step <= divide_step - 1'b1;
+              if (trial >= {1'b0, reach_mid[band]}) begin
+                remainder <= trial - {1'b0, reach_mid[band]};
+                recip     <= {recip[RecipBits-2:0], 1'b1};
+              end else begin
+                remainder <= trial;
+                recip     <= {recip[RecipBits-2:0], 1'b0};
+              end
+            end
             if (operation == Change && timer == 6'(ShortWindow - 4)) div_run <= 1'b0;
             if (operation == Recover && psel == Vmid && timer == 6'(LongWindow - 4)) div_run <= 1'b0;
             if (operation == Change ? timer == 6'(ShortWindow - 1) : timer == 6'(LongWindow - 1)) begin
@@ -197,10 +233,9 @@ module lynpll_bandcal #(
               state      <= Settle;
               settle     <= 4'(CAL_SETTLE);
               if (operation == Change) begin
-                reach_mid[band]  <= scaled;
-                reach_low[band]  <= shifted_low;
-                reach_high[band] <= shifted_high;
-                state            <= Choose;
+                gain       <= shift * $signed({1'b0, recip});
+                scale_step <= '0;
+                state      <= Scale;
               end else begin
                 case (psel)
                   Vbot: begin
@@ -228,7 +263,21 @@ module lynpll_bandcal #(
             end
           end
 
-          // after a confirming count: select again, and count once more if the band moved
+          // move the stored counts of every band in proportion, lows, mids, then highs
+          Scale: begin
+            scale_step <= scale_step + 1'b1;
+            for (int b = 0; b < 8; b++) begin
+              case (scale_step)
+                2'd0:    reach_low[b]  <= proportional(reach_low[b], gain);
+                2'd1:    reach_mid[b]  <= proportional(reach_mid[b], gain);
+                default: reach_high[b] <= proportional(reach_high[b], gain);
+              endcase
+            end
+            if (scale_step == 2'd2) state <= Choose;
+          end
+
+          // after a confirming count: keep the band while it holds the level by KeepMargin,
+          // else select again and count once more if the band moved
           // after a loss: keep the band unless the level lies outside it, then step towards it
           Choose: begin
             state <= Idle;
@@ -237,6 +286,8 @@ module lynpll_bandcal #(
               if (best_margin < 0) begin
                 fail <= 1'b1;
                 div_run <= 1'b0;
+              end else if (margin[band] >= (WIDTH + 2)'(KeepMargin)) begin
+                band <= band;
               end else if (best != band && !confirmed_once) begin
                 band           <= best;
                 confirmed_once <= 1'b1;

@@ -3,7 +3,9 @@
 import numpy as np
 import pytest
 
-from model import blocks
+from types import SimpleNamespace
+
+from model import blocks, measure, ngspice
 from model.bench import TOP
 from model.measure import MeasureError
 from model.params import CODES
@@ -18,6 +20,47 @@ def tuning(volts):
 
 def tuning_slope(volts):
     return -250e6 / 0.4 / np.cosh((1.1 - volts) / 0.4) ** 2
+
+
+# ---- session ----
+
+RC_CIRCUIT = """rc in a session
+vin in 0 pwl(0 0 1n 0 1.01n 1)
+r1 in out 1k
+c1 out 0 1p
+.end
+"""
+
+
+def test_session_runs_one_circuit_twice(tmp_path):
+    corner = SimpleNamespace(folder=tmp_path)
+    with blocks.Session(corner, "rc", RC_CIRCUIT, 60) as session:
+        for level, name in ((1.0, "first"), (2.0, "second")):
+            session.run([f"alter @vin[pwl] = [ 0 0 1n 0 1.01n {level:g} ]", "tran 1p 4n 0 5p",
+                         f"wrdata {name}.txt v(out)", "destroy all"], 60)
+            data = ngspice.read_wrdata(tmp_path / f"{name}.txt")
+
+            # the output crosses 1 - 1/e of the step one time constant after it
+            crossing = measure.crossings(data["time"], data["v(out)"], level * (1 - np.exp(-1)), "rise")
+            print(f"{name} run: {level:g} V step, 1 - 1/e at {crossing[0] * 1e9:.4f} ns")
+            assert crossing.size == 1
+            assert crossing[0] == pytest.approx(2.005e-9, abs=5e-12)
+    assert (tmp_path / "rc.log").read_text().count("@@done@@") >= 3
+
+
+def test_session_fails_on_an_error_line(tmp_path):
+    corner = SimpleNamespace(folder=tmp_path)
+    with blocks.Session(corner, "rc", RC_CIRCUIT, 60) as session:
+        with pytest.raises(ngspice.NgspiceError):
+            session.run(["alter @vnone[pwl] = [ 0 1 ]"], 60)
+
+
+def test_session_fails_past_its_time(tmp_path):
+    corner = SimpleNamespace(folder=tmp_path)
+    with blocks.Session(corner, "rc", RC_CIRCUIT, 60) as session:
+        with pytest.raises(ngspice.NgspiceError):
+            session.run(["tran 1f 10u 0 1f"], 1)
+        assert session.process.poll() is not None
 
 
 # ---- ring ----
@@ -99,6 +142,26 @@ def test_ramp_spends_more_cycles_in_the_window():
     assert cycles(0.4, 1.1) == pytest.approx(0.7 / blocks.WINDOW_STEP_V, rel=0.01)
     assert cycles(1.1, 1.8) == pytest.approx(0.7 / blocks.OUTSIDE_STEP_V, rel=0.01)
     assert cycles(0.0, 0.4) == pytest.approx(0.4 / blocks.OUTSIDE_STEP_V, rel=0.01)
+
+
+def test_window_ramp_runs_over_its_span_only():
+    guess = lambda volts: 1.5e9 - 0.5e9 * volts  # noqa: E731
+    schedule, _ = blocks.ramp_schedule(guess, 1.13, 0.45, 1.08, low=0.4)
+    times = np.array([t for t, _ in schedule])
+    volts = np.array([v for _, v in schedule])
+    assert np.all(np.diff(times) > 0)
+    assert volts[0] == 0.4 and volts[-1] == 1.13
+    assert volts.min() == 0.4 and volts.max() == 1.13
+
+    # the whole span lies inside the window's margin, so it runs at the window's step
+    span = np.linspace(0.4, 1.13, 2001)
+    when = np.interp(span, volts[1:-1], times[1:-1])
+    assert np.trapezoid(guess(span), when) == pytest.approx(0.73 / blocks.WINDOW_STEP_V, rel=0.01)
+
+
+def test_window_span_rounds_outwards_inside_the_supply():
+    assert blocks.window_span((0.4496, 0.76, 1.0771), 1.8) == (0.39, 1.13)
+    assert blocks.window_span((0.02, 0.9, 1.79), 1.8) == (0.0, 1.8)
 
 
 def test_band_zero_guess_is_scaled_to_the_probe():
@@ -286,6 +349,31 @@ def test_latency_fails_without_fb():
     t, ph0, rstb, _ = divider_waves(period, 5.0e-9, 12.6e-9)
     with pytest.raises(MeasureError):
         blocks.latency_cycles(t, ph0, rstb, np.zeros(t.size), 1.8)
+
+
+def test_launch_delay_from_the_last_fall_before_fb():
+    # ph0 falls at 12.5 ns, so an fb edge at 12.6 ns comes 0.1 ns after its launch
+    period = 1e-9
+    t, ph0, _, fb = divider_waves(period, 5.0e-9, 12.6e-9)
+    assert blocks.launch_delay(t, ph0, fb, 1.8) == pytest.approx(0.1e-9, abs=1e-12)
+    t, ph0, _, fb = divider_waves(period, 5.0e-9, 12.9e-9)
+    assert blocks.launch_delay(t, ph0, fb, 1.8) == pytest.approx(0.4e-9, abs=1e-12)
+
+
+def test_launch_delay_takes_the_last_fb_edge():
+    period = 1e-9
+    t, ph0, _, fb = divider_waves(period, 5.0e-9, 12.6e-9)
+    fb = np.where((t >= 12.6e-9) & (t < 20.0e-9) | (t >= 27.8e-9), 1.8, 0.0)
+    assert blocks.launch_delay(t, ph0, fb, 1.8) == pytest.approx(0.3e-9, abs=1e-12)
+
+
+def test_launch_delay_fails_without_fb_or_ph0():
+    period = 1e-9
+    t, ph0, _, fb = divider_waves(period, 5.0e-9, 12.6e-9)
+    with pytest.raises(MeasureError):
+        blocks.launch_delay(t, ph0, np.zeros(t.size), 1.8)
+    with pytest.raises(MeasureError):
+        blocks.launch_delay(t, np.full(t.size, 1.8), fb, 1.8)
 
 
 # ---- preset ----

@@ -3,11 +3,11 @@
 import numpy as np
 import pytest
 
-from model import loop
+from model import loop, noise
 from model.measure import MeasureError
 from model.noise import (
-    DeviceNoise, Sources, fit_spectrum, fom_db, jitter_s, kick_nodes, output_noise, parting_rate, read_subckts,
-    ring_cell, ring_cells, ring_phase_noise, scaled_loop,
+    DeviceNoise, Sources, fit_spectrum, fom_db, jitter_s, kick_nodes, kick_schedule, output_noise, parting_rate,
+    read_subckts, ring_cell, ring_cells, ring_phase_noise, scaled_loop,
 )
 
 F_OUT = 750e6
@@ -259,3 +259,21 @@ def test_ring_cell_refuses_a_netlist_without_it():
         ring_cell(subckts, ["vss"], "xring", nets)
     with pytest.raises(MeasureError):
         ring_cells(read_subckts(CELL_TEXT.replace(".subckt lynpll_ring en", ".subckt other_ring en")))
+
+
+@pytest.mark.parametrize("types", [3, 4])
+def test_kicks_keep_their_spacing_and_spread_over_the_cycle(types):
+    period = 1.3e-9
+    times = kick_schedule(period, 9 * types, types)
+    gaps = np.diff(times) / period
+    print(f"{types} nodes: kicks {gaps[0]:.4f} cycles apart, first at {times[0] / period:.2f} cycles")
+    assert times[0] == pytest.approx(noise.WARM_CYCLES * period)
+    assert np.all(gaps >= noise.KICK_SPACING_CYCLES)
+    assert np.all(gaps < noise.KICK_SPACING_CYCLES + 1 / types)
+
+    # each node's nine kicks fall at phases that leave no gap of a quarter cycle
+    for node in range(types):
+        phases = np.sort(np.mod(times[node::types] / period, 1.0))
+        widest = np.max(np.diff(np.concatenate((phases, [phases[0] + 1]))))
+        assert widest < 0.25
+

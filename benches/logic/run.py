@@ -17,7 +17,7 @@ from model.measure import MeasureError  # noqa: E402
 from model.params import Params  # noqa: E402
 from simulate import BENCH, MODULES, ROOT, RTL, SimulationError, build, packed_table, run, say, tools  # noqa: E402
 
-EXAMPLE = ROOT / "tests" / "cases" / "params_example.json"
+PARAMS = ROOT / "model" / "fits" / "tt_025C_1v80.json"
 PROGRESS = re.compile(r"(running \S+|\S+ passed|\S+ failed)")
 
 
@@ -81,7 +81,7 @@ def reset_test(folder):
 def main():
     parser = argparse.ArgumentParser(description="lynpll_ctrl bench")
     parser.add_argument("--out", help="folder to work in (default $SIGNOFF_DIR, else build/logic_bench)")
-    parser.add_argument("--params", default=str(EXAMPLE), help="Params file of the loop model")
+    parser.add_argument("--params", default=str(PARAMS), help="Params file of the loop model, the model bench's fit at tt by default")
     arguments = parser.parse_args()
     folder = Path(arguments.out or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     if folder == ROOT:

@@ -13,7 +13,7 @@ from model.params import FIRST_DIVIDE, F_REF, Params
 from model.timeloop import T_REF, in_lock
 from simulate import pump_table
 
-PARAMS = Path(os.environ.get("LYNPLL_PARAMS", Path(__file__).resolve().parents[2] / "tests/cases/params_example.json"))
+PARAMS = Path(os.environ.get("LYNPLL_PARAMS", Path(__file__).resolve().parents[2] / "model/fits/tt_025C_1v80.json"))
 RELOCK_LIMIT = 4e-6
 FAIL_STATE = 8
 
@@ -173,12 +173,15 @@ async def short_disturbance_twice(dut):
 
 @cocotb.test()
 async def loss_steps_towards_level(dut):
-    """A ring that slows by 10% in lock: the band is measured again and stepped up by one."""
+    """A ring that slows in lock until the level lies 3% above its band: the band is measured
+    again and stepped up by one."""
     params = example()
     loop = ClosedLoop(dut, params, seed=41)
     await power_up(loop, 7)
     band = loop.previous["band"]
-    slower = scaled_params(params, 0.9)
+    scale = 0.97 * (FIRST_DIVIDE + 7) * F_REF / params.reach(band)[1]
+    loop.log.info("band %d: the ring slows to %.3f of its speed", band, scale)
+    slower = scaled_params(params, scale)
     loop.model.use_params(slower)
     await loop.until(lambda out: not out["lock"], 200, "loss of lock after the ring slowed")
     await loop.until(lambda out: out["lock"] or out["cal_fail"], 1500, "relock in the next band")
@@ -283,39 +286,45 @@ async def band_search_crossovers(dut):
 
 @cocotb.test()
 async def stale_reaches_corrected(dut):
-    """Calibrated on a ring 15% slow: the confirming counts correct the reaches and relock holds."""
+    """Calibrated on a ring 15% slow: the confirming counts correct every band's reaches and relock holds."""
     params = example()
-    loop = ClosedLoop(dut, scaled_params(params, 0.85), seed=91)
+    stale_ring = scaled_params(params, 0.85)
+    loop = ClosedLoop(dut, stale_ring, seed=91)
     await loop.reset()
     loop.write(LEVEL, 0)
     loop.write(CTRL, 1)
     await loop.until(lambda out: out["cal_done"], POWER_UP_CYCLES, "power-up calibration")
     loop.model.use_params(params)
-    stale = await read_reach(loop, 3)
     await loop.until(lambda out: out["lock"], 600, "first lock")
     await loop.cycles(40)
-    for level, confirms in ((6, 2), (0, 1), (7, 1)):
+    for level in (6, 0, 7):
         before = len(loop.windows)
         relock, _ = await lock_at(loop, level)
         windows = loop.windows[before:]
         check_counts(loop, windows, f"confirming counts at level {level}")
         band = loop.previous["band"]
         low, high = params.reach(band)
-        if len(windows) != confirms or not low <= (FIRST_DIVIDE + level) * F_REF <= high:
-            raise BenchError(f"level {level}: {len(windows)} confirming counts ({confirms} expected), "
+        if not 1 <= len(windows) <= 2 or not low <= (FIRST_DIVIDE + level) * F_REF <= high:
+            raise BenchError(f"level {level}: {len(windows)} confirming counts (one or two allowed), "
                              f"band {band} spans {low / 1e6:.1f}..{high / 1e6:.1f} MHz")
         if relock > RELOCK_LIMIT:
             raise BenchError(f"relock to level {level} on stale reaches took {relock * 1e6:.3f} us")
 
-    # band 3, confirmed twice, reads its true mid within the 24-cycle count's resolution
-    corrected = await read_reach(loop, 3)
-    for point, volts in enumerate((params.vbot, params.vmid, params.vtop)):
-        true = params.freq(3, volts) / 4 * 64 * T_REF
-        loop.log.info("band 3 reach %d: stale %d, corrected %d, true %.1f", point, stale[point], corrected[point], true)
-        if point == 1 and abs(corrected[point] - true) > 3:
-            raise BenchError(f"corrected mid of band 3 reads {corrected[point]}, fvco/4 gives {true:.1f}")
-        if abs(corrected[point] - true) > 0.5 * abs(stale[point] - true):
-            raise BenchError(f"reach {point} of band 3 moved from {stale[point]} to {corrected[point]}, true {true:.1f}")
+    # the band confirmed last reads its true mid within the 24-cycle count's resolution, and every
+    # stored count lies at least half way from the calibration ring's count to the true one
+    last = loop.previous["band"]
+    for band in range(8):
+        corrected = await read_reach(loop, band)
+        for point, volts in enumerate((params.vbot, params.vmid, params.vtop)):
+            true = params.freq(band, volts) / 4 * 64 * T_REF
+            stale = stale_ring.freq(band, volts) / 4 * 64 * T_REF
+            loop.log.info("band %d reach %d: calibrated %.1f, corrected %d, true %.1f", band, point, stale,
+                          corrected[point], true)
+            if band == last and point == 1 and abs(corrected[point] - true) > 3:
+                raise BenchError(f"corrected mid of band {band} reads {corrected[point]}, fvco/4 gives {true:.1f}")
+            if abs(corrected[point] - true) > 0.5 * abs(stale - true):
+                raise BenchError(f"reach {point} of band {band} moved from {stale:.1f} to {corrected[point]}, "
+                                 f"true {true:.1f}")
 
 
 async def read_reach(loop, band):
