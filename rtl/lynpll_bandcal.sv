@@ -56,7 +56,6 @@ module lynpll_bandcal #(
   logic [5:0]       timer;
   logic [WIDTH-1:0] start;
   logic [WIDTH-1:0] counted;
-  logic             confirmed_once;
 
   // Keep each band's q4 counts over 64 cycles at vtop, vmid and vbot. The vmid count lets a
   // confirming count at vmid correct the band without the bow of the curve between its ends.
@@ -147,7 +146,6 @@ module lynpll_bandcal #(
       timer          <= '0;
       start          <= '0;
       last_count     <= '0;
-      confirmed_once <= 1'b0;
       recip          <= '0;
       remainder      <= '0;
       divide_step    <= '0;
@@ -170,7 +168,6 @@ module lynpll_bandcal #(
       end else begin
         case (state)
           Idle: begin
-            confirmed_once <= 1'b0;
             if (cal_start) begin
               operation <= Calibrate;
               band      <= 3'd0;
@@ -276,8 +273,9 @@ module lynpll_bandcal #(
             if (scale_step == 2'd2) state <= Choose;
           end
 
-          // after a confirming count: keep the band while it holds the level by KeepMargin,
-          // else select again and count once more if the band moved
+          // after the confirming count: keep the band while it holds the level by KeepMargin,
+          // else take the band with the most margin on the corrected counts, without a
+          // second count
           // after a loss: keep the band unless the level lies outside it, then step towards it
           Choose: begin
             state <= Idle;
@@ -286,16 +284,7 @@ module lynpll_bandcal #(
               if (best_margin < 0) begin
                 fail <= 1'b1;
                 div_run <= 1'b0;
-              end else if (margin[band] >= (WIDTH + 2)'(KeepMargin)) begin
-                band <= band;
-              end else if (best != band && !confirmed_once) begin
-                band           <= best;
-                confirmed_once <= 1'b1;
-                div_run        <= 1'b1;
-                settle         <= 4'(CHANGE_SETTLE);
-                state          <= Settle;
-                done           <= 1'b0;
-              end else begin
+              end else if (margin[band] < (WIDTH + 2)'(KeepMargin)) begin
                 band <= best;
               end
             end else if ({1'b0, reach_high[band]} < target) begin

@@ -75,10 +75,12 @@ async def relock_pairs(dut):
     for source, target in pair_order():
         loop.write(LEVEL, target)
         request_index = loop.index + 1
+        before = len(loop.windows)
         request, model, flag = await relock(loop, target, request_index)
         times[f"{source}-{target}"] = relock_time(request, model, flag) * 1e6
-        dut._log.info("%d to %d: %.3f us (model %.3f us, flag %.3f us)", source, target,
-                      times[f"{source}-{target}"], (model - request) * 1e6, (flag - request) * 1e6)
+        dut._log.info("%d to %d: %.3f us (model %.3f us, flag %.3f us), band %d, %d confirming counts", source,
+                      target, times[f"{source}-{target}"], (model - request) * 1e6, (flag - request) * 1e6,
+                      loop.previous["band"], len(loop.windows) - before)
     dut._log.info("56 pairs in %.1f s", time.time() - began)
     with open(os.environ["LYNPLL_RESULT"], "w") as handle:
         json.dump({"pairs_us": times}, handle, indent=1)

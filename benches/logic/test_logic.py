@@ -286,7 +286,7 @@ async def band_search_crossovers(dut):
 
 @cocotb.test()
 async def stale_reaches_corrected(dut):
-    """Calibrated on a ring 15% slow: the confirming counts correct every band's reaches and relock holds."""
+    """Calibrated on a ring 15% slow: one confirming count a change corrects every band's reaches and relock holds."""
     params = example()
     stale_ring = scaled_params(params, 0.85)
     loop = ClosedLoop(dut, stale_ring, seed=91)
@@ -304,15 +304,16 @@ async def stale_reaches_corrected(dut):
         check_counts(loop, windows, f"confirming counts at level {level}")
         band = loop.previous["band"]
         low, high = params.reach(band)
-        if not 1 <= len(windows) <= 2 or not low <= (FIRST_DIVIDE + level) * F_REF <= high:
-            raise BenchError(f"level {level}: {len(windows)} confirming counts (one or two allowed), "
+        if len(windows) != 1 or not low <= (FIRST_DIVIDE + level) * F_REF <= high:
+            raise BenchError(f"level {level}: {len(windows)} confirming counts (one expected), "
                              f"band {band} spans {low / 1e6:.1f}..{high / 1e6:.1f} MHz")
+        counted = windows[0]["band"]
         if relock > RELOCK_LIMIT:
             raise BenchError(f"relock to level {level} on stale reaches took {relock * 1e6:.3f} us")
 
-    # the band confirmed last reads its true mid within the 24-cycle count's resolution, and every
+    # the band counted last reads its true mid within the 24-cycle count's resolution, and every
     # stored count lies at least half way from the calibration ring's count to the true one
-    last = loop.previous["band"]
+    last = counted
     for band in range(8):
         corrected = await read_reach(loop, band)
         for point, volts in enumerate((params.vbot, params.vmid, params.vtop)):

@@ -85,11 +85,12 @@ taken.
 | 9 to 33 | confirming count of 24 cycles, on the q4 edges from edge 6 to edge 30 |
 | 31 | rstb falls |
 | 32 | the level's p loads |
-| 33 | the band's stored reach is corrected from the count |
-| 34 | the band is selected again |
-| 35 | detector reset, divider reset and preset let go together |
+| 33 | the count ends, and its difference from the stored vmid count, over that count, is latched |
+| 34 to 36 | the lows, mids and highs of all eight bands move in proportion |
+| 37 | the band is kept, or selected again |
+| 38 | detector reset, divider reset and preset let go together |
 
-The loop is therefore released 0.70 µs after the request, against the 0.63 µs that the
+The loop is therefore released 0.76 µs after the request, against the 0.63 µs that the
 architecture's relock budget gives request, preset and confirming count. The rest of the 4 µs is
 acquisition and the lock flag (16 in-window cycles after two cycles of synchronisation).
 
@@ -104,11 +105,19 @@ each level takes the band with the most margin, min(count at vbot − target, ta
 vtop), the lower band on a tie. No band with a margin of zero or more gives cal_fail.
 
 The vmid count is there for the confirming count. A level change counts the stored band at vmid
-for 24 cycles, scales the count to 64 cycles (× 683/256), and moves the band's three stored counts
-by the difference from its stored vmid count. Taking the mean of the window ends instead would
-carry the curve's bow into every correction (17 MHz on band 3 of the example). The band is then
-selected again. If another band now has the most margin, that band is counted once more and the
-choice after that count stands, so a change takes at most two confirming counts.
+for 24 cycles and scales the count to 64 cycles (× 683/256). Supply and temperature scale every
+band's frequency by about one factor, so every stored count v of every band moves by
+v × d / m, where d is the scaled count's difference from the band's stored vmid count m. The
+logic divides 2^16 by m one bit a cycle during the count, latches d × 2^16 / m when the count
+ends, and moves the lows, mids and highs of the eight bands on the next three cycles. Taking
+the mean of the window ends instead of the vmid count would carry the curve's bow into every
+correction (17 MHz on band 3 of the example), and moving only the counted band left its
+neighbours stale: calibrated on a ring 15% slow, the tt fit chose a stale neighbour at 700 MHz
+and ended in cal_fail. The counted band is kept while the level lies inside it by 4 counts
+(12.5 MHz) or more, since a 24-cycle count reads within about 3 counts once scaled. Otherwise
+the band with the most margin on the corrected counts is selected without a second count, so a
+change takes one confirming count. A second count when the choice moved put the relock at ss
+1.71 V 105 C, calibrated at 1.89 V -40 C, at 4.12 us.
 
 A loss of lock measures the band in use again at vbot, vtop and vmid. The band steps by one,
 towards the level, only when the level lies outside the new counts, and otherwise the loop relocks
@@ -126,8 +135,12 @@ would read nothing.
 ## Pump table
 `rtl/lynpll_pump_table.svh` holds the single default table as
 `localparam logic [3:0] PUMP_DEFAULT [0:7][0:7]`, indexed [band][level]. Its first line says
-how it was made. The codes in it now are placeholders for Icp × |Kvco| / N = 510 µA·MHz/V on the
-example parameters. Icarus 13 cannot read unpacked array parameters, so the bench runner writes
+how it was made: `model/pump_table.py` on the model bench's fits at tt, ss and ff
+(`model/fits/`), taking for each band and level the code with the most bandwidth margin inside
+1.5 to 3 MHz over every corner whose calibration uses that band or its neighbour, with a phase
+margin of 50 degrees or more. 31 entries are used; one misses by a hair: band 3 at 700 MHz
+gives 1.50 MHz at ff -40 C, a neighbour band that only a calibration at the other supply and
+temperature would pick (pending `pump_table_neighbour`). Icarus 13 cannot read unpacked array parameters, so the bench runner writes
 the table as one packed vector into its build folder, and the logic reads that copy only under
 `LYNPLL_PACKED_TABLE`. The bench reads every entry back through the registers against the
 include file.
@@ -137,7 +150,8 @@ The bench closes the logic around the time-domain loop of `model/timeloop.py` on
 cocotb. Each reference cycle it reads the logic's outputs, steps the loop model through that
 cycle, and plays the model's fb and q4 edges and the lock-window flag into the logic at 1 ps
 resolution. The model's divider obeys rstb and p, and its detector ignores the reference edge on
-which its reset lets go. A Params file gives the blocks, by default `tests/cases/params_example.json`.
+which its reset lets go. A Params file gives the blocks, by default `model/fits/tt_025C_1v80.json`,
+the model bench's fit at tt on the schematic.
 
 Run everything with:
 
@@ -161,23 +175,23 @@ filter throughout. Cycle-by-cycle stepping resumes before en_ring rises, so the 
 see en_ring on its own edge. A logic whose wait is shorter than the bench's `BIAS_CYCLES` fails
 at the end of the stretch.
 
-| case | what it shows | result with the example parameters |
+| case | what it shows | result on the tt fit (`signoff sim signoff/lynpll.toml logic`) |
 |---|---|---|
-| power_up_at_n8, power_up_at_n15 | en_ring 12,500 cycles or more after en_bias, 24 counts and one confirming count within one count of fvco/4, the band with the most margin, lock | pass, en_ring on edge 12501, counts within 0.93 and 0.72 |
-| level_change | 3 to 7, 7 to 0, 0 to 7, 7 to 4 and 4 to 3: one 24-cycle count, one release, relock within 4 µs | pass, 2.26 to 2.84 µs |
+| power_up_at_n8, power_up_at_n15 | en_ring 12,500 cycles or more after en_bias, 24 counts and one confirming count within one count of fvco/4, the band with the most margin, lock | pass, en_ring on edge 12501, counts within 0.70 and 0.93 |
+| level_change | 3 to 7, 7 to 0, 0 to 7, 7 to 4 and 4 to 3: one 24-cycle count, one release, relock within 4 µs | pass, 2.18 to 2.94 µs |
 | short_disturbance_twice | two 4-cycle losses at 700 MHz relock in the same band without cal_fail | pass |
-| loss_steps_towards_level | ring 10% slower in lock: band measured again and stepped up by one | pass |
+| loss_steps_towards_level | ring slowed in lock until the level lies 3% above its band (0.830 of its speed on the tt fit; 10% on the hand-made example): band measured again and stepped up by one | pass |
 | second_failure_raises_cal_fail | ring 40% slower: one step, no lock, cal_fail, then 1000 cycles with nothing moving | pass |
 | no_band_reaches_the_level | rings at 0.45 and 2.2 of the example: cal_fail and no loop | pass |
 | band_search_low, band_search_high | targets 0, ±8.5 and ±17 MHz about each band's midpoint, random q4 phase: the chosen band holds the target | pass, 40 targets |
 | band_search_crossovers | targets where two adjacent bands have equal margin, and ±8.5 MHz | pass, 21 targets |
-| stale_reaches_corrected | calibrated on a ring 15% slow: two confirming counts at 700 MHz, the corrected vmid count within 3 of the true one, relock within 4 µs | pass, 3.16 µs |
+| stale_reaches_corrected | calibrated on a ring 15% slow: levels 6, 0 and 7 each with one confirming count and relock within 4 µs, the counted band's vmid count within 3 of the true one, every stored count at least half way from the calibration ring's to the true one | pass, 2.40 to 2.94 µs, one count each |
 | lock_holds_with_fb_on_ref | fb at 0 and ±50 ps from ref with 10 ps rms jitter: lock held for 10⁴ cycles each | pass |
 | fb_step_loses_lock | a 2% fb step loses lock within 128 cycles, and so does a 5% step with inwin held high, through the count alone | pass, 9 and 87 cycles |
 | registers_and_table | reset values, the default table read back, an override reaching icp, stored reaches, disable | pass |
 | reset test (plain Icarus) | no unknown or floating output in reset and for 64 cycles after, at every address | pass, 1044 checks |
 
-The whole bench takes about 270 s on one core, of which the 61 power-ups of the band search take 186 s.
+The whole bench took 86 s on one core on the tt fit (`signoff sim signoff/lynpll.toml logic`).
 
 ## Relock over every level pair
 `benches/logic/relock.py` powers up once and walks all 56 ordered level pairs as one circuit. Each
