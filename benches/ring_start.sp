@@ -74,6 +74,10 @@ let vtop = $top_text
 echo "window: vbot $&vbot V, vmid $&vmid V, vtop $&vtop V"
 let allstarted = 1
 let errors = 0
+* smallest swing of all checks, and the frequency in band 3 at vmid: the analog
+* figures beside the flag, which move with mismatch where the flag does not
+let swingmin = 2 * vsup
+let fband3 = 0
 
 * Every start begins at the operating point with en low, so the ring sits in its stopped
 * state and the band gates move from vddr to vband as en rises. Band 0 at vtop is the
@@ -118,6 +122,9 @@ foreach case 0 1
   end
   if started < 0.5
     let allstarted = 0
+  end
+  if vhigh - vlow < swingmin
+    let swingmin = vhigh - vlow
   end
   echo "case: start in band $&band at vctrl $&vnow V, started $&started, swing $&vlow to $&vhigh V"
   destroy $curplot
@@ -172,10 +179,18 @@ foreach step 0 1 2 3 4 5 6 7
   if running < 0.5
     let allstarted = 0
   end
+  if vhigh - vlow < swingmin
+    let swingmin = vhigh - vlow
+  end
+  if $step = 0
+    let fband3 = fnow
+  end
   let tshow = tto * 1e9
   echo "case: disturbance step $step, checked up to $&tshow ns, running $&running at $&fnow MHz, swing $&vlow to $&vhigh V"
 end
 destroy $curplot
+echo "swing_min_v = $&swingmin"
+echo "band3_mid_mhz = $&fband3"
 echo "started = $&allstarted"
 quit 0
 .endc
