@@ -1,19 +1,20 @@
-"""Crossings runner: summary lines and row verdicts"""
-
-import math
+"""Crossings runner: summary lines and the sign-off command's row lines as recorded"""
 
 import pytest
 
-from model.crossings import judge, parse_summary
-
-TABLE = {"ring.f_min_mhz": [("range_low", None, 400)], "buffer.duty_pct": [("duty", 45, 55)]}
+from model.crossings import parse_summary, verdicts
 
 
 def test_summary_known_answer():
     text = "noise\nring ss_n40C_1v71: f_min_mhz=350.5, overlap_pct=22\nNot a sign-off.\n"
     figures = parse_summary("ring", "ss_n40C_1v71", text)
-    print(figures)
-    assert figures == {"f_min_mhz": [350.5], "overlap_pct": [22.0]}
+    assert figures == {"f_min_mhz": ["350.5"], "overlap_pct": ["22"]}
+
+
+def test_summary_of_a_mismatch_run():
+    text = "ring_start tt_025C_1v80 mismatch: swing_min_v=1.69..1.73(sigma 0.009), started=1\n"
+    figures = parse_summary("ring_start", "tt_025C_1v80", text)
+    assert figures["started"] == ["1"]
 
 
 def test_summary_of_another_corner_fails():
@@ -21,20 +22,16 @@ def test_summary_of_another_corner_fails():
         parse_summary("ring", "ff_105C_1v71", "ring ss_n40C_1v71: f_min_mhz=350.5\n")
 
 
-def test_garbled_value_reads_nan_and_misses():
-    figures = parse_summary("ring", "c", "ring c: f_min_mhz=abc\n")
-    assert math.isnan(figures["f_min_mhz"][0])
-    _, missed = judge("ring", figures, TABLE)
-    assert missed == 1
+def test_rows_recorded_as_printed():
+    text = ("row range_low, met on the schematic: 347 MHz (at most 400) at ss_n40C_1v71\n"
+            "row band_overlap, missed on the schematic: 12 % (at least 15) at ss_n40C_1v71\n"
+            "row duty, not measured: 1 of 1 runs gave no value\n"
+            "ring ss_n40C_1v71: f_min_mhz=347\n")
+    lines, missed = verdicts(text)
+    assert lines[0].startswith("range_low: met")
+    assert len(lines) == 3
+    assert missed == 2
 
 
-@pytest.mark.parametrize("values, missed", [([350.0], 0), ([401.0], 1), ([350.0, 401.0], 1), ([401.0, 350.0], 1)])
-def test_max_row(values, missed):
-    lines, count = judge("ring", {"f_min_mhz": values}, TABLE)
-    print(lines)
-    assert count == missed
-
-
-@pytest.mark.parametrize("value, missed", [(44.9, 1), (45.0, 0), (55.0, 0), (55.1, 1)])
-def test_range_row(value, missed):
-    assert judge("buffer", {"duty_pct": [value]}, TABLE)[1] == missed
+def test_no_rows_no_misses():
+    assert verdicts("ring c: f_min_mhz=1\n") == ([], 0)
