@@ -43,13 +43,18 @@ part stands in ``signoff/pending``.
      - high
      - Power-up calibration counts each band at both window ends over 64 cycles and stores the
        reaches. A level change uses the stored band, and a second failure raises ``cal_fail``.
-     - None yet: the logic and its bench are not built (pending ``logic``).
+     - Logic bench (``python3 benches/logic/run.py``, rows ``logic_bench`` and ``logic_cases``):
+       ``band_search_low``, ``band_search_high`` and ``band_search_crossovers`` put targets at 0,
+       ±8.5 and ±17 MHz about every band's midpoint and at the crossovers, and the chosen band
+       holds each; ``no_band_reaches_the_level`` ends in ``cal_fail`` without a loop.
    * - R4
      - The loss-of-lock count of fb is made on ref, which in lock samples a constant, so lock is
        lost 1.28 us after every lock.
      - high
      - fb and q4 are counted in their own clock domains and passed to ref in Gray code.
-     - None yet: the logic and its bench are not built (pending ``logic``).
+     - Logic bench: ``lock_holds_with_fb_on_ref`` (fb at 0 and ±50 ps with 10 ps rms jitter
+       holds lock for 10⁴ cycles each) and ``fb_step_loses_lock`` (a 2% step loses lock within
+       128 cycles).
    * - R5
      - The detector has no reset. At release it swallows a ref edge, the pump sinks for about
        21 ns and vctrl leaves the window.
@@ -66,17 +71,21 @@ part stands in ``signoff/pending``.
      - A ring that only meets the -140 dB figure of merit gives about 12 ps of thermal jitter.
      - medium
      - The ring's own target is -146 dB at tt and 750 MHz.
-     - None yet: the noise estimate is part of the model (pending ``model``).
+     - Model bench (``signoff sim signoff/lynpll.toml model``) prints ``model.jitter_ps`` at the
+       loop's bandwidth and ``jitter_bw1p5_ps`` at 1.5 MHz, with a line for each source; rows
+       ``jitter``, ``jitter_stretch`` and ``fom`` at every corner (schematic).
    * - R7
      - A relock kicks vctrl out of the window, while the model is fitted only inside it.
      - medium
      - The ring bench sweeps ``vctrl`` from 0 V to vdd in every band for the model's fit.
-     - Ring bench sweep from 0 V to vdd. ``make freqstep`` is not built yet (pending ``model``).
+     - Ring bench and the model bench's ring decks sweep every band from 0 V to vdd, and the
+       model's fit spans it. ``make freqstep`` is not built yet (pending ``freqstep``).
    * - R8
      - The phase margin leaves out the detector's sampling delay.
      - medium
      - C2 is 1.6 pF, and the model will include the sampling delay.
-     - None yet (pending ``model``).
+     - ``tests/test_loop.py``: the margin of a textbook loop with a known delay. The model
+       bench's ``pm_deg`` includes the detector's sampling delay at every level and corner.
    * - R9
      - Counting disabled legs makes ``leg_falling_pct`` read 50 to 100%.
      - low
@@ -97,22 +106,30 @@ part stands in ``signoff/pending``.
      - During each count preset and the detector reset stay asserted while ``rstb`` is
        released with p = 0. The divider holds q4 while ``rstb`` is low and gives fvco/4 at
        p = 0. The rule is written in the logic description.
-     - Divider bench ``q4_ratio``. The logic part is not built yet (pending
-       ``review_calibration_count``).
+     - Divider bench ``q4_ratio``. Logic bench: every count, at power-up and at each level
+       change, is checked to be taken with preset and detector reset held, rstb high and p = 0,
+       and to read fvco/4 of the model within one count (``power_up_at_n8``,
+       ``power_up_at_n15``, ``level_change``).
    * - S2
      - One short disturbance steps a good band, and the relock in the neighbour band fails and
        raises ``cal_fail``.
      - high
      - Step only when a new measurement puts the level outside the band, and towards it.
        Clear the failure count once lock is regained.
-     - None yet (pending ``review_band_step``).
+     - Logic bench: ``short_disturbance_twice`` (two 4-cycle losses in mid-band relock in the
+       same band without ``cal_fail``), ``loss_steps_towards_level`` and
+       ``second_failure_raises_cal_fail``.
    * - S3
      - Level changes use reaches calibrated at another supply and temperature, and measuring
        the band again breaks the 4 us relock.
      - medium
-     - The confirming count runs 24 cycles, corrects the stored reach and selects the band
-       again. Relock is also run with calibration at the opposite supply and temperature.
-     - None yet (pending ``review_stale_bands``).
+     - The confirming count runs 24 cycles and moves every band's stored counts in proportion
+       (supply and temperature scale all bands by about one factor), then selects the band
+       again without a second count. Relock is also run with calibration at the opposite supply and temperature.
+     - Model bench ``relock_us``, worst of the 56 ordered pairs with calibration at the corner
+       and at the opposite supply and temperature end, through the logic on Icarus; logic bench
+       ``stale_reaches_corrected`` (calibrated on a ring 15% slow, one confirming count a
+       change).
    * - S4
      - The pump current's spread over temperature is left out of the bandwidth budget.
      - medium
@@ -120,4 +137,62 @@ part stands in ``signoff/pending``.
        single default pump table at every corner.
      - Bias bench ``ib_spread_pct``: 1.5 to 2.8% over -40 to 105 C at each corner. Over the
        corners ib still spans 4.49 to 5.67 uA, since every current is a voltage over a
-       res_high_po resistor. The model part is not built yet (pending ``review_pump_table``).
+       res_high_po resistor. The model bench takes every level's pump code from the logic's one
+       default table (``rtl/lynpll_pump_table.svh``, generated by ``model/pump_table.py`` from
+       the three corners' fits) and prints ``bw_mhz`` and ``pm_deg`` for each level: rows
+       ``bandwidth`` and ``phase_margin`` at every corner.
+   * - F1
+     - Filter capacitors on vss and window levels as fractions of vdd make the ring push about
+       +1.1 GHz/V with its supplies.
+     - high
+     - C1, C2 and the band gate's filter are referred to vddr, and the window levels are
+       offsets below vddr.
+     - Ring bench prints ``ring.pushing_mhz_per_v`` at the 750 MHz lock point at every corner;
+       the README records it.
+   * - F2
+     - The band gate vband is outside the loop filter and its noise may add 5 to 11 ps.
+     - high
+     - vband is filtered by 1 MOhm into 41 pF (about 4 kHz) referred to vddr; the ring is held
+       off for 0.25 ms while it settles; band switching is kept off the node.
+     - Bias bench row ``band_kick``; model bench ``jitter_band_gate_ps`` on its own line beside
+       ring thermal, ring flicker, pump, resistor, reference and detector.
+   * - F3
+     - The ring's 0.92 mW may need a -154 dB figure of merit at equal jitter.
+     - medium
+     - The ISF estimate decides: it gives the ring's thermal noise as the largest source, with
+       the jitter and figure-of-merit rows met at every corner on the schematic. The re-size for
+       power waits for the drawn ring and its extraction.
+     - Model bench ``fom_db`` and ``jitter_ps`` at every corner (schematic); pending
+       ``review_ring_power`` until the extracted ring is measured.
+   * - F4
+     - The duty row passes by the seeds, on ph0 only.
+     - high
+     - The buffer's first stage senses the ring's differential crossing with devices sized for
+       matching; ``buffer.duty_pct`` is the worst of the eight phases.
+     - Rows ``duty_spread`` (3 sigma over 20 samples at tt) and ``duty_mismatch_corners``
+       (every one of 20 samples at ss and ff).
+   * - F5
+     - The control legs conduct 10.5% of their peak through falling edges at ff 105 C.
+     - medium
+     - The ring bench prints the leg figure at both temperature ends of every corner.
+     - Row ``ring_leg_falling`` at -40 and 105 C at every corner (schematic).
+   * - F6
+     - The loop bench set the pump code from the gain measured at its corner.
+     - medium
+     - The loop bench and the model bench take the code from the logic's default table.
+     - Model bench ``bw_mhz`` and ``pm_deg`` at every level and corner; loop bench note of the
+       code taken from the table.
+   * - F7
+     - The ring's static state could stop it after a band switch or with vctrl at a rail.
+     - medium
+     - Start-up and disturbance kept in CI.
+     - Row ``ring_start`` (20 fixed-seed samples at tt): start from en, band switches while
+       running, vctrl at 0 V and at vddr, with the smallest swing and band 3's frequency
+       printed beside the flag so that mismatch shows in the samples.
+   * - F8
+     - Preset settling over 100 ns, an unsettled loop run only noted, res_high_po at w = 1.
+     - low
+     - The pump's preset buffer has a class-AB output stage; the loop bench exits with an error
+       when the phase error has not settled; every res_high_po is drawn at 0.35 or 1.41 um.
+     - Row ``preset_settle`` (cp bench); the loop bench's exit status; the netlists in
+       ``circuits/`` (read for this table).

@@ -188,3 +188,57 @@ frequency error over the last 20 reference cycles of a 1.52 us run, against 100 
 was still creeping back on the loop's slow tail, which the filter zero at 0.4 MHz sets. The loop
 now runs 2.0 us after release, so the window starts about 1.1 us after the error first falls
 within 0.1 UI.
+
+## Bias levels lost at ff -40 C in the ring ramp and the kick transient
+At ff 1.89 V -40 C the ring decks of the model bench started their transients with vmid above
+vtop and vband near 0.18 V, so band 7 read garbage and the band fit failed. The solver's first
+point chose another solution of the bias block with the ring drawing current. The bias levels
+now come from an operating point with the ring enabled, and both decks hold them by .nodeset and
+.ic at the transient's start.
+
+## Too few points in a window-only tuning ramp
+A ramp over the window alone, at the 0.08 V step of the full ramp, held about ten cycles, too few
+for the tuning-curve spline of a band. The window-only ramp steps 0.03 V (about 25 cycles).
+
+## Tail kick at the sensitivity limit
+At 0.0035 fC the tail's kick in the ISF transient took 1.00% of the tail's q_max at ff, the
+check's limit, and the bench stopped. The tail's kick is 0.0030 fC (0.64% at tt, 0.86% at ff).
+
+## Parameter name clash in the ring's noise deck
+The ring deck's argument `window` shared its name with a local of the deck writer, and the bench
+stopped with a KeyError at tt. The argument holds the bias levels under its own name now.
+
+## Stale neighbours after the confirming count
+With the confirming count correcting only the counted band, the bands beside it kept their
+power-up reaches. Calibrated on a ring 15% slow, the logic bench at the tt fit chose a stale
+neighbour for 700 MHz and ended in cal_fail. A uniform shift of every band's counts instead
+over-corrected the low bands, whose counts are smaller. The count now moves every stored count
+in proportion to itself (supply and temperature scale every band by about one factor), and all
+counts of the stale case end at least half way to the true ones.
+
+## Confirming counts on near ties
+After the proportional correction, a counted band that held the level by one or two counts lost to
+a neighbour whose margin was larger by about one count, a difference within the 24-cycle count's
+resolution, and the change counted again. The counted band is now kept while it holds the level
+by 4 counts (12.5 MHz).
+
+## Loss-of-lock case tied to the example parameters
+The logic bench's loss case slowed the ring to a fixed frequency taken from the old example
+parameters. On the tt fit that frequency still lay inside the band, and the case saw no loss. The
+case now slows the ring to 0.97 of the target over the band's high count (0.830 on the tt fit).
+
+## Relock at ss after calibration at the opposite end: 4.12 us
+The full sign-off run of the model bench read model.relock_us 4.12 us at ss 1.71 V 105 C with
+calibration at 1.89 V -40 C, against 4 us (3.40 us with calibration at the same end). The worst
+pairs (1 to 7 at 4.12 us, 0 to 3 at 4.02 us, and the pairs into level 5 at 3.88 us) each took two
+confirming counts: after the first count's correction another band had more margin, was counted
+again, and the second count with its settle cost about 0.7 us. The architecture gives a level
+change one 24-cycle count that corrects the reaches and selects the band again. The logic now
+does exactly that and never counts twice.
+
+## Ring start-up row without an analog figure
+The ring_start row read the same 1 in all 20 mismatch samples at tt, and the sign-off command
+refused it, since nothing showed that mismatch acted on the run. The bench now also prints the
+smallest swing of all its checks and the frequency in band 3 at vmid; over the 20 samples at tt
+they read 1.692 to 1.726 V and 514.5 to 670.6 MHz (`signoff sim signoff/lynpll.toml ring_start
+--corner tt_025C_1v80`, schematic).
