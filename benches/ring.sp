@@ -214,7 +214,11 @@ foreach band 0 1 2 3 4 5 6 7
 end
 
 * start from en low in bands 0 and 7 at both ends of vctrl
+* The ring comes up to speed over several cycles (about 10 ns in band 7 at vctrl = vdd at ff
+* 105 C 1.71 V), so each run allows 2 ns and 12 cycles, judges the last five, and prints the
+* first differential crossing after en rises.
 alter @ven[pulse] = [ 0 $supply_text 0.3n 80p 80p 1 2 ]
+let startworst = 0
 foreach band 0 7
   let level = vsup * floor($band / 4)
   alter vb0 dc = $&level
@@ -225,24 +229,32 @@ foreach band 0 7
     alter vctrl dc = $&vnow
     let fnow = fcurve[$band * 8 + $point] * 1e6
     let tmax = 1 / (50 * fnow)
-    let tstop = 1e-9 + 5 / (0.7 * fnow)
+    let tstop = 2e-9 + 12 / fnow
+    let tlate = tstop - 5 / fnow
     tran $&tmax $&tstop 0 $&tmax
     let diff = v(r0) - v(r4)
+    let tfirst = -1
     let ta = -1
     let tb = -1
-    meas tran ta when diff=0 rise=2 td=1n > /dev/null
-    meas tran tb when diff=0 rise=4 td=1n > /dev/null
-    if ta < 0 or tb <= ta
+    meas tran tfirst when diff=0 rise=1 td=0.3n > /dev/null
+    meas tran ta when diff=0 rise=1 td=$&tlate > /dev/null
+    meas tran tb when diff=0 rise=3 td=$&tlate > /dev/null
+    if tfirst < 0 or ta < 0 or tb <= ta
       echo "error: no start from en in band $band at vctrl $&vnow V"
       let errors = errors + 1
     else
       let fstartup = 2e-6 / (tb - ta)
-      echo "start: band $band vctrl $&vnow V runs at $&fstartup MHz"
+      let tshow = (tfirst - 0.3e-9) * 1e9
+      if tshow > startworst
+        let startworst = tshow
+      end
+      echo "start: band $band vctrl $&vnow V, first crossing $&tshow ns after en, runs at $&fstartup MHz"
     end
     destroy $curplot
   end
 end
 alter @ven[pulse] = [ $supply_text $supply_text 0.3n 80p 80p 1 2 ]
+echo "start_ns = $&startworst"
 
 * control-leg current through falling edges
 * Case 0 is the 750 MHz lock point. Cases 1 and 2 are bands 0 and 7 at the window end

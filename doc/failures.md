@@ -242,3 +242,12 @@ refused it, since nothing showed that mismatch acted on the run. The bench now a
 smallest swing of all its checks and the frequency in band 3 at vmid; over the 20 samples at tt
 they read 1.692 to 1.726 V and 514.5 to 670.6 MHz (`signoff sim signoff/lynpll.toml ring_start
 --corner tt_025C_1v80`, schematic).
+
+## Ring start judged too early at ff 105 C
+`make crossings` stopped the ring bench at ff 1.71 V 105 C (and at ff 1.89 V with high R and C at
+105 C): "no start from en in band 7 at vctrl" at vdd. The ring did start: in a run of 40 ns its
+first differential crossing came 2.4 ns after en and its period shrank from 2.4 ns to 1.0 ns over
+about 10 ns, while the bench judged the start by the fourth crossing within 1 ns and five
+periods of the band's steady frequency. The start runs now last 2 ns and 12 periods, judge the
+last five, and print the first crossing after en (`start_ns`, 2.75 ns at tt -40 C and 2.90 ns at
+tt 105 C on the schematic), so that a slow start shows as a figure.
