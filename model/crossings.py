@@ -11,8 +11,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "benches/crossings.toml"
-SUMMARY = re.compile(r"^(\S+) (\S+)(?: mismatch)?: (.*)$")
-PAIR = re.compile(r"([A-Za-z_][\w.]*)=(\S+?)(?:,|$)")
+# "BENCH CORNER: figures", with words such as "temp=105" or "mismatch" before the colon
+SUMMARY = re.compile(r"^(\S+) (\S+)((?: [^ :]+)*): (.*)$")
+# "name=value", a value running to the next ", name=" (a mismatch line's "1..2(sigma 0.5)")
+PAIR = re.compile(r"([A-Za-z_][\w.]*)=(.*?)(?=, [A-Za-z_][\w.]*=|$)")
 ROW = re.compile(r"^row (\S+), (.*)$")
 # each block's shortest bench; the model and loop benches are not run at the crossings
 BENCHES = ["ring", "ring_start", "buffer", "div", "pfd", "cp", "cp_lock", "bias", "lockwin"]
@@ -27,8 +29,9 @@ def parse_summary(bench, corner, text):
         if not match or match[1] != bench or match[2] != corner:
             continue
         found = True
-        for name, value in PAIR.findall(match[3]):
-            figures.setdefault(name, []).append(value)
+        where = match[3].strip()
+        for name, value in PAIR.findall(match[4]):
+            figures.setdefault(f"{name} ({where})" if where else name, []).append(value)
     if not found:
         raise ValueError(f"no figures of {bench} at {corner} in the output")
     return figures
@@ -101,8 +104,8 @@ def main():
              "crossing corners added, so the rows column is the sign-off command's own verdict on each",
              "row that the bench measures; a run that failed or printed no figures counts as missed.", "",
              "| bench | corner | status | rows | figures |", "|---|---|---|---|---|"]
-    for bench, corner, status, verdicts, printed in records:
-        lines.append(f"| {bench} | {corner} | {status} | {'<br>'.join(verdicts) or 'none'} | {printed} |")
+    for bench, corner, status, judged, printed in records:
+        lines.append(f"| {bench} | {corner} | {status} | {'<br>'.join(judged) or 'none'} | {printed} |")
     lines += ["", f"Missed or failed: {failures}.", ""]
     Path(arguments.record).write_text("\n".join(lines))
     print(f"wrote {arguments.record}; {failures} missed or failed")

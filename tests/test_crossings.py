@@ -14,7 +14,8 @@ def test_summary_known_answer():
 def test_summary_of_a_mismatch_run():
     text = "ring_start tt_025C_1v80 mismatch: swing_min_v=1.69..1.73(sigma 0.009), started=1\n"
     figures = parse_summary("ring_start", "tt_025C_1v80", text)
-    assert figures["started"] == ["1"]
+    assert figures["started (mismatch)"] == ["1"]
+    assert figures["swing_min_v (mismatch)"] == ["1.69..1.73(sigma 0.009)"]
 
 
 def test_summary_of_another_corner_fails():
@@ -35,3 +36,12 @@ def test_rows_recorded_as_printed():
 
 def test_no_rows_no_misses():
     assert verdicts("ring c: f_min_mhz=1\n") == ([], 0)
+
+
+def test_summary_with_a_temperature_and_a_mismatch_line():
+    text = ("ring ff_105C_1v71 temp=-40: f_min_mhz=300\n"
+            "ring ff_105C_1v71 temp=105: f_min_mhz=250\n"
+            "buffer ff_105C_1v71 mismatch: duty_pct=48.7..51.9(sigma 1.04)\n")
+    assert parse_summary("ring", "ff_105C_1v71", text) == {"f_min_mhz (temp=-40)": ["300"],
+                                                           "f_min_mhz (temp=105)": ["250"]}
+    assert parse_summary("buffer", "ff_105C_1v71", text) == {"duty_pct (mismatch)": ["48.7..51.9(sigma 1.04)"]}

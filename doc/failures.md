@@ -251,3 +251,22 @@ about 10 ns, while the bench judged the start by the fourth crossing within 1 ns
 periods of the band's steady frequency. The start runs now last 2 ns and 12 periods, judge the
 last five, and print the first crossing after en (`start_ns`, 2.75 ns at tt -40 C and 2.90 ns at
 tt 105 C on the schematic), so that a slow start shows as a figure.
+
+## Window bottom at ss devices with low R and C
+`make crossings` read vbot at 0.379 V at ss devices with low R and C, 1.71 V, 105 C, against the
+project's 0.45 V; the span from vtop down to vbot read 0.636 V there. The span current comes
+from the constant-gm core, whose current rises faster than the span resistors fall when R is
+low. Not mended yet: the fix moves every window level, and with it the ring's fits and the
+default pump table, so it stands in the open items until the ring's re-size.
+
+## Band-gate kick where passives and transistors part
+`make crossings` read the band gate 2.05 mV from its level 150 ns after a band switch at ss
+devices with low R and C, and 2.58 mV at ff devices with high R and C, against the project's
+1 mV (0.31 to 0.56 mV at the other two crossings and 0.26 to 0.35 mV at the sign-off corners).
+The cause is not found yet; it stands in the open items.
+
+## Buffer bench's settle check at ff 1.71 V 105 C
+In 9 of the 20 mismatch samples at ff 1.71 V 105 C the buffer bench stopped because the ring's
+first and last timed cycles differed by 1.01% of a period, against the bench's 1% check. The
+ring comes up to speed more slowly there (see the ring's start at ff 105 C above). It stands in
+the open items until the bench times later cycles.
