@@ -26,11 +26,12 @@ def lock_transient(record, path):
     upper.plot(time_us, record["vc1_v"], label="vc1")
     upper.set_ylabel("V")
     upper.legend(loc="upper right", fontsize=8)
-    run = f", {record['run']}" if "run" in record else ""
-    upper.set_title(f"Lock from a phase step, {record['corner']}{run}", fontsize=9)
+    run = str(record["run"]) if "run" in record else "whole top on transistors"
+    upper.set_title(f"Lock from a phase step, {record['corner']}\n{run}", fontsize=9)
 
     # phase error at each reference edge, fb against ref, and the model from the same start
-    lower.plot(edge_us, record["phase_error_s"] * f_out, ".-", markersize=3, label="transistors")
+    label = "settling run" if run.startswith("settling") else "transistors"
+    lower.plot(edge_us, record["phase_error_s"] * f_out, ".-", markersize=3, label=label)
     if "model_error_s" in record:
         lower.plot(edge_us, record["model_error_s"] * f_out, "-", linewidth=1, label="model")
         lower.legend(loc="upper right", fontsize=8)

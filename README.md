@@ -72,9 +72,11 @@ Rows of the project's own configuration, from the same run:
 | duty_spread | buffer.duty_pct, 3 sigma of 20 samples at tt | 45 to 55% | 47.18 to 53.48% | buffer bench, schematic |
 | duty_mismatch_corners | buffer.duty_pct, 20 samples at ss and ff | 45 to 55% | 48.74 to 53.27% | buffer bench, schematic |
 
-Wall times of that run on 8 cores: the whole `signoff run` 10.8 min; the model bench 3.9 min at
-tt, 3.8 min at ss and 4.7 min at ff; the loop bench 4.4 min at tt, 3.7 min at ss and 5.5 min at
-ff; the logic bench 1.5 min.
+Wall times on 8 cores, from the clean-clone run of `.ci/run` on this design (exit 0, SIGNOFF
+OPEN, the same figures): `.ci/run` 12.6 min, of which `signoff run` 12.3 min; the model bench
+4.4 min at tt, 4.5 min at ss and 5.6 min at ff; the loop bench 4.8 min at tt, 3.9 min at ss and
+6.0 min at ff; the logic bench about 1.5 min. In the same clone `make loop` ran 4.3 min, exited
+0 and wrote the two loop plots below.
 
 ### Loop
 The loop bench takes the pump code from the logic's default table (code 3 at tt and ss, 2 at ff)
@@ -91,9 +93,9 @@ since the starting vctrl lay about 5 mV from the lock point; at ss it stayed wit
 CI. After release the first up pulse lasted 1.11 to 1.43 ns and vctrl moved 9.0 to 18.3 mV in
 the first reference cycle.
 
-![Lock from a 2 ns phase step at tt](doc/img/loop_lock.png)
+![Lock from a 2 ns phase step at tt, settling run](doc/img/loop_lock.png)
 
-![A control leg's current through its output edges at tt](doc/img/loop_leg.png)
+![A control leg's current through its output edges at tt, transistor run](doc/img/loop_leg.png)
 
 ### Noise
 The jitter and figure of merit are estimates from the ring's impulse sensitivity function
