@@ -61,12 +61,13 @@ part stands in ``signoff/pending``.
      - medium
      - ``lynpll_pfd`` has a ``rst`` input. Detector reset and divider ``rstb`` are released
        together just after a ref edge.
-     - Loop bench: ``first_up_ns`` 2.24 to 2.42 ns and ``vctrl_excursion_mv`` 14 to 23 mV after
-       the release, so the 20 mV bound is missed at tt and ss (pending ``r5_excursion``). The divider's
-       first fb edge comes 7 ph0 cycles (about 10 ns at 750 MHz) after ``rstb`` rises, so a
-       release just after a ref edge would start the loop 10 ns out with fb leading. The bench
-       releases 12.2 ns after a ref edge for its 2 ns step, and the sequencer must do the same
-       or the divider's reset state must change (pending ``release_latency``).
+     - Loop bench, release run on transistors at every corner: the logic's release just after
+       a ref edge gives a first pulse on up of 1.39 ns (tt), 1.11 ns (ss) and 1.43 ns (ff)
+       (``release_pulse_ns``) and a vctrl excursion in that cycle of 16.9, 9.0 and 18.3 mV
+       (``release_excursion_mv``), within the 20 mV bound. The divider's reset state puts its
+       first fb edge 15 ph0 edges (20.2 to 20.7 ns) after ``rstb`` rises, one division cycle;
+       row ``div_release_latency`` (div bench, every corner). Figures from the clean-clone run
+       of ``.ci/run``, schematic.
    * - R6
      - A ring that only meets the -140 dB figure of merit gives about 12 ps of thermal jitter.
      - medium
@@ -83,7 +84,7 @@ part stands in ``signoff/pending``.
    * - R8
      - The phase margin leaves out the detector's sampling delay.
      - medium
-     - C2 is 1.6 pF, and the model will include the sampling delay.
+     - C2 is 1.6 pF, and the model includes the sampling delay.
      - ``tests/test_loop.py``: the margin of a textbook loop with a known delay. The model
        bench's ``pm_deg`` includes the detector's sampling delay at every level and corner.
    * - R9
@@ -133,7 +134,7 @@ part stands in ``signoff/pending``.
    * - S4
      - The pump current's spread over temperature is left out of the bandwidth budget.
      - medium
-     - ``lynpll_bias`` flattens its current over temperature. The model bench will use the
+     - ``lynpll_bias`` flattens its current over temperature. The model bench uses the
        single default pump table at every corner.
      - Bias bench ``ib_spread_pct``: 1.5 to 2.8% over -40 to 105 C at each corner. Over the
        corners ib still spans 4.49 to 5.67 uA, since every current is a voltage over a
