@@ -1,11 +1,7 @@
 """Block decks of the model bench and their fits"""
 
 import os
-import queue
 import re
-import signal
-import subprocess
-import threading
 import time
 
 import numpy as np
@@ -103,93 +99,6 @@ def simulate(corner, name, text, timeout_s):
     started = time.time()
     log = ngspice.run(deck, corner.folder / f"{name}.log", timeout_s)
     return log, time.time() - started
-
-
-class Session:
-    """One ngspice process in pipe mode that keeps a circuit loaded between runs.
-
-    Loading the kit's devices costs about 2 s a deck, so decks that run the same circuit
-    many times send their runs to one session instead. The session writes its own log, and
-    fails on every line that ngspice.run would fail a deck's log on.
-    """
-
-    MARK = "@@done@@"
-    PROMPT = re.compile(r"^ngspice \d+ ->")
-
-    def __init__(self, corner, name, circuit, timeout_s):
-        self.name = name
-        self.log_path = corner.folder / f"{name}.log"
-        deck = corner.folder / f"{name}.sp"
-        deck.write_text(circuit)
-        environment = dict(os.environ, OMP_NUM_THREADS="1")
-
-        # line-buffer ngspice's output, which it block-buffers into a pipe, so that each
-        # run's lines arrive before the mark that ends it
-        self.log = open(self.log_path, "w")
-        self.process = subprocess.Popen(
-            ["stdbuf", "-oL", "-eL", "ngspice", "-p", deck.name], cwd=corner.folder, env=environment,
-            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-            errors="replace", start_new_session=True)
-        self.lines = queue.Queue()
-        threading.Thread(target=self._read, daemon=True).start()
-        self.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap"], timeout_s)
-
-    def _read(self):
-        for line in self.process.stdout:
-            self.lines.put(line)
-        self.lines.put(None)
-
-    def run(self, commands, timeout_s):
-        """Send commands, wait for them all, and return what they printed."""
-        started = time.time()
-        try:
-            self.process.stdin.write("\n".join(commands) + f"\necho {self.MARK}\n")
-            self.process.stdin.flush()
-        except OSError:
-            self.close(kill=True)
-            raise ngspice.NgspiceError(f"{self.name}: ngspice has ended, log in {self.log_path}") from None
-        printed = []
-        while True:
-            try:
-                line = self.lines.get(timeout=max(timeout_s - (time.time() - started), 0.1))
-            except queue.Empty:
-                self.close(kill=True)
-                raise ngspice.NgspiceError(f"{self.name} ran past {timeout_s} s, log in {self.log_path}") from None
-            if line is None:
-                self.close(kill=True)
-                raise ngspice.NgspiceError(f"{self.name}: ngspice ended early, log in {self.log_path}")
-            self.log.write(line)
-            if line.strip() == self.MARK:
-                break
-            if not self.PROMPT.match(line):
-                printed.append(line)
-        self.log.flush()
-        text = "".join(printed)
-        for line in printed:
-            if ngspice.LOG_ERRORS.search(line):
-                self.close(kill=True)
-                raise ngspice.NgspiceError(f"{self.name}: {line.strip()} (log in {self.log_path})")
-        return text
-
-    def close(self, kill=False):
-        """Quit ngspice, or end its whole process group after a failure."""
-        if self.process.poll() is None and not kill:
-            try:
-                self.process.stdin.write("quit\n")
-                self.process.stdin.close()
-                self.process.wait(timeout=30)
-            except (OSError, subprocess.TimeoutExpired):
-                pass
-        if self.process.poll() is None:
-            os.killpg(self.process.pid, signal.SIGKILL)
-            self.process.wait()
-        self.log.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
 
 
 def window_levels(log, name):
@@ -421,9 +330,9 @@ def measure_ring(corner, window_only=False):
     """
     subckt, ports, nodes = ring_top(TOP.read_text())
     started = time.time()
-    with Session(corner, "ring_op", ring_circuit(corner, subckt, ports, nodes), 300) as session:
+    with ngspice.Session(corner.folder, "ring_op", ring_circuit(corner, subckt, ports, nodes), 300) as session:
         levels = window_levels(session.run(["op", f'echo "levels {level_values(nodes)}"'], 300), "ring operating point")
-    with Session(corner, "ring", ring_circuit(corner, subckt, ports, nodes, levels), 300) as session:
+    with ngspice.Session(corner.folder, "ring", ring_circuit(corner, subckt, ports, nodes, levels), 300) as session:
         levels, grid, curves = ring_ramps(corner, session, ports, nodes, window_only)
     return levels, grid, curves, time.time() - started
 

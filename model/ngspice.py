@@ -1,9 +1,12 @@
 """ngspice runs and wrdata files"""
 
 import os
+import queue
 import re
 import signal
 import subprocess
+import threading
+import time
 from pathlib import Path
 
 import numpy as np
@@ -52,6 +55,94 @@ def run(deck_path, log_path, timeout_s):
         if LOG_ERRORS.search(line):
             raise NgspiceError(f"{deck.name}: {line.strip()} (log in {log})")
     return text
+
+
+class Session:
+    """One ngspice process in pipe mode that keeps a circuit loaded between runs.
+
+    Loading the kit's devices costs about 2 s a deck, so decks that run the same circuit
+    many times send their runs to one session instead. The session writes its own log, and
+    fails on every line that run() would fail a deck's log on.
+    """
+
+    MARK = "@@done@@"
+    PROMPT = re.compile(r"^ngspice \d+ ->")
+
+    def __init__(self, folder, name, circuit, timeout_s):
+        folder = Path(folder)
+        self.name = name
+        self.log_path = folder / f"{name}.log"
+        deck = folder / f"{name}.sp"
+        deck.write_text(circuit)
+        environment = dict(os.environ, OMP_NUM_THREADS="1")
+
+        # line-buffer ngspice's output, which it block-buffers into a pipe, so that each
+        # run's lines arrive before the mark that ends it
+        self.log = open(self.log_path, "w")
+        self.process = subprocess.Popen(
+            ["stdbuf", "-oL", "-eL", "ngspice", "-p", deck.name], cwd=folder, env=environment,
+            stdin=subprocess.PIPE, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
+            errors="replace", start_new_session=True)
+        self.lines = queue.Queue()
+        threading.Thread(target=self._read, daemon=True).start()
+        self.run(["set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option method=trap"], timeout_s)
+
+    def _read(self):
+        for line in self.process.stdout:
+            self.lines.put(line)
+        self.lines.put(None)
+
+    def run(self, commands, timeout_s):
+        """Send commands, wait for them all, and return what they printed."""
+        started = time.time()
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {self.MARK}\n")
+            self.process.stdin.flush()
+        except OSError:
+            self.close(kill=True)
+            raise NgspiceError(f"{self.name}: ngspice has ended, log in {self.log_path}") from None
+        printed = []
+        while True:
+            try:
+                line = self.lines.get(timeout=max(timeout_s - (time.time() - started), 0.1))
+            except queue.Empty:
+                self.close(kill=True)
+                raise NgspiceError(f"{self.name} ran past {timeout_s} s, log in {self.log_path}") from None
+            if line is None:
+                self.close(kill=True)
+                raise NgspiceError(f"{self.name}: ngspice ended early, log in {self.log_path}")
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            if not self.PROMPT.match(line):
+                printed.append(line)
+        self.log.flush()
+        text = "".join(printed)
+        for line in printed:
+            if LOG_ERRORS.search(line):
+                self.close(kill=True)
+                raise NgspiceError(f"{self.name}: {line.strip()} (log in {self.log_path})")
+        return text
+
+    def close(self, kill=False):
+        """Quit ngspice, or end its whole process group after a failure."""
+        if self.process.poll() is None and not kill:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.close()
+                self.process.wait(timeout=30)
+            except (OSError, subprocess.TimeoutExpired):
+                pass
+        if self.process.poll() is None:
+            os.killpg(self.process.pid, signal.SIGKILL)
+            self.process.wait()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
 
 
 def read_wrdata(path):

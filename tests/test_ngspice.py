@@ -6,6 +6,7 @@ import time
 import numpy as np
 import pytest
 
+from model import measure, ngspice
 from model.measure import crossings, power_mw
 from model.ngspice import NgspiceError, read_wrdata, run
 
@@ -121,3 +122,41 @@ def test_read_wrdata_rejects_garbled_files(tmp_path, name, text):
 def test_read_wrdata_rejects_a_missing_file(tmp_path):
     with pytest.raises(NgspiceError):
         read_wrdata(tmp_path / "absent.txt")
+
+
+# ---- session ----
+
+RC_CIRCUIT = """rc in a session
+vin in 0 pwl(0 0 1n 0 1.01n 1)
+r1 in out 1k
+c1 out 0 1p
+.end
+"""
+
+
+def test_session_runs_one_circuit_twice(tmp_path):
+    with ngspice.Session(tmp_path, "rc", RC_CIRCUIT, 60) as session:
+        for level, name in ((1.0, "first"), (2.0, "second")):
+            session.run([f"alter @vin[pwl] = [ 0 0 1n 0 1.01n {level:g} ]", "tran 1p 4n 0 5p",
+                         f"wrdata {name}.txt v(out)", "destroy all"], 60)
+            data = ngspice.read_wrdata(tmp_path / f"{name}.txt")
+
+            # the output crosses 1 - 1/e of the step one time constant after it
+            crossing = measure.crossings(data["time"], data["v(out)"], level * (1 - np.exp(-1)), "rise")
+            print(f"{name} run: {level:g} V step, 1 - 1/e at {crossing[0] * 1e9:.4f} ns")
+            assert crossing.size == 1
+            assert crossing[0] == pytest.approx(2.005e-9, abs=5e-12)
+    assert (tmp_path / "rc.log").read_text().count("@@done@@") >= 3
+
+
+def test_session_fails_on_an_error_line(tmp_path):
+    with ngspice.Session(tmp_path, "rc", RC_CIRCUIT, 60) as session:
+        with pytest.raises(ngspice.NgspiceError):
+            session.run(["alter @vnone[pwl] = [ 0 1 ]"], 60)
+
+
+def test_session_fails_past_its_time(tmp_path):
+    with ngspice.Session(tmp_path, "rc", RC_CIRCUIT, 60) as session:
+        with pytest.raises(ngspice.NgspiceError):
+            session.run(["tran 1f 10u 0 1f"], 1)
+        assert session.process.poll() is not None
