@@ -31,8 +31,8 @@ module lynpll_bandcal #(
   localparam int LongWindow = 64;
   localparam int ShortWindow = 24;
   // A counted band that still holds the level by this many counts (12.5 MHz) is kept after
-  // its confirming count. A 24-cycle count reads within about 3 counts once scaled, so a
-  // near tie between two bands is not a reason to count again.
+  // its confirming count: its counts are measured, the other bands' only moved in proportion,
+  // and a 24-cycle count reads within about 3 counts once scaled.
   localparam int KeepMargin = 4;
 
   typedef enum logic [2:0] {

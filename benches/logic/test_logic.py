@@ -313,7 +313,6 @@ async def stale_reaches_corrected(dut):
 
     # the band counted last reads its true mid within the 24-cycle count's resolution, and every
     # stored count lies at least half way from the calibration ring's count to the true one
-    last = counted
     for band in range(8):
         corrected = await read_reach(loop, band)
         for point, volts in enumerate((params.vbot, params.vmid, params.vtop)):
@@ -321,7 +320,7 @@ async def stale_reaches_corrected(dut):
             stale = stale_ring.freq(band, volts) / 4 * 64 * T_REF
             loop.log.info("band %d reach %d: calibrated %.1f, corrected %d, true %.1f", band, point, stale,
                           corrected[point], true)
-            if band == last and point == 1 and abs(corrected[point] - true) > 3:
+            if band == counted and point == 1 and abs(corrected[point] - true) > 3:
                 raise BenchError(f"corrected mid of band {band} reads {corrected[point]}, fvco/4 gives {true:.1f}")
             if abs(corrected[point] - true) > 0.5 * abs(stale - true):
                 raise BenchError(f"reach {point} of band {band} moved from {stale:.1f} to {corrected[point]}, "

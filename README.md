@@ -167,7 +167,7 @@ both -40 and 105 C.
 | bench | what it prints |
 |---|---|
 | ring | tuning curves of the eight bands from 0 V to vdd with the window from lynpll_bias, range, overlap, q4 counts, lock band, voltage and gain of each level, control-leg current through falling edges, supply pushing |
-| ring_start | start from en in bands 0 and 7 at both window ends, band switches and vctrl at each rail while running (`started = 1`), with the smallest swing and band 3's frequency; 20 mismatch samples at tt |
+| ring_start | start from en in band 0 at vtop and band 7 at vbot, band switches and vctrl at each rail while running (`started = 1`), with the smallest swing and band 3's frequency; 20 mismatch samples at tt |
 | buffer | duty cycle of the worst of the eight phases at about 400 and 750 MHz, also in 20 mismatch samples at each corner |
 | div | division ratios at 400 MHz and 1.3 GHz, q4 ratio, latency from release, power |
 | pfd | up and dn overlap, pulse widths, reset |
