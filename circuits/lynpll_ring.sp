@@ -6,7 +6,6 @@
 XM1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L = 0.18 holds the fall until the skewed PMOS input is off at 105 C, and with the latch sets band 0 at the window top
 XM2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM1
 XMT tail run vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice one input device, little speed lost
-Cwtail tail vss 1f
 
 * cross-coupled latch
 XM3 outn outp vddr vddr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, keeps the floor low and still starts with the legs off
@@ -67,11 +66,9 @@ XN0I on0 nb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XP0I on0 nb0 vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 XT0N g1 on0 vband vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS alone, whose gate sits at least 0.6 V below vband when off, so an idle line leaks almost nothing into vband
 XU0 g1 on0 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the legs off hard, long so that it leaks little into vband while the band is on
-Cwg1 g1 vss 5f
 XD0N d0 on0 vband vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switches with the line's pass gate
 XD0R d0 nb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the dummy while the band is off
 XCD0 d0 vddr sky130_fd_pr__cap_mim_m3_1 w=4.95 l=4.95 $ 52 fF takes the charge that the 1x line brings at tt
-Cwd0 d0 vss 2f
 
 * band bit 1
 XN1A nb1 b1 nd1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair of the gate with en
@@ -82,11 +79,9 @@ XN1I on1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XP1I on1 nb1 vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 XT1N g2 on1 vband vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS alone, whose gate sits at least 0.6 V below vband when off, so an idle line leaks almost nothing into vband
 XU1 g2 on1 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the legs off hard, long so that it leaks little into vband while the band is on
-Cwg2 g2 vss 5f
 XD1N d1 on1 vband vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switches with the line's pass gate
 XD1R d1 nb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the dummy while the band is off
 XCD1 d1 vddr sky130_fd_pr__cap_mim_m3_1 w=6.35 l=6.35 $ 85 fF takes the charge that the 2x line brings at tt
-Cwd1 d1 vss 2f
 
 * band bit 2
 XN2A nb2 b2 nd2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ stacked pair of the gate with en
@@ -97,11 +92,9 @@ XN2I on2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1
 XP2I on2 nb2 vddr vddr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the NMOS
 XT2N g4 on2 vband vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ NMOS alone, whose gate sits at least 0.6 V below vband when off, so an idle line leaks almost nothing into vband
 XU2 g4 on2 vddr vddr sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the legs off hard, long so that it leaks little into vband while the band is on
-Cwg4 g4 vss 5f
 XD2N d2 on2 vband vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, switches with the line's pass gate
 XD2R d2 nb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ empties the dummy while the band is off
 XCD2 d2 vddr sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2 $ 175 fF takes the charge that the 4x line brings at tt
-Cwd2 d2 vss 2f
 
 * four cells, crossed from X4 back to X1
 * Only X1 has a live footer and stop device. With en low they hold r0 high and r4 low, and
@@ -111,13 +104,4 @@ X2 r0 r4 r7 r3 r1 r5 vctrl g1 g2 g4 vddr vss vddr vss lynpll_ring_cell
 X3 r1 r5 r0 r4 r2 r6 vctrl g1 g2 g4 vddr vss vddr vss lynpll_ring_cell
 X4 r2 r6 r1 r5 r3 r7 vctrl g1 g2 g4 vddr vss vddr vss lynpll_ring_cell
 
-* ring wiring
-Cwr0 r0 vss 3f
-Cwr1 r1 vss 3f
-Cwr2 r2 vss 3f
-Cwr3 r3 vss 3f
-Cwr4 r4 vss 3f
-Cwr5 r5 vss 3f
-Cwr6 r6 vss 3f
-Cwr7 r7 vss 3f
 .ends lynpll_ring
