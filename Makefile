@@ -8,7 +8,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOP_RUN := build/signoff/lynpll.sim.loop/spec/loop/$(CORNER)
 FULL_RUN := build/signoff/lynpll.fullloop/spec/loop_full/$(CORNER)
 
-.PHONY: all setup loop fullloop plots test pytest signoff bench bringup crossings clean
+.PHONY: all setup loop fullloop plots test pytest signoff bench bringup crossings layout layout-plot clean
 
 all: loop
 
@@ -44,6 +44,13 @@ crossings: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Draw the ring's layout into build/gds, and plot it
+layout:
+	$(PYTHON) layout/lynpll_ring.py
+
+layout-plot: layout
+	$(PYTHON) layout/plot_layout.py
+
 # Every configuration in signoff/, whole, then the open items
 signoff:
 	@status=0; for config in $(SIGNOFF_CONFIGS); do \
@@ -55,6 +62,7 @@ signoff:
 
 test: setup
 	$(MAKE) pytest
+	$(MAKE) layout
 	$(MAKE) signoff
 
 clean:

@@ -1,0 +1,632 @@
+"""Ring oscillator layout"""
+
+import math
+import pathlib
+import sys
+
+import gdstk
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SCHEMATIC = ROOT / "circuits" / "lynpll_ring.sp"
+OUTPUT = ROOT / "build" / "gds" / "lynpll_ring.gds"
+
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via1": (68, 44), "met2": (69, 20),
+    "via2": (69, 44), "met3": (70, 20), "via3": (70, 44), "met4": (71, 20), "capm": (89, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44),
+}
+LABEL_PURPOSE = 5
+SPACING = {"poly": 0.21, "li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "met4": 0.3}
+
+GRID = 0.005
+CONTACT = 0.29          # licon with 0.06 of diffusion on each side
+ENDCAP = 0.13
+LVT_GAP = 0.42          # Magic's lvtn.3b keeps 0.415 of diffusion between lvt and standard gates
+GATE_CONTACT = 0.35     # poly contact centre beyond the diffusion edge
+PAIR_CONTACT = 0.45     # the same beside a drain contact column
+TRACK = 0.56            # met2 track pitch
+LINE = 0.26             # met2 line and met1 stub width
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+# Schematic sizes
+
+def read_schematic(path):
+    """Every X line by (subcircuit, name): its nets, model and w, l."""
+    devices, subcircuit = {}, None
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            subcircuit = words[1]
+        elif words[0].lower() == ".ends":
+            subcircuit = None
+        elif words[0][0] in "Xx" and subcircuit:
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            nets = [word for word in words[1:] if "=" not in word]
+            devices[subcircuit, words[0]] = {
+                "nets": nets[:-1], "model": nets[-1],
+                "w": float(params.get("w", 0)), "l": float(params.get("l", 0))}
+    return devices
+
+
+DEVICES = read_schematic(SCHEMATIC)
+
+
+def cell_device(name):
+    return DEVICES["lynpll_ring_cell", name]
+
+
+def top_device(name):
+    return DEVICES["lynpll_ring", name]
+
+
+# Drawing with net tags for the short check
+
+class Drawing:
+    def __init__(self, name):
+        self.cell = gdstk.Cell(name)
+        self.shapes = []
+
+    def rect(self, layer, x0, y0, x1, y1, net=None):
+        x0, x1 = sorted((snap(x0), snap(x1)))
+        y0, y1 = sorted((snap(y0), snap(y1)))
+        number, purpose = LAYERS[layer]
+        self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=number, datatype=purpose))
+        if layer in SPACING:
+            self.shapes.append((layer, x0, y0, x1, y1, net))
+
+    def label(self, layer, text, x, y):
+        self.cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=LAYERS[layer][0], texttype=LABEL_PURPOSE))
+
+    def hline(self, layer, y, x0, x1, width, net):
+        self.rect(layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2, net)
+
+    def vline(self, layer, x, y0, y1, width, net):
+        self.rect(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1), net)
+
+    def cuts(self, layer, x0, y0, x1, y1, size, space):
+        """As many cuts as fit in the box, centred."""
+        columns = max(1, math.floor((x1 - x0 - size) / (size + space) + 1e-6) + 1)
+        rows = max(1, math.floor((y1 - y0 - size) / (size + space) + 1e-6) + 1)
+        left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
+        bottom = (y0 + y1 - rows * size - (rows - 1) * space) / 2
+        for column in range(columns):
+            for row in range(rows):
+                x = snap(left + column * (size + space))
+                y = snap(bottom + row * (size + space))
+                self.rect(layer, x, y, x + size, y + size)
+
+    def short_check(self):
+        """Shapes of different nets on one layer that touch or sit closer than the layer's spacing."""
+        problems = []
+        for layer, space in SPACING.items():
+            shapes = sorted((s for s in self.shapes if s[0] == layer and s[5] is not None), key=lambda s: s[1])
+            for index, a in enumerate(shapes):
+                for b in shapes[index + 1:]:
+                    if b[1] >= a[3] + space:
+                        break
+                    if a[5] == b[5]:
+                        continue
+                    dx = max(0.0, b[1] - a[3], a[1] - b[3])
+                    dy = max(0.0, b[2] - a[4], a[2] - b[4])
+                    if math.hypot(dx, dy) < space - 1e-6:
+                        problems.append(f"{layer}: {a[5]} at {a[1:5]} and {b[5]} at {b[1:5]}")
+        return problems
+
+
+# Contacts and vias
+
+def poly_contact(d, x, y, net):
+    d.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    d.rect("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165, net)
+    d.rect("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    d.rect("li", x - 0.165, y - 0.165, x + 0.165, y + 0.165, net)
+    d.rect("mcon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
+    d.rect("met1", x - 0.15, y - 0.175, x + 0.15, y + 0.175, net)
+
+
+def via1(d, x, y, net):
+    d.rect("via1", x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    d.rect("met1", x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
+    d.rect("met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13, net)
+
+
+def via2(d, x, y, net):
+    d.rect("via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    d.rect("met2", x - 0.185, y - 0.15, x + 0.185, y + 0.15, net)
+    d.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25, net)
+
+
+def via3(d, x, y, net):
+    d.rect("via3", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    d.rect("met3", x - 0.25, y - 0.25, x + 0.25, y + 0.25, net)
+    d.rect("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25, net)
+
+
+# Diffusion strips
+
+def strip(d, u0, v0, parts, orient="h"):
+    """A diffusion strip along u with its gates and contacts; v is across it.
+
+    parts: ("c", net, length[, (v_lo, v_hi) for the mcons]), ("g", device, net) or ("s", length).
+    Returns the u ranges of the gates and the met1 box of each contact, in order.
+    """
+    def box(layer, ua, va, ub, vb, net=None):
+        if orient == "h":
+            d.rect(layer, ua, va, ub, vb, net)
+        else:
+            d.rect(layer, va, ua, vb, ub, net)
+
+    widths = {DEVICES[part[1]]["w"] for part in parts if part[0] == "g"}
+    if len(widths) != 1:
+        sys.exit(f"devices that share a diffusion strip must be equally wide: {[p[1][1] for p in parts if p[0] == 'g']}")
+    width = widths.pop()
+    v1 = v0 + width
+    gates, contacts, u = [], [], u0
+    for part in parts:
+        if part[0] == "g":
+            length = DEVICES[part[1]]["l"]
+            box("poly", u, v0 - ENDCAP, u + length, v1 + ENDCAP, part[2])
+            gates.append((snap(u), snap(u + length)))
+        elif part[0] == "s":
+            length = part[1]
+        else:
+            length = part[2]
+            middle = u + length / 2
+            count = max(1, math.floor((width - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+            first = v0 + (width - (2 * count - 1) * 0.17) / 2
+            for index in range(count):
+                start = snap(first + index * 0.34)
+                box("licon", middle - 0.085, start, middle + 0.085, start + 0.17)
+            li = (first - 0.09, first + (2 * count - 1) * 0.17 + 0.09)
+            box("li", middle - 0.085, li[0], middle + 0.085, li[1], part[1])
+            span = part[3] if len(part) > 3 else li
+            mcons = max(1, math.floor((span[1] - span[0] - 0.17) / 0.36 + 1e-6) + 1)
+            low = (span[0] + span[1] - (2 * mcons - 1) * 0.17 - (mcons - 1) * 0.02) / 2
+            for index in range(mcons):
+                start = snap(low + index * 0.36)
+                box("mcon", middle - 0.085, start, middle + 0.085, start + 0.17)
+            m1 = [low - 0.06, low + (mcons - 1) * 0.36 + 0.17 + 0.06]
+            if m1[1] - m1[0] < 0.35:
+                m1 = [(m1[0] + m1[1]) / 2 - 0.175, (m1[0] + m1[1]) / 2 + 0.175]
+            box("met1", middle - LINE / 2, m1[0], middle + LINE / 2, m1[1], part[1])
+            contacts.append((middle - LINE / 2, m1[0], middle + LINE / 2, m1[1]) if orient == "h"
+                            else (m1[0], middle - LINE / 2, m1[1], middle + LINE / 2))
+        u += length
+    box("diff", u0, v0, u, v1)
+    return gates, [tuple(snap(value) for value in contact) for contact in contacts], snap(u)
+
+
+def tap_row(d, kind, x0, y0, x1, y1, net):
+    """A tap strip under a supply rail, contacted along its length."""
+    d.rect("tap", x0, y0, x1, y1)
+    d.rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    d.rect("li", x0, y0, x1, y1, net)
+    if x1 - x0 >= y1 - y0:
+        d.cuts("licon", x0 + 0.12, y0 + 0.06, x1 - 0.12, y1 - 0.06, 0.17, 0.17)
+        d.cuts("mcon", x0 + 0.1, y0, x1 - 0.1, y1, 0.17, 0.19)
+    else:
+        d.cuts("licon", x0 + 0.06, y0 + 0.12, x1 - 0.06, y1 - 0.12, 0.17, 0.17)
+        d.cuts("mcon", x0, y0 + 0.1, x1, y1 - 0.1, 0.17, 0.19)
+
+
+# Ring cell geometry
+
+LEGS = [  # top to bottom, each with its control contact in the gap above it
+    ("XMCFP", "XMIFP", "XMCFN", "XMIFN", "vctrl"),
+    ("XMC1P", "XMI1P", "XMC1N", "XMI1N", "g1"),
+    ("XMC2P", "XMI2P", "XMC2N", "XMI2N", "g2"),
+    ("XMC4P", "XMI4P", "XMC4N", "XMI4N", "g4"),
+]
+CELL = "lynpll_ring_cell"
+LEG_GAP = 0.9
+PAIR_MIDDLE = 0.5       # keeps the input pair's gate contacts apart
+STOP_MIDDLE = 0.8       # lets the vss strap pass between the stop devices' gate contacts
+
+control_length = max(cell_device(leg[0])["l"] for leg in LEGS)
+input_length = max(cell_device(leg[1])["l"] for leg in LEGS)
+input_inner = snap(CONTACT / 2 + control_length + LVT_GAP)
+drain_inner = snap(input_inner + input_length)
+leg_half = snap(drain_inner + CONTACT)
+drain_x = snap(drain_inner + CONTACT / 2)
+control_x = snap(CONTACT / 2 + control_length / 2)
+skew_x = snap(control_x + 0.4)
+footer_width = cell_device("XMT")["w"]
+footer_contact_x = snap(footer_width / 2 + 0.275)
+PITCH = snap(max(footer_width + 0.8, 2 * leg_half + 1.4))
+pair_gate_x = snap(PAIR_MIDDLE / 2 + cell_device("XM1")["l"] / 2)
+stop_gate_x = snap(STOP_MIDDLE / 2 + cell_device("XMSN")["l"] / 2)
+
+
+def leg_parts(leg, side_nets):
+    control_p, input_p, control_n, input_n, gate = leg
+    parts = [("c", side_nets["outp"], CONTACT)]
+    for control, inputs, skew in ((control_p, input_p, "skewn"), (control_n, input_n, "skewp")):
+        spare = snap(drain_inner - input_inner - cell_device(inputs)["l"])
+        gap = snap(input_inner - CONTACT / 2 - cell_device(control)["l"])
+        run = [("s", spare)] if spare > 0 else []
+        run += [("g", (CELL, inputs), side_nets[skew]), ("s", gap), ("g", (CELL, control), side_nets[gate])]
+        if control == control_p:
+            parts += run + [("c", "vddr", CONTACT)]
+        else:
+            parts += run[::-1]
+    return parts + [("c", side_nets["outn"], CONTACT)]
+
+
+def ring_cell(d, xc, nets, plan):
+    """One delay cell centred on xc. nets maps the cell's ports to the ring's nets."""
+    n = lambda port: nets[port]
+    left = xc - leg_half
+
+    # stop devices and their load twin
+    y = plan["stop"]
+    parts = [("c", n("outp"), CONTACT), ("g", (CELL, "XMSP"), n("vss")), ("c", n("vss"), STOP_MIDDLE),
+             ("g", (CELL, "XMSN"), n("stop")), ("c", n("outn"), CONTACT)]
+    middle_width = 2 * CONTACT + 2 * cell_device("XMSN")["l"] + STOP_MIDDLE
+    gates, contacts, _ = strip(d, xc - middle_width / 2, y, parts)
+    top = y + cell_device("XMSN")["w"]
+    gate_y = snap(top + PAIR_CONTACT)
+    for (g0, g1), net in zip(gates, (n("vss"), n("stop"))):
+        d.rect("poly", g0, top, g1, gate_y, net)
+        poly_contact(d, (g0 + g1) / 2, gate_y, net)
+    d.rect("met1", contacts[1][0], plan["vss_rail"][1] - 0.1, contacts[1][2], plan["footer"] + 0.1, "vss")
+    for (g0, g1), net in zip(gates, (n("vss"), n("stop"))):
+        if net == "vss":
+            d.vline("met1", (g0 + g1) / 2, gate_y, plan["footer"] + 0.1, 0.3, "vss")
+        else:
+            via1(d, (g0 + g1) / 2, gate_y, net)
+            plan["lines"].setdefault(net, []).append(((g0 + g1) / 2, gate_y))
+    for contact, strap in ((contacts[0], -drain_x), (contacts[2], drain_x)):
+        middle = (contact[1] + contact[3]) / 2
+        net = n("outp") if strap < 0 else n("outn")
+        d.rect("met1", min(contact[0], xc + strap), middle - 0.13, max(contact[2], xc + strap), middle + 0.13, net)
+
+    # footer, drawn across the cell with its gate contact on the right
+    y = plan["footer"]
+    limit = (xc - drain_x + 0.4, xc + drain_x - 0.4)
+    parts = [("c", "vss", CONTACT, limit), ("g", (CELL, "XMT"), n("run")), ("c", "tail_" + n("outp"), CONTACT, limit)]
+    gates, contacts, footer_top = strip(d, y, xc - footer_width / 2, parts, orient="v")
+    gate_y = (gates[0][0] + gates[0][1]) / 2
+    d.rect("poly", xc + footer_width / 2, gates[0][0], xc + footer_contact_x, gates[0][1], n("run"))
+    poly_contact(d, xc + footer_contact_x, gate_y, n("run"))
+    via1(d, xc + footer_contact_x, gate_y, n("run"))
+    plan["lines"].setdefault(n("run"), []).append((xc + footer_contact_x, gate_y))
+
+    # input pair, tail in the middle
+    y = plan["pair"]
+    parts = [("c", n("outp"), CONTACT), ("g", (CELL, "XM2"), n("inn")), ("c", "tail_" + n("outp"), PAIR_MIDDLE),
+             ("g", (CELL, "XM1"), n("inp")), ("c", n("outn"), CONTACT)]
+    width = 2 * CONTACT + 2 * cell_device("XM1")["l"] + PAIR_MIDDLE
+    gates, contacts, _ = strip(d, xc - width / 2, y, parts)
+    top = y + cell_device("XM1")["w"]
+    d.rect("lvtn", xc - width / 2 + 0.1, y - 0.25, xc + width / 2 - 0.1, top + 0.25)
+    d.rect("met1", contacts[1][0], contacts[1][1], contacts[1][2], footer_top - 0.1, "tail_" + n("outp"))
+    for contact, strap in ((contacts[0], -drain_x), (contacts[2], drain_x)):
+        middle = (contact[1] + contact[3]) / 2
+        net = n("outp") if strap < 0 else n("outn")
+        d.rect("met1", min(contact[0], xc + strap), middle - 0.13, max(contact[2], xc + strap), middle + 0.13, net)
+    gate_y = snap(top + PAIR_CONTACT)
+    for (g0, g1), port in zip(gates, ("inn", "inp")):
+        d.rect("poly", g0, top, g1, gate_y, n(port))
+        poly_contact(d, (g0 + g1) / 2, gate_y, n(port))
+        plan["bus"].append((n(port), (g0 + g1) / 2, gate_y))
+
+    # legs, one strip each, P half on the left
+    lowest = plan["legs"][-1][0]
+    for leg, (y0, y1) in zip(LEGS, plan["legs"]):
+        gates, contacts, _ = strip(d, left, y0, leg_parts(leg, nets))
+        contact_y = snap(y1 + GATE_CONTACT)
+        for g0, g1 in (gates[1], gates[2]):
+            d.rect("poly", g0, y1, g1, contact_y, n(leg[4]))
+            poly_contact(d, (g0 + g1) / 2, contact_y, n(leg[4]))
+            via1(d, (g0 + g1) / 2, contact_y, n(leg[4]))
+        if (y0, y1) != plan["legs"][0]:
+            previous = plan["legs"][plan["legs"].index((y0, y1)) - 1][0]
+            for g0, g1 in (gates[0], gates[3]):
+                d.rect("poly", g0, y1, g1, previous, n("skewn") if g0 < xc else n("skewp"))
+    d.rect("lvtn", xc - input_inner + LVT_GAP / 2, lowest - 0.3, xc + input_inner - LVT_GAP / 2,
+           plan["legs"][0][1] + 0.3)
+    d.rect("psdm", left - 0.125, lowest - 0.125, xc + leg_half + 0.125, plan["latch"] + cell_device("XM3")["w"] + 0.125)
+    d.rect("met1", xc - LINE / 2, lowest, xc + LINE / 2, plan["vddr_rail"][0] + 0.1, "vddr")
+
+    # skew inputs come out below the lowest leg
+    skew_y = plan["skew"]
+    for side, port in ((-1, "skewn"), (1, "skewp")):
+        inner, outer = xc + side * input_inner, xc + side * drain_inner
+        d.rect("poly", inner, lowest, outer, skew_y, n(port))
+        d.rect("poly", outer, skew_y - 0.165, xc + side * skew_x, skew_y + 0.165, n(port))
+        poly_contact(d, xc + side * skew_x, skew_y, n(port))
+        plan["bus"].append((n(port), xc + side * skew_x, skew_y))
+
+    # latch above the legs, gates crossed over to the far output in met2
+    y = plan["latch"]
+    latch_length = cell_device("XM3")["l"]
+    middle = 2 * (drain_inner - latch_length)
+    parts = [("c", n("outp"), CONTACT), ("g", (CELL, "XM4"), n("outn")), ("c", "vddr", middle),
+             ("g", (CELL, "XM3"), n("outp")), ("c", n("outn"), CONTACT)]
+    gates, contacts, _ = strip(d, left, y, parts)
+    top = y + cell_device("XM3")["w"]
+    for (g0, g1), side, level, net, strap in ((gates[0], -1, plan["cross"][0], n("outn"), drain_x),
+                                             (gates[1], 1, plan["cross"][1], n("outp"), -drain_x)):
+        d.rect("poly", g0, top, g1, level, net)
+        outer = g0 if side < 0 else g1
+        d.rect("poly", outer, level - 0.165, xc + side * skew_x, level + 0.165, net)
+        poly_contact(d, xc + side * skew_x, level, net)
+        via1(d, xc + side * skew_x, level, net)
+        via1(d, xc + strap, level, net)
+        d.hline("met2", level, xc + side * skew_x, xc + strap, LINE, net)
+
+    # output straps from the stop devices up to the crossovers
+    for side, port in ((-1, "outp"), (1, "outn")):
+        d.vline("met1", xc + side * drain_x, plan["stop"], plan["cross"][1] + 0.16, LINE, n(port))
+        plan["bus"].append((n(port), xc + side * drain_x, None))
+
+
+# Band gate lines
+
+E = 0.8                 # static devices: room for a stub at each terminal
+
+
+def band_parts(bit):
+    """Devices of one band line in a row: PMOS first, then NMOS. Nets are the line's own."""
+    b, nb, on, g, dummy = f"b{bit}", f"nb{bit}", f"on{bit}", top_device(f"XT{bit}N")["nets"][0], f"d{bit}"
+    p = [
+        [("c", nb, E), ("g", ("lynpll_ring", f"XP{bit}A"), b), ("c", "vddr", E)],
+        [("c", "vddr", E), ("g", ("lynpll_ring", f"XP{bit}B"), "en"), ("c", nb, E)],
+        [("c", "vddr", E), ("g", ("lynpll_ring", f"XP{bit}I"), nb), ("c", on, E)],
+        [("c", "vddr", E), ("g", ("lynpll_ring", f"XU{bit}"), on), ("c", g, E)],
+    ]
+    n = [
+        [("c", nb, E), ("g", ("lynpll_ring", f"XN{bit}A"), b), ("s", 0.5), ("g", ("lynpll_ring", f"XN{bit}B"), "en"),
+         ("c", "vss", E)],
+        [("c", "vss", E), ("g", ("lynpll_ring", f"XN{bit}I"), nb), ("c", on, E)],
+        [("c", dummy, E), ("g", ("lynpll_ring", f"XD{bit}R"), nb), ("c", "vss", E)],
+        [("c", g, E), ("g", ("lynpll_ring", f"XT{bit}N"), on), ("c", "vband", E)],
+        [("c", dummy, E), ("g", ("lynpll_ring", f"XD{bit}N"), on), ("c", "vband", E)],
+    ]
+    return p, n
+
+
+def band_row(d, bit, x0, y0):
+    """One band line: devices in a row over its met2 tracks. Returns where its rails, groups and tracks lie."""
+    p, n = band_parts(bit)
+    if bit == 0:
+        p.append([("c", "vddr", E), ("g", ("lynpll_ring", "XENP"), "en"), ("c", "enb", E)])
+        n.append([("c", "vss", E), ("g", ("lynpll_ring", "XENN"), "en"), ("c", "enb", E)])
+    tracks = ["en", "vband", f"b{bit}", f"nb{bit}", f"on{bit}", top_device(f"XT{bit}N")["nets"][0], f"d{bit}", "enb"]
+    track_y = {net: snap(y0 + 0.3 + index * TRACK) for index, net in enumerate(tracks)}
+    gate_y = snap(y0 + 0.3 + len(tracks) * TRACK + 0.15)
+    diff_y = snap(gate_y + GATE_CONTACT)
+    tallest = max(DEVICES[part[1]]["w"] for group in p + n for part in group if part[0] == "g")
+    rail = (snap(diff_y + tallest + 0.5), snap(diff_y + tallest + 1.3))
+    stubs = []
+
+    def draw(groups, x):
+        first = x
+        for parts in groups:
+            gates, contacts, x = strip(d, x, diff_y, parts)
+            for (g0, g1), part in zip(gates, [part for part in parts if part[0] == "g"]):
+                d.rect("poly", g0, gate_y, g1, diff_y, part[2])
+                poly_contact(d, (g0 + g1) / 2, gate_y, part[2])
+                stubs.append((part[2], (g0 + g1) / 2, gate_y))
+            for box, part in zip(contacts, [part for part in parts if part[0] == "c"]):
+                middle = (box[0] + box[2]) / 2
+                if part[1] in ("vddr", "vss"):
+                    d.vline("met1", middle, box[1], rail[0] + 0.1, LINE, part[1])
+                else:
+                    stubs.append((part[1], middle, box[3]))
+            x = snap(x + 0.5)
+        return first, snap(x - 0.5)
+
+    p_first, p_last = draw(p, x0)
+    n_first, n_last = draw(n, snap(p_last + 1.3))
+
+    # well, implants and taps
+    d.rect("nwell", p_first - 0.4, diff_y - 0.4, p_last + 0.4, rail[1] + 0.05)
+    d.rect("psdm", p_first - 0.125, diff_y - 0.125, p_last + 0.125, diff_y + tallest + 0.125)
+    d.rect("nsdm", n_first - 0.125, diff_y - 0.125, n_last + 0.125, diff_y + tallest + 0.125)
+    tap_row(d, "n", p_first - 0.1, rail[0] + 0.2, p_last + 0.1, rail[1] - 0.2, "vddr")
+    tap_row(d, "p", n_first, rail[0] + 0.2, n_last, rail[1] - 0.2, "vss")
+
+    # stubs down to the tracks
+    spans = {}
+    for net, x, y in stubs:
+        d.vline("met1", x, y, track_y[net], LINE, net)
+        via1(d, x, track_y[net], net)
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    return {"rail": rail, "p": (p_first, p_last), "n": (n_first, n_last),
+            "tracks": {net: (spans[net][0], spans[net][1], track_y[net]) for net in spans}}
+
+
+def riser_order(connections, space=0.7):
+    """Left to right, so that no ring-side line crosses another riser's band-side track at its height."""
+    order, remaining = [], sorted(connections)
+    while remaining:
+        for net in remaining:
+            ring_ys = [y for other in remaining if other != net for y in connections[other][0]]
+            if not any(abs(a - b) < space for a in ring_ys for b in connections[net][1]):
+                order.append(net)
+                remaining.remove(net)
+                break
+        else:
+            sys.exit(f"no riser order avoids the crossings of {remaining}")
+    return order
+
+
+def main():
+    d = Drawing("lynpll_ring")
+    cells = sorted((name for (sub, name), dev in DEVICES.items() if sub == "lynpll_ring" and dev["model"] == CELL),
+                   reverse=True)
+    ports = ["inp", "inn", "skewp", "skewn", "outp", "outn", "vctrl", "g1", "g2", "g4", "run", "stop", "vddr", "vss"]
+    cell_nets = {name: dict(zip(ports, top_device(name)["nets"])) for name in cells}
+    bus_nets = sorted({nets[port] for nets in cell_nets.values() for port in ("outp", "outn")})
+
+    # vertical plan of the ring, bottom up
+    plan = {"bus": [], "lines": {}}
+    plan["vss_rail"] = (0.0, 1.0)
+    plan["stop"] = 1.5
+    stop_top = plan["stop"] + cell_device("XMSN")["w"]
+    plan["footer"] = snap(stop_top + PAIR_CONTACT + 0.35)
+    plan["pair"] = snap(plan["footer"] + 2 * CONTACT + cell_device("XMT")["l"] + 0.6)
+    pair_top = plan["pair"] + cell_device("XM1")["w"]
+    bus_y = [snap(pair_top + PAIR_CONTACT + 0.7 + index * TRACK) for index in range(len(bus_nets))]
+    plan["skew"] = snap(bus_y[-1] + 0.5)
+    y = snap(plan["skew"] + 0.6)
+    legs = []
+    for leg in reversed(LEGS):
+        legs.insert(0, (y, snap(y + cell_device(leg[0])["w"])))
+        y = snap(legs[0][1] + LEG_GAP)
+    plan["legs"] = legs
+    plan["latch"] = y
+    latch_top = y + cell_device("XM3")["w"]
+    plan["cross"] = (snap(latch_top + GATE_CONTACT), snap(latch_top + GATE_CONTACT + 0.5))
+
+    # cells side by side, X1 on the right beside the band lines
+    centres = {name: snap(3.5 + index * PITCH) for index, name in enumerate(cells)}
+    ring_left = snap(centres[cells[0]] - PITCH / 2)
+    ring_right = snap(centres[cells[-1]] + PITCH / 2)
+    control_y = {leg[4]: snap(y1 + GATE_CONTACT) for leg, (_, y1) in zip(LEGS, legs)}
+    control_net = {leg[4]: cell_nets[cells[0]][leg[4]] for leg in LEGS}
+
+    # band lines in rows to the right of the risers
+    riser_x0 = snap(ring_right + 1.0)
+    band_x0 = snap(riser_x0 + 6 * 0.9)
+    rows, row_y = [], 1.3
+    for bit in range(3):
+        rows.append(band_row(d, bit, band_x0 + 0.9, row_y))
+        row_y = snap(rows[-1]["rail"][1] + 0.3)
+    rail_y = max(snap(plan["cross"][1] + 0.5), row_y)
+    plan["vddr_rail"] = (rail_y, snap(rail_y + 1.0))
+    for name in cells:
+        ring_cell(d, centres[name], cell_nets[name], plan)
+
+    # r bus between the pair and the legs
+    for net, y in zip(bus_nets, bus_y):
+        xs = []
+        for name, x, y0 in plan["bus"]:
+            if name == net:
+                if y0 is not None:
+                    d.vline("met1", x, y0, y, LINE, net)
+                via1(d, x, y, net)
+                xs.append(x)
+        d.hline("met2", y, min(xs) - 0.16, max(xs) + 0.16, LINE, net)
+        d.label("met2", net, min(xs), y)
+
+    # risers between the ring and the band lines
+    connections = {"vband": ([], [])}
+    for net in ("en", "enb"):
+        connections[net] = ([y for _, y in plan["lines"][net]], [])
+    for leg in LEGS[1:]:
+        connections[control_net[leg[4]]] = ([control_y[leg[4]]], [])
+    for row in rows:
+        for net, (_, _, y) in row["tracks"].items():
+            if net in connections:
+                connections[net][1].append(y)
+    riser_x = {net: snap(riser_x0 + index * 0.9) for index, net in enumerate(riser_order(connections))}
+    for net, (ring_ys, band_ys) in connections.items():
+        x = riser_x[net]
+        for y in ring_ys + band_ys:
+            via2(d, x, y, net)
+        d.vline("met3", x, min(ring_ys + band_ys), max(ring_ys + band_ys), 0.4, net)
+    for net in ("en", "enb"):
+        for x, y in plan["lines"][net]:
+            d.hline("met2", y, x, riser_x[net], LINE, net)
+    d.label("met3", "en", riser_x["en"], max(connections["en"][1]))
+    d.label("met3", "vband", riser_x["vband"], max(connections["vband"][1]))
+
+    # control lines along the leg gaps
+    for leg in LEGS:
+        net = control_net[leg[4]]
+        end = riser_x.get(net, ring_right - 0.5)
+        d.hline("met2", control_y[leg[4]], ring_left + 0.3, end, LINE, net)
+    d.label("met2", control_net["vctrl"], ring_left + 0.3, control_y["vctrl"])
+
+    # footers that are held on tie to the top rail through a riser on the left
+    run_x = snap(ring_left - 1.2)
+    held = plan["lines"]["vddr"]
+    d.hline("met2", held[0][1], run_x, max(x for x, _ in held), LINE, "vddr")
+    via2(d, run_x, held[0][1], "vddr")
+    via2(d, run_x, plan["vddr_rail"][0] + 0.5, "vddr")
+    via1(d, run_x, plan["vddr_rail"][0] + 0.5, "vddr")
+    d.vline("met3", run_x, held[0][1], plan["vddr_rail"][0] + 0.5, 0.4, "vddr")
+
+    # n-well taps between the cells and under the top rail
+    for index in range(len(cells) + 1):
+        x = ring_left + index * PITCH
+        tap_row(d, "n", x - 0.205, legs[-1][0], x + 0.205, plan["vddr_rail"][0] + 0.25, "vddr")
+        d.vline("met1", x, legs[-1][0], plan["vddr_rail"][0] + 0.1, LINE, "vddr")
+    tap_row(d, "n", ring_left - 0.205, plan["vddr_rail"][0] + 0.25, ring_right + 0.205, plan["vddr_rail"][1] - 0.25,
+            "vddr")
+    d.rect("nwell", ring_left - 0.6, legs[-1][0] - 0.6, ring_right + 0.6, plan["vddr_rail"][1] + 0.2)
+    d.rect("nsdm", ring_left, plan["stop"] - 0.4, ring_right, pair_top + 0.3)
+    tap_row(d, "p", ring_left, plan["vss_rail"][0] + 0.25, ring_right, plan["vss_rail"][1] - 0.25, "vss")
+
+    # band rows: spines, rail pieces and tracks
+    vss_x = snap(max(row["n"][1] for row in rows) + 0.8)
+    d_x = snap(vss_x + 1.0)
+    d.vline("met1", band_x0, rows[0]["rail"][0], plan["vddr_rail"][0] + 0.1, 0.6, "vddr")
+    d.vline("met1", vss_x, plan["vss_rail"][1] - 0.1, rows[-1]["rail"][1], 0.6, "vss")
+    for bit, row in enumerate(rows):
+        d.rect("met1", band_x0 - 0.3, row["rail"][0], row["p"][1] + 0.3, row["rail"][1], "vddr")
+        d.rect("met1", row["n"][0] - 0.3, row["rail"][0], vss_x + 0.3, row["rail"][1], "vss")
+        for net, (x0, x1, y) in row["tracks"].items():
+            if net in riser_x:
+                x0 = riser_x[net]
+            if net == f"d{bit}":
+                x1 = d_x
+            d.hline("met2", y, x0 - 0.16, x1 + 0.16, LINE, net)
+            if net == f"b{bit}":
+                d.label("met2", net, x0, y)
+
+    # dummy capacitors side by side, each centred on its line's d track
+    x = snap(d_x + 1.8)
+    capacitors = []
+    for bit, row in enumerate(rows):
+        cap = top_device(f"XCD{bit}")
+        y = row["tracks"][f"d{bit}"][2]
+        box = (x, snap(y - cap["l"] / 2), snap(x + cap["w"]), snap(y - cap["l"] / 2 + cap["l"]))
+        d.rect("capm", *box)
+        capacitors.append(box)
+        via2(d, d_x, y, f"d{bit}")
+        via3(d, d_x, y, f"d{bit}")
+        d.hline("met4", y, d_x, box[2] - 0.1, 0.4, f"d{bit}")
+        d.cuts("via3", box[0] + 0.14, y - 0.1, box[2] - 0.14, y + 0.1, 0.2, 0.2)
+        x = snap(box[2] + 1.5)
+    plate = (capacitors[0][0] - 0.3, min(box[1] for box in capacitors) - 0.3, capacitors[-1][2] + 0.3,
+             plan["vddr_rail"][1])
+    d.rect("met3", *plate, "vddr")
+    right = plate[2]
+    top = (plate[0] + 0.2, plan["vddr_rail"][0] + 0.2, plate[2] - 0.2, plan["vddr_rail"][1] - 0.2)
+    d.rect("met2", top[0] - 0.1, top[1] - 0.1, top[2] + 0.1, top[3] + 0.1, "vddr")
+    d.cuts("via2", *top, 0.2, 0.2)
+    d.cuts("via1", *top, 0.15, 0.17)
+
+    # supply rails
+    d.rect("met1", run_x - 0.5, *plan["vddr_rail"][:1], right, plan["vddr_rail"][1], "vddr")
+    d.rect("met1", run_x - 0.5, plan["vss_rail"][0], vss_x + 0.3, plan["vss_rail"][1], "vss")
+    d.label("met1", "vddr", run_x, (plan["vddr_rail"][0] + plan["vddr_rail"][1]) / 2)
+    d.label("met1", "vss", run_x, (plan["vss_rail"][0] + plan["vss_rail"][1]) / 2)
+
+    problems = d.short_check()
+    for problem in problems:
+        print("short check:", problem)
+
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    library = gdstk.Library(unit=1e-6, precision=1e-9)
+    library.add(d.cell)
+    library.write_gds(OUTPUT)
+    x0, y0 = d.cell.bounding_box()[0]
+    x1, y1 = d.cell.bounding_box()[1]
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    return 1 if problems else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
