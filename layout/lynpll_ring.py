@@ -186,7 +186,7 @@ def strip(d, u0, v0, parts, orient="h"):
                 box("licon", middle - 0.085, start, middle + 0.085, start + 0.17)
             li = (first - 0.09, first + (2 * count - 1) * 0.17 + 0.09)
             box("li", middle - 0.085, li[0], middle + 0.085, li[1], part[1])
-            span = part[3] if len(part) > 3 else li
+            span = (max(li[0], part[3][0]), min(li[1], part[3][1])) if len(part) > 3 else li
             mcons = max(1, math.floor((span[1] - span[0] - 0.17) / 0.36 + 1e-6) + 1)
             low = (span[0] + span[1] - (2 * mcons - 1) * 0.17 - (mcons - 1) * 0.02) / 2
             for index in range(mcons):
@@ -235,11 +235,11 @@ input_inner = snap(CONTACT / 2 + control_length + LVT_GAP)
 drain_inner = snap(input_inner + input_length)
 leg_half = snap(drain_inner + CONTACT)
 drain_x = snap(drain_inner + CONTACT / 2)
-control_x = snap(CONTACT / 2 + control_length / 2)
-skew_x = snap(control_x + 0.4)
+control_x = snap(max(CONTACT / 2 + control_length / 2, LINE / 2 + 0.14 + 0.15 + 0.08))
+skew_x = snap(drain_x - 0.47)
 footer_width = cell_device("XMT")["w"]
-footer_contact_x = snap(footer_width / 2 + 0.275)
-PITCH = snap(max(footer_width + 0.8, 2 * leg_half + 1.4))
+footer_contact_x = snap(max(footer_width / 2 + 0.37, drain_x + 0.47))
+PITCH = snap(max(footer_width + 0.9, 2 * leg_half + 1.4))
 pair_gate_x = snap(PAIR_MIDDLE / 2 + cell_device("XM1")["l"] / 2)
 stop_gate_x = snap(STOP_MIDDLE / 2 + cell_device("XMSN")["l"] / 2)
 
@@ -323,9 +323,11 @@ def ring_cell(d, xc, nets, plan):
         gates, contacts, _ = strip(d, left, y0, leg_parts(leg, nets))
         contact_y = snap(y1 + GATE_CONTACT)
         for g0, g1 in (gates[1], gates[2]):
+            x = xc + control_x if g0 > xc else xc - control_x
             d.rect("poly", g0, y1, g1, contact_y, n(leg[4]))
-            poly_contact(d, (g0 + g1) / 2, contact_y, n(leg[4]))
-            via1(d, (g0 + g1) / 2, contact_y, n(leg[4]))
+            d.rect("poly", min(g0, x), contact_y - 0.165, max(g1, x), contact_y + 0.165, n(leg[4]))
+            poly_contact(d, x, contact_y, n(leg[4]))
+            via1(d, x, contact_y, n(leg[4]))
         if (y0, y1) != plan["legs"][0]:
             previous = plan["legs"][plan["legs"].index((y0, y1)) - 1][0]
             for g0, g1 in (gates[0], gates[3]):
@@ -585,24 +587,28 @@ def main():
             if net == f"b{bit}":
                 d.label("met2", net, x0, y)
 
-    # dummy capacitors side by side, each centred on its line's d track
+    # dummy capacitors in a column, each over its line's d track where the column allows
     x = snap(d_x + 1.8)
-    capacitors = []
+    capacitors, floor = [], None
     for bit, row in enumerate(rows):
         cap = top_device(f"XCD{bit}")
         y = row["tracks"][f"d{bit}"][2]
-        box = (x, snap(y - cap["l"] / 2), snap(x + cap["w"]), snap(y - cap["l"] / 2 + cap["l"]))
+        bottom = snap(y - cap["l"] / 2)
+        if floor is not None and bottom < floor:
+            bottom = floor
+        box = (x, bottom, snap(x + cap["w"]), snap(bottom + cap["l"]))
+        if not box[1] + 0.34 <= y <= box[3] - 0.34:
+            sys.exit(f"XCD{bit} no longer reaches its d track at {y} um")
+        floor = snap(box[3] + 0.84)
         d.rect("capm", *box)
         capacitors.append(box)
         via2(d, d_x, y, f"d{bit}")
         via3(d, d_x, y, f"d{bit}")
         d.hline("met4", y, d_x, box[2] - 0.1, 0.4, f"d{bit}")
-        d.cuts("via3", box[0] + 0.14, y - 0.1, box[2] - 0.14, y + 0.1, 0.2, 0.2)
-        x = snap(box[2] + 1.5)
-    plate = (capacitors[0][0] - 0.3, min(box[1] for box in capacitors) - 0.3, capacitors[-1][2] + 0.3,
-             plan["vddr_rail"][1])
+        d.cuts("via3", box[0] + 0.2, y - 0.1, box[2] - 0.2, y + 0.1, 0.2, 0.2)
+    right = snap(x + max(box[2] - box[0] for box in capacitors) + 0.3)
+    plate = (x - 0.3, min(box[1] for box in capacitors) - 0.3, right, plan["vddr_rail"][1])
     d.rect("met3", *plate, "vddr")
-    right = plate[2]
     top = (plate[0] + 0.2, plan["vddr_rail"][0] + 0.2, plate[2] - 0.2, plan["vddr_rail"][1] - 0.2)
     d.rect("met2", top[0] - 0.1, top[1] - 0.1, top[2] + 0.1, top[3] + 0.1, "vddr")
     d.cuts("via2", *top, 0.2, 0.2)
