@@ -17,12 +17,12 @@ setup:
 	$(PYTHON) -m pip install --no-cache-dir --quiet -r requirements.txt
 
 # Run the loop bench at one corner and plot it
-loop: setup
+loop: setup layout
 	signoff sim $(CONFIG) loop --corner $(CORNER) --out build/signoff/lynpll.sim.loop
 	$(PYTHON) model/plots.py $(LOOP_RUN)
 
 # Run the whole top on transistors from the phase step until settled, outside CI
-fullloop: setup
+fullloop: setup layout
 	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/signoff/lynpll.fullloop
 	$(PYTHON) model/plots.py $(FULL_RUN) --record loop_full.npz --name loop_full_lock.png
 
@@ -30,7 +30,7 @@ plots:
 	$(PYTHON) model/plots.py $(LOOP_RUN)
 
 # Run one bench at one corner, e.g. make bench BENCH=ring
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Close the loop on the behavioural stand-ins
@@ -38,7 +38,7 @@ bringup:
 	cd benches && ngspice -b loop_behavioural.sp
 
 # Run each block's bench once at the crossings, outside CI, and record it in doc/crossings.md
-crossings: setup
+crossings: setup layout
 	$(PYTHON) model/crossings.py --jobs 8
 
 pytest:

@@ -59,12 +59,17 @@ Cph7 ph7 0 50f
 * stopped-state phases for the start of every transient
 .ic v(r0)={vdd} v(r1)={vdd} v(r2)={vdd} v(r3)={vdd} v(r4)=0 v(r5)=0 v(r6)=0 v(r7)=0
 
+* Save every device's current: the control devices have other names in an extraction than in
+* the schematic, so the post script finds them in the netlist and reads them from the leg runs.
+.options savecurrents
+
 .control
 set num_threads=1
 option method=trap
 option klu
 
 * take the window from the bias block
+save v(vddr) v(vbot) v(vmid) v(vtop) v(r0) v(r4)
 op
 let supply = v(vddr)
 let bottom = v(vbot)
@@ -258,7 +263,7 @@ echo "start_ns = $&startworst"
 
 * control-leg current through falling edges
 * Case 0 is the 750 MHz lock point. Cases 1 and 2 are bands 0 and 7 at the window end
-* nearest 750 MHz.
+* nearest 750 MHz. Each case writes its run, and the post script prints the leg figures.
 let caseband = vector(3)
 let casev = vector(3)
 let caseband[0] = lockband[7]
@@ -267,16 +272,9 @@ let caseband[1] = 0
 let casev[1] = vbot
 let caseband[2] = 7
 let casev[2] = vtop
-let caseworst = vector(3) * 0
-let legworst = 0
 let power = -1
 save v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7) i(vddr)
-foreach cell 1 2 3 4
-  foreach leg f 1 2 4
-    save @m.xring.x{$cell}.xmc{$leg}p.msky130_fd_pr__pfet_01v8_lvt[id]
-    save @m.xring.x{$cell}.xmc{$leg}n.msky130_fd_pr__pfet_01v8_lvt[id]
-  end
-end
+set filetype=binary
 foreach case 0 1 2
   let band = caseband[$case]
   let bit = vector(3)
@@ -305,71 +303,18 @@ foreach case 0 1 2
     echo "error: leg check case $case gave no two periods"
     let errors = errors + 1
   else
-    let period = (tb - ta) / 2
-    let fnow = 1e-6 / period
-    echo "leg check: case $case band $&band vctrl $&vnow V f $&fnow MHz"
+    let fnow = 2e-6 / (tb - ta)
+    echo "leg check: case $case band $&band vctrl $&vnow V f $&fnow MHz from $&ta s supply $&vsup V"
     if $case = 0
       let isupply = 0
       meas tran isupply avg i(vddr) from=$&ta to=$&tb > /dev/null
       let power = -1000 * isupply * vsup
     end
-    let vhigh = 0.9 * vsup
-    let vlow = 0.1 * vsup
-    foreach cell 1 2 3 4
-      let half = 0
-      foreach side p n
-        let node = $cell - 1 + 4 * half
-        set node_text = "$&node"
-        let half = half + 1
-        let thigh = -1
-        let tlow = -1
-        meas tran thigh when v(r{$node_text})=$&vhigh fall=1 td=$&tb > /dev/null
-        meas tran tlow when v(r{$node_text})=$&vlow fall=1 td=$&thigh > /dev/null
-        if thigh < 0 or tlow <= thigh
-          echo "error: no falling edge on r{$node_text} in leg check case $case"
-          let errors = errors + 1
-        else
-          let tcycle = tlow - period
-          let legnumber = 0
-          foreach leg f 1 2 4
-            let enabled = 1
-            if legnumber > 0
-              let enabled = bit[legnumber - 1]
-            end
-            let legnumber = legnumber + 1
-            if enabled > 0.5
-              let ileg = abs(@m.xring.x{$cell}.xmc{$leg}{$side}.msky130_fd_pr__pfet_01v8_lvt[id])
-              let ipeak = -1
-              let ifall = -1
-              meas tran ipeak max ileg from=$&tcycle to=$&tlow > /dev/null
-              meas tran ifall max ileg from=$&thigh to=$&tlow > /dev/null
-              if ipeak <= 0 or ifall < 0
-                echo "error: no current on xmc{$leg}{$side} of x{$cell}"
-                let errors = errors + 1
-              else
-                let ratio = 100 * ifall / ipeak
-                if ratio > legworst
-                  let legworst = ratio
-                end
-                if ratio > caseworst[$case]
-                  let caseworst[$case] = ratio
-                end
-              end
-            end
-          end
-        end
-      end
-    end
+    remzerovec
+    write leg_case{$case}.raw
   end
   destroy $curplot
 end
-let worst750 = caseworst[0]
-let worstb0 = caseworst[1]
-let worstb7 = caseworst[2]
-echo "leg_falling_pct = $&legworst"
-echo "leg_falling_750_pct = $&worst750"
-echo "leg_falling_b0_pct = $&worstb0"
-echo "leg_falling_b7_pct = $&worstb7"
 if power > 0
   echo "power_mw = $&power"
 end

@@ -4,7 +4,7 @@ import time
 
 import numpy as np
 
-from model import blocks, loop, measure, ngspice, pump_table, timeloop
+from model import blocks, loop, measure, ngspice, pump_table, ringnet, timeloop
 from model.bench import bits, figure, includes, note, simulate
 from model.measure import MeasureError
 
@@ -32,7 +32,6 @@ VCO_SHARPNESS = 20
 VCTRL_LOAD_F = 70e-15
 SETTLING_STEP_S = 100e-12
 SECONDS_PER_POINT = 0.06
-LEGS = ["f", "1", "2", "4"]
 
 
 def loads():
@@ -114,16 +113,10 @@ Ven_ring en_ring 0 {vdd}
 """
 
 
-def leg_names(band):
-    """Enabled control legs as (name, device current vector, output node)."""
-    enabled = ["f"] + [leg for leg, bit in zip(LEGS[1:], bits(band, 3)) if bit]
-    names = []
-    for cell in range(1, 5):
-        for leg in enabled:
-            for half, output in (("p", f"xdut.r{(cell - 1) % 8}"), ("n", f"xdut.r{(cell + 3) % 8}")):
-                vector = f"@m.xdut.xring.x{cell}.xmc{leg}{half}.msky130_fd_pr__pfet_01v8_lvt[id]"
-                names.append((f"x{cell}.mc{leg}{half}", vector, output))
-    return names
+def leg_names(corner, band):
+    """Enabled control legs as (name, device current vector, output node), from the corner's ring netlist."""
+    legs = ringnet.enabled_legs(ringnet.ring_legs(corner.netlist.read_text()), bits(band, 3))
+    return [(leg.label, leg.vector("xdut.xring"), f"xdut.{leg.output}") for leg in legs]
 
 
 def transistor_saves(legs):
@@ -213,7 +206,7 @@ def transistor_run(corner, params, point, opened):
     ref edge, since the divider's first edge can come more than a reference period after its
     release and the detector would then see a ref edge with no fb.
     """
-    legs = leg_names(point["band"])
+    legs = leg_names(corner, point["band"])
     saves = transistor_saves(legs)
     step = opened["period"] / 50
     vlock = point["vlock"] + (F_TARGET - opened["f_held"]) / point["kvco"]
@@ -491,7 +484,7 @@ def run_loop(corner):
               "run": "settling run, ring and divider as stand-ins fitted at the corner"}
     record |= settling_run(corner, params, point)
 
-    legs = leg_names(point["band"])
+    legs = leg_names(corner, point["band"])
     opened = release_run(corner, point, transistor_saves(legs), 1 / F_TARGET / 50)
     record |= transistor_run(corner, params, point, opened)
     np.savez_compressed(corner.folder / "loop.npz", **record)
@@ -502,7 +495,7 @@ def run_full(corner):
     """The whole top on transistors from the 2 ns step until it has settled (outside CI)."""
     started = time.time()
     params, point = prepare(corner)
-    legs = leg_names(point["band"])
+    legs = leg_names(corner, point["band"])
     saves = transistor_saves(legs)
     opened = release_run(corner, point, saves, 1 / F_TARGET / 50)
     vlock = point["vlock"] + (F_TARGET - opened["f_held"]) / point["kvco"]

@@ -181,3 +181,57 @@ def read_wrdata(path):
 
     table = np.array(rows)
     return {name: table[:, column] for column, name in enumerate(names)}
+
+
+def read_raw(path):
+    """Read a binary raw file of one real analysis into name -> array, names in lower case.
+
+    Current vectors of devices keep the name that ngspice's vectors have, without i( ).
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise NgspiceError(f"raw file {path} not found")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise NgspiceError(f"{path}: no binary data (an ASCII raw file is not read here)")
+    header = blob[:marker].decode(errors="replace").splitlines()
+
+    # read the header fields and the variable table
+    fields = {}
+    names = []
+    in_table = False
+    for line in header:
+        if in_table:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                raise NgspiceError(f"{path}: unreadable variable line {line!r}")
+            name = parts[1].lower()
+            found = re.fullmatch(r"i\((@.+)\)", name)
+            names.append(found.group(1) if found else name)
+        elif line.startswith("Variables:"):
+            in_table = True
+        elif ":" in line:
+            key, _, value = line.partition(":")
+            fields[key.strip()] = value.strip()
+    if fields.get("Flags", "").split()[:1] != ["real"]:
+        raise NgspiceError(f"{path}: flags {fields.get('Flags')!r}, real data expected")
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise NgspiceError(f"{path}: no variable or point count") from None
+    if count != len(names) or count < 2:
+        raise NgspiceError(f"{path}: {len(names)} variables listed under a count of {count}")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise NgspiceError(f"{path}: vector names repeat: {', '.join(repeated)}")
+
+    # read the points
+    data = blob[marker + len(b"Binary:\n"):]
+    if len(data) != 8 * count * points:
+        raise NgspiceError(f"{path}: {len(data)} bytes of data for {points} points of {count} variables")
+    table = np.frombuffer(data, dtype="<f8").reshape(points, count)
+    if points < 2 or not np.all(np.isfinite(table)):
+        raise NgspiceError(f"{path}: fewer than two points, or NaN or infinity in the data")
+    return {name: table[:, column].copy() for column, name in enumerate(names)}

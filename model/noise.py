@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from model import blocks, isf, loop, measure, ngspice, spur
+from model.ringnet import Mos, cell_devices, flat_devices, output_pairs, read_subckts, subckt_of  # noqa: F401
 from model.bench import TOP, bits, figure, note, simulate
 from model.measure import MeasureError
 from model.params import F_REF, LEVELS, level_divide, level_hz
@@ -78,89 +79,8 @@ KEEP_DATA = False
 RING = "lynpll_ring"
 CELL_OUTPUTS = ("outp", "outn")
 CELL_CONTROL = "vctrl"
-MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 ESTIMATE_NOTE = ("estimate from simulated sensitivities and .noise device noise; "
                  "ngspice's devices are silent in transient, so no run here shows random jitter")
-
-
-# ---- netlist ----
-
-@dataclass
-class Subckt:
-    name: str
-    ports: list
-    lines: list
-
-
-@dataclass
-class Mos:
-    """A kit transistor, its nets by terminal and its size text."""
-
-    name: str
-    drain: str
-    gate: str
-    source: str
-    bulk: str
-    model: str
-    size: str
-
-    @property
-    def pmos(self):
-        return "pfet" in self.model
-
-    def width(self):
-        found = re.search(r"(?:^|\s)w=(\S+)", self.size)
-        if not found:
-            raise MeasureError(f"{self.name}: no width in {self.size!r}")
-        return float(found.group(1))
-
-
-def read_subckts(text):
-    """Every subcircuit of a netlist by lower-case name, comments and continuations removed."""
-    text = re.sub(r"\n\+", " ", text)
-    subckts = {}
-    current = None
-    for raw in text.splitlines():
-        line = raw.split("$")[0].strip()
-        if not line or line.startswith("*"):
-            continue
-        fields = line.split()
-        keyword = fields[0].lower()
-        if keyword == ".subckt" and len(fields) > 1:
-            current = Subckt(fields[1].lower(), [port.lower() for port in fields[2:]], [])
-            subckts[current.name] = current
-        elif keyword == ".ends":
-            current = None
-        elif current is not None:
-            current.lines.append(fields)
-    return subckts
-
-
-def subckt_of(subckts, name):
-    if name not in subckts:
-        raise MeasureError(f"subcircuit {name} is not in the netlist")
-    return subckts[name]
-
-
-def instances(subckt, known):
-    """(name, nets, subcircuit) of each instance of a known subcircuit."""
-    found = []
-    for fields in subckt.lines:
-        if fields[0][0].lower() != "x":
-            continue
-        nets = [field.lower() for field in fields[1:] if "=" not in field]
-        if nets and nets[-1] in known:
-            found.append((fields[0].lower(), nets[:-1], nets[-1]))
-    return found
-
-
-def transistors(subckt):
-    devices = []
-    for fields in subckt.lines:
-        if fields[0][0].lower() in "xm" and len(fields) > 5 and MOS_MODEL.fullmatch(fields[5]):
-            drain, gate, source, bulk = (net.lower() for net in fields[1:5])
-            devices.append(Mos(fields[0].lower(), drain, gate, source, bulk, fields[5], " ".join(fields[6:])))
-    return devices
 
 
 # ---- the ring's first cell ----
@@ -221,49 +141,47 @@ def ring_wrapper(top_text, subckts):
 
 
 def ring_cell(subckts, ports, ring_name, ring_nets):
-    """The cell whose outp drives r0, with each of its nets named as the deck sees it."""
+    """The cell that drives r0 and r4, outputs named outp and outn, each net named as the deck sees it.
+
+    The ring may come as drawn cells or as one flat extraction; both are read as flat devices.
+    """
     ring = subckt_of(subckts, RING)
-    cells = instances(ring, subckts)
-    first = None
-    for name, nets, cell in cells:
-        cell_ports = subckts[cell].ports
-        if all(port in cell_ports for port in CELL_OUTPUTS) and len(nets) == len(cell_ports):
-            if nets[cell_ports.index("outp")] == "r0":
-                first = (name, nets, cell)
-    if first is None:
-        raise MeasureError(f"no cell of {RING} drives r0 from its outp")
-    name, nets, cell = first
-    definition = subckts[cell]
-    mapping = dict(zip(definition.ports, nets))
+    devices = flat_devices(subckts)
+    pair = output_pairs(ring.ports)[0]
+    found, group = cell_devices(devices, pair)
+    local = dict(zip(pair, CELL_OUTPUTS))
+    ring_side = dict(zip(CELL_OUTPUTS, pair))
 
-    # name every net of the cell as the top level sees it
+    # rename the outputs to the cell's own names
+    def named(net):
+        return local.get(net, net)
+
+    devices = [Mos(device.name, named(device.drain), named(device.gate), named(device.source),
+                   named(device.bulk), device.model, device.size) for device in found]
+
+    # name every net as the deck sees it
     def top_net(net):
-        if net in mapping:
-            ring_net = mapping[net]
-            if ring_net in ring.ports:
-                wrapper_net = ring_nets[ring_net]
-                if wrapper_net in ports:
-                    return "0" if wrapper_net == "vss" else wrapper_net
-                return f"xdut.{wrapper_net}"
-            return f"xdut.{ring_name}.{ring_net}"
-        return f"xdut.{ring_name}.{name}.{net}"
+        ring_net = ring_side.get(net, net)
+        if ring_net in ring.ports:
+            wrapper_net = ring_nets[ring_net]
+            if wrapper_net in ports:
+                return "0" if wrapper_net == "vss" else wrapper_net
+            return f"xdut.{wrapper_net}"
+        return f"xdut.{ring_name}.{ring_net}"
 
-    devices = transistors(definition)
-    if not devices:
-        raise MeasureError(f"{cell} holds no kit transistor")
     nets_used = {net for device in devices for net in (device.drain, device.gate, device.source, device.bulk)}
-    top = {net: top_net(net) for net in nets_used | set(definition.ports)}
-    outputs = {port: mapping[port] for port in CELL_OUTPUTS}
+    top = {net: top_net(net) for net in nets_used}
+    outputs = dict(ring_side)
 
     # sort the cell's channel nets: outputs, legs' shared nodes (one output side), tail (both)
-    internal = {net for device in devices for net in (device.drain, device.source)} - set(definition.ports)
+    internal = {named(net) for net in group} - set(CELL_OUTPUTS)
     kind = {}
     half = {}
     control = {}
     for net in sorted(internal):
         sides = set()
         for device in devices:
-            ends = {device.drain, device.source}
+            ends = device.channel()
             if net in ends:
                 sides |= ends & set(CELL_OUTPUTS)
         if len(sides) == 2:
@@ -271,12 +189,13 @@ def ring_cell(subckts, ports, ring_name, ring_nets):
         elif len(sides) == 1:
             kind[net] = "leg"
             half[net] = sides.pop()
-            gates = [device for device in devices if device.pmos and {device.drain, device.source} == {net, "vddr"}]
+            gates = [device for device in devices if device.pmos and device.channel() == {net, "vddr"}]
             if len(gates) != 1:
-                raise MeasureError(f"leg node {net} of {cell} has {len(gates)} control devices to vddr, one expected")
+                raise MeasureError(f"leg node {net} of the cell on r0 has {len(gates)} control devices to vddr, "
+                                   "one expected")
             control[net] = gates[0]
         else:
-            raise MeasureError(f"net {net} of {cell} reaches no output through a channel")
+            raise MeasureError(f"net {net} of the cell on r0 reaches no output through a channel")
     for port in CELL_OUTPUTS:
         kind[port] = "out"
     return Cell(devices=devices, top=top, outputs=outputs, kind=kind, half=half, control=control)
@@ -1049,13 +968,13 @@ LINES = (("ring_thermal", "ring thermal"), ("ring_flicker", "ring flicker"), ("b
 
 
 def ring_cells(subckts):
-    """How many noise cells the ring holds: its instances with both outputs."""
+    """How many noise cells the ring holds: one for each output pair that a cell drives."""
     ring = subckt_of(subckts, RING)
-    cells = [entry for entry in instances(ring, subckts)
-             if all(port in subckts[entry[2]].ports for port in CELL_OUTPUTS)]
-    if not cells:
-        raise MeasureError(f"{RING} holds no cell with {' and '.join(CELL_OUTPUTS)}")
-    return len(cells)
+    devices = flat_devices(subckts)
+    pairs = output_pairs(ring.ports)
+    for pair in pairs:
+        cell_devices(devices, pair)
+    return len(pairs)
 
 
 def at_offset(f_hz, values, offset):

@@ -10,6 +10,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from model import measure, ngspice, ringnet  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.tuning import Curve, band_overlap_pct, lock_point  # noqa: E402
 
@@ -22,6 +23,8 @@ WINDOW = re.compile(r"^window: vbot (\S+) V, vmid (\S+) V, vtop (\S+) V\s*$")
 POINT = re.compile(r"^curve: band (\d+) vctrl (\S+) V f (\S+) MHz\s*$")
 PUSH = re.compile(r"^push: vctrl from (vddr|vss), vddr (\S+) V, f (\S+) MHz\s*$")
 GATE = re.compile(r"^band gate: vband step (\S+) V, f (\S+) MHz\s*$")
+LEG_CASE = re.compile(r"^leg check: case (\d) band (\S+) vctrl (\S+) V f (\S+) MHz from (\S+) s supply (\S+) V\s*$")
+LEG_CASES = {0: "leg_falling_750_pct", 1: "leg_falling_b0_pct", 2: "leg_falling_b7_pct"}
 
 
 def read_log(text):
@@ -143,19 +146,54 @@ def supply_figures(text):
     ]
 
 
+def leg_figures(text, folder, netlist_text):
+    """Return the worst enabled control leg's current through falling edges in each leg case, in %."""
+    legs = ringnet.ring_legs(netlist_text)
+    cases = {}
+    for line in text.splitlines():
+        if line.startswith("leg check:"):
+            match = LEG_CASE.match(line)
+            if not match:
+                raise MeasureError(f"unreadable leg check line: {line!r}")
+            cases[int(match[1])] = (round(_number(match[2], line)), _number(match[5], line), _number(match[6], line))
+    if sorted(cases) != sorted(LEG_CASES):
+        raise MeasureError(f"leg cases {sorted(cases)} in the log, {sorted(LEG_CASES)} expected")
+
+    result = []
+    for case, name in LEG_CASES.items():
+        band, t_from, supply = cases[case]
+        path = Path(folder) / f"leg_case{case}.raw"
+        data = ngspice.read_raw(path)
+        records = []
+        for leg in ringnet.enabled_legs(legs, [(band >> bit) & 1 for bit in range(3)]):
+            vector = leg.vector("xring").lower()
+            if vector not in data or f"v({leg.output})" not in data:
+                raise MeasureError(f"{path.name} holds no {vector} or v({leg.output})")
+            records.append(measure.Leg(leg.label, True, np.abs(data[vector]), data[f"v({leg.output})"], supply))
+        worst, per_leg = measure.leg_falling_pct(data["time"], records, t_from, data["time"][-1])
+        result.append((name, worst))
+        path.unlink()
+    result.insert(0, ("leg_falling_pct", max(value for _, value in result)))
+    return result
+
+
 def main():
-    log = Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log"
-    if not log.is_file():
-        print(f"error: no bench log at {log}")
-        return 1
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    log = folder / "run.log"
+    netlist = folder / "cells.spice"
+    for path in (log, netlist):
+        if not path.is_file():
+            print(f"error: no {path.name} at {path}")
+            return 1
     try:
         text = log.read_text()
-        for name, value in figures(text) + supply_figures(text):
+        for name, value in figures(text) + supply_figures(text) + leg_figures(text, folder, netlist.read_text()):
             print(f"{name} = {value:.6g}")
-    except MeasureError as error:
+    except (MeasureError, ngspice.NgspiceError) as error:
         print(f"error: {error}")
         return 1
     return 0
+
 
 
 if __name__ == "__main__":

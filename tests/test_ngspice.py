@@ -160,3 +160,50 @@ def test_session_fails_past_its_time(tmp_path):
         with pytest.raises(ngspice.NgspiceError):
             session.run(["tran 1f 10u 0 1f"], 1)
         assert session.process.poll() is not None
+
+
+RAW_DECK = """divider into a raw file
+.options savecurrents
+vin in 0 pulse(0 1.8 1n 50p 50p 4n 10n)
+r1 in out 2k
+r2 out 0 1k
+.control
+set num_threads=1
+save v(out)
+tran 10p 10n
+remzerovec
+set filetype=binary
+write divider.raw
+.endc
+.end
+"""
+
+
+def test_read_raw_gives_device_currents_by_name(tmp_path):
+    deck = write(tmp_path, "divider.sp", RAW_DECK)
+    run(deck, tmp_path / "divider.log", timeout_s=60)
+    data = ngspice.read_raw(tmp_path / "divider.raw")
+    print(f"vectors {sorted(data)}, {data['time'].size} points")
+    assert {"time", "v(out)", "@r1[i]", "@r2[i]"} <= set(data)
+    high = data["v(out)"] > 0.5
+    assert np.all(data["v(out)"] <= 0.6 + 1e-9)
+    assert data["@r2[i]"][high] == pytest.approx(data["v(out)"][high] / 1e3, rel=1e-6)
+    assert data["@r1[i]"][high] == pytest.approx(data["@r2[i]"][high], rel=1e-6)
+
+
+def test_read_raw_rejects_garbled_files(tmp_path):
+    deck = write(tmp_path, "divider.sp", RAW_DECK)
+    run(deck, tmp_path / "divider.log", timeout_s=60)
+    blob = (tmp_path / "divider.raw").read_bytes()
+    cases = {
+        "short.raw": blob[:-8],
+        "ascii.raw": blob.replace(b"Binary:\n", b"Values:\n"),
+        "complex.raw": blob.replace(b"Flags: real", b"Flags: complex"),
+        "count.raw": blob.replace(b"No. Variables: ", b"No. Variables: 1"),
+    }
+    for name, text in cases.items():
+        (tmp_path / name).write_bytes(text)
+        with pytest.raises(NgspiceError):
+            ngspice.read_raw(tmp_path / name)
+    with pytest.raises(NgspiceError):
+        ngspice.read_raw(tmp_path / "missing.raw")

@@ -5,6 +5,7 @@ import pytest
 
 from model import loop, noise
 from model.measure import MeasureError
+from tests.test_ringnet import SCHEMATIC, extraction_like
 from model.noise import (
     DeviceNoise, Sources, fit_spectrum, fom_db, jitter_s, kick_nodes, kick_schedule, output_noise, parting_rate,
     read_subckts, ring_cell, ring_cells, ring_phase_noise, scaled_loop,
@@ -199,66 +200,55 @@ def test_parting_rate_reads_a_slower_ring():
         parting_rate(kicked, twin, twin[0][-1])
 
 
-CELL_TEXT = """* a two-leg cell
-.subckt lynpll_ring_cell inp inn skewp skewn outp outn vctrl g1 g2 g4 run stop vddr vss
-XM1 outn inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 $ input
-XM2 outp inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-XMT tail run vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
-XMCFP legfp vctrl vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7
-XMIFP outp skewn legfp vddr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMCFN legfn vctrl vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.7
-XMIFN outn skewp legfn vddr sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
-XMC1P leg1p g1 vddr vddr sky130_fd_pr__pfet_01v8_lvt w=1
-+ l=0.7
-XMI1P outp skewn leg1p vddr sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XMC2P leg2p g2 vddr vddr sky130_fd_pr__pfet_01v8_lvt w=2 l=0.7
-XMI2P outp skewn leg2p vddr sky130_fd_pr__pfet_01v8 w=2 l=0.15
-XMC4P leg4p g4 vddr vddr sky130_fd_pr__pfet_01v8_lvt w=4 l=0.7
-XMI4P outp skewn leg4p vddr sky130_fd_pr__pfet_01v8 w=4 l=0.15
-.ends lynpll_ring_cell
-.subckt lynpll_ring en vctrl vband b0 b1 b2 r0 r1 r2 r3 r4 r5 r6 r7 vddr vss
-X2 r0 r4 r7 r3 r1 r5 vctrl g1 g2 g4 vddr vss vddr vss lynpll_ring_cell
-X1 r7 r3 r6 r2 r0 r4 vctrl g1 g2 g4 en enb vddr vss lynpll_ring_cell
-.ends lynpll_ring
-"""
+RING_PORTS = ["en_ring", "vctrl", "vband_ring", "b0", "b1", "b2"] + [f"r{k}" for k in range(8)] + ["vddr_ring", "vss"]
+CUT_PORTS = ["en_ring", "vctrl", "vddr_ring", "vss"]
 
 
-def test_ring_cell_is_found_and_its_nets_sorted():
-    subckts = read_subckts(CELL_TEXT)
-    ports = ["en_ring", "vctrl", "vddr_ring", "vss"]
-    nets = dict(zip(subckts["lynpll_ring"].ports, ["en_ring", "vctrl", "vband_ring", "b0", "b1", "b2"]
-                    + [f"r{k}" for k in range(8)] + ["vddr_ring", "vss"]))
-    cell = ring_cell(subckts, ports, "xring", nets)
+def drawn_and_flat():
+    return {"drawn": SCHEMATIC, "flat": extraction_like(SCHEMATIC)}
+
+
+@pytest.mark.parametrize("form", ["drawn", "flat"])
+def test_ring_cell_is_found_and_its_nets_sorted(form):
+    subckts = read_subckts(drawn_and_flat()[form])
+    nets = dict(zip(subckts["lynpll_ring"].ports, RING_PORTS))
+    cell = ring_cell(subckts, CUT_PORTS, "xring", nets)
+    inner = "x1." if form == "drawn" else "x1_"
     assert cell.outputs == {"outp": "r0", "outn": "r4"}
-    assert cell.kind["tail"] == "tail"
-    assert cell.half == {"legfp": "outp", "legfn": "outn", "leg1p": "outp", "leg2p": "outp", "leg4p": "outp"}
-    assert cell.control["leg2p"].name == "xmc2p"
+    assert cell.kind[f"{inner}tail"] == "tail"
+    assert cell.half == {f"{inner}leg{leg}{half}": "outp" if half == "p" else "outn"
+                         for leg in "f124" for half in "pn"}
+    assert cell.control[f"{inner}leg2p"].width() == pytest.approx(2.9)
+    print(f"{form}: {len(cell.devices)} devices in the cell on r0")
+    assert len(cell.devices) == 23
 
     # nets as the deck names them: ports of the cut, the ring's own, the cell's own
     assert cell.top["outp"] == "xdut.r0"
     assert cell.top["vctrl"] == "vctrl"
     assert cell.top["vddr"] == "vddr_ring"
     assert cell.top["vss"] == "0"
-    assert cell.top["stop"] == "xdut.xring.enb"
-    assert cell.top["legfp"] == "xdut.xring.x1.legfp"
+    assert cell.top["enb"] == "xdut.xring.enb"
+    assert cell.top[f"{inner}legfp"] == f"xdut.xring.{inner}legfp"
 
     # band 6 enables the 2x and 4x legs, and the widest takes the kicks
     nodes, switched, enabled = kick_nodes(cell, 6)
-    assert switched == ["leg1p", "leg2p", "leg4p"]
-    assert enabled == ["leg2p", "leg4p"]
-    assert nodes == {"out": "outp", "fixed": "legfp", "band": "leg4p", "tail": "tail"}
+    assert switched == [f"{inner}leg1p", f"{inner}leg2p", f"{inner}leg4p"]
+    assert enabled == [f"{inner}leg2p", f"{inner}leg4p"]
+    assert nodes == {"out": "outp", "fixed": f"{inner}legfp", "band": f"{inner}leg4p", "tail": f"{inner}tail"}
     assert "band" not in kick_nodes(cell, 0)[0]
-    assert ring_cells(subckts) == 2
+    assert ring_cells(subckts) == 4
 
 
 def test_ring_cell_refuses_a_netlist_without_it():
-    subckts = read_subckts(CELL_TEXT.replace("r0 r4 vctrl g1 g2 g4 en", "r8 r4 vctrl g1 g2 g4 en"))
-    nets = dict(zip(subckts["lynpll_ring"].ports, ["en_ring", "vctrl", "vband_ring", "b0", "b1", "b2"]
-                    + [f"r{k}" for k in range(8)] + ["vddr_ring", "vss"]))
+    broken = SCHEMATIC.replace("X1 r7 r3 r6 r2 r0 r4", "X1 r7 r3 r6 r2 r1 r4")
+    subckts = read_subckts(broken)
+    nets = dict(zip(subckts["lynpll_ring"].ports, RING_PORTS))
     with pytest.raises(MeasureError):
-        ring_cell(subckts, ["vss"], "xring", nets)
+        ring_cell(subckts, CUT_PORTS, "xring", nets)
     with pytest.raises(MeasureError):
-        ring_cells(read_subckts(CELL_TEXT.replace(".subckt lynpll_ring en", ".subckt other_ring en")))
+        ring_cells(subckts)
+    with pytest.raises(MeasureError):
+        ring_cells(read_subckts(SCHEMATIC.replace(".subckt lynpll_ring en", ".subckt other_ring en")))
 
 
 @pytest.mark.parametrize("types", [3, 4])

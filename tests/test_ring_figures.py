@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from model.measure import MeasureError
+from model.ngspice import NgspiceError
 from model.ring_figures import figures, slope_ratio, supply_figures
 from model.tuning import Curve
 
@@ -114,3 +115,87 @@ def test_bent_band_helper_runs_through_the_window_points():
     volts, freq = curve.window_curve()
     assert np.allclose(volts, WINDOW)
     assert freq[-1] == pytest.approx(300e6)
+
+
+# ---- control legs through falling edges, from the leg runs' raw files ----
+
+PERIOD = 1.3e-9
+SUPPLY = 1.8
+LEG_LOG = "\n".join([
+    f"leg check: case 0 band 5 vctrl 0.8 V f 750 MHz from {2 * PERIOD:g} s supply {SUPPLY} V",
+    f"leg check: case 1 band 0 vctrl 0.6 V f 420 MHz from {2 * PERIOD:g} s supply {SUPPLY} V",
+    f"leg check: case 2 band 7 vctrl 1.0 V f 900 MHz from {2 * PERIOD:g} s supply {SUPPLY} V",
+])
+
+
+def write_raw(path, vectors):
+    """A binary raw file as ngspice's write gives it, device currents under i( )."""
+    names = list(vectors)
+    table = np.column_stack([vectors[name] for name in names])
+    lines = ["Title: made-up leg run", "Date: none", "Plotname: Transient Analysis", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {table.shape[0]}", "Variables:"]
+    for number, name in enumerate(names):
+        shown = f"i({name})" if name.startswith("@") else name
+        lines.append(f"\t{number}\t{shown}\t{'time' if name == 'time' else 'voltage'}")
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + table.astype("<f8").tobytes())
+
+
+def leg_runs(folder, netlist, worst_label, worst_ratio, ratio=0.03):
+    """Each case's run: sine outputs, each leg at its peak while its output rises and at
+    ratio of it while the output falls, one leg at worst_ratio."""
+    from model.ringnet import ring_legs
+
+    t = np.linspace(0, 6 * PERIOD, 6000)
+    for case in range(3):
+        vectors = {"time": t}
+        for k in range(8):
+            vectors[f"v(r{k})"] = SUPPLY * (0.5 + 0.5 * np.sin(2 * np.pi * (t / PERIOD - k / 8)))
+        for leg in ring_legs(netlist):
+            phase = 2 * np.pi * (t / PERIOD - int(leg.output[1:]) / 8)
+            share = worst_ratio if leg.label == worst_label else ratio
+            vectors[leg.vector("xring")] = -20e-6 * np.where(np.cos(phase) > 0, 1.0, share)
+        write_raw(folder / f"leg_case{case}.raw", vectors)
+
+
+@pytest.mark.parametrize("form", ["drawn", "flat"])
+@pytest.mark.parametrize("label", ["x1.mcfp", "x4.mc4n"])
+def test_leg_figures_take_the_worst_enabled_leg(tmp_path, form, label):
+    from model.ring_figures import leg_figures
+    from tests.test_ringnet import SCHEMATIC, extraction_like
+
+    netlist = SCHEMATIC if form == "drawn" else extraction_like(SCHEMATIC)
+    leg_runs(tmp_path, netlist, label, 0.07)
+    found = dict(leg_figures(LEG_LOG, tmp_path, netlist))
+    print(f"{form}, 7% on {label}: {found}")
+
+    # the fixed leg is on in every case; the 4x leg only in bands 5 and 7
+    fixed = label.startswith("x1.mcf")
+    assert found["leg_falling_750_pct"] == pytest.approx(7.0, abs=0.05)
+    assert found["leg_falling_b0_pct"] == pytest.approx(7.0 if fixed else 3.0, abs=0.05)
+    assert found["leg_falling_b7_pct"] == pytest.approx(7.0, abs=0.05)
+    assert found["leg_falling_pct"] == pytest.approx(7.0, abs=0.05)
+
+
+def test_leg_figures_ignore_a_disabled_leg(tmp_path):
+    from model.ring_figures import leg_figures
+    from tests.test_ringnet import SCHEMATIC
+
+    # the 2x leg is off in band 5 and band 0
+    leg_runs(tmp_path, SCHEMATIC, "x2.mc2p", 0.5)
+    found = dict(leg_figures(LEG_LOG, tmp_path, SCHEMATIC))
+    assert found["leg_falling_750_pct"] == pytest.approx(3.0, abs=0.05)
+    assert found["leg_falling_b7_pct"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_leg_figures_refuse_missing_runs_and_lines(tmp_path):
+    from model.ring_figures import leg_figures
+    from tests.test_ringnet import SCHEMATIC
+
+    leg_runs(tmp_path, SCHEMATIC, "x1.mcfp", 0.07)
+    with pytest.raises(MeasureError):
+        leg_figures("\n".join(LEG_LOG.splitlines()[:2]), tmp_path, SCHEMATIC)
+    with pytest.raises(MeasureError):
+        leg_figures(LEG_LOG.replace("from", "after"), tmp_path, SCHEMATIC)
+    (tmp_path / "leg_case1.raw").unlink()
+    with pytest.raises(NgspiceError):
+        leg_figures(LEG_LOG, tmp_path, SCHEMATIC)
