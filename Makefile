@@ -45,7 +45,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Draw the ring's layout into build/gds, and plot it
-layout:
+layout: setup
 	$(PYTHON) layout/lynpll_ring.py
 
 layout-plot: layout
