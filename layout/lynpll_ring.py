@@ -22,21 +22,20 @@ SPACING = {"poly": 0.21, "li": 0.17, "met1": 0.14, "met2": 0.14, "met3": 0.3, "m
 GRID = 0.005
 CONTACT = 0.29          # licon with 0.06 of diffusion on each side
 ENDCAP = 0.13
-LVT_GAP = 0.42          # Magic's lvtn.3b keeps 0.415 of diffusion between lvt and standard gates
+LVT_GAP = 0.42          # Magic's lvtn.3b wants 0.415 of diffusion between an lvt and a standard gate
 GATE_CONTACT = 0.35     # poly contact centre beyond the diffusion edge
-PAIR_CONTACT = 0.45     # the same beside a drain contact column
+PAIR_CONTACT = 0.45     # the same where a drain contact column runs beside the gate
 TRACK = 0.56            # met2 track pitch
 LINE = 0.26             # met2 line and met1 stub width
+RISER_PITCH = 0.9
 
 
 def snap(value):
     return round(round(value / GRID) * GRID, 3)
 
 
-# Schematic sizes
-
 def read_schematic(path):
-    """Every X line by (subcircuit, name): its nets, model and w, l."""
+    """Every X line by (subcircuit, name): its nets, model, w and l."""
     devices, subcircuit = {}, None
     for line in path.read_text().splitlines():
         words = line.split("$")[0].split()
@@ -49,26 +48,27 @@ def read_schematic(path):
         elif words[0][0] in "Xx" and subcircuit:
             params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
             nets = [word for word in words[1:] if "=" not in word]
-            devices[subcircuit, words[0]] = {
-                "nets": nets[:-1], "model": nets[-1],
-                "w": float(params.get("w", 0)), "l": float(params.get("l", 0))}
+            devices[subcircuit, words[0]] = {"nets": nets[:-1], "model": nets[-1],
+                                             "w": float(params.get("w", 0)), "l": float(params.get("l", 0))}
     return devices
 
 
 DEVICES = read_schematic(SCHEMATIC)
+CELL = "lynpll_ring_cell"
+TOP = "lynpll_ring"
 
 
 def cell_device(name):
-    return DEVICES["lynpll_ring_cell", name]
+    return DEVICES[CELL, name]
 
 
 def top_device(name):
-    return DEVICES["lynpll_ring", name]
+    return DEVICES[TOP, name]
 
-
-# Drawing with net tags for the short check
 
 class Drawing:
+    """Rectangles on kit layers. Metal and poly keep their net for the short check."""
+
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
         self.shapes = []
@@ -91,7 +91,7 @@ class Drawing:
         self.rect(layer, x - width / 2, min(y0, y1), x + width / 2, max(y0, y1), net)
 
     def cuts(self, layer, x0, y0, x1, y1, size, space):
-        """As many cuts as fit in the box, centred."""
+        """As many cuts as fit in the box, centred in it."""
         columns = max(1, math.floor((x1 - x0 - size) / (size + space) + 1e-6) + 1)
         rows = max(1, math.floor((y1 - y0 - size) / (size + space) + 1e-6) + 1)
         left = (x0 + x1 - columns * size - (columns - 1) * space) / 2
@@ -120,8 +120,6 @@ class Drawing:
         return problems
 
 
-# Contacts and vias
-
 def poly_contact(d, x, y, net):
     d.rect("licon", x - 0.085, y - 0.085, x + 0.085, y + 0.085)
     d.rect("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165, net)
@@ -149,13 +147,11 @@ def via3(d, x, y, net):
     d.rect("met4", x - 0.25, y - 0.25, x + 0.25, y + 0.25, net)
 
 
-# Diffusion strips
-
 def strip(d, u0, v0, parts, orient="h"):
-    """A diffusion strip along u with its gates and contacts; v is across it.
+    """A diffusion strip along u with its gates and contacts; v runs across it, u is x unless orient is "v".
 
-    parts: ("c", net, length[, (v_lo, v_hi) for the mcons]), ("g", device, net) or ("s", length).
-    Returns the u ranges of the gates and the met1 box of each contact, in order.
+    parts: ("c", net, length[, (v_lo, v_hi) that bounds the mcons]), ("g", device key, net) or ("s", length).
+    Returns the u range of each gate, the met1 box of each contact and the strip's far end.
     """
     def box(layer, ua, va, ub, vb, net=None):
         if orient == "h":
@@ -165,20 +161,21 @@ def strip(d, u0, v0, parts, orient="h"):
 
     widths = {DEVICES[part[1]]["w"] for part in parts if part[0] == "g"}
     if len(widths) != 1:
-        sys.exit(f"devices that share a diffusion strip must be equally wide: {[p[1][1] for p in parts if p[0] == 'g']}")
+        sys.exit(f"devices that share a strip must be equally wide: {[p[1][1] for p in parts if p[0] == 'g']}")
     width = widths.pop()
-    v1 = v0 + width
     gates, contacts, u = [], [], u0
     for part in parts:
         if part[0] == "g":
             length = DEVICES[part[1]]["l"]
-            box("poly", u, v0 - ENDCAP, u + length, v1 + ENDCAP, part[2])
+            box("poly", u, v0 - ENDCAP, u + length, v0 + width + ENDCAP, part[2])
             gates.append((snap(u), snap(u + length)))
         elif part[0] == "s":
             length = part[1]
         else:
             length = part[2]
             middle = u + length / 2
+
+            # Fill the width with licons, then the li or the given span with mcons
             count = max(1, math.floor((width - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
             first = v0 + (width - (2 * count - 1) * 0.17) / 2
             for index in range(count):
@@ -192,6 +189,8 @@ def strip(d, u0, v0, parts, orient="h"):
             for index in range(mcons):
                 start = snap(low + index * 0.36)
                 box("mcon", middle - 0.085, start, middle + 0.085, start + 0.17)
+
+            # Keep the met1 above its minimum area
             m1 = [low - 0.06, low + (mcons - 1) * 0.36 + 0.17 + 0.06]
             if m1[1] - m1[0] < 0.35:
                 m1 = [(m1[0] + m1[1]) / 2 - 0.175, (m1[0] + m1[1]) / 2 + 0.175]
@@ -199,12 +198,12 @@ def strip(d, u0, v0, parts, orient="h"):
             contacts.append((middle - LINE / 2, m1[0], middle + LINE / 2, m1[1]) if orient == "h"
                             else (m1[0], middle - LINE / 2, m1[1], middle + LINE / 2))
         u += length
-    box("diff", u0, v0, u, v1)
+    box("diff", u0, v0, u, v0 + width)
     return gates, [tuple(snap(value) for value in contact) for contact in contacts], snap(u)
 
 
 def tap_row(d, kind, x0, y0, x1, y1, net):
-    """A tap strip under a supply rail, contacted along its length."""
+    """A tap strip contacted along its length, n or p."""
     d.rect("tap", x0, y0, x1, y1)
     d.rect("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     d.rect("li", x0, y0, x1, y1, net)
@@ -216,7 +215,7 @@ def tap_row(d, kind, x0, y0, x1, y1, net):
         d.cuts("mcon", x0, y0 + 0.1, x1, y1 - 0.1, 0.17, 0.19)
 
 
-# Ring cell geometry
+# Delay cell
 
 LEGS = [  # top to bottom, each with its control contact in the gap above it
     ("XMCFP", "XMIFP", "XMCFN", "XMIFN", "vctrl"),
@@ -224,7 +223,7 @@ LEGS = [  # top to bottom, each with its control contact in the gap above it
     ("XMC2P", "XMI2P", "XMC2N", "XMI2N", "g2"),
     ("XMC4P", "XMI4P", "XMC4N", "XMI4N", "g4"),
 ]
-CELL = "lynpll_ring_cell"
+PORTS = ["inp", "inn", "skewp", "skewn", "outp", "outn", "vctrl", "g1", "g2", "g4", "run", "stop", "vddr", "vss"]
 LEG_GAP = 0.9
 PAIR_MIDDLE = 0.5       # keeps the input pair's gate contacts apart
 STOP_MIDDLE = 0.8       # lets the vss strap pass between the stop devices' gate contacts
@@ -240,168 +239,181 @@ skew_x = snap(drain_x - 0.47)
 footer_width = cell_device("XMT")["w"]
 footer_contact_x = snap(max(footer_width / 2 + 0.37, drain_x + 0.47))
 PITCH = snap(max(footer_width + 0.9, 2 * leg_half + 1.4))
-pair_gate_x = snap(PAIR_MIDDLE / 2 + cell_device("XM1")["l"] / 2)
-stop_gate_x = snap(STOP_MIDDLE / 2 + cell_device("XMSN")["l"] / 2)
 
 
-def leg_parts(leg, side_nets):
+def leg_parts(leg, nets):
+    """One leg pair in a strip: P half's drain, input, control, the shared vddr source, then the N half mirrored."""
     control_p, input_p, control_n, input_n, gate = leg
-    parts = [("c", side_nets["outp"], CONTACT)]
+    parts = [("c", nets["outp"], CONTACT)]
     for control, inputs, skew in ((control_p, input_p, "skewn"), (control_n, input_n, "skewp")):
         spare = snap(drain_inner - input_inner - cell_device(inputs)["l"])
         gap = snap(input_inner - CONTACT / 2 - cell_device(control)["l"])
         run = [("s", spare)] if spare > 0 else []
-        run += [("g", (CELL, inputs), side_nets[skew]), ("s", gap), ("g", (CELL, control), side_nets[gate])]
-        if control == control_p:
-            parts += run + [("c", "vddr", CONTACT)]
-        else:
-            parts += run[::-1]
-    return parts + [("c", side_nets["outn"], CONTACT)]
+        run += [("g", (CELL, inputs), nets[skew]), ("s", gap), ("g", (CELL, control), nets[gate])]
+        parts += run + [("c", "vddr", CONTACT)] if control == control_p else run[::-1]
+    return parts + [("c", nets["outn"], CONTACT)]
+
+
+def drains_to_straps(d, xc, contacts, nets):
+    for contact, side, port in ((contacts[0], -1, "outp"), (contacts[-1], 1, "outn")):
+        middle = (contact[1] + contact[3]) / 2
+        strap = xc + side * drain_x
+        d.rect("met1", min(contact[0], strap), middle - 0.13, max(contact[2], strap), middle + 0.13, nets[port])
 
 
 def ring_cell(d, xc, nets, plan):
-    """One delay cell centred on xc. nets maps the cell's ports to the ring's nets."""
-    n = lambda port: nets[port]
+    """One delay cell centred on xc; nets maps the cell's ports to the ring's nets."""
     left = xc - leg_half
 
-    # stop devices and their load twin
+    # Draw the stop device and its load twin, gates contacted above
     y = plan["stop"]
-    parts = [("c", n("outp"), CONTACT), ("g", (CELL, "XMSP"), n("vss")), ("c", n("vss"), STOP_MIDDLE),
-             ("g", (CELL, "XMSN"), n("stop")), ("c", n("outn"), CONTACT)]
-    middle_width = 2 * CONTACT + 2 * cell_device("XMSN")["l"] + STOP_MIDDLE
-    gates, contacts, _ = strip(d, xc - middle_width / 2, y, parts)
+    parts = [("c", nets["outp"], CONTACT), ("g", (CELL, "XMSP"), nets["vss"]), ("c", nets["vss"], STOP_MIDDLE),
+             ("g", (CELL, "XMSN"), nets["stop"]), ("c", nets["outn"], CONTACT)]
+    length = 2 * CONTACT + 2 * cell_device("XMSN")["l"] + STOP_MIDDLE
+    gates, contacts, _ = strip(d, xc - length / 2, y, parts)
     top = y + cell_device("XMSN")["w"]
     gate_y = snap(top + PAIR_CONTACT)
-    for (g0, g1), net in zip(gates, (n("vss"), n("stop"))):
+    d.rect("met1", contacts[1][0], plan["vss_rail"][1] - 0.1, contacts[1][2], plan["footer"] + 0.1, "vss")
+    for (g0, g1), net in zip(gates, (nets["vss"], nets["stop"])):
         d.rect("poly", g0, top, g1, gate_y, net)
         poly_contact(d, (g0 + g1) / 2, gate_y, net)
-    d.rect("met1", contacts[1][0], plan["vss_rail"][1] - 0.1, contacts[1][2], plan["footer"] + 0.1, "vss")
-    for (g0, g1), net in zip(gates, (n("vss"), n("stop"))):
         if net == "vss":
             d.vline("met1", (g0 + g1) / 2, gate_y, plan["footer"] + 0.1, 0.3, "vss")
         else:
             via1(d, (g0 + g1) / 2, gate_y, net)
             plan["lines"].setdefault(net, []).append(((g0 + g1) / 2, gate_y))
-    for contact, strap in ((contacts[0], -drain_x), (contacts[2], drain_x)):
-        middle = (contact[1] + contact[3]) / 2
-        net = n("outp") if strap < 0 else n("outn")
-        d.rect("met1", min(contact[0], xc + strap), middle - 0.13, max(contact[2], xc + strap), middle + 0.13, net)
+    drains_to_straps(d, xc, contacts, nets)
 
-    # footer, drawn across the cell with its gate contact on the right
+    # Draw the footer across the cell, its gate contacted on the right
     y = plan["footer"]
-    limit = (xc - drain_x + 0.4, xc + drain_x - 0.4)
-    parts = [("c", "vss", CONTACT, limit), ("g", (CELL, "XMT"), n("run")), ("c", "tail_" + n("outp"), CONTACT, limit)]
-    gates, contacts, footer_top = strip(d, y, xc - footer_width / 2, parts, orient="v")
+    tail = "tail_" + nets["outp"]
+    inside = (xc - drain_x + 0.4, xc + drain_x - 0.4)
+    parts = [("c", "vss", CONTACT, inside), ("g", (CELL, "XMT"), nets["run"]), ("c", tail, CONTACT, inside)]
+    gates, _, footer_top = strip(d, y, xc - footer_width / 2, parts, orient="v")
     gate_y = (gates[0][0] + gates[0][1]) / 2
-    d.rect("poly", xc + footer_width / 2, gates[0][0], xc + footer_contact_x, gates[0][1], n("run"))
-    poly_contact(d, xc + footer_contact_x, gate_y, n("run"))
-    via1(d, xc + footer_contact_x, gate_y, n("run"))
-    plan["lines"].setdefault(n("run"), []).append((xc + footer_contact_x, gate_y))
+    d.rect("poly", xc + footer_width / 2, gates[0][0], xc + footer_contact_x, gates[0][1], nets["run"])
+    poly_contact(d, xc + footer_contact_x, gate_y, nets["run"])
+    via1(d, xc + footer_contact_x, gate_y, nets["run"])
+    plan["lines"].setdefault(nets["run"], []).append((xc + footer_contact_x, gate_y))
 
-    # input pair, tail in the middle
+    # Draw the input pair around the tail, gates contacted above
     y = plan["pair"]
-    parts = [("c", n("outp"), CONTACT), ("g", (CELL, "XM2"), n("inn")), ("c", "tail_" + n("outp"), PAIR_MIDDLE),
-             ("g", (CELL, "XM1"), n("inp")), ("c", n("outn"), CONTACT)]
-    width = 2 * CONTACT + 2 * cell_device("XM1")["l"] + PAIR_MIDDLE
-    gates, contacts, _ = strip(d, xc - width / 2, y, parts)
+    parts = [("c", nets["outp"], CONTACT), ("g", (CELL, "XM2"), nets["inn"]), ("c", tail, PAIR_MIDDLE),
+             ("g", (CELL, "XM1"), nets["inp"]), ("c", nets["outn"], CONTACT)]
+    length = 2 * CONTACT + 2 * cell_device("XM1")["l"] + PAIR_MIDDLE
+    gates, contacts, _ = strip(d, xc - length / 2, y, parts)
     top = y + cell_device("XM1")["w"]
-    d.rect("lvtn", xc - width / 2 + 0.1, y - 0.25, xc + width / 2 - 0.1, top + 0.25)
-    d.rect("met1", contacts[1][0], contacts[1][1], contacts[1][2], footer_top - 0.1, "tail_" + n("outp"))
-    for contact, strap in ((contacts[0], -drain_x), (contacts[2], drain_x)):
-        middle = (contact[1] + contact[3]) / 2
-        net = n("outp") if strap < 0 else n("outn")
-        d.rect("met1", min(contact[0], xc + strap), middle - 0.13, max(contact[2], xc + strap), middle + 0.13, net)
+    d.rect("lvtn", xc - length / 2 + 0.1, y - 0.25, xc + length / 2 - 0.1, top + 0.25)
+    d.rect("met1", contacts[1][0], contacts[1][1], contacts[1][2], footer_top - 0.1, tail)
+    drains_to_straps(d, xc, contacts, nets)
     gate_y = snap(top + PAIR_CONTACT)
     for (g0, g1), port in zip(gates, ("inn", "inp")):
-        d.rect("poly", g0, top, g1, gate_y, n(port))
-        poly_contact(d, (g0 + g1) / 2, gate_y, n(port))
-        plan["bus"].append((n(port), (g0 + g1) / 2, gate_y))
+        d.rect("poly", g0, top, g1, gate_y, nets[port])
+        poly_contact(d, (g0 + g1) / 2, gate_y, nets[port])
+        plan["bus"].append((nets[port], (g0 + g1) / 2, gate_y))
 
-    # legs, one strip each, P half on the left
+    # Draw the legs, P half on the left, and join the inputs down the stack
     lowest = plan["legs"][-1][0]
-    for leg, (y0, y1) in zip(LEGS, plan["legs"]):
-        gates, contacts, _ = strip(d, left, y0, leg_parts(leg, nets))
+    for index, (leg, (y0, y1)) in enumerate(zip(LEGS, plan["legs"])):
+        gates, _, _ = strip(d, left, y0, leg_parts(leg, nets))
         contact_y = snap(y1 + GATE_CONTACT)
         for g0, g1 in (gates[1], gates[2]):
             x = xc + control_x if g0 > xc else xc - control_x
-            d.rect("poly", g0, y1, g1, contact_y, n(leg[4]))
-            d.rect("poly", min(g0, x), contact_y - 0.165, max(g1, x), contact_y + 0.165, n(leg[4]))
-            poly_contact(d, x, contact_y, n(leg[4]))
-            via1(d, x, contact_y, n(leg[4]))
-        if (y0, y1) != plan["legs"][0]:
-            previous = plan["legs"][plan["legs"].index((y0, y1)) - 1][0]
-            for g0, g1 in (gates[0], gates[3]):
-                d.rect("poly", g0, y1, g1, previous, n("skewn") if g0 < xc else n("skewp"))
+            d.rect("poly", g0, y1, g1, contact_y, nets[leg[4]])
+            d.rect("poly", min(g0, x), contact_y - 0.165, max(g1, x), contact_y + 0.165, nets[leg[4]])
+            poly_contact(d, x, contact_y, nets[leg[4]])
+            via1(d, x, contact_y, nets[leg[4]])
+        if index:
+            for (g0, g1), port in ((gates[0], "skewn"), (gates[3], "skewp")):
+                d.rect("poly", g0, y1, g1, plan["legs"][index - 1][0], nets[port])
     d.rect("lvtn", xc - input_inner + LVT_GAP / 2, lowest - 0.3, xc + input_inner - LVT_GAP / 2,
            plan["legs"][0][1] + 0.3)
-    d.rect("psdm", left - 0.125, lowest - 0.125, xc + leg_half + 0.125, plan["latch"] + cell_device("XM3")["w"] + 0.125)
+    d.rect("psdm", left - 0.125, lowest - 0.125, xc + leg_half + 0.125,
+           plan["latch"] + cell_device("XM3")["w"] + 0.125)
     d.rect("met1", xc - LINE / 2, lowest, xc + LINE / 2, plan["vddr_rail"][0] + 0.1, "vddr")
 
-    # skew inputs come out below the lowest leg
-    skew_y = plan["skew"]
+    # Bring the skewed inputs out below the lowest leg
     for side, port in ((-1, "skewn"), (1, "skewp")):
         inner, outer = xc + side * input_inner, xc + side * drain_inner
-        d.rect("poly", inner, lowest, outer, skew_y, n(port))
-        d.rect("poly", outer, skew_y - 0.165, xc + side * skew_x, skew_y + 0.165, n(port))
-        poly_contact(d, xc + side * skew_x, skew_y, n(port))
-        plan["bus"].append((n(port), xc + side * skew_x, skew_y))
+        d.rect("poly", inner, lowest, outer, plan["skew"], nets[port])
+        d.rect("poly", outer, plan["skew"] - 0.165, xc + side * skew_x, plan["skew"] + 0.165, nets[port])
+        poly_contact(d, xc + side * skew_x, plan["skew"], nets[port])
+        plan["bus"].append((nets[port], xc + side * skew_x, plan["skew"]))
 
-    # latch above the legs, gates crossed over to the far output in met2
+    # Draw the latch and cross its gates over to the far output in met2
     y = plan["latch"]
-    latch_length = cell_device("XM3")["l"]
-    middle = 2 * (drain_inner - latch_length)
-    parts = [("c", n("outp"), CONTACT), ("g", (CELL, "XM4"), n("outn")), ("c", "vddr", middle),
-             ("g", (CELL, "XM3"), n("outp")), ("c", n("outn"), CONTACT)]
-    gates, contacts, _ = strip(d, left, y, parts)
+    middle = 2 * (drain_inner - cell_device("XM3")["l"])
+    parts = [("c", nets["outp"], CONTACT), ("g", (CELL, "XM4"), nets["outn"]), ("c", "vddr", middle),
+             ("g", (CELL, "XM3"), nets["outp"]), ("c", nets["outn"], CONTACT)]
+    gates, _, _ = strip(d, left, y, parts)
     top = y + cell_device("XM3")["w"]
-    for (g0, g1), side, level, net, strap in ((gates[0], -1, plan["cross"][0], n("outn"), drain_x),
-                                             (gates[1], 1, plan["cross"][1], n("outp"), -drain_x)):
+    for (g0, g1), side, level, port in ((gates[0], -1, plan["cross"][0], "outn"),
+                                        (gates[1], 1, plan["cross"][1], "outp")):
+        net, outer = nets[port], g0 if side < 0 else g1
         d.rect("poly", g0, top, g1, level, net)
-        outer = g0 if side < 0 else g1
         d.rect("poly", outer, level - 0.165, xc + side * skew_x, level + 0.165, net)
         poly_contact(d, xc + side * skew_x, level, net)
         via1(d, xc + side * skew_x, level, net)
-        via1(d, xc + strap, level, net)
-        d.hline("met2", level, xc + side * skew_x, xc + strap, LINE, net)
+        via1(d, xc - side * drain_x, level, net)
+        d.hline("met2", level, xc + side * skew_x, xc - side * drain_x, LINE, net)
 
-    # output straps from the stop devices up to the crossovers
+    # Run the output straps from the stop devices up to the crossovers
     for side, port in ((-1, "outp"), (1, "outn")):
-        d.vline("met1", xc + side * drain_x, plan["stop"], plan["cross"][1] + 0.16, LINE, n(port))
-        plan["bus"].append((n(port), xc + side * drain_x, None))
+        d.vline("met1", xc + side * drain_x, plan["stop"], plan["cross"][1] + 0.16, LINE, nets[port])
+        plan["bus"].append((nets[port], xc + side * drain_x, None))
+
+
+def plan_ring(bus_count):
+    """Heights in the ring, bottom up."""
+    plan = {"bus": [], "lines": {}, "vss_rail": (0.0, 1.0), "stop": 1.5}
+    stop_top = plan["stop"] + cell_device("XMSN")["w"]
+    plan["footer"] = snap(stop_top + PAIR_CONTACT + 0.35)
+    plan["pair"] = snap(plan["footer"] + 2 * CONTACT + cell_device("XMT")["l"] + 0.6)
+    plan["pair_top"] = snap(plan["pair"] + cell_device("XM1")["w"])
+    plan["bus_y"] = [snap(plan["pair_top"] + PAIR_CONTACT + 0.7 + index * TRACK) for index in range(bus_count)]
+    plan["skew"] = snap(plan["bus_y"][-1] + 0.5)
+    y, legs = snap(plan["skew"] + 0.6), []
+    for leg in reversed(LEGS):
+        legs.insert(0, (y, snap(y + cell_device(leg[0])["w"])))
+        y = snap(legs[0][1] + LEG_GAP)
+    plan["legs"], plan["latch"] = legs, y
+    latch_top = y + cell_device("XM3")["w"]
+    plan["cross"] = (snap(latch_top + GATE_CONTACT), snap(latch_top + GATE_CONTACT + 0.5))
+    plan["control_y"] = {leg[4]: snap(y1 + GATE_CONTACT) for leg, (_, y1) in zip(LEGS, legs)}
+    return plan
 
 
 # Band gate lines
 
-E = 0.8                 # static devices: room for a stub at each terminal
+E = 0.8                 # contact length of the static devices, with room for a stub at each terminal
 
 
 def band_parts(bit):
-    """Devices of one band line in a row: PMOS first, then NMOS. Nets are the line's own."""
+    """The strips of one band line, PMOS then NMOS, bit 0 with the enable inverter."""
     b, nb, on, g, dummy = f"b{bit}", f"nb{bit}", f"on{bit}", top_device(f"XT{bit}N")["nets"][0], f"d{bit}"
     p = [
-        [("c", nb, E), ("g", ("lynpll_ring", f"XP{bit}A"), b), ("c", "vddr", E)],
-        [("c", "vddr", E), ("g", ("lynpll_ring", f"XP{bit}B"), "en"), ("c", nb, E)],
-        [("c", "vddr", E), ("g", ("lynpll_ring", f"XP{bit}I"), nb), ("c", on, E)],
-        [("c", "vddr", E), ("g", ("lynpll_ring", f"XU{bit}"), on), ("c", g, E)],
+        [("c", nb, E), ("g", (TOP, f"XP{bit}A"), b), ("c", "vddr", E)],
+        [("c", "vddr", E), ("g", (TOP, f"XP{bit}B"), "en"), ("c", nb, E)],
+        [("c", "vddr", E), ("g", (TOP, f"XP{bit}I"), nb), ("c", on, E)],
+        [("c", "vddr", E), ("g", (TOP, f"XU{bit}"), on), ("c", g, E)],
     ]
     n = [
-        [("c", nb, E), ("g", ("lynpll_ring", f"XN{bit}A"), b), ("s", 0.5), ("g", ("lynpll_ring", f"XN{bit}B"), "en"),
-         ("c", "vss", E)],
-        [("c", "vss", E), ("g", ("lynpll_ring", f"XN{bit}I"), nb), ("c", on, E)],
-        [("c", dummy, E), ("g", ("lynpll_ring", f"XD{bit}R"), nb), ("c", "vss", E)],
-        [("c", g, E), ("g", ("lynpll_ring", f"XT{bit}N"), on), ("c", "vband", E)],
-        [("c", dummy, E), ("g", ("lynpll_ring", f"XD{bit}N"), on), ("c", "vband", E)],
+        [("c", nb, E), ("g", (TOP, f"XN{bit}A"), b), ("s", 0.5), ("g", (TOP, f"XN{bit}B"), "en"), ("c", "vss", E)],
+        [("c", "vss", E), ("g", (TOP, f"XN{bit}I"), nb), ("c", on, E)],
+        [("c", dummy, E), ("g", (TOP, f"XD{bit}R"), nb), ("c", "vss", E)],
+        [("c", g, E), ("g", (TOP, f"XT{bit}N"), on), ("c", "vband", E)],
+        [("c", dummy, E), ("g", (TOP, f"XD{bit}N"), on), ("c", "vband", E)],
     ]
-    return p, n
+    if bit == 0:
+        p.append([("c", "vddr", E), ("g", (TOP, "XENP"), "en"), ("c", "enb", E)])
+        n.append([("c", "vss", E), ("g", (TOP, "XENN"), "en"), ("c", "enb", E)])
+    tracks = ["en", "vband", b, nb, on, g, dummy, "enb"]
+    return p, n, tracks
 
 
 def band_row(d, bit, x0, y0):
-    """One band line: devices in a row over its met2 tracks. Returns where its rails, groups and tracks lie."""
-    p, n = band_parts(bit)
-    if bit == 0:
-        p.append([("c", "vddr", E), ("g", ("lynpll_ring", "XENP"), "en"), ("c", "enb", E)])
-        n.append([("c", "vss", E), ("g", ("lynpll_ring", "XENN"), "en"), ("c", "enb", E)])
-    tracks = ["en", "vband", f"b{bit}", f"nb{bit}", f"on{bit}", top_device(f"XT{bit}N")["nets"][0], f"d{bit}", "enb"]
+    """One band line: its devices in a row over its met2 tracks. Returns its rails, groups and track spans."""
+    p, n, tracks = band_parts(bit)
     track_y = {net: snap(y0 + 0.3 + index * TRACK) for index, net in enumerate(tracks)}
     gate_y = snap(y0 + 0.3 + len(tracks) * TRACK + 0.15)
     diff_y = snap(gate_y + GATE_CONTACT)
@@ -429,14 +441,14 @@ def band_row(d, bit, x0, y0):
     p_first, p_last = draw(p, x0)
     n_first, n_last = draw(n, snap(p_last + 1.3))
 
-    # well, implants and taps
+    # Add the well, implants and taps
     d.rect("nwell", p_first - 0.4, diff_y - 0.4, p_last + 0.4, rail[1] + 0.05)
     d.rect("psdm", p_first - 0.125, diff_y - 0.125, p_last + 0.125, diff_y + tallest + 0.125)
     d.rect("nsdm", n_first - 0.125, diff_y - 0.125, n_last + 0.125, diff_y + tallest + 0.125)
     tap_row(d, "n", p_first - 0.1, rail[0] + 0.2, p_last + 0.1, rail[1] - 0.2, "vddr")
     tap_row(d, "p", n_first, rail[0] + 0.2, n_last, rail[1] - 0.2, "vss")
 
-    # stubs down to the tracks
+    # Drop every terminal to its track
     spans = {}
     for net, x, y in stubs:
         d.vline("met1", x, y, track_y[net], LINE, net)
@@ -444,11 +456,11 @@ def band_row(d, bit, x0, y0):
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
     return {"rail": rail, "p": (p_first, p_last), "n": (n_first, n_last),
-            "tracks": {net: (spans[net][0], spans[net][1], track_y[net]) for net in spans}}
+            "tracks": {net: (low, high, track_y[net]) for net, (low, high) in spans.items()}}
 
 
 def riser_order(connections, space=0.7):
-    """Left to right, so that no ring-side line crosses another riser's band-side track at its height."""
+    """Risers left to right, so that no ring-side line runs into another riser's band-side track."""
     order, remaining = [], sorted(connections)
     while remaining:
         for net in remaining:
@@ -458,59 +470,39 @@ def riser_order(connections, space=0.7):
                 remaining.remove(net)
                 break
         else:
-            sys.exit(f"no riser order avoids the crossings of {remaining}")
+            sys.exit(f"no riser order keeps the lines of {remaining} apart")
     return order
 
 
 def main():
-    d = Drawing("lynpll_ring")
-    cells = sorted((name for (sub, name), dev in DEVICES.items() if sub == "lynpll_ring" and dev["model"] == CELL),
-                   reverse=True)
-    ports = ["inp", "inn", "skewp", "skewn", "outp", "outn", "vctrl", "g1", "g2", "g4", "run", "stop", "vddr", "vss"]
-    cell_nets = {name: dict(zip(ports, top_device(name)["nets"])) for name in cells}
+    print(f"reading {SCHEMATIC.relative_to(ROOT)}: {len(DEVICES)} instances")
+    d = Drawing(TOP)
+    cells = sorted((name for (sub, name), dev in DEVICES.items() if sub == TOP and dev["model"] == CELL), reverse=True)
+    cell_nets = {name: dict(zip(PORTS, top_device(name)["nets"])) for name in cells}
     bus_nets = sorted({nets[port] for nets in cell_nets.values() for port in ("outp", "outn")})
+    control_net = {leg[4]: cell_nets[cells[0]][leg[4]] for leg in LEGS}
+    plan = plan_ring(len(bus_nets))
 
-    # vertical plan of the ring, bottom up
-    plan = {"bus": [], "lines": {}}
-    plan["vss_rail"] = (0.0, 1.0)
-    plan["stop"] = 1.5
-    stop_top = plan["stop"] + cell_device("XMSN")["w"]
-    plan["footer"] = snap(stop_top + PAIR_CONTACT + 0.35)
-    plan["pair"] = snap(plan["footer"] + 2 * CONTACT + cell_device("XMT")["l"] + 0.6)
-    pair_top = plan["pair"] + cell_device("XM1")["w"]
-    bus_y = [snap(pair_top + PAIR_CONTACT + 0.7 + index * TRACK) for index in range(len(bus_nets))]
-    plan["skew"] = snap(bus_y[-1] + 0.5)
-    y = snap(plan["skew"] + 0.6)
-    legs = []
-    for leg in reversed(LEGS):
-        legs.insert(0, (y, snap(y + cell_device(leg[0])["w"])))
-        y = snap(legs[0][1] + LEG_GAP)
-    plan["legs"] = legs
-    plan["latch"] = y
-    latch_top = y + cell_device("XM3")["w"]
-    plan["cross"] = (snap(latch_top + GATE_CONTACT), snap(latch_top + GATE_CONTACT + 0.5))
-
-    # cells side by side, X1 on the right beside the band lines
+    # Place the cells side by side, X1 on the right beside the band lines
     centres = {name: snap(3.5 + index * PITCH) for index, name in enumerate(cells)}
     ring_left = snap(centres[cells[0]] - PITCH / 2)
     ring_right = snap(centres[cells[-1]] + PITCH / 2)
-    control_y = {leg[4]: snap(y1 + GATE_CONTACT) for leg, (_, y1) in zip(LEGS, legs)}
-    control_net = {leg[4]: cell_nets[cells[0]][leg[4]] for leg in LEGS}
 
-    # band lines in rows to the right of the risers
+    # Draw the band lines in rows to the right of the risers
     riser_x0 = snap(ring_right + 1.0)
-    band_x0 = snap(riser_x0 + 6 * 0.9)
+    band_x0 = snap(riser_x0 + (len(LEGS) + 2) * RISER_PITCH)
     rows, row_y = [], 1.3
     for bit in range(3):
         rows.append(band_row(d, bit, band_x0 + 0.9, row_y))
         row_y = snap(rows[-1]["rail"][1] + 0.3)
     rail_y = max(snap(plan["cross"][1] + 0.5), row_y)
     plan["vddr_rail"] = (rail_y, snap(rail_y + 1.0))
+    print(f"drawing {len(cells)} cells at a {PITCH} um pitch and {len(rows)} band lines")
     for name in cells:
         ring_cell(d, centres[name], cell_nets[name], plan)
 
-    # r bus between the pair and the legs
-    for net, y in zip(bus_nets, bus_y):
+    # Lay the r bus between the input pairs and the legs
+    for net, y in zip(bus_nets, plan["bus_y"]):
         xs = []
         for name, x, y0 in plan["bus"]:
             if name == net:
@@ -521,36 +513,34 @@ def main():
         d.hline("met2", y, min(xs) - 0.16, max(xs) + 0.16, LINE, net)
         d.label("met2", net, min(xs), y)
 
-    # risers between the ring and the band lines
+    # Join the ring's lines to the band lines' tracks through met3 risers
     connections = {"vband": ([], [])}
     for net in ("en", "enb"):
         connections[net] = ([y for _, y in plan["lines"][net]], [])
     for leg in LEGS[1:]:
-        connections[control_net[leg[4]]] = ([control_y[leg[4]]], [])
+        connections[control_net[leg[4]]] = ([plan["control_y"][leg[4]]], [])
     for row in rows:
         for net, (_, _, y) in row["tracks"].items():
             if net in connections:
                 connections[net][1].append(y)
-    riser_x = {net: snap(riser_x0 + index * 0.9) for index, net in enumerate(riser_order(connections))}
+    riser_x = {net: snap(riser_x0 + index * RISER_PITCH) for index, net in enumerate(riser_order(connections))}
     for net, (ring_ys, band_ys) in connections.items():
-        x = riser_x[net]
         for y in ring_ys + band_ys:
-            via2(d, x, y, net)
-        d.vline("met3", x, min(ring_ys + band_ys), max(ring_ys + band_ys), 0.4, net)
+            via2(d, riser_x[net], y, net)
+        d.vline("met3", riser_x[net], min(ring_ys + band_ys), max(ring_ys + band_ys), 0.4, net)
     for net in ("en", "enb"):
         for x, y in plan["lines"][net]:
             d.hline("met2", y, x, riser_x[net], LINE, net)
     d.label("met3", "en", riser_x["en"], max(connections["en"][1]))
     d.label("met3", "vband", riser_x["vband"], max(connections["vband"][1]))
 
-    # control lines along the leg gaps
+    # Run the control lines along the leg gaps
     for leg in LEGS:
         net = control_net[leg[4]]
-        end = riser_x.get(net, ring_right - 0.5)
-        d.hline("met2", control_y[leg[4]], ring_left + 0.3, end, LINE, net)
-    d.label("met2", control_net["vctrl"], ring_left + 0.3, control_y["vctrl"])
+        d.hline("met2", plan["control_y"][leg[4]], ring_left + 0.3, riser_x.get(net, ring_right - 0.5), LINE, net)
+    d.label("met2", control_net["vctrl"], ring_left + 0.3, plan["control_y"]["vctrl"])
 
-    # footers that are held on tie to the top rail through a riser on the left
+    # Tie the footers that are always on to the top rail through a riser on the left
     run_x = snap(ring_left - 1.2)
     held = plan["lines"]["vddr"]
     d.hline("met2", held[0][1], run_x, max(x for x, _ in held), LINE, "vddr")
@@ -559,18 +549,18 @@ def main():
     via1(d, run_x, plan["vddr_rail"][0] + 0.5, "vddr")
     d.vline("met3", run_x, held[0][1], plan["vddr_rail"][0] + 0.5, 0.4, "vddr")
 
-    # n-well taps between the cells and under the top rail
+    # Tap the n-well between the cells and under the top rail, and the substrate under the bottom rail
     for index in range(len(cells) + 1):
         x = ring_left + index * PITCH
-        tap_row(d, "n", x - 0.205, legs[-1][0], x + 0.205, plan["vddr_rail"][0] + 0.25, "vddr")
-        d.vline("met1", x, legs[-1][0], plan["vddr_rail"][0] + 0.1, LINE, "vddr")
+        tap_row(d, "n", x - 0.205, plan["legs"][-1][0], x + 0.205, plan["vddr_rail"][0] + 0.25, "vddr")
+        d.vline("met1", x, plan["legs"][-1][0], plan["vddr_rail"][0] + 0.1, LINE, "vddr")
     tap_row(d, "n", ring_left - 0.205, plan["vddr_rail"][0] + 0.25, ring_right + 0.205, plan["vddr_rail"][1] - 0.25,
             "vddr")
-    d.rect("nwell", ring_left - 0.6, legs[-1][0] - 0.6, ring_right + 0.6, plan["vddr_rail"][1] + 0.2)
-    d.rect("nsdm", ring_left, plan["stop"] - 0.4, ring_right, pair_top + 0.3)
+    d.rect("nwell", ring_left - 0.6, plan["legs"][-1][0] - 0.6, ring_right + 0.6, plan["vddr_rail"][1] + 0.2)
+    d.rect("nsdm", ring_left, plan["stop"] - 0.4, ring_right, plan["pair_top"] + 0.3)
     tap_row(d, "p", ring_left, plan["vss_rail"][0] + 0.25, ring_right, plan["vss_rail"][1] - 0.25, "vss")
 
-    # band rows: spines, rail pieces and tracks
+    # Feed the band rows from a vddr spine on the left and a vss spine on the right
     vss_x = snap(max(row["n"][1] for row in rows) + 0.8)
     d_x = snap(vss_x + 1.0)
     d.vline("met1", band_x0, rows[0]["rail"][0], plan["vddr_rail"][0] + 0.1, 0.6, "vddr")
@@ -579,33 +569,31 @@ def main():
         d.rect("met1", band_x0 - 0.3, row["rail"][0], row["p"][1] + 0.3, row["rail"][1], "vddr")
         d.rect("met1", row["n"][0] - 0.3, row["rail"][0], vss_x + 0.3, row["rail"][1], "vss")
         for net, (x0, x1, y) in row["tracks"].items():
-            if net in riser_x:
-                x0 = riser_x[net]
-            if net == f"d{bit}":
-                x1 = d_x
+            x0 = riser_x.get(net, x0)
+            x1 = d_x if net == f"d{bit}" else x1
             d.hline("met2", y, x0 - 0.16, x1 + 0.16, LINE, net)
             if net == f"b{bit}":
                 d.label("met2", net, x0, y)
 
-    # dummy capacitors in a column, each over its line's d track where the column allows
+    # Stack the dummy capacitors in a column, each across its line's d track
     x = snap(d_x + 1.8)
     capacitors, floor = [], None
     for bit, row in enumerate(rows):
         cap = top_device(f"XCD{bit}")
         y = row["tracks"][f"d{bit}"][2]
-        bottom = snap(y - cap["l"] / 2)
-        if floor is not None and bottom < floor:
-            bottom = floor
+        bottom = snap(y - cap["l"] / 2) if floor is None else max(snap(y - cap["l"] / 2), floor)
         box = (x, bottom, snap(x + cap["w"]), snap(bottom + cap["l"]))
         if not box[1] + 0.34 <= y <= box[3] - 0.34:
             sys.exit(f"XCD{bit} no longer reaches its d track at {y} um")
         floor = snap(box[3] + 0.84)
-        d.rect("capm", *box)
         capacitors.append(box)
+        d.rect("capm", *box)
         via2(d, d_x, y, f"d{bit}")
         via3(d, d_x, y, f"d{bit}")
         d.hline("met4", y, d_x, box[2] - 0.1, 0.4, f"d{bit}")
         d.cuts("via3", box[0] + 0.2, y - 0.1, box[2] - 0.2, y + 0.1, 0.2, 0.2)
+
+    # Join the bottom plates in one met3 plate down to the top rail
     right = snap(x + max(box[2] - box[0] for box in capacitors) + 0.3)
     plate = (x - 0.3, min(box[1] for box in capacitors) - 0.3, right, plan["vddr_rail"][1])
     d.rect("met3", *plate, "vddr")
@@ -614,23 +602,22 @@ def main():
     d.cuts("via2", *top, 0.2, 0.2)
     d.cuts("via1", *top, 0.15, 0.17)
 
-    # supply rails
-    d.rect("met1", run_x - 0.5, *plan["vddr_rail"][:1], right, plan["vddr_rail"][1], "vddr")
+    # Draw the supply rails
+    d.rect("met1", run_x - 0.5, plan["vddr_rail"][0], right, plan["vddr_rail"][1], "vddr")
     d.rect("met1", run_x - 0.5, plan["vss_rail"][0], vss_x + 0.3, plan["vss_rail"][1], "vss")
-    d.label("met1", "vddr", run_x, (plan["vddr_rail"][0] + plan["vddr_rail"][1]) / 2)
-    d.label("met1", "vss", run_x, (plan["vss_rail"][0] + plan["vss_rail"][1]) / 2)
+    d.label("met1", "vddr", run_x, sum(plan["vddr_rail"]) / 2)
+    d.label("met1", "vss", run_x, sum(plan["vss_rail"]) / 2)
 
     problems = d.short_check()
     for problem in problems:
-        print("short check:", problem)
+        print("short:", problem)
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     library = gdstk.Library(unit=1e-6, precision=1e-9)
     library.add(d.cell)
     library.write_gds(OUTPUT)
-    x0, y0 = d.cell.bounding_box()[0]
-    x1, y1 = d.cell.bounding_box()[1]
-    print(f"wrote {OUTPUT.relative_to(ROOT)}: {x1 - x0:.2f} x {y1 - y0:.2f} um")
+    (x0, y0), (x1, y1) = d.cell.bounding_box()
+    print(f"wrote {OUTPUT.relative_to(ROOT)}: {x1 - x0:.2f} um x {y1 - y0:.2f} um")
     return 1 if problems else 0
 
 
