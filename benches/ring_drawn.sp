@@ -27,8 +27,16 @@ XMib ib ib 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4
 Vctrl vctrl_drive 0 0.45
 Rctrl vctrl_drive vctrl 300
 
-* oscillator and its buffers, each into 50 fF
+* oscillator, its wiring to the buffers, and the buffers, each into 50 fF
 Xring en vctrl vband b0 b1 b2 r0 r1 r2 r3 r4 r5 r6 r7 vddr 0 lynpll_ring
+Cwire0 r0 0 3f
+Cwire1 r1 0 3f
+Cwire2 r2 0 3f
+Cwire3 r3 0 3f
+Cwire4 r4 0 3f
+Cwire5 r5 0 3f
+Cwire6 r6 0 3f
+Cwire7 r7 0 3f
 Xob0 r0 r4 ph0 vdd 0 lynpll_obuf
 Xob1 r1 r5 ph1 vdd 0 lynpll_obuf
 Xob2 r2 r6 ph2 vdd 0 lynpll_obuf
