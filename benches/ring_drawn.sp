@@ -84,7 +84,7 @@ foreach case 1 0
     alter vb1 dc = 0
     alter vb2 dc = 0
   end
-  tran 20p 90n 0 20p
+  tran 20p 120n 0 20p
   let diff = v(r0) - v(r4)
   let ta = -1
   let tb = -1
