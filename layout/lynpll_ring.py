@@ -27,6 +27,8 @@ GATE_CONTACT = 0.35     # poly contact centre beyond the diffusion edge
 PAIR_CONTACT = 0.45     # the same where a drain contact column runs beside the gate
 TRACK = 0.56            # met2 track pitch
 LINE = 0.26             # met2 line and met1 stub width
+STRAP = 0.2             # output straps and r bus lines are thin to keep the ring's nodes light
+BUS_LINE = 0.14
 RISER_PITCH = 0.9
 
 
@@ -358,8 +360,9 @@ def ring_cell(d, xc, nets, plan):
         d.hline("met2", level, xc + side * skew_x, xc - side * drain_x, LINE, net)
 
     # Run the output straps from the stop devices up to the crossovers
-    for side, port in ((-1, "outp"), (1, "outn")):
-        d.vline("met1", xc + side * drain_x, plan["stop"], plan["cross"][1] + 0.16, LINE, nets[port])
+    bottom = plan["stop"] + cell_device("XMSN")["w"] / 2 - 0.13
+    for side, port, level in ((-1, "outp", plan["cross"][1]), (1, "outn", plan["cross"][0])):
+        d.vline("met1", xc + side * drain_x, bottom, level + 0.16, STRAP, nets[port])
         plan["bus"].append((nets[port], xc + side * drain_x, None))
 
 
@@ -510,7 +513,7 @@ def main():
                     d.vline("met1", x, y0, y, LINE, net)
                 via1(d, x, y, net)
                 xs.append(x)
-        d.hline("met2", y, min(xs) - 0.16, max(xs) + 0.16, LINE, net)
+        d.hline("met2", y, min(xs) - 0.16, max(xs) + 0.16, BUS_LINE, net)
         d.label("met2", net, min(xs), y)
 
     # Join the ring's lines to the band lines' tracks through met3 risers
