@@ -410,7 +410,7 @@ def band_parts(bit):
     if bit == 0:
         p.append([("c", "vddr", E), ("g", (TOP, "XENP"), "en"), ("c", "enb", E)])
         n.append([("c", "vss", E), ("g", (TOP, "XENN"), "en"), ("c", "enb", E)])
-    tracks = ["en", "vband", b, nb, on, g, dummy, "enb"]
+    tracks = ["vband", "en", b, nb, on, g, dummy, "enb"]
     return p, n, tracks
 
 
