@@ -388,28 +388,28 @@ def plan_ring(bus_count):
 
 # Band gate lines
 
-E = 0.8                 # contact length of the static devices, with room for a stub at each terminal
+STATIC_CONTACT = 0.8    # contact length of the static devices, with room for a stub at each terminal
 
 
 def band_parts(bit):
     """The strips of one band line, PMOS then NMOS, bit 0 with the enable inverter."""
     b, nb, on, g, dummy = f"b{bit}", f"nb{bit}", f"on{bit}", top_device(f"XT{bit}N")["nets"][0], f"d{bit}"
     p = [
-        [("c", nb, E), ("g", (TOP, f"XP{bit}A"), b), ("c", "vddr", E)],
-        [("c", "vddr", E), ("g", (TOP, f"XP{bit}B"), "en"), ("c", nb, E)],
-        [("c", "vddr", E), ("g", (TOP, f"XP{bit}I"), nb), ("c", on, E)],
-        [("c", "vddr", E), ("g", (TOP, f"XU{bit}"), on), ("c", g, E)],
+        [("c", nb, STATIC_CONTACT), ("g", (TOP, f"XP{bit}A"), b), ("c", "vddr", STATIC_CONTACT)],
+        [("c", "vddr", STATIC_CONTACT), ("g", (TOP, f"XP{bit}B"), "en"), ("c", nb, STATIC_CONTACT)],
+        [("c", "vddr", STATIC_CONTACT), ("g", (TOP, f"XP{bit}I"), nb), ("c", on, STATIC_CONTACT)],
+        [("c", "vddr", STATIC_CONTACT), ("g", (TOP, f"XU{bit}"), on), ("c", g, STATIC_CONTACT)],
     ]
     n = [
-        [("c", nb, E), ("g", (TOP, f"XN{bit}A"), b), ("s", 0.5), ("g", (TOP, f"XN{bit}B"), "en"), ("c", "vss", E)],
-        [("c", "vss", E), ("g", (TOP, f"XN{bit}I"), nb), ("c", on, E)],
-        [("c", dummy, E), ("g", (TOP, f"XD{bit}R"), nb), ("c", "vss", E)],
-        [("c", g, E), ("g", (TOP, f"XT{bit}N"), on), ("c", "vband", E)],
-        [("c", dummy, E), ("g", (TOP, f"XD{bit}N"), on), ("c", "vband", E)],
+        [("c", nb, STATIC_CONTACT), ("g", (TOP, f"XN{bit}A"), b), ("s", 0.5), ("g", (TOP, f"XN{bit}B"), "en"), ("c", "vss", STATIC_CONTACT)],
+        [("c", "vss", STATIC_CONTACT), ("g", (TOP, f"XN{bit}I"), nb), ("c", on, STATIC_CONTACT)],
+        [("c", dummy, STATIC_CONTACT), ("g", (TOP, f"XD{bit}R"), nb), ("c", "vss", STATIC_CONTACT)],
+        [("c", g, STATIC_CONTACT), ("g", (TOP, f"XT{bit}N"), on), ("c", "vband", STATIC_CONTACT)],
+        [("c", dummy, STATIC_CONTACT), ("g", (TOP, f"XD{bit}N"), on), ("c", "vband", STATIC_CONTACT)],
     ]
     if bit == 0:
-        p.append([("c", "vddr", E), ("g", (TOP, "XENP"), "en"), ("c", "enb", E)])
-        n.append([("c", "vss", E), ("g", (TOP, "XENN"), "en"), ("c", "enb", E)])
+        p.append([("c", "vddr", STATIC_CONTACT), ("g", (TOP, "XENP"), "en"), ("c", "enb", STATIC_CONTACT)])
+        n.append([("c", "vss", STATIC_CONTACT), ("g", (TOP, "XENN"), "en"), ("c", "enb", STATIC_CONTACT)])
     tracks = ["vband", "en", b, nb, on, g, dummy, "enb"]
     return p, n, tracks
 
