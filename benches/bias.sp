@@ -51,10 +51,10 @@ xslow vdds ibs vbands vbots vmids vtops vdds vdds 0 lynpll_bias
 vibs ibs ibl 0
 XMloads ibl ibl 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* threshold replica for the check, at 0.2 uA/um
+* threshold replica for the check, at the density of the window replica
 vchk vchk 0 pwl(0 0 100n {vdd})
 ichk ar 0 2u
-XMchk ar ar vchk vchk sky130_fd_pr__pfet_01v8_lvt w=10 l=0.7 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMchk ar ar vchk vchk sky130_fd_pr__pfet_01v8_lvt w=7.14 l=0.5 nf=1 ad=2.07 as=2.07 pd=14.86 ps=14.86
 
 .control
 set num_threads=1

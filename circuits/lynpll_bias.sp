@@ -45,7 +45,7 @@ XMnq nq nq vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.5
 XMsb vbot nq vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ equal to the diode, 0.2 V of VDSAT leaves room at vbot
 
 * window levels, all hung from vddr
-XMr a a vddr vddr sky130_fd_pr__pfet_01v8_lvt w=84 l=0.7 nf=12 ad=12.18 as=14.21 pd=86.45 ps=100.87 $ ring control device type and L, 0.2 uA/um puts VSG near |Vt|
+XMr a a vddr vddr sky130_fd_pr__pfet_01v8_lvt w=60 l=0.5 nf=12 ad=8.7 as=10.15 pd=64.35 ps=75.6 $ ring control device type and L, 0.28 uA/um (the same W/L density as at 0.7) puts VSG near |Vt|
 XR2 a vtop vss sky130_fd_pr__res_high_po w=0.35 l=10.6 $ 0.25 V at about 21 uA, the fixed leg's overdrive at vtop
 XRm1 vtop vmid vss sky130_fd_pr__res_high_po w=0.35 l=24.5 $ half the span, 0.16 to 0.34 V over the corners
 XRm2 vmid vbot vss sky130_fd_pr__res_high_po w=0.35 l=24.5 $ matches XRm1
