@@ -29,11 +29,12 @@ PROBE_GUESS_HZ = 600e6
 # 8% into the fitted gain. At 40 the ramp takes as long, because the simulator rejects fewer
 # steps, and each period is good to about 0.05%, so the ramp can spend fewer cycles.
 STEPS_PER_CYCLE = 40
-# the hold at the ramp's start keeps two whole cycles after a start-up of up to two cycles
-# (band 1 at ff and -40 C started late enough to leave none at three)
-START_CYCLES = 5
+# The hold at the ramp's start keeps about three whole cycles after the start-up, which the
+# fit skips. The drawn ring's first two cycles at 0 V ran 28% and 5% fast in band 3 at ff and
+# -40 C, so the skip covers 2.5 cycles.
+START_CYCLES = 6.5
 END_CYCLES = 1.5
-SETTLE_CYCLES = 1.2
+SETTLE_CYCLES = 2.5
 FIT_POINTS = 8
 FIT_RESIDUAL_MAX = 0.03
 PUMP_STEP_V = 0.2

@@ -3,6 +3,6 @@
 Generated files: each `<corner>.json` is the `params.json` that the model bench writes at that
 corner (`signoff sim signoff/lynpll.toml model --corner <corner>`, file
 `spec/model/<corner>/params.json` of its run folder), copied here unchanged. The block decks ran
-on the schematic. They feed `model/pump_table.py`, which generated the logic's default pump
+on the drawn ring's extraction and the other blocks' schematics. They feed `model/pump_table.py`, which generated the logic's default pump
 table in `rtl/lynpll_pump_table.svh`, and the logic bench, which closes the logic around the
 time-domain loop at the tt fit.
