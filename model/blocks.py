@@ -7,7 +7,7 @@ import time
 import numpy as np
 from scipy.interpolate import PchipInterpolator, make_smoothing_spline
 
-from model import measure, ngspice
+from model import measure, ngspice, ringnet
 from model.bench import TOP, bits, includes, note
 from model.measure import MeasureError
 from model.params import BANDS, CODES, F_REF, Params
@@ -878,7 +878,8 @@ def characterise(corner):
         raise MeasureError(f"SIGNOFF_TEMP {temperature!r} is not a temperature") from None
 
     seconds = {}
-    note("ring", "every band from 0 V to vdd, one ramp a band")
+    source = ringnet.ring_source(corner.netlist.read_text())
+    note("ring", f"every band from 0 V to vdd, one ramp a band, ring netlist {source}")
     levels, grid, curves, seconds["ring"] = measure_ring(corner)
     vbot, vmid, vtop = levels
 
@@ -906,7 +907,7 @@ def characterise(corner):
              "div_delay_s_by_n": {str(n): value for n, value in delay.items()},
              "preset_up_s": settle_up, "preset_down_s": settle_down, "filter_spread": spread,
              "lockwin_source": "architecture", "seconds": seconds}
-    params = Params(corner=corner.name, source="schematic", vdd=corner.vdd, temp=temperature,
+    params = Params(corner=corner.name, source=source, vdd=corner.vdd, temp=temperature,
                     vbot=vbot, vmid=vmid, vtop=vtop, ring_vctrl=grid, ring_freq=curves,
                     pump_vctrl=pump_volts, pump_up=up, pump_dn=dn, r_ohm=r, c1_f=c1, c2_f=c2,
                     pfd_overlap_s=overlap, div_latency_cycles=latency[last_divide],

@@ -384,14 +384,17 @@ def settled_from(errors, divide=DIVIDE):
 
 
 def predicted_run(params, point, step=STEP_S):
-    """Length of a run from a phase step: the model's settling, with margin."""
+    """Length of a run from a phase step: the model's settling with margin, then the lock window.
+
+    The rows read the last WINDOW_CYCLES cycles, which must follow the settling point.
+    """
     model = timeloop.run_from(params, point["band"], DIVIDE, point["code"], point["vlock"],
                               phase_error=step, cycles=MODEL_CYCLES)
     index = settled_from(model["phase_error"])
     if index >= MODEL_CYCLES - WINDOW_CYCLES:
         raise MeasureError(f"the model does not settle within {MODEL_CYCLES} cycles")
     figure("model_settle_us", index * T_REF * 1e6)
-    return float(min(RUN_MARGIN * index * T_REF + 2 * T_REF, RUN_MAX_S))
+    return float(min((RUN_MARGIN * index + WINDOW_CYCLES + 2) * T_REF, RUN_MAX_S))
 
 
 def model_error_pct(params, point, data, release, edges, errors):

@@ -133,7 +133,8 @@ def run(corner):
 
     params = blocks.characterise(corner)
     path = corner.folder / PARAMS_FILE
-    params.save(path, generated_by=f"model bench at {corner.name}, block decks on the {params.source}")
+    ring = "the drawn ring's extraction" if params.source == "extracted" else "the ring's schematic"
+    params.save(path, generated_by=f"model bench at {corner.name}, block decks on {ring} and the other blocks' schematics")
     note("parameters", str(path))
     fitted_figures(params)
 

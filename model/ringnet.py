@@ -214,3 +214,10 @@ def enabled_legs(legs, band_bits):
     """The fixed legs and the band legs whose bit is set (1x, 2x, 4x in bit order)."""
     on = {"f"} | {leg for leg, bit in zip(LEG_NAMES[1:], band_bits) if bit}
     return [leg for leg in legs if leg.leg in on]
+
+
+def ring_source(netlist_text):
+    """'extracted' when the netlist's ring is one flat extraction, 'schematic' when it holds cells."""
+    subckts = read_subckts(netlist_text)
+    ring = subckt_of(subckts, RING)
+    return "schematic" if instances(ring, subckts) else "extracted"

@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from model.measure import MeasureError
-from model.ringnet import enabled_legs, flat_devices, read_subckts, ring_legs
+from model.ringnet import enabled_legs, flat_devices, read_subckts, ring_legs, ring_source
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = (ROOT / "circuits" / "lynpll_ring.sp").read_text()
@@ -81,3 +81,10 @@ def test_a_ring_with_a_leg_missing_or_no_ring_is_refused():
         ring_legs(flat.replace("lynpll_ring", "other_ring"))
     with pytest.raises(MeasureError):
         ring_legs(flat.replace(" r7 vddr vss", " vddr vss", 1))
+
+
+def test_the_source_tells_a_flat_extraction_from_the_drawn_cells():
+    assert ring_source(SCHEMATIC) == "schematic"
+    assert ring_source(extraction_like(SCHEMATIC)) == "extracted"
+    with pytest.raises(MeasureError):
+        ring_source(SCHEMATIC.replace(".subckt lynpll_ring en", ".subckt other_ring en"))

@@ -406,12 +406,25 @@ async def registers_and_table(dut):
     if loop.previous["icp"] != 9:
         raise BenchError(f"icp reads {loop.previous['icp']} after the override, 9 expected")
 
-    # stored reach of the band in use reads back near its true counts
+    # stored reach of the band in use reads back as calibrated, then moved by the confirming count
+    # The level's confirming count scales every stored count by its 24-cycle reading over the
+    # stored vmid count, so a reach can move a count or two from fvco/4 of its own level.
     counts = await read_reach(loop, band)
+    calibrated = {window["psel"]: window for window in loop.windows if window["band"] == band and window["cycles"] == 64}
+    confirms = [window for window in loop.windows if window["band"] == band and window["cycles"] == 24]
+    if sorted(calibrated) != [0, 1, 2] or not confirms:
+        raise BenchError(f"band {band} has calibration counts at {sorted(calibrated)} and {len(confirms)} confirming counts")
+    ratio = confirms[-1]["count"] * 683 / 256 / calibrated[1]["count"]
     for point, volts in enumerate((params.vbot, params.vmid, params.vtop)):
-        expected = params.freq(band, volts) / 4 * 64 * T_REF
+        true = params.freq(band, volts) / 4 * 64 * T_REF
+        if abs(calibrated[point]["count"] - true) > 1.0:
+            raise BenchError(f"band {band} counted {calibrated[point]['count']} at point {point}, fvco/4 gives {true:.1f}")
+        expected = calibrated[point]["count"] * ratio
         if abs(counts[point] - expected) > 1.5:
-            raise BenchError(f"reach {point} of band {band} reads {counts[point]}, fvco/4 gives {expected:.1f}")
+            raise BenchError(f"reach {point} of band {band} reads {counts[point]}, the calibration count moved by the "
+                             f"confirming count gives {expected:.1f}")
+    loop.log.info("band %d reach %s, calibrated %s, confirming ratio %.4f", band, counts,
+                  [calibrated[point]["count"] for point in range(3)], ratio)
 
     # disable: everything off
     loop.write(CTRL, 0)

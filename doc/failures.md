@@ -270,3 +270,32 @@ In 9 of the 20 mismatch samples at ff 1.71 V 105 C the buffer bench stopped beca
 first and last timed cycles differed by 1.01% of a period, against the bench's 1% check. The
 ring comes up to speed more slowly there (see the ring's start at ff 105 C above). It stands in
 the open items until the bench times later cycles.
+
+## Drawn ring below the top of the range at ss cold
+The first drawing (control devices at 0.7 um, estimated wire loads dropped) was extracted and
+run in the ring bench at every corner. Band 7 reached 764.7 MHz at the window's bottom at ss
+-40 C, which meets the 750 MHz limit but falls short of the 825 MHz that 10% of guard asks, while band 0
+still came down to 270.9 MHz at ff -40 C (364 MHz with guard) and the least overlap was 26.0%.
+The drawing ran at 0.71 of the bare schematic at tt (858 against 1210 MHz at the top), because
+each of r0 to r7 carries about 10 fF of wiring, much of it to the other ring nets. Widening the
+whole cell (`sizing/drawn_scale.py`, one sweep run while the layout script was still being
+tidied) gained at most 8% at 1.5 times and less at 2 and 2.5 times, where the drawing grew with
+the devices. The control devices were shortened to 0.5 um instead, with the window's replica
+leg in the bias block at the same length and W/L: the ring bench on the new extraction reads
+961.6 MHz at the top (ss 105 C), 293.7 MHz at the bottom (ff -40 C) and 22.3% overlap (ss
+-40 C). The drawn ring runs at 0.71 to 0.73 of its bare schematic at the three corners
+(`ring_drawn`, extracted against `--schematic`).
+
+## Band-line dummies sized for estimated wiring
+With the drawn ring in the bias bench, a band switch moved vband by 1.71 mV 150 ns later at tt
+(`bias.band_kick_150ns_mv`, project limit 1 mV). The dummy capacitors had been sized to the
+schematic's 5 fF estimate of each band line and to the gate charge at 0.7 um; the drawn lines
+carry 13 to 14 fF and the shorter gates less charge, so the dummies took about 52 fC too much
+on the 4x line. `sizing/band_charge.py` measured the charge into a held vband at two dummy sizes
+on the extraction and the dummies were cut to 46, 69 and 115 fF, which left under 0.3 fC a
+switch. The kick now reads 0.12 to 0.14 mV at the three corners.
+
+## Start-up cycles in the drawn ring's ramps
+The model bench stopped at ff -40 C with "band 3: a ring cycle lies 3.22% off the fitted curve".
+On the extraction the first two cycles of each ramp's hold at 0 V ran 28% and 5% fast, and the
+fit skipped only 1.2 cycles. The hold now lasts 6.5 cycles and the fit skips 2.5.
