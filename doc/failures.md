@@ -299,3 +299,31 @@ switch. The kick now reads 0.12 to 0.14 mV at the three corners.
 The model bench stopped at ff -40 C with "band 3: a ring cycle lies 3.22% off the fitted curve".
 On the extraction the first two cycles of each ramp's hold at 0 V ran 28% and 5% fast, and the
 fit skipped only 1.2 cycles. The hold now lasts 6.5 cycles and the fit skips 2.5.
+
+## Settling run cut at the model's settling point
+On the drawn ring the loop bench stopped at ff -40 C with "the loop had not settled by 1.77 us:
+0.009 UI and 3.0 ppm over the last 20 cycles". The run lasted 1.25 times the model's settling
+time plus two cycles, but the transistors' settling point must be followed by the 20 cycles
+that the lock rows read, so a loop that settled on the model's time had no room left. The run
+now lasts 1.25 times the model's settling time plus those 20 cycles and two more.
+
+## Reach read-back checked against fvco/4 after a confirming count
+The logic bench's `registers_and_table` case failed on the new tt fit: band 5's stored vtop
+reach read 224 against 225.8 from fvco/4, with 1.5 counts allowed. The calibration itself had
+counted 225. Power-up ends in a level change, whose 24-cycle confirming count moves every stored
+count in proportion (here by 0.36%), so the check compared the moved reach with the unmoved
+frequency. The case now checks each calibration count against fvco/4 within one count, and the
+stored reach against that count moved by the confirming count's ratio within 1.5 counts.
+
+## Window bottom with a span current set by the span's own resistor type
+To mend the window bottom at ss devices with low R and C (0.423 V on the drawn ring, project
+limit 0.45 V), the span current was taken from the VGS difference of two NMOS devices near weak
+inversion across a res_high_po of the span resistors' type, so that the span's I times R no
+longer followed the resistor corner. vbot then held at 0.48 V or more at all seven corners (the
+three sign-off corners and the four crossings of `benches/crossings.toml`), but the span rose
+only in proportion to absolute temperature, so the window sat higher when hot and vband at tt
+105 C rose from 0.945 to 1.004 V. There the drawn ring in band 7 with vctrl at vdd no longer
+came up to speed within the ring bench's 12 cycles: with vband held in a small deck it started
+at 0.945 to 0.96 V, was marginal near 0.975 V and failed at 0.99 V and above. The change was
+not kept, and the window bottom stays in the open items. A fix must hold vmid at tt 105 C at or
+below about 0.95 V and vbot at ss with low R and C at or above about 0.47 V.
