@@ -35,8 +35,9 @@ part stands in ``signoff/pending``.
      - high
      - The schematic spans about 270 to 1300 MHz at tt, set from runs at ss cold and ff hot.
      - Rows ``range_low``, ``range_high`` and ``band_overlap`` at all three corners, each at -40
-       and 105 C, on the schematic: 347 MHz at ff -40 C, 855 MHz at ss -40 C, 35.7% at ss -40 C.
-       Not yet on an extracted ring.
+       and 105 C, on the drawn ring's extraction: 293.7 MHz at ff -40 C, 961.6 MHz at ss 105 C,
+       22.3% at ss -40 C, each with 10% of guard or more. The span was set again from the first
+       drawing's extraction (control devices shortened from 0.7 to 0.5 um).
    * - R3
      - A 12-cycle count of q4 is coarser than the band overlaps, so the band search picks a
        band that cannot reach the level and loops without raising ``cal_fail``.
@@ -74,7 +75,8 @@ part stands in ``signoff/pending``.
      - The ring's own target is -146 dB at tt and 750 MHz.
      - Model bench (``signoff sim signoff/lynpll.toml model``) prints ``model.jitter_ps`` at the
        loop's bandwidth and ``jitter_bw1p5_ps`` at 1.5 MHz, with a line for each source; rows
-       ``jitter``, ``jitter_stretch`` and ``fom`` at every corner (schematic).
+       ``jitter``, ``jitter_stretch`` and ``fom`` at every corner, on the drawn ring's
+       extraction: -154.2 dB at tt, 6.51 ps (7.33 ps at 1.5 MHz).
    * - R7
      - A relock kicks vctrl out of the window, while the model is fitted only inside it.
      - medium
@@ -160,11 +162,11 @@ part stands in ``signoff/pending``.
    * - F3
      - The ring's 0.92 mW may need a -154 dB figure of merit at equal jitter.
      - medium
-     - The ISF estimate decides: it gives the ring's thermal noise as the largest source, with
-       the jitter and figure-of-merit rows met at every corner on the schematic. The re-size for
-       power waits for the drawn ring and its extraction.
-     - Model bench ``fom_db`` and ``jitter_ps`` at every corner (schematic); pending
-       ``review_ring_power`` until the extracted ring is measured.
+     - The ISF estimate decides. On the drawn ring's extraction the ring draws 0.96 mW from vddr
+       at 750 MHz at tt, and the estimate puts the ring's thermal jitter at 4.93 ps, under the
+       budget's 6 ps line, which it would reach at 0.78 mW, so no more power is spent.
+     - Model bench ``fom_db``, ``jitter_ps``, ``jitter_ring_thermal_ps`` and its note on the power
+       that the 6 ps line needs, at every corner on the extracted ring.
    * - F4
      - The duty row passes by the seeds, on ph0 only.
      - high
@@ -175,14 +177,19 @@ part stands in ``signoff/pending``.
    * - F5
      - The control legs conduct 10.5% of their peak through falling edges at ff 105 C.
      - medium
-     - The ring bench prints the leg figure at both temperature ends of every corner.
-     - Row ``ring_leg_falling`` at -40 and 105 C at every corner (schematic).
+     - The ring bench prints the leg figure at both temperature ends of every corner. The control
+       devices are found in the netlist by connection, so the figure is read on the extraction.
+     - Row ``ring_leg_falling`` at -40 and 105 C at every corner on the extracted ring: at most
+       2.85% (ss 105 C).
    * - F6
      - The loop bench set the pump code from the gain measured at its corner.
      - medium
-     - The loop bench and the model bench take the code from the logic's default table.
-     - Model bench ``bw_mhz`` and ``pm_deg`` at every level and corner; loop bench note of the
-       code taken from the table.
+     - The loop bench and the model bench take the code from the logic's default table, which
+       ``model/pump_table.py`` generates from the three corners' fits of the extracted ring.
+     - Model bench ``bw_mhz`` and ``pm_deg`` at every level and corner (1.86 to 2.71 MHz, at
+       least 53.7 deg on the extracted ring); every band and level that calibration or a
+       neighbour band can use is held at every corner (30 entries, none missed); loop bench note
+       of the code taken from the table.
    * - F7
      - The ring's static state could stop it after a band switch or with vctrl at a rail.
      - medium

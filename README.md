@@ -12,8 +12,8 @@ only on rising edges. A 3-bit bank of switched control legs sets the band.
 ```
 ref ──►┌─────────┐ up,dn ┌──────────────┐ vctrl ┌──────────────────┐ r0…r7 ┌──────────┐
        │ PFD     │──────►│ charge pump  │──┬───►│ ring, 4 cells,   │──────►│ 8 × obuf │─► ph0…ph7
-fb ───►│ (rst)   │       │ with replica │ ┌┴─┐  │ fixed leg on     │       └────┬─────┘
- │     └─────────┘       │ and preset   │ │LF│  │ vctrl, 3 band    │            │ ph0
+fb ───►│ (rst)   │       │ with replica │ ┌┴─┐  │ drawn; fixed leg │       └────┬─────┘
+ │     └─────────┘       │ and preset   │ │LF│  │ on vctrl, 3 band │            │ ph0
  │                       └──────▲───────┘ └──┘  │ legs on vband    │       ┌────▼──────────┐
  │                              │ ib, window    └────────▲─────────┘       │ divider ÷8…15 │─► q4
  │                       ┌──────┴───────┐               │ vband           │ 3 TSPC 2/3    │
@@ -27,34 +27,37 @@ reason beside the device. `circuits/lynpll_top.sp` wires them. The control logic
 SystemVerilog in `rtl/` (`lynpll_ctrl` with its sequencer, band calibration, default pump table,
 lock detector and registers; its rules are in `doc/logic.md`). The phase-domain model in `model/`
 (`loop.py`, `timeloop.py`, `isf.py`, `noise.py`) is fitted from the block decks at each corner.
-The ring's layout and the logic's flow are not built yet (see "Open items").
+The ring is the one drawn block (`layout/lynpll_ring.py`), and every bench runs its extraction
+in place of its schematic; the other blocks run as schematics. The logic's flow is not built
+yet (see "Open items").
 
 ## Results
-Every figure below is from the schematic (junction areas and estimated wire loads, no layout).
-Rows whose figure is `model.*` come from the phase-domain model fitted to the schematic's block
-decks at that corner; all other rows come from transistor-level runs. None comes from an
-extracted layout yet. Unless a row says otherwise, the figures are from one `signoff run
+Every bench that holds the ring runs the drawn ring's extraction (Magic, capacitance only); the
+other blocks are schematics with junction areas and estimated wire loads. "Extracted ring" in
+the source column means that mix. Rows whose figure is `model.*` come from the phase-domain model
+fitted at that corner to block decks run on the same netlists; all other rows come from
+transistor-level runs. Unless a row says otherwise, the figures are from one `signoff run
 signoff/lynpll.toml` on this design (SIGNOFF OPEN, 30 of 33 rows met; the three open rows are
 the logic's flow, which is not built).
 
 | row of the specification | figure | limit | worst value, where | source |
 |---|---|---|---|---|
-| range_low | ring.f_min_mhz | at most 400 MHz | 347.2 MHz, ff_n40C_1v89 at -40 C | ring bench, schematic |
-| range_high | ring.f_max_mhz | at least 750 MHz | 985.4 MHz, ss_105C_1v71 at 105 C | ring bench, schematic |
-| band_overlap | ring.overlap_pct | at least 15% | 27.0%, ss_105C_1v71 at -40 C | ring bench, schematic |
-| bandwidth | model.bw_mhz, eight levels | 1.5 to 3 MHz | 1.667 to 2.347 tt, 1.855 to 2.757 ss, 1.802 to 2.692 ff | model bench, model |
-| phase_margin | model.pm_deg, eight levels | at least 50 deg | 56.4 tt, 56.0 ss, 53.2 ff (worst level) | model bench, model |
-| jitter | model.jitter_ps, 10 kHz to 25 MHz at 750 MHz | at most 12 ps at tt | 5.43 ps tt (6.73 ss, 3.21 ff); 6.19 ps at a 1.5 MHz bandwidth | model bench, model (estimate) |
-| fom | model.fom_db at 1 MHz | at most -140 dB | -156.2 tt, -154.2 ss, -160.8 ff | model bench, model (estimate) |
-| ref_spur | model.spur_dbc, eight levels | at most -35 dBc | -77.9 tt, -79.8 ss, -63.5 ff | model bench, model |
-| relock | model.relock_us, worst of 56 level pairs | at most 4 us | 2.94 tt, 3.40 ss, 3.40 ff (calibrated at the opposite end; 2.80 at ff itself) | model bench, model with the logic on Icarus |
-| lock_tt_phase, lock_phase | loop.phase_error_ui | at most 0.1 UI | 0.0104 tt, 0.0221 ss, 0.0084 ff | loop bench, schematic |
-| lock_tt_freq, lock_freq | loop.freq_error_ppm | at most 100 ppm | 5.8 tt, 8.9 ss, 14.5 ff | loop bench, schematic |
-| leg_off_falling | loop.leg_falling_pct | at most 5% | 3.01 tt, 1.97 ss, 2.86 ff | loop bench, schematic |
-| model_agreement | loop.model_error_pct | at most 20% | 7.39 tt, 5.92 ss, 5.73 ff | loop bench, schematic against model |
-| power | loop.power_mw | at most 14 mW at tt | 4.41 mW tt (3.89 ss, 5.04 ff) | loop bench, schematic |
-| duty | buffer.duty_pct, worst of eight phases | 45 to 55% | 49.85 to 50.84% over the corners | buffer bench, schematic |
-| duty_mismatch | buffer.duty_pct | 45 to 55% in each sample | 48.79 to 51.99% over 20 samples at tt | buffer bench, schematic |
+| range_low | ring.f_min_mhz | at most 400 MHz | 293.7 MHz, ff_n40C_1v89 at -40 C | ring bench, extracted ring |
+| range_high | ring.f_max_mhz | at least 750 MHz | 961.6 MHz, ss_105C_1v71 at 105 C | ring bench, extracted ring |
+| band_overlap | ring.overlap_pct | at least 15% | 22.3%, ss_105C_1v71 at -40 C | ring bench, extracted ring |
+| bandwidth | model.bw_mhz, eight levels | 1.5 to 3 MHz | 1.86 to 2.71 over every level and corner | model bench, model of the extracted ring |
+| phase_margin | model.pm_deg, eight levels | at least 50 deg | 53.7 at ff (worst level), 56.4 tt, 55.9 ss | model bench, model of the extracted ring |
+| jitter | model.jitter_ps, 10 kHz to 25 MHz at 750 MHz | at most 12 ps at tt | 6.51 ps tt (6.13 ss, 3.46 ff); 7.33 ps at a 1.5 MHz bandwidth | model bench, model of the extracted ring (estimate) |
+| fom | model.fom_db at 1 MHz | at most -140 dB | -154.2 tt, -155.4 ss, -160.1 ff | model bench, model of the extracted ring (estimate) |
+| ref_spur | model.spur_dbc, eight levels | at most -35 dBc | -63.8 dBc at ff (worst level) | model bench, model of the extracted ring |
+| relock | model.relock_us, worst of 56 level pairs | at most 4 us | 3.02 tt, 3.42 ss, 2.88 ff (worst of calibration at the corner and at the opposite end) | model bench, model of the extracted ring with the logic on Icarus |
+| lock_tt_phase, lock_phase | loop.phase_error_ui | at most 0.1 UI | 0.0093 tt, 0.0197 ss, 0.0085 ff | loop bench, extracted ring |
+| lock_tt_freq, lock_freq | loop.freq_error_ppm | at most 100 ppm | 0.51 tt, 1.52 ss, 3.11 ff | loop bench, extracted ring |
+| leg_off_falling | loop.leg_falling_pct | at most 5% | 3.54 tt, 3.07 ss, 2.00 ff | loop bench, extracted ring |
+| model_agreement | loop.model_error_pct | at most 20% | 7.16 tt, 9.43 ss, 6.03 ff | loop bench, extracted ring against its model |
+| power | loop.power_mw | at most 14 mW at tt | 4.53 mW tt (4.00 ss, 5.17 ff) | loop bench, extracted ring |
+| duty | buffer.duty_pct, worst of eight phases | 45 to 55% | 49.75 to 50.90% over the corners | buffer bench, extracted ring |
+| duty_mismatch | buffer.duty_pct | 45 to 55% in each sample | 48.54 to 51.34% over 20 samples at tt | buffer bench, extracted ring |
 | logic_bench, logic_cases | logic.failures, logic.tests | 0 failures, at least 5 tests | 0 of 15 | logic bench, RTL on Icarus with the model at the tt fit |
 | flow_setup, flow_hold, flow_routed | flow.* | | not measured, the flow is not built | none |
 
@@ -63,35 +66,70 @@ Rows of the project's own configuration, from the same run:
 | row | figure | limit | worst value, where | source |
 |---|---|---|---|---|
 | preset_settle | cp.preset_settle_ns | at most 100 ns | 67.1 ns, ss | cp bench, schematic |
-| ring_start | ring_start.started | 1 in each of 20 samples at tt | 1 in all 20 | ring_start bench, schematic |
-| ring_leg_falling | ring.leg_falling_750_pct | at most 5% at both temperature ends | 2.68%, tt at 105 C | ring bench, schematic |
-| band_kick | bias.band_kick_150ns_mv | at most 1 mV | 0.35 mV, tt | bias bench, schematic |
-| window_bottom | bias.vbot_min_v | at least 0.45 V | 0.461 V, ss | bias bench, schematic |
+| ring_start | ring_start.started | 1 in each of 20 samples at tt | 1 in all 20 | ring_start bench, extracted ring |
+| ring_leg_falling | ring.leg_falling_750_pct | at most 5% at both temperature ends | 2.85%, ss at 105 C | ring bench, extracted ring |
+| band_kick | bias.band_kick_150ns_mv | at most 1 mV | 0.14 mV, ss | bias bench, extracted ring |
+| window_bottom | bias.vbot_min_v | at least 0.45 V | 0.500 V, ss | bias bench, schematic bias |
 | lock_window, lock_window_levels | lockwin.window_ps | 60 to 133 ps | 71.5 ps ff to 112.5 ps ss | lockwin bench, schematic |
 | div_release_latency | div.latency_ok | 1 | 1 at every corner | div bench, schematic |
-| duty_spread | buffer.duty_pct, 3 sigma of 20 samples at tt | 45 to 55% | 47.18 to 53.48% | buffer bench, schematic |
-| duty_mismatch_corners | buffer.duty_pct, 20 samples at ss and ff | 45 to 55% | 48.74 to 53.27% | buffer bench, schematic |
+| duty_spread | buffer.duty_pct, 3 sigma of 20 samples at tt | 45 to 55% | 47.10 to 53.03% | buffer bench, extracted ring |
+| duty_mismatch_corners | buffer.duty_pct, 20 samples at ss and ff | 45 to 55% | 48.61 to 52.61% | buffer bench, extracted ring |
 
-Wall times on 8 cores, from the last clean-clone run of `.ci/run` on this design with an empty
-HOME (exit 0, SIGNOFF OPEN, the same figures as above): `.ci/run` 13.8 min, of which `signoff
-run` 13.6 min; the model bench 4.8 min at tt, 4.9 min at ss and 6.9 min at ff; the loop bench
-6.0 min at tt, 4.8 min at ss and 6.8 min at ff; the logic bench 1.7 min. In the same clone
-`make loop` ran 5.0 min (its loop bench 4.9 min), exited 0 and wrote the two loop plots below.
+The drawn ring's own configuration, `signoff/ring.toml` (kind analog), passes DRC in the kit's
+KLayout deck and Magic's full rules, LVS (Magic and netgen, 127 devices and 16 ports), the
+extraction, its bench row `drawn_top` at the three corners and its planted fault (SIGNOFF PASS).
+
+Wall times on 8 cores, from that run: `signoff run signoff/lynpll.toml` 14.6 min; the model
+bench 5.1 min at tt, 5.3 min at ss and 5.1 min at ff; the loop bench 4.9 min at tt, 4.4 min at
+ss and 6.4 min at ff; the logic bench 1.4 min.
+
+### Layout
+`layout/lynpll_ring.py` draws the ring with gdstk into `build/gds/lynpll_ring.gds` (`make
+layout`), taking every device's size from `circuits/lynpll_ring.sp`, so a re-size needs only a
+new run. The four cells sit side by side, each mirrored between its halves, with every control
+leg drawn as one strip of control and input device; vctrl and the band lines g1, g2 and g4 run
+as shared met2 lines between the legs, and r0 to r7 on a met2 bus between the input pairs and
+the legs. The three band lines sit to the right, and their dummy MIM capacitors in a column
+beyond them. The block measures 66.0 um by 31.0 um (2048 um2, `lynpll_ring.area_um2` of
+`signoff run signoff/ring.toml`). In its extraction each of r0 to r7 carries 9.3 to 10.8 fF of
+wiring, a third to two fifths of it to the other ring nets.
+
+The drawn ring runs at 0.71 to 0.73 of its bare schematic (no wire loads). The table gives band
+7 at the window's bottom and band 0 at its top, loaded by the eight buffers, from `signoff sim
+signoff/ring.toml ring_drawn --corner C` with and without `--schematic` at each corner's own
+temperature.
+
+| corner | band 7 at vbot, extracted / bare | band 0 at vtop, extracted / bare |
+|---|---|---|
+| tt_025C_1v80 | 1060.1 / 1466.8 MHz (0.723) | 212.7 / 296.9 MHz (0.716) |
+| ss_105C_1v71 | 929.1 / 1289.3 MHz (0.721) | 153.0 / 210.5 MHz (0.727) |
+| ff_n40C_1v89 | 1240.5 / 1707.2 MHz (0.727) | 293.6 / 412.3 MHz (0.712) |
+
+The first drawing, with the control devices at 0.7 um, reached only 764.7 MHz at ss -40 C. The
+control devices are now 0.5 um long, which puts 10% of guard or more on both ends of the range
+at every corner and temperature end (`doc/failures.md`). The extraction carries capacitance
+only, so the poly resistance of the skewed inputs' gate runs (about 15 um, fed from one end) is
+not in any figure; one trial with resistance extracted ran faster, not slower, and was not
+pursued.
+
+![The ring's layout](doc/img/ring_layout.png)
 
 ### Loop
-The loop bench takes the pump code from the logic's default table (code 3 at tt and ss, 2 at ff)
-and picks band 5 at tt and ss and band 3 at ff for 750 MHz, with gains of -303, -382 and
--441 MHz/V. It makes two runs. The settling run closes the loop from a 2 ns phase step with the
-ring and divider as stand-ins fitted at the corner and the detector, pump, filter and bias on
-transistors; it gives the lock rows and model_agreement (the time-domain model from the run's
-state at release against the run's phase error). The transistor run puts the whole top on
-transistors for 22 reference cycles after release, starting from the lock point; it gives the
+The loop bench takes the pump code from the logic's default table (code 2 at tt, 3 at ss, 1 at
+ff) and picks band 5 at tt, band 6 at ss and band 3 at ff for 750 MHz, with gains of -346, -273
+and -515 MHz/V on the extracted ring. It makes two runs. The settling run closes the loop from a
+2 ns phase step with the ring and divider as stand-ins fitted at the corner and the detector,
+pump, filter and bias on transistors; it gives the lock rows and model_agreement (the
+time-domain model from the run's state at release against the run's phase error), and settled
+in 1.48, 1.68 and 1.36 us. The transistor run puts the whole top on transistors, the extracted
+ring included, for 22 reference cycles after release, starting from the lock point; it gives the
 leg and power rows and checks that the divider counts 15 and that every pump pulse corrects in
-the right direction. In that run the phase error at tt went from -100 to -568 ps and flattened,
-since the starting vctrl lay about 5 mV from the lock point; at ss it stayed within -91 to
--14 ps. `make fullloop` runs the whole top on transistors from the step until settled, outside
-CI. After release the first up pulse lasted 1.11 to 1.43 ns and vctrl moved 9.0 to 18.3 mV in
-the first reference cycle.
+the right direction (`correction_ok = 1` at every corner). In that run the phase error at tt
+went from -3 to -984 ps while the pump pulled vctrl 23 mV, since the starting vctrl lay a little
+off the extracted ring's lock point; at ss it stayed within -109 to -75 ps and at ff within -159
+to 45 ps. `make fullloop` runs the whole top on transistors from the step until settled, outside
+CI (not run on the extracted ring). After release the first up pulse lasted 1.08 to 1.40 ns and
+vctrl moved 9.7 to 13.5 mV in the first reference cycle.
 
 ![Lock from a 2 ns phase step at tt, settling run](doc/img/loop_lock.png)
 
@@ -101,18 +139,22 @@ the first reference cycle.
 The jitter and figure of merit are estimates from the ring's impulse sensitivity function
 (36 small charge kicks in one transient) and the devices' noise currents from .noise at the
 cycle's bias points, thermal and flicker; ngspice's devices are silent in transient, so no run
-shows random jitter. In the model bench at tt of the run above (model), the sources give, 10 kHz to 25 MHz at 750 MHz: ring thermal 4.91 ps,
-ring flicker 1.42 ps, pump 1.24 ps, filter resistor 1.22 ps, band gate and bias 0.52 ps,
-reference 0.24 ps, divider and detector 0.10 ps (total 5.43 ps). The ring draws 0.82 mW from
-vddr at 750 MHz at tt. The plot is generated by the model bench (`model/noiseplot.py`) at tt and
-copied here.
+shows random jitter. In the model bench at tt of the run above (model of the extracted ring),
+the sources give, 10 kHz to 25 MHz at 750 MHz at the level's 1.86 MHz bandwidth: ring thermal
+4.93 ps, ring flicker 3.74 ps, filter resistor 1.45 ps, pump 1.23 ps, band gate and bias 0.59
+ps, reference 0.23 ps, divider and detector 0.10 ps (total 6.51 ps). The ring draws 0.96 mW
+from vddr at 750 MHz at tt, and the estimate puts its thermal line under the budget's 6 ps at
+0.78 mW, so no more power is spent on the ring. The ring's flicker rose from 1.42 ps on the
+schematic with 0.7 um control devices to 3.74 ps with the drawn ring's 0.5 um devices and the
+default table's lower bandwidth at 750 MHz; it stays inside the budget's 4 ps line. The plot is
+generated by the model bench (`model/noiseplot.py`) at tt and copied here.
 
 ![Phase noise by source at tt (model estimate)](doc/img/phase_noise_tt.png)
 
 ### Supply pushing
-The ring bench of the run above (schematic) prints the pushing at the 750 MHz lock point with the filter and band gate
-referred to vddr: 29 to 201 MHz/V over the corners and temperature ends (175 MHz/V at tt -40 C,
-79 at tt 105 C), and 315 to 664 MHz/V from vss.
+The ring bench of the run above (extracted ring) prints the pushing at the 750 MHz lock point
+with the filter and band gate referred to vddr: 49 to 194 MHz/V over the corners and
+temperature ends (143 MHz/V at tt -40 C, 49 at tt 105 C), and 325 to 682 MHz/V from vss.
 
 ### Blocks
 The block benches below have no row of their own. Their figures come from `signoff sim
@@ -139,6 +181,13 @@ check in 9 of 20 mismatch samples at ff 1.71 V 105 C. The ring bench's start che
 too at first, on a ring that starts but comes up to speed over about 10 ns; the bench now allows
 12 periods and prints the start time.
 
+On the drawn ring only the bias bench was run again at the four crossings (`signoff sim
+benches/crossings.toml bias --corner C`); `doc/crossings.md` still records the schematic run.
+The window bottom reads 0.423 V with ss devices and low R and C, and the band-gate kick 1.78 mV
+there and 1.86 mV with ff devices and high R and C. The kick comes from the band lines' MIM
+dummies, whose charge follows the capacitor corner and vband while the lines' gate charge follows
+the transistor corner and vddr - vband; both misses stay in the open items.
+
 ## Set-up and use
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last line is
 the verdict), ngspice 45, the SKY130 kit in `$PDK_ROOT` (sky130A), Icarus Verilog, GNU make and
@@ -150,13 +199,14 @@ On a fresh machine, two commands do everything:
 | command | what it does |
 |---|---|
 | `make loop` | installs the Python packages, runs the loop bench at tt_025C_1v80 (about 5 minutes on 8 cores) and writes its plots to `doc/img/` |
-| `make test` | installs the Python packages, runs the unit tests, then `signoff run` on every configuration in `signoff/` and prints the open items |
+| `make test` | installs the Python packages, runs the unit tests, draws the ring, then `signoff run` on every configuration in `signoff/` and prints the open items |
 
 CI runs `.ci/run`, which installs Icarus Verilog where it is missing and calls `make test`. While
 you work on a block, run its bench alone at one corner, for example `make bench BENCH=ring
 CORNER=ss_105C_1v71`. `make fullloop` runs the whole top on transistors from the phase step until
 settled (outside CI). `make crossings` runs each block's bench once at the crossing corners and
-writes `doc/crossings.md`. `make bringup` closes the loop on the behavioural stand-ins in
+writes `doc/crossings.md`. `make layout` draws the ring into `build/gds/`, and `make
+layout-plot` redraws `doc/img/ring_layout.png` from it. `make bringup` closes the loop on the behavioural stand-ins in
 `benches/behavioural/`.
 
 ## Benches
@@ -178,6 +228,7 @@ both -40 and 105 C.
 | model | `model/characterise.py --model`: fits every band, the pump's codes, the filter, the detector and the divider, and prints bandwidth and margin at every level with the default pump table, spur, relock over the 56 level pairs (with the logic on Icarus, also calibrated at the opposite supply and temperature), and the ISF noise estimate by source |
 | loop | `model/characterise.py --loop`: the settling run and the transistor run described under "Loop" |
 | loop_full | `model/characterise.py --full-loop`, the whole top on transistors until settled (`make fullloop`, not in CI) |
+| ring_drawn | in `signoff/ring.toml`: band 7 at vbot and band 0 at vtop on the ring alone with its buffers (row `drawn_top`, extracted) |
 | logic | `benches/logic/run.py`: the cocotb cases of `lynpll_ctrl` closed around the time-domain loop at the tt fit, and a reset test in plain Icarus (`doc/logic.md`) |
 
 The fitted parameters of the model bench at each corner are kept in `model/fits/` (generated by
@@ -190,14 +241,16 @@ the model bench); `model/pump_table.py` generated the logic's default pump table
 | `rtl/` | the control logic in SystemVerilog |
 | `benches/` | ngspice benches, the logic bench, the crossing corners, and the behavioural stand-ins for bring-up |
 | `model/` | the phase-domain model, its fits, the measurement code, the model and loop benches and their plots |
-| `sizing/` | gm/ID, delay and toggle sweeps in ngspice, and the tables they wrote |
+| `sizing/` | gm/ID, delay and toggle sweeps in ngspice, the tables they wrote, and the drawn ring's width and dummy-charge sweeps |
+| `layout/` | the ring's gdstk drawing and its plot |
 | `tests/` | pytest cases of the model and the measurement code |
-| `signoff/` | the sign-off configuration, the locked limits and the open items |
+| `signoff/` | the sign-off configurations (the whole design, and the drawn ring alone), the locked limits and the open items |
 | `doc/` | design review, design failures, the logic's rules, the crossings, plots |
 
 ## Open items
 `signoff/pending` lists every row that is not met yet, with its figure, and every part of the
-specification that is not built yet: the logic's flow, the ring's layout and the extracted loop,
-the frequency-step comparison, the four planted faults and the datasheet. `doc/design_review.rst`
+specification that is not built yet: the logic's flow, the bring-up sequences, the
+frequency-step comparison, the three remaining planted faults and the datasheet. The layout's
+planted fault is in `signoff/ring.toml` (`tests/faults/ring_layout_slip.patch`, caught by LVS). `doc/design_review.rst`
 maps each finding of the design review to its test or run, and `doc/failures.md` keeps each
 design failure with its cause and fix.

@@ -277,7 +277,7 @@ run in the ring bench at every corner. Band 7 reached 764.7 MHz at the window's 
 -40 C, which meets the 750 MHz limit but falls short of the 825 MHz that 10% of guard asks, while band 0
 still came down to 270.9 MHz at ff -40 C (364 MHz with guard) and the least overlap was 26.0%.
 The drawing ran at 0.71 of the bare schematic at tt (858 against 1210 MHz at the top), because
-each of r0 to r7 carries about 10 fF of wiring, much of it to the other ring nets. Widening the
+each of r0 to r7 carries about 10 fF of wiring, a third or more of it to the other ring nets. Widening the
 whole cell (`sizing/drawn_scale.py`, one sweep run while the layout script was still being
 tidied) gained at most 8% at 1.5 times and less at 2 and 2.5 times, where the drawing grew with
 the devices. The control devices were shortened to 0.5 um instead, with the window's replica
