@@ -131,9 +131,9 @@ to 45 ps. `make fullloop` runs the whole top on transistors from the step until 
 CI (not run on the extracted ring). After release the first up pulse lasted 1.08 to 1.40 ns and
 vctrl moved 9.7 to 13.5 mV in the first reference cycle.
 
-![Lock from a 2 ns phase step at tt, settling run](doc/img/loop_lock.png)
+![Lock from a 2 ns phase step at tt, settling run with the stand-ins fitted to the extracted ring](doc/img/loop_lock.png)
 
-![A control leg's current through its output edges at tt, transistor run](doc/img/loop_leg.png)
+![A control leg's current through its output edges at tt, transistor run with the extracted ring](doc/img/loop_leg.png)
 
 ### Noise
 The jitter and figure of merit are estimates from the ring's impulse sensitivity function
