@@ -114,6 +114,11 @@ pursued.
 
 ![The ring's layout](doc/img/ring_layout.png)
 
+The model bench fits every band from 0 V to vdd at each corner; the plot below is drawn from
+those fits of the extracted ring (`model/tuningplot.py`, from `model/fits/`).
+
+![Tuning curves of the extracted ring, model fits at the three corners](doc/img/tuning_curves.png)
+
 ### Loop
 The loop bench takes the pump code from the logic's default table (code 2 at tt, 3 at ss, 1 at
 ff) and picks band 5 at tt, band 6 at ss and band 3 at ff for 750 MHz, with gains of -346, -273
