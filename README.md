@@ -79,9 +79,11 @@ The drawn ring's own configuration, `signoff/ring.toml` (kind analog), passes DR
 KLayout deck and Magic's full rules, LVS (Magic and netgen, 127 devices and 16 ports), the
 extraction, its bench row `drawn_top` at the three corners and its planted fault (SIGNOFF PASS).
 
-Wall times on 8 cores, from that run: `signoff run signoff/lynpll.toml` 14.6 min; the model
-bench 5.1 min at tt, 5.3 min at ss and 5.1 min at ff; the loop bench 4.9 min at tt, 4.4 min at
-ss and 6.4 min at ff; the logic bench 1.4 min.
+Wall times on 8 cores, from the clean-clone run of `.ci/run` on this design with an empty HOME
+(exit 0, the same figures as above, `signoff/ring.toml` SIGNOFF PASS): `.ci/run` 15.1 min, of
+which `signoff run signoff/lynpll.toml` 13.9 min; the model bench 4.8 min at tt, 4.6 min at ss
+and 5.3 min at ff; the loop bench 5.3 min at tt, 4.8 min at ss and 6.7 min at ff. In the same
+clone `make loop` ran 5.7 min, exited 0 and wrote the two loop plots below.
 
 ### Layout
 `layout/lynpll_ring.py` draws the ring with gdstk into `build/gds/lynpll_ring.gds` (`make
