@@ -34,6 +34,7 @@ part stands in ``signoff/pending``.
        ss 1.71 V -40 C and 400 MHz at ff 1.89 V 105 C.
      - high
      - The schematic spans about 270 to 1300 MHz at tt, set from runs at ss cold and ff hot.
+       The drawn ring's extraction spans about 200 to 1100 MHz at tt (ring bench, both ends).
      - Rows ``range_low``, ``range_high`` and ``band_overlap`` at all three corners, each at -40
        and 105 C, on the drawn ring's extraction: 293.7 MHz at ff -40 C, 961.6 MHz at ss 105 C,
        22.3% at ss -40 C, each with 10% of guard or more. The span was set again from the first
@@ -63,12 +64,12 @@ part stands in ``signoff/pending``.
      - ``lynpll_pfd`` has a ``rst`` input. Detector reset and divider ``rstb`` are released
        together just after a ref edge.
      - Loop bench, release run on transistors at every corner: the logic's release just after
-       a ref edge gives a first pulse on up of 1.39 ns (tt), 1.11 ns (ss) and 1.43 ns (ff)
-       (``release_pulse_ns``) and a vctrl excursion in that cycle of 16.9, 9.0 and 18.3 mV
+       a ref edge gives a first pulse on up of 1.33 ns (tt), 1.08 ns (ss) and 1.40 ns (ff)
+       (``release_pulse_ns``) and a vctrl excursion in that cycle of 13.1, 9.7 and 13.5 mV
        (``release_excursion_mv``), within the 20 mV bound. The divider's reset state puts its
        first fb edge 15 ph0 edges (20.2 to 20.7 ns) after ``rstb`` rises, one division cycle;
        row ``div_release_latency`` (div bench, every corner). Figures from the clean-clone run
-       of ``.ci/run``, schematic.
+       of ``.ci/run`` on the drawn ring, extracted ring with the other blocks' schematics.
    * - R6
      - A ring that only meets the -140 dB figure of merit gives about 12 ps of thermal jitter.
      - medium
