@@ -8,7 +8,8 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from model import blocks, isf, loop, measure, ngspice, spur
-from model.ringnet import Mos, cell_devices, flat_devices, output_pairs, read_subckts, subckt_of  # noqa: F401
+from model.ringnet import (CONTROL, LEG_NAMES, RING, Mos, cell_devices, control_legs, flat_devices, output_pairs,
+                           read_subckts, subckt_of)
 from model.bench import TOP, bits, figure, note, simulate
 from model.measure import MeasureError
 from model.params import F_REF, LEVELS, level_divide, level_hz
@@ -76,9 +77,7 @@ UNIT_DEVICES = (("sky130_fd_pr__nfet_01v8", "w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 
 # keep the kick transient's waveforms for inspection
 KEEP_DATA = False
-RING = "lynpll_ring"
 CELL_OUTPUTS = ("outp", "outn")
-CELL_CONTROL = "vctrl"
 ESTIMATE_NOTE = ("estimate from simulated sensitivities and .noise device noise; "
                  "ngspice's devices are silent in transient, so no run here shows random jitter")
 
@@ -95,6 +94,7 @@ class Cell:
     kind: dict
     half: dict
     control: dict
+    leg: dict
 
 
 def ring_wrapper(top_text, subckts):
@@ -146,9 +146,9 @@ def ring_cell(subckts, ports, ring_name, ring_nets):
     The ring may come as drawn cells or as one flat extraction; both are read as flat devices.
     """
     ring = subckt_of(subckts, RING)
-    devices = flat_devices(subckts)
+    flat = flat_devices(subckts)
     pair = output_pairs(ring.ports)[0]
-    found, group = cell_devices(devices, pair)
+    found, group = cell_devices(flat, pair)
     local = dict(zip(pair, CELL_OUTPUTS))
     ring_side = dict(zip(CELL_OUTPUTS, pair))
 
@@ -156,8 +156,9 @@ def ring_cell(subckts, ports, ring_name, ring_nets):
     def named(net):
         return local.get(net, net)
 
-    devices = [Mos(device.name, named(device.drain), named(device.gate), named(device.source),
-                   named(device.bulk), device.model, device.size) for device in found]
+    renamed = {device.name: Mos(device.name, named(device.drain), named(device.gate), named(device.source),
+                                named(device.bulk), device.model, device.size) for device in found}
+    devices = list(renamed.values())
 
     # name every net as the deck sees it
     def top_net(net):
@@ -174,31 +175,24 @@ def ring_cell(subckts, ports, ring_name, ring_nets):
     outputs = dict(ring_side)
 
     # sort the cell's channel nets: outputs, legs' shared nodes (one output side), tail (both)
-    internal = {named(net) for net in group} - set(CELL_OUTPUTS)
-    kind = {}
-    half = {}
-    control = {}
-    for net in sorted(internal):
+    kind, half, control, leg_names = {}, {}, {}, {}
+    for leg in control_legs(flat, pair, 1):
+        node = named(leg.node)
+        kind[node] = "leg"
+        half[node] = CELL_OUTPUTS["pn".index(leg.half)]
+        control[node] = renamed[leg.device.name]
+        leg_names[node] = leg.leg
+    for net in sorted({named(net) for net in group} - set(CELL_OUTPUTS) - set(kind)):
         sides = set()
         for device in devices:
-            ends = device.channel()
-            if net in ends:
-                sides |= ends & set(CELL_OUTPUTS)
-        if len(sides) == 2:
-            kind[net] = "tail"
-        elif len(sides) == 1:
-            kind[net] = "leg"
-            half[net] = sides.pop()
-            gates = [device for device in devices if device.pmos and device.channel() == {net, "vddr"}]
-            if len(gates) != 1:
-                raise MeasureError(f"leg node {net} of the cell on r0 has {len(gates)} control devices to vddr, "
-                                   "one expected")
-            control[net] = gates[0]
-        else:
-            raise MeasureError(f"net {net} of the cell on r0 reaches no output through a channel")
+            if net in device.channel():
+                sides |= device.channel() & set(CELL_OUTPUTS)
+        if len(sides) != 2:
+            raise MeasureError(f"net {net} of the cell on r0 is neither a leg's node nor a tail")
+        kind[net] = "tail"
     for port in CELL_OUTPUTS:
         kind[port] = "out"
-    return Cell(devices=devices, top=top, outputs=outputs, kind=kind, half=half, control=control)
+    return Cell(devices=devices, top=top, outputs=outputs, kind=kind, half=half, control=control, leg=leg_names)
 
 
 def kick_nodes(cell, band):
@@ -206,15 +200,10 @@ def kick_nodes(cell, band):
 
     The band legs take the band bits in order of width (1x, 2x, 4x).
     """
-    legs = [net for net, side in cell.half.items() if side == "outp"]
-    fixed = [net for net in legs if cell.control[net].gate == CELL_CONTROL]
-    if len(fixed) != 1:
-        raise MeasureError(f"r0's side has {len(fixed)} fixed legs on {CELL_CONTROL}, one expected")
-    switched = sorted((net for net in legs if net not in fixed), key=lambda net: cell.control[net].width())
-    if len(switched) != 3:
-        raise MeasureError(f"r0's side has {len(switched)} band legs, three expected")
+    legs = {cell.leg[net]: net for net, side in cell.half.items() if side == "outp"}
+    switched = [legs[name] for name in LEG_NAMES[1:]]
     enabled = [net for net, bit in zip(switched, bits(band, 3)) if bit]
-    nodes = {"out": "outp", "fixed": fixed[0]}
+    nodes = {"out": "outp", "fixed": legs[LEG_NAMES[0]]}
     if enabled:
         nodes["band"] = enabled[-1]
     tails = [net for net, kind in cell.kind.items() if kind == "tail"]
@@ -406,8 +395,7 @@ def probed_nets(cell, nodes):
         elif role == "tail":
             mirror[role] = (cell.top[net],)
         else:
-            twin = [other for other, side in cell.half.items()
-                    if side == "outn" and cell.control[other].gate == cell.control[net].gate]
+            twin = [other for other, side in cell.half.items() if side == "outn" and cell.leg[other] == cell.leg[net]]
             mirror[role] = (cell.top[net], cell.top[twin[0]]) if len(twin) == 1 else (cell.top[net],)
     return mirror
 
@@ -710,7 +698,7 @@ def node_isf(cell, run):
             side = cell.half[net]
             shift = 0.0 if side == "outp" else lag_outn
             gate = cell.control[net].gate
-            if gate == CELL_CONTROL:
+            if gate == CONTROL:
                 source = run.isf["fixed"]
             elif any(cell.control[other].gate == gate for other in run.enabled):
                 source = run.isf["band"]
@@ -768,7 +756,7 @@ def bias_pump_deck(corner, subckts, cell, enabled, vlock, code):
     """.noise of vband loaded by the enabled band legs' control gates, and of the pump current with up and dn on."""
     vdd = corner.vdd
     gates = [device for device in cell.control.values()
-             if device.gate != CELL_CONTROL and any(cell.control[other].gate == device.gate for other in enabled)]
+             if device.gate != CONTROL and any(cell.control[other].gate == device.gate for other in enabled)]
     loads = []
     for copy in range(ring_cells(subckts)):
         for number, device in enumerate(gates):

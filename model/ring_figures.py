@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import measure, ngspice, ringnet  # noqa: E402
+from model.bench import bits  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.tuning import Curve, band_overlap_pct, lock_point  # noqa: E402
 
@@ -155,7 +156,10 @@ def leg_figures(text, folder, netlist_text):
             match = LEG_CASE.match(line)
             if not match:
                 raise MeasureError(f"unreadable leg check line: {line!r}")
-            cases[int(match[1])] = (round(_number(match[2], line)), _number(match[5], line), _number(match[6], line))
+            case = int(match[1])
+            if case in cases:
+                raise MeasureError(f"leg case {case} is printed twice")
+            cases[case] = (round(_number(match[2], line)), _number(match[5], line), _number(match[6], line))
     if sorted(cases) != sorted(LEG_CASES):
         raise MeasureError(f"leg cases {sorted(cases)} in the log, {sorted(LEG_CASES)} expected")
 
@@ -165,7 +169,7 @@ def leg_figures(text, folder, netlist_text):
         path = Path(folder) / f"leg_case{case}.raw"
         data = ngspice.read_raw(path)
         records = []
-        for leg in ringnet.enabled_legs(legs, [(band >> bit) & 1 for bit in range(3)]):
+        for leg in ringnet.enabled_legs(legs, bits(band, 3)):
             vector = leg.vector("xring").lower()
             if vector not in data or f"v({leg.output})" not in data:
                 raise MeasureError(f"{path.name} holds no {vector} or v({leg.output})")

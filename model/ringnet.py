@@ -168,6 +168,11 @@ class Leg:
     def label(self):
         return f"x{self.cell}.mc{self.leg}{self.half}"
 
+    @property
+    def node(self):
+        """The node that the control device shares with its input device."""
+        return next(iter(self.device.channel() - {"vddr"}))
+
     def vector(self, prefix):
         """The device's channel current in ngspice, below the ring's instance path."""
         return f"@m.{prefix}.{self.device.name}.m{self.device.model}[id]"
@@ -181,13 +186,10 @@ def control_legs(devices, pair, number):
         controls = []
         for device in found:
             ends = device.channel()
-            if not (device.pmos and "vddr" in ends):
+            if not device.pmos or "vddr" not in ends or len(ends) != 2:
                 continue
-            node = (ends - {"vddr"}).pop() if len(ends) == 2 else None
-            if node is None or node in pair:
-                continue
-            inputs = [other for other in found if other is not device and other.channel() == {node, output}]
-            if inputs:
+            node = next(iter(ends - {"vddr"}))
+            if node not in pair and any(other.channel() == {node, output} for other in found):
                 controls.append(device)
         fixed = [device for device in controls if device.gate == CONTROL]
         switched = sorted((device for device in controls if device.gate != CONTROL), key=Mos.width)

@@ -196,6 +196,8 @@ def test_leg_figures_refuse_missing_runs_and_lines(tmp_path):
         leg_figures("\n".join(LEG_LOG.splitlines()[:2]), tmp_path, SCHEMATIC)
     with pytest.raises(MeasureError):
         leg_figures(LEG_LOG.replace("from", "after"), tmp_path, SCHEMATIC)
+    with pytest.raises(MeasureError):
+        leg_figures(LEG_LOG + "\n" + LEG_LOG.splitlines()[0], tmp_path, SCHEMATIC)
     (tmp_path / "leg_case1.raw").unlink()
     with pytest.raises(NgspiceError):
         leg_figures(LEG_LOG, tmp_path, SCHEMATIC)
