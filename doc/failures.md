@@ -327,3 +327,14 @@ came up to speed within the ring bench's 12 cycles: with vband held in a small d
 at 0.945 to 0.96 V, was marginal near 0.975 V and failed at 0.99 V and above. The change was
 not kept, and the window bottom stays in the open items. A fix must hold vmid at tt 105 C at or
 below about 0.95 V and vbot at ss with low R and C at or above about 0.47 V.
+
+## Ring bench without its window once every current was saved
+The first ring bench run with `.options savecurrents` (added so that the post script can find
+the control devices of an extraction by connection) printed an empty window and stopped:
+with that option the operating point saved only device currents, not node voltages. The bench
+now saves vddr, the window levels and the ring's stopped outputs before its operating point.
+
+## Drawn ring's own bench too short at the slow corner
+The first `ring_drawn` runs lasted 50 ns, which held fewer than eight periods of band 0 at vtop
+at tt and ss (about 150 to 215 MHz on the extraction), so the bottom case gave no figure. The
+runs now last 120 ns.
