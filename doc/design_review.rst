@@ -70,6 +70,8 @@ part stands in ``signoff/pending``.
        first fb edge 15 ph0 edges (20.2 to 20.7 ns) after ``rstb`` rises, one division cycle;
        row ``div_release_latency`` (div bench, every corner). Figures from the clean-clone run
        of ``.ci/run`` on the drawn ring, extracted ring with the other blocks' schematics.
+       Logic bench: every bring-up case checks that each release lets go of the three in the
+       same time step as a ref edge.
    * - R6
      - A ring that only meets the -140 dB figure of merit gives about 12 ps of thermal jitter.
      - medium
@@ -122,7 +124,9 @@ part stands in ``signoff/pending``.
        Clear the failure count once lock is regained.
      - Logic bench: ``short_disturbance_twice`` (two 4-cycle losses in mid-band relock in the
        same band without ``cal_fail``), ``loss_steps_towards_level`` and
-       ``second_failure_raises_cal_fail``.
+       ``second_failure_raises_cal_fail``; the bring-up cases ``recovery_in_band`` and
+       ``recovery_with_band_step`` (band kept, or stepped by one towards the level, as the new
+       counts require).
    * - S3
      - Level changes use reaches calibrated at another supply and temperature, and measuring
        the band again breaks the 4 us relock.

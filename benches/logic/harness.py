@@ -1,6 +1,7 @@
 """lynpll_ctrl closed around the time-domain loop"""
 
 import dataclasses
+import os
 import random
 import sys
 import time
@@ -11,8 +12,10 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from model.params import FIRST_DIVIDE, F_REF, Params  # noqa: E402
 from model.timeloop import T_REF, VBOT, VMID, VTOP, Controls, TimeLoop, lock_time  # noqa: E402
 
+PARAMS = Path(os.environ.get("LYNPLL_PARAMS", Path(__file__).resolve().parents[2] / "model/fits/tt_025C_1v80.json"))
 PS = 1e-12
 T_REF_PS = 20000
 FIRST_REF_PS = 10000
@@ -44,6 +47,30 @@ COUNT_STATE = 2
 
 class BenchError(AssertionError):
     """A rule of the logic that the bench saw broken."""
+
+
+def example():
+    return Params.load(PARAMS)
+
+
+def best_band(params, level):
+    """The band whose window holds the level with the most margin, from the true curves."""
+    target = (FIRST_DIVIDE + level) * F_REF
+    margins = [min(params.reach(band)[1] - target, target - params.reach(band)[0]) for band in range(8)]
+    return max(range(8), key=lambda band: margins[band])
+
+
+def check_counts(loop, windows, what):
+    """Every count must read fvco/4 of the model within one count, taken as S1 requires."""
+    if not windows:
+        raise BenchError(f"{what}: no count was taken")
+    for window in windows:
+        if not window["held"]:
+            raise BenchError(f"{what}: count {window} taken without preset, detector reset, rstb high and p = 0")
+        if abs(window["count"] - window["expected"]) > 1.0:
+            raise BenchError(f"{what}: count {window['count']} against fvco/4 of {window['expected']:.2f}")
+    loop.log.info("%s: %d counts, worst %.2f from fvco/4", what, len(windows),
+                  max(abs(window["count"] - window["expected"]) for window in windows))
 
 
 def scaled_params(params, scale):
@@ -233,7 +260,9 @@ class ClosedLoop:
             self.check(out)
             if out["en_bias"] and not (self.previous or {}).get("en_bias"):
                 self.bias_since = self.index
-        record = dict(out, index=self.index, t=now * PS, ring_cycles=None, phase_error=None)
+        inwin = self.dut.inwin.value
+        record = dict(out, index=self.index, t=now * PS, ring_cycles=None, phase_error=None,
+                      inwin=int(inwin) if inwin.is_resolvable else None)
         if self.reads and self.reads[-1][1] is None:
             self.reads[-1] = (self.reads[-1][0], out.get("rdata"))
         self.history.append(record)

@@ -18,11 +18,13 @@ from model.params import Params  # noqa: E402
 from simulate import BENCH, MODULES, ROOT, RTL, SimulationError, build, packed_table, run, say, tools  # noqa: E402
 
 PARAMS = ROOT / "model" / "fits" / "tt_025C_1v80.json"
+CASES = ("test_logic", "test_bringup")
 PROGRESS = re.compile(r"(running \S+|\S+ passed|\S+ failed)")
+FIGURES = re.compile(r"cocotb\.bringup\s+(.*)")
 
 
 def follow(path, stop):
-    """Echo each case's start and end from the cocotb log while it runs."""
+    """Echo each case's start and end, and the bring-up figures, from the cocotb log while it runs."""
     while not path.exists() and not stop.is_set():
         time.sleep(0.2)
     if not path.exists():
@@ -32,8 +34,11 @@ def follow(path, stop):
             line = handle.readline()
             if line:
                 match = PROGRESS.search(line)
+                figures = FIGURES.search(line)
                 if match and "cocotb.regression" in line:
                     say(f"  {match.group(1)}")
+                elif figures:
+                    say(f"    {figures.group(1).rstrip()}")
             elif stop.is_set():
                 return
             else:
@@ -43,16 +48,23 @@ def follow(path, stop):
 def cocotb_cases(folder, params):
     say("building lynpll_ctrl and its testbench in Icarus")
     runner = build(folder)
-    log = folder / "test_logic.log"
-    log.unlink(missing_ok=True)
-    stop = threading.Event()
-    echo = threading.Thread(target=follow, args=(log, stop), daemon=True)
-    echo.start()
-    try:
-        return run(runner, folder, "test_logic", {"LYNPLL_PARAMS": str(params)})
-    finally:
-        stop.set()
-        echo.join(timeout=5)
+    tests, failed = 0, []
+    for module in CASES:
+        say(f"running {module}")
+        log = folder / f"{module}.log"
+        log.unlink(missing_ok=True)
+        stop = threading.Event()
+        echo = threading.Thread(target=follow, args=(log, stop), daemon=True)
+        echo.start()
+        try:
+            count, failures = run(runner, folder, module, {"LYNPLL_PARAMS": str(params)})
+        finally:
+            stop.set()
+            echo.join(timeout=5)
+        say(f"{module}: {count} tests, {len(failures)} failed")
+        tests += count
+        failed += [f"{module}.{name}" for name in failures]
+    return tests, failed
 
 
 def reset_test(folder):

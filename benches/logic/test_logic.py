@@ -1,45 +1,17 @@
 """lynpll_ctrl against the time-domain loop"""
 
-import os
-from pathlib import Path
-
 import cocotb
 
 from harness import (
     BIAS_CYCLES, CTRL, LEVEL, LOOP, POWER_UP_CYCLES, REACH_HIGH, REACH_INDEX, REACH_LOW, STATUS, TABLE_CODE,
-    TABLE_INDEX, BenchError, ClosedLoop, SyntheticFb, scaled_params,
+    TABLE_INDEX, BenchError, ClosedLoop, SyntheticFb, best_band, check_counts, example, scaled_params,
 )
-from model.params import FIRST_DIVIDE, F_REF, Params
+from model.params import FIRST_DIVIDE, F_REF
 from model.timeloop import T_REF, in_lock
 from simulate import pump_table
 
-PARAMS = Path(os.environ.get("LYNPLL_PARAMS", Path(__file__).resolve().parents[2] / "model/fits/tt_025C_1v80.json"))
 RELOCK_LIMIT = 4e-6
 FAIL_STATE = 8
-
-
-def example():
-    return Params.load(PARAMS)
-
-
-def best_band(params, level):
-    """The band whose window holds the level with the most margin, from the true curves."""
-    target = (FIRST_DIVIDE + level) * F_REF
-    margins = [min(params.reach(band)[1] - target, target - params.reach(band)[0]) for band in range(8)]
-    return max(range(8), key=lambda band: margins[band])
-
-
-def check_counts(loop, windows, what):
-    """Every count must read fvco/4 of the model within one count, taken as S1 requires."""
-    if not windows:
-        raise BenchError(f"{what}: no count was taken")
-    for window in windows:
-        if not window["held"]:
-            raise BenchError(f"{what}: count {window} taken without preset, detector reset, rstb high and p = 0")
-        if abs(window["count"] - window["expected"]) > 1.0:
-            raise BenchError(f"{what}: count {window['count']} against fvco/4 of {window['expected']:.2f}")
-    loop.log.info("%s: %d counts, worst %.2f from fvco/4", what, len(windows),
-                  max(abs(window["count"] - window["expected"]) for window in windows))
 
 
 async def lock_at(loop, level, limit=600):
