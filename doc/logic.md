@@ -64,7 +64,7 @@ written, and the cycle counts come from the logic bench.
 | 12505 | calibration starts in band 0 at vbot, and rstb rises with p = 0 on edge 12506 |
 | 12518 + 77 k | count k of 24, 64 cycles each, after 13 cycles of settling: every band at vbot, vtop and vmid |
 | 14354 | cal_done rises and the level change below starts |
-| 14388 | release |
+| 14391 | release |
 
 The ring stays stopped until the bias is up, because en low is the only way out of the ring's
 static state. The wait is set by the band gate's level (vband), which lynpll_bias filters at about
@@ -151,7 +151,7 @@ cocotb. Each reference cycle it reads the logic's outputs, steps the loop model 
 cycle, and plays the model's fb and q4 edges and the lock-window flag into the logic at 1 ps
 resolution. The model's divider obeys rstb and p, and its detector ignores the reference edge on
 which its reset lets go. A Params file gives the blocks, by default `model/fits/tt_025C_1v80.json`,
-the model bench's fit at tt on the schematic.
+the model bench's fit at tt on the drawn ring's extraction and the other blocks' schematics.
 
 Run everything with:
 
@@ -159,8 +159,10 @@ Run everything with:
 python3 benches/logic/run.py [--out FOLDER] [--params PARAMS.json]
 ```
 
-It works in FOLDER, else in `$SIGNOFF_DIR`, else in `build/logic_bench`, prints each case as it
-runs and ends with `tests = N` and `failures = M`. It exits non-zero only when Icarus or cocotb
+It works in FOLDER, else in `$SIGNOFF_DIR`, else in `build/logic_bench`. It runs the cases of
+`test_logic.py`, then the bring-up sequences of `test_bringup.py`, then the reset test. It prints
+each case as it runs, each module's count of cases and failures, and ends with `tests = N` and
+`failures = M` over all of them. It exits non-zero only when Icarus or cocotb
 cannot run. The bench also checks, on every reference edge, that the detector reset lets go
 only together with rstb and preset, that p moves only with rstb low, that the ring is never
 enabled without the bias, and that no output is unknown.
@@ -191,7 +193,69 @@ at the end of the stretch.
 | registers_and_table | reset values, the default table read back, an override reaching icp, stored reaches, disable | pass |
 | reset test (plain Icarus) | no unknown or floating output in reset and for 64 cycles after, at every address | pass, 1044 checks |
 
-The whole bench took 86 s on one core on the tt fit (`signoff sim signoff/lynpll.toml logic`).
+The whole bench, bring-up sequences included, took 91 s on one core on the tt fit
+(`python3 benches/logic/run.py --out build/logic`), against 82 s for the same command without them.
+
+## Bring-up sequences
+`benches/logic/test_bringup.py` runs the sequences that bring up a tile, with the logic closed
+around the loop model as above. You drive it as software would: LEVEL and CTRL are written and
+STATUS, LOOP, COUNT and the stored reaches are read over the register bus, each read checked
+against the stage it falls in. The figures are echoed as they are measured. Two checks apply in
+every case. Each release lets go of the detector reset, the divider reset and preset in the same
+time step as a rising edge of ref_clk. Lock rises after exactly 16 in-window cycles, counted from
+the sample taken on the edge before the release, because inwin sampled on edge k reaches the
+detector's count on edge k + 2 and the lock output on edge k + 3. The logic's planted fault
+(`tests/faults/lock_count_slip.patch`, lock after 17 cycles) fails all five cases this way, although
+every relock under it still meets 4 µs and the cases of `test_logic.py` all pass.
+
+| case | what it checks |
+|---|---|
+| power_up_from_cold | LEVEL = 4 (N = 12) and CTRL.enable written after reset. en_bias on the next edge, en_ring 12,500 cycles later, rstb and the first count after en_ring, 24 calibration counts and one confirming count within one count of fvco/4, cal_done before the single release, then lock. STATUS reads bias, ring, calibration, level change and tracking at those stages, with cal_done and lock set only from their own stage on. COUNT and LOOP agree with the outputs. For every level, the band that the stored reaches read back would give must hold that level on the model's curves. |
+| farthest_level_changes | N = 8 to 15 and 15 to 8 written to LEVEL after a power-up at N = 8 |
+| adjacent_level_changes | N = 11 to 12 and 12 to 11 after a power-up at N = 11 |
+| recovery_in_band | vctrl and vc1 knocked 0.3 V down in lock at N = 14, so the ring runs far too fast for the loop to hold the window. Lock falls by the 4th missed cycle, STATUS reads recovery, the band in use is counted again at vbot, vtop and vmid, it is kept because the level lies inside the new counts, and the loop relocks. |
+| recovery_with_band_step | the ring made 1.111 times faster in lock at N = 13, which leaves the level 3% below its band. As above, but the band steps down by one. |
+
+In both level-change cases, each change must show lock falling on the edge after the write,
+preset at vmid with the detector reset from that edge to the release, exactly one 24-cycle count
+at vmid within one count of fvco/4, one release with the new level's p, the band with the most
+margin, cal_fail low throughout, and lock again. The time from the write to the lock flag and
+the relock (to the later of the lock flag and the model's entry into lock for good, as
+`model.relock_us`) must both stay within 4 µs. The shares of the architecture's relock budget
+are printed, not checked. Request and preset ends when the confirming count starts, acquisition
+ends at the first of the 16 in-window cycles, and the lock flag includes its three cycles of
+latency.
+
+| change | bands | request and preset | confirming count | band choice and release | acquisition | lock flag | write to lock flag | relock |
+|---|---|---|---|---|---|---|---|---|
+| budget (µs) | | 0.15 | 0.48 | | 2.3 | 0.32 | | 4 |
+| N = 8 to 15 | 1 to 5 | 0.18 | 0.48 | 0.10 | 1.14 | 0.36 | 2.26 | 2.40 |
+| N = 15 to 8 | 5 to 1 | 0.18 | 0.48 | 0.10 | 1.16 | 0.36 | 2.28 | 2.44 |
+| N = 11 to 12 | 2 to 3 | 0.18 | 0.48 | 0.10 | 1.12 | 0.36 | 2.24 | 2.40 |
+| N = 12 to 11 | 3 to 2 | 0.18 | 0.48 | 0.10 | 1.64 | 0.36 | 2.76 | 2.92 |
+
+Request and preset take 9 cycles against a share of 7.5, and the lock flag 18 cycles against
+16. The 0.75 µs that the budget leaves covers both.
+
+The power-up at N = 12 gave en_bias on edge 1 after the enable, en_ring on edge 12501, rstb on
+12506, the first count on 12518, cal_done on 14354, the release on 14391 and lock on 14465. In
+time that is a bias wait of 250.00 µs, 0.34 µs from en_ring to the first count, 36.72 µs of
+calibration, 0.74 µs of loop close with its confirming count, and 1.48 µs from the release to
+the lock flag (the model in lock 1.64 µs after the release), so 289.30 µs from the enable to
+the lock flag. STATUS read 0x10, 0x20, 0x30, 0x42 and 0x73 at the five stages. The stored
+reaches gave band 1 for N = 8 and 9, band 2 for 10 and 11, band 3 for 12, band 4 for 13 and 14,
+and band 5 for 15, each holding its level on the model's curves.
+
+| disturbance | lock falls | band counted again by | release | lock flag | model in lock |
+|---|---|---|---|---|---|
+| vctrl and vc1 down 0.3 V at N = 14 (band 4) | 0.16 µs, 4 missed cycles | 4.78 µs | 4.82 µs, band 4 | 6.36 µs | 6.50 µs |
+| ring 1.111 times faster at N = 13 (band 4) | 0.16 µs, 4 missed cycles | 4.78 µs | 4.82 µs, band 3 | 5.98 µs | 6.12 µs |
+
+Times in this table run from the disturbance. The architecture gives recovery no budget, so the
+cases only require lock within the 511 cycles after the release that the sequencer allows.
+These figures come from the RTL on Icarus 13 with the loop model at the tt fit
+(`model/fits/tt_025C_1v80.json`, the drawn ring's extraction and the other blocks' schematics),
+run by `python3 benches/logic/run.py --out build/logic`.
 
 ## Relock over every level pair
 `benches/logic/relock.py` powers up once and walks all 56 ordered level pairs as one circuit. Each
