@@ -3,6 +3,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lynpll.toml
 CORNER ?= tt_025C_1v80
+JOBS ?= 8
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOP_RUN := build/signoff/lynpll.sim.loop/spec/loop/$(CORNER)
@@ -37,9 +38,9 @@ bench: layout
 bringup:
 	cd benches && ngspice -b loop_behavioural.sp
 
-# Run each block's bench once at the crossings, outside CI, and record it in doc/crossings.md
+# Run each block's bench once at the crossings, outside CI, and record it in doc/crossings_drawn.md
 crossings: setup layout
-	$(PYTHON) model/crossings.py --jobs 8
+	$(PYTHON) model/crossings.py --jobs $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests
