@@ -138,10 +138,9 @@ would read nothing.
 how it was made: `model/pump_table.py` on the model bench's fits at tt, ss and ff
 (`model/fits/`), taking for each band and level the code with the most bandwidth margin inside
 1.5 to 3 MHz over every corner whose calibration uses that band or its neighbour, with a phase
-margin of 50 degrees or more. 31 entries are used; one misses by a hair: band 3 at 700 MHz
-gives 1.50 MHz at ff -40 C, a neighbour band that only a calibration at the other supply and
-temperature would pick (pending `pump_table_neighbour`). Icarus 13 cannot read unpacked array parameters, so the bench runner writes
-the table as one packed vector into its build folder, and the logic reads that copy only under
+margin of 50 degrees or more. On the fits of the extracted ring 30 entries are used, and every
+one holds its band's levels at every corner. Icarus 13 cannot read unpacked array parameters,
+so the bench runner writes the table as one packed vector into its build folder, and the logic reads that copy only under
 `LYNPLL_PACKED_TABLE`. The bench reads every entry back through the registers against the
 include file.
 
