@@ -7,8 +7,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOP_RUN := build/signoff/lynpll.sim.loop/spec/loop/$(CORNER)
 FULL_RUN := build/signoff/lynpll.fullloop/spec/loop_full/$(CORNER)
+FREQSTEP_CORNERS := ss_105C_1v71 ff_n40C_1v89
 
-.PHONY: all setup loop fullloop plots test pytest signoff bench bringup crossings layout layout-plot clean
+.PHONY: all setup loop fullloop freqstep plots test pytest signoff bench bringup crossings layout layout-plot clean
 
 all: loop
 
@@ -25,6 +26,20 @@ loop: setup layout
 fullloop: setup layout
 	signoff sim $(CONFIG) loop_full --corner $(CORNER) --out build/signoff/lynpll.fullloop
 	$(PYTHON) model/plots.py $(FULL_RUN) --record loop_full.npz --name loop_full_lock.png
+
+# Release the whole top on transistors from vmid at the band-edge level, at both corners at once,
+# against the model, and record it in doc/freqstep.md, outside CI
+freqstep: setup layout
+	@mkdir -p build/freqstep
+	@for corner in $(FREQSTEP_CORNERS); do \
+	  rm -rf build/signoff/lynpll.freqstep.$$corner build/freqstep/$$corner.log build/freqstep/$$corner.status; \
+	  echo "running loop_freqstep at $$corner, log in build/freqstep/$$corner.log"; \
+	  ( signoff sim $(CONFIG) loop_freqstep --corner $$corner --out build/signoff/lynpll.freqstep.$$corner \
+	      > build/freqstep/$$corner.log 2>&1; \
+	    echo $$? > build/freqstep/$$corner.status; \
+	    echo "loop_freqstep at $$corner ended with exit $$(cat build/freqstep/$$corner.status)" ) & \
+	done; wait
+	$(PYTHON) model/freqstep_record.py $(FREQSTEP_CORNERS)
 
 plots:
 	$(PYTHON) model/plots.py $(LOOP_RUN)

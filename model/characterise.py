@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import loopbench, modelbench  # noqa: E402
+from model import freqstep, loopbench, modelbench  # noqa: E402
 from model.bench import Corner  # noqa: E402
 from model.measure import MeasureError  # noqa: E402
 from model.ngspice import NgspiceError  # noqa: E402
@@ -21,6 +21,9 @@ def main():
                       help="the block fits, a settling run with stand-ins, then the whole top on transistors in lock")
     what.add_argument("--full-loop", action="store_true",
                       help="the block fits, then the whole top on transistors from the phase step until settled")
+    what.add_argument("--freq-step", action="store_true",
+                      help="the block fits, then the whole top on transistors released from vmid at the band-edge "
+                           "level, against the model")
     arguments = parser.parse_args()
     corner = Corner()
     try:
@@ -28,8 +31,10 @@ def main():
             modelbench.run(corner)
         elif arguments.loop:
             loopbench.run_loop(corner)
-        else:
+        elif arguments.full_loop:
             loopbench.run_full(corner)
+        else:
+            freqstep.run_freqstep(corner)
     except (MeasureError, NgspiceError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -66,7 +66,7 @@ def reference(vdd, ref_delay):
 
 def statics(vdd, point, nodes):
     band = bits(point["band"], 3)
-    divide = bits(DIVIDE - 8, 3)
+    divide = bits(point.get("divide", DIVIDE) - 8, 3)
     pump = bits(point["code"], 4)
     levels = {"b0": band[0], "b1": band[1], "b2": band[2], "p0": divide[0], "p1": divide[1],
               "p2": divide[2], "i0": pump[0], "i1": pump[1], "i2": pump[2], "i3": pump[3],
@@ -102,7 +102,7 @@ Vddr vddr 0 {vdd}
 Ven_ring en_ring 0 {vdd}
 {statics(vdd, point, nodes)}
 
-* The filter starts at the lock voltage, so preset stays low.
+* The filter starts from .ic, so preset stays low.
 .ic v(vctrl)={vlock:.6g} v(xdut.vc1)={vlock:.6g}
 {kick("xdut.", vdd)}
 
@@ -405,10 +405,7 @@ def model_error_pct(params, point, data, release, edges, errors):
     model = timeloop.run_from(params, point["band"], DIVIDE, point["code"], vctrl, vc1,
                               phase_error=float(errors[0]), cycles=edges.size)
     predicted = model["phase_error"]
-    scale = np.sqrt(np.mean(errors ** 2))
-    if not scale > 0:
-        raise MeasureError("the run's phase error is zero throughout")
-    return 100 * float(np.sqrt(np.mean((predicted - errors) ** 2)) / scale), predicted
+    return measure.normalised_error_pct(predicted, errors), predicted
 
 
 def lock_figures(corner, params, point, data, release, stop, t):

@@ -133,8 +133,12 @@ def duty_pct(t, v, level, t_from=None, t_to=None):
     return 100.0 * float(np.mean(high / np.diff(rises)))
 
 
-def phase_errors_s(ref_edges, fb_edges, t_from, t_to):
-    """Return each reference edge in the window and its signed error t_fb - t_ref in s."""
+def phase_errors_s(ref_edges, fb_edges, t_from, t_to, slips=False):
+    """Return each reference edge in the window and its signed error t_fb - t_ref in s.
+
+    With slips, a reference edge whose nearest fb edge lies half a period or more away keeps
+    that error, as it does while the loop slips cycles, instead of failing.
+    """
     ref = _edges(ref_edges, "reference edges")
     fb = _edges(fb_edges, "feedback edges")
     if ref.size < 2:
@@ -154,12 +158,58 @@ def phase_errors_s(ref_edges, fb_edges, t_from, t_to):
     errors = nearest - window
 
     far = np.abs(errors) >= ref_period / 2
-    if np.any(far):
+    if np.any(far) and not slips:
         first = window[np.argmax(far)]
         raise MeasureError(
             f"reference edge at {first:.6g} s has no feedback edge within half a period"
         )
     return window, errors
+
+
+def frequency_errors_hz(ref_edges, fb_edges, divide, t_from, t_to):
+    """Return the reference cycles that start in the window and the output's frequency error
+    over each, N x (fb cycles in it) / (its length) - N / (its length), in Hz.
+
+    fb's phase is taken as linear between its edges, so every cycle must lie between the
+    first and the last fb edge.
+    """
+    ref = _edges(ref_edges, "reference edges")
+    fb = _edges(fb_edges, "feedback edges")
+    if not (np.isfinite(divide) and divide > 0):
+        raise MeasureError(f"division {divide} is not positive")
+    if fb.size < 2:
+        raise MeasureError(f"{fb.size} feedback edge(s), two or more needed")
+    _window(t_from, t_to)
+    index = np.nonzero((ref >= t_from) & (ref <= t_to))[0]
+    if index.size == 0:
+        raise MeasureError(f"no reference edge from {t_from} to {t_to}")
+    if index[-1] + 1 >= ref.size:
+        raise MeasureError("the window's last reference cycle has no closing edge")
+    starts, ends = ref[index], ref[index + 1]
+    if starts[0] < fb[0] or ends[-1] > fb[-1]:
+        raise MeasureError(f"reference cycles from {starts[0]:.6g} to {ends[-1]:.6g} s run outside the fb edges "
+                           f"from {fb[0]:.6g} to {fb[-1]:.6g} s")
+
+    # count fb cycles, fractions included, over each reference cycle
+    phase = np.interp(np.concatenate((starts, ends)), fb, np.arange(fb.size, dtype=float))
+    cycles = phase[index.size:] - phase[:index.size]
+    return starts, divide * (cycles - 1.0) / (ends - starts)
+
+
+def normalised_error_pct(model, measured, least=2):
+    """Return rms(model - measured) / rms(measured) in %, for trajectories over the same edges."""
+    model = np.asarray(model, dtype=float)
+    measured = np.asarray(measured, dtype=float)
+    if model.ndim != 1 or model.shape != measured.shape:
+        raise MeasureError(f"trajectories of {model.shape} and {measured.shape} points do not pair")
+    if measured.size < least:
+        raise MeasureError(f"trajectory of {measured.size} points, {least} or more needed")
+    if not (np.all(np.isfinite(model)) and np.all(np.isfinite(measured))):
+        raise MeasureError("NaN or infinity in a trajectory")
+    scale = np.sqrt(np.mean(measured ** 2))
+    if not scale > 0:
+        raise MeasureError("the measured trajectory is zero throughout")
+    return 100.0 * float(np.sqrt(np.mean((model - measured) ** 2)) / scale)
 
 
 def phase_error_ui(ref_edges, fb_edges, f_out, t_from, t_to):

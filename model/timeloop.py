@@ -400,7 +400,7 @@ def start_locked(params, band, divide, code, vctrl, vc1=None, phase_error=0.0, t
 
 
 def run_from(params, band, divide, code, vctrl, vc1=None, phase_error=None, release=None, cycles=100):
-    """Per-edge phase error, vctrl and vc1 of the loop from a measured start.
+    """Per-edge phase error, vctrl and vc1 of the loop from a measured start, and its fb rises.
 
     Give either phase_error (s, the first edge's t_fb - t_ref with the loop closed) or
     release (s, the time after a reference edge at which detector reset, divider reset
@@ -422,14 +422,18 @@ def run_from(params, band, divide, code, vctrl, vc1=None, phase_error=None, rele
         loop.set_controls(Controls(band=band, p=divide - FIRST_DIVIDE, code=code))
         first = T_REF
     edges = []
+    rises = []
     while len(edges) < cycles:
-        edges += [edge for edge in loop.advance(loop.t + T_REF).edges if edge.t_ref >= first]
+        span = loop.advance(loop.t + T_REF)
+        edges += [edge for edge in span.edges if edge.t_ref >= first]
+        rises += [time for time, level in span.fb if level == 1]
     edges = edges[:cycles]
     return {
         "t_ref": np.array([edge.t_ref for edge in edges]),
         "phase_error": np.array([edge.phase_error for edge in edges]),
         "vctrl": np.array([edge.vctrl for edge in edges]),
         "vc1": np.array([edge.vc1 for edge in edges]),
+        "fb": np.array(rises),
     }
 
 

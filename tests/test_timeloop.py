@@ -209,6 +209,14 @@ def test_release_start_gives_first_edge_after_latency():
     assert -2e-9 < run["phase_error"][1] < 0
 
 
+def test_run_gives_fb_rises_of_its_edges():
+    params = linear_params()
+    run = run_from(params, band=3, divide=15, code=1, vctrl=0.7, phase_error=1.5e-9, cycles=6)
+    assert run["fb"][0] == pytest.approx(1.5e-9, abs=1e-15)
+    paired = [run["fb"][np.argmin(np.abs(run["fb"] - edge))] - edge for edge in run["t_ref"]]
+    np.testing.assert_allclose(paired, run["phase_error"], rtol=0, atol=1e-15)
+
+
 
 # ---- a long hold passed over in one step ----
 
