@@ -83,7 +83,15 @@ part stands in ``signoff/pending``.
      - medium
      - The ring bench sweeps ``vctrl`` from 0 V to vdd in every band for the model's fit.
      - Ring bench and the model bench's ring decks sweep every band from 0 V to vdd, and the
-       model's fit spans it. ``make freqstep`` is not built yet (pending ``freqstep``).
+       model's fit spans it. ``make freqstep`` (bench ``loop_freqstep``, record in Frequency
+       step, Results) releases the whole top on transistors, with the drawn ring's extraction,
+       from vmid at the level whose lock voltage lies farthest from it: 650 MHz in band 4 at
+       ss_105C_1v71 and 450 MHz in band 0 at ff_n40C_1v89. In the run of 2026-12-23 the model's
+       output-frequency trajectory was 10.9% (ss) and 7.7% (ff) off the transistors' in
+       normalised rms, within the 20%. At ss the transistor loop had not settled when its
+       3.74 us run ended (the model settled at 2.62 us), because the running ring pulls vband,
+       which the model holds still (Design failures, "Frequency step at ss not settled within
+       its run"); it stays in the open items as ``freqstep``.
    * - R8
      - The phase margin leaves out the detector's sampling delay.
      - medium

@@ -138,6 +138,13 @@ to 45 ps. `make fullloop` runs the whole top on transistors from the step until 
 CI (not run on the extracted ring). After release the first up pulse lasted 1.08 to 1.40 ns and
 vctrl moved 9.7 to 13.5 mV in the first reference cycle.
 
+`make freqstep` releases the whole top on transistors from vmid at the level whose lock voltage
+lies farthest from it, at ss and ff, and compares the output frequency over each reference cycle
+with the model's. In its run of 2026-12-23 on the extracted ring the model was 10.9% (ss, 650 MHz)
+and 7.7% (ff, 450 MHz) off in normalised rms, within the 20% of R7. At ss the transistor loop had
+not settled when its 3.74 us run ended, because the running ring pulls vband while the model
+holds it still (Frequency step, Results).
+
 ![Lock from a 2 ns phase step at tt, settling run with the stand-ins fitted to the extracted ring](doc/img/loop_lock.png)
 
 ![A control leg's current through its output edges at tt, transistor run with the extracted ring](doc/img/loop_leg.png)
@@ -211,7 +218,9 @@ On a fresh machine, two commands do everything:
 CI runs `.ci/run`, which installs Icarus Verilog where it is missing and calls `make test`. While
 you work on a block, run its bench alone at one corner, for example `make bench BENCH=ring
 CORNER=ss_105C_1v71`. `make fullloop` runs the whole top on transistors from the phase step until
-settled (outside CI). `make crossings` runs each block's bench once at the crossing corners and
+settled (outside CI). `make freqstep` releases the whole top on transistors from vmid at the
+band-edge level at ss_105C_1v71 and ff_n40C_1v89 at once, compares it with the model and writes
+`doc/freqstep.md` (outside CI). `make crossings` runs each block's bench once at the crossing corners and
 writes `doc/crossings.md`. `make layout` draws the ring into `build/gds/`, and `make
 layout-plot` redraws `doc/img/ring_layout.png` from it. `make bringup` closes the loop on the behavioural stand-ins in
 `benches/behavioural/`.
@@ -235,6 +244,7 @@ both -40 and 105 C.
 | model | `model/characterise.py --model`: fits every band, the pump's codes, the filter, the detector and the divider, and prints bandwidth and margin at every level with the default pump table, spur, relock over the 56 level pairs (with the logic on Icarus, also calibrated at the opposite supply and temperature), and the ISF noise estimate by source |
 | loop | `model/characterise.py --loop`: the settling run and the transistor run described under "Loop" |
 | loop_full | `model/characterise.py --full-loop`, the whole top on transistors until settled (`make fullloop`, not in CI) |
+| loop_freqstep | `model/characterise.py --freq-step`, the whole top on transistors released from vmid at the level whose lock voltage lies farthest from it, against the model (`make freqstep`, not in CI) |
 | ring_drawn | in `signoff/ring.toml`: band 7 at vbot and band 0 at vtop on the ring alone with its buffers (row `drawn_top`, extracted) |
 | logic | `benches/logic/run.py`: the cocotb cases of `lynpll_ctrl` closed around the time-domain loop at the tt fit, and a reset test in plain Icarus (`doc/logic.md`) |
 

@@ -338,3 +338,21 @@ now saves vddr, the window levels and the ring's stopped outputs before its oper
 The first `ring_drawn` runs lasted 50 ns, which held fewer than eight periods of band 0 at vtop
 at tt and ss (about 150 to 215 MHz on the extraction), so the bottom case gave no figure. The
 runs now last 120 ns.
+
+## Frequency step at ss not settled within its run
+In `make freqstep` at ss_105C_1v71 (650 MHz in band 4, released from vmid) the transistor loop
+followed the model through acquisition, with its frequency trajectory 10.9% off the model's. After
+that its phase error wandered between +39 and -117 ps and its mean frequency over 20 reference
+cycles moved by up to 224 ppm, so it had not met the 100 ppm bound when the run ended at 3.74 us,
+while the model settled at 2.62 us. Over the run vband fell 2.66 mV and vctrl rose by 1.6 mV/us
+to hold lock. An open-loop copy of the deck with the detector held in reset, run by hand in
+ngspice with the sign-off .spiceinit for 1.5 us, showed the cause. At a fixed vctrl the ring's own
+frequency rose by 1.2 MHz/us as vband fell by about 0.75 mV/us, with 155 ppm rms of scatter in
+20 ns averages about that trend. Starting the window levels and vband at the fitted operating
+point did not stop the fall. The running ring pulls vband behind its 41 us filter, and band 4's
+legs turn that into more than 1 GHz/V of ring frequency, which the model, holding vband still, does
+not have. At ff the level lies in band 0, whose legs are off, so vband's 6.65 mV rise in that run
+did not reach the ring. Not mended. A run of the ring with its bias long enough for vband to
+settle with the ring running (about 200 us) gives the level from which the loop runs should
+start, and shows how far vband moves during calibration, which starts the ring after vband has
+settled with the ring held off.
