@@ -195,12 +195,24 @@ check in 9 of 20 mismatch samples at ff 1.71 V 105 C. The ring bench's start che
 too at first, on a ring that starts but comes up to speed over about 10 ns; the bench now allows
 12 periods and prints the start time.
 
-On the drawn ring only the bias bench was run again at the four crossings (`signoff sim
-benches/crossings.toml bias --corner C`); `doc/crossings.md` still records the schematic run.
-The window bottom reads 0.423 V with ss devices and low R and C, and the band-gate kick 1.78 mV
-there and 1.86 mV with ff devices and high R and C. The kick comes from the band lines' MIM
-dummies, whose charge follows the capacitor corner and vband while the lines' gate charge follows
-the transistor corner and vddr - vband; both misses stay in the open items.
+`make crossings JOBS=3` ran again on the finished design, with the drawn ring's extraction, and
+`doc/crossings_drawn.md` (generated) records it beside the first run (45 minutes with three runs at
+a time). The divider, detector, pump offset and lock-window benches held at every crossing, and
+the ring bench at every crossing but the two hot ff ones. These misses stand in the open items:
+
+| bench | crossing | miss |
+|---|---|---|
+| bias | ss devices, low R and C, 1.71 V, 105 C | window bottom 0.423 V (0.45 V), band-gate kick 1.78 mV (1 mV) |
+| bias | ff devices, high R and C, 1.89 V | band-gate kick 1.86 mV (1 mV) |
+| ring | ff 1.71 V and ff high R and C, at 105 C | no start from en in band 7 with vctrl at vdd, so the range rows are not measured there |
+| ring_start | ss 1.71 V -40 C, ss low R and C | band 0 with vctrl at vddr stops in 4 and 9 of 20 samples (restarts when vctrl falls) |
+| buffer | ff 1.71 V 105 C | the ring's settle check (1.02 to 1.07% of a period against 1%) stops the nominal run and 13 of 20 samples |
+| cp | ff 1.71 V 105 C | vtop at 1.238 V lies above the bench's 0.4 to 1.2 V sweep, so preset_settle is not measured |
+
+The kick comes from the band lines' MIM dummies, whose charge follows the capacitor corner and
+vband while the lines' gate charge follows the transistor corner and vddr - vband. The two ring
+misses come from the drawn ring's extra load at the control window's rails, outside the window
+that the loop uses in lock.
 
 ## Set-up and use
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last line is
@@ -221,7 +233,7 @@ CORNER=ss_105C_1v71`. `make fullloop` runs the whole top on transistors from the
 settled (outside CI). `make freqstep` releases the whole top on transistors from vmid at the
 band-edge level at ss_105C_1v71 and ff_n40C_1v89 at once, compares it with the model and writes
 `doc/freqstep.md` (outside CI). `make crossings` runs each block's bench once at the crossing corners and
-writes `doc/crossings.md`. `make layout` draws the ring into `build/gds/`, and `make
+writes `doc/crossings_drawn.md`. `make layout` draws the ring into `build/gds/`, and `make
 layout-plot` redraws `doc/img/ring_layout.png` from it. `make bringup` closes the loop on the behavioural stand-ins in
 `benches/behavioural/`.
 
