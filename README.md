@@ -276,10 +276,21 @@ the model bench); `model/pump_table.py` generated the logic's default pump table
 | `signoff/` | the sign-off configurations (the whole design, and the drawn ring alone), the locked limits and the open items |
 | `doc/` | design review, design failures, the logic's rules, the crossings, plots |
 
+## Planted faults
+Each planted fault is a patch in `tests/faults/` that the sign-off command applies to a copy of
+the project; the run must turn a passing row into a failing one.
+
+| fault | patch | caught by |
+|---|---|---|
+| the zero resistor drawn at the kit's next narrower width (twice its resistance) | `filter_resistor_width.patch` | row bandwidth of the model bench (3.24 to 4.83 MHz over the corners, against 3 MHz) |
+| the lock window's timing inverter left at the plain inverter's sizes | `lockwin_timing_stage.patch` | row lock_window of the lockwin bench (170.5 ps at ss, against 133 ps) |
+| the lock detector's count compared with 16 where 15 is meant | `lock_count_slip.patch` | row logic_bench (five bring-up cases fail on the lock flag's 17 cycles) |
+| a via of the ring's control legs outside the loop over the two halves | `ring_layout_slip.patch` | LVS of `signoff/ring.toml` |
+
+The figures in the last column come from `signoff run signoff/lynpll.toml --only faults` on
+this design.
+
 ## Open items
-`signoff/pending` lists every row that is not met yet, with its figure, and every part of the
-specification that is not built yet: the logic's flow, the bring-up sequences, the
-frequency-step comparison, the three remaining planted faults and the datasheet. The layout's
-planted fault is in `signoff/ring.toml` (`tests/faults/ring_layout_slip.patch`, caught by LVS). `doc/design_review.rst`
-maps each finding of the design review to its test or run, and `doc/failures.md` keeps each
-design failure with its cause and fix.
+`signoff/pending` lists every row and check that is not met, with its best figure and the
+attempts made. `doc/design_review.rst` maps each finding of the design review to its test or
+run, and `doc/failures.md` keeps each design failure with its cause and fix.
