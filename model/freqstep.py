@@ -8,7 +8,7 @@ from datetime import datetime, timezone
 import numpy as np
 
 from model import blocks, loop, measure, ngspice, pump_table, ringnet, timeloop
-from model.bench import figure, note, simulate
+from model.bench import TOP, bits, figure, includes, note, simulate
 from model.loopbench import (
     HELD_WINDOW_S, RELEASE_AFTER_REF_S, RELEASE_S, RUN_MARGIN, SECONDS_PER_POINT, T_REF, WINDOW_CYCLES,
     edges_of, settled_from, transistor_deck,
@@ -21,6 +21,14 @@ STEPS_PER_CYCLE = 50
 MODEL_CYCLES = 400
 TAIL_CYCLES = WINDOW_CYCLES + 2
 SMOKE_VARIABLE = "FREQSTEP_SMOKE_US"
+VBAND_VARIABLE = "FREQSTEP_VBAND"
+VBAND_CHOICES = ("rest", "running")
+LINE_PROBE_S = 150e-9
+LINE_PROBE_FROM_S = 50e-9
+LINE_PROBE_STEPS = 50
+FILTER_PROBE_A = 100e-9
+BYPASS_VARIABLE = "FREQSTEP_BYPASS"
+BYPASS_LINE = ".option klu bypass=1"
 SAVES = ["v(ref)", "v(fb)", "v(vctrl)", "v(xdut.vc1)", "v(xdut.vband)", "v(ph0)", "v(rstb)"]
 RECORD = "loop_freqstep.npz"
 
@@ -93,6 +101,153 @@ def transistor_points(log):
     return int(found[-1]) if found else None
 
 
+def mean_over_cycles(t, value, edges):
+    """Mean of a waveform over the whole cycles between the first and the last edge."""
+    t = np.asarray(t, dtype=float)
+    value = np.asarray(value, dtype=float)
+    edges = np.asarray(edges, dtype=float)
+    if t.ndim != 1 or value.shape != t.shape or t.size < 2:
+        raise MeasureError(f"time has {t.shape} points, values have {value.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(value)) and np.all(np.isfinite(edges))):
+        raise MeasureError("NaN or infinity in the waveform or its edges")
+    if np.any(np.diff(t) <= 0) or np.any(np.diff(edges) <= 0):
+        raise MeasureError("time or edges not strictly increasing")
+    if edges.size < 2 or edges[0] < t[0] or edges[-1] > t[-1]:
+        raise MeasureError(f"{edges.size} edges inside the waveform, two or more needed")
+
+    # integrate over the cycles, the end points interpolated
+    inside = (t > edges[0]) & (t < edges[-1])
+    times = np.concatenate(([edges[0]], t[inside], [edges[-1]]))
+    values = np.interp(times, t, value)
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (edges[-1] - edges[0]))
+
+
+def running_level(fitted, drawn, resistance):
+    """The band gate's level with the ring running: the drawn current (out of vband) across the filter."""
+    try:
+        values = np.array([fitted, drawn, resistance], dtype=float)
+    except (TypeError, ValueError):
+        values = np.array([np.nan])
+    if not np.all(np.isfinite(values)):
+        raise MeasureError(f"vband {fitted}, current {drawn} or resistance {resistance} is not a number")
+    if resistance <= 0:
+        raise MeasureError(f"filter resistance {resistance} ohm is not positive")
+    return float(fitted - drawn * resistance)
+
+
+def line_probe_deck(corner, band, vctrl, vband, divide, frequency, name):
+    """The ring with its buffers and divider at a fixed vctrl, its band lines held by an ideal source.
+
+    The bias's own vband is left on its filter, where two operating points read the filter's
+    resistance as the ring would see it.
+    """
+    vdd = corner.vdd
+
+    # bring the ring's band lines out apart from the filter
+    subckt, ports, nodes = blocks.ring_top(TOP.read_text())
+    lines = subckt.splitlines()
+    rings = [n for n, line in enumerate(lines) if line.split() and line.split()[-1] == "lynpll_ring"]
+    if len(rings) != 1:
+        raise MeasureError(f"{len(rings)} lynpll_ring in the ring cut, one expected")
+    fields = lines[rings[0]].split()
+    ring_ports = ringnet.subckt_of(ringnet.read_subckts(corner.netlist.read_text()), "lynpll_ring").ports
+    if len(fields) - 2 != len(ring_ports):
+        raise MeasureError(f"lynpll_ring takes {len(ring_ports)} nets, the cut gives {len(fields) - 2}")
+    nets = fields[1:-1]
+    nets[ring_ports.index("vband")] = "band_lines"
+    lines[rings[0]] = " ".join([fields[0], *nets, fields[-1]])
+    filtered = nodes["vband"]
+    extra = [net for net in ("band_lines", filtered) if net not in ports]
+    lines[0] = lines[0] + " " + " ".join(extra)
+    ports = ports + extra
+    instance = " ".join("0" if port == "vss" else port for port in ports)
+
+    # static inputs, the divider running as after release
+    levels = {"en_bias": 1, "en_ring": 1, "rstb": 1}
+    levels.update({f"b{index}": bit for index, bit in enumerate(bits(band, 3))})
+    levels.update({f"p{index}": bit for index, bit in enumerate(bits(divide - 8, 3))})
+    sources = "\n".join(blocks.held(node, vdd, level) for node, level in levels.items() if node in ports)
+    loads = "\n".join(f"Cph{k} ph{k} 0 50f" for k in range(8) if f"ph{k}" in ports)
+    step = 1 / (LINE_PROBE_STEPS * frequency)
+    return f"""* lynpll band lines of the running ring, band {band}, {corner.name}
+{includes(corner, [])}
+{chr(10).join(lines)}
+xdut {instance} model_ring_top
+{loads}
+Vdd vdd 0 {vdd}
+Vddr vddr 0 {vdd}
+Vvctrl vctrl 0 {vctrl:.6g}
+Vlines band_lines 0 {vband:.6g}
+Ifilter {filtered} 0 dc 0
+{sources}
+.ic {" ".join(f"v(xdut.r{k})={vdd if k < 4 else 0}" for k in range(8))}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+echo "filter at rest $&v({filtered})"
+alter ifilter dc={FILTER_PROBE_A:g}
+op
+echo "filter loaded $&v({filtered})"
+alter ifilter dc=0
+save v(ph0) i(vlines)
+tran {step:.4g} {LINE_PROBE_S:g} 0 {step:.4g}
+wrdata {name}.txt v(ph0) i(vlines)
+rusage time tranpoints
+.endc
+.end
+"""
+
+
+def without_bypass(deck):
+    """The deck with device bypass off.
+
+    Bypass skips a device's update while its terminals move little, and the charge so lost on
+    the band gate's high-impedance node reads as a current of tens of nA out of vband.
+    """
+    if deck.count(BYPASS_LINE) != 1:
+        raise MeasureError(f"the deck holds {deck.count(BYPASS_LINE)} lines of {BYPASS_LINE!r}, one expected")
+    return deck.replace(BYPASS_LINE, ".option klu bypass=0")
+
+
+def echoed(log, label):
+    found = re.findall(rf"(?m)^{label} (\S+)\s*$", log)
+    if len(found) != 1:
+        raise MeasureError(f"the probe printed {len(found)} lines of {label!r}, one expected")
+    try:
+        return float(found[0])
+    except ValueError:
+        raise MeasureError(f"the probe printed {label!r} as {found[0]!r}, not a number") from None
+
+
+def band_line_probe(corner, band, vctrl, vband, divide, frequency, bypass=True):
+    """Current that the running ring's band lines draw from vband, and the level it settles vband at."""
+    name = f"band_lines_b{band}"
+    deck = line_probe_deck(corner, band, vctrl, vband, divide, frequency, name)
+    log = simulate(corner, name, deck if bypass else without_bypass(deck), 1800)
+    rest = echoed(log, "filter at rest")
+    loaded = echoed(log, "filter loaded")
+    resistance = (rest - loaded) / FILTER_PROBE_A
+    data = ngspice.read_wrdata(corner.folder / f"{name}.txt")
+    (corner.folder / f"{name}.txt").unlink()
+    ph0 = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
+    ph0 = ph0[ph0 >= LINE_PROBE_FROM_S]
+
+    # a source's current is positive into its positive node, so the lines draw its negative
+    drawn = -mean_over_cycles(data["time"], data["i(vlines)"], ph0)
+    level = running_level(vband, drawn, resistance)
+    middle = ph0.size // 2
+    halves = [-mean_over_cycles(data["time"], data["i(vlines)"], part) for part in (ph0[:middle + 1], ph0[middle:])]
+    note(f"band lines, band {band}",
+         f"{drawn * 1e9:+.2f} nA drawn at vband {vband:.4f} V and vctrl {vctrl:.4f} V over "
+         f"{ph0.size - 1} cycles at {measure.mean_frequency(ph0) / 1e6:.1f} MHz ({halves[0] * 1e9:+.2f} and "
+         f"{halves[1] * 1e9:+.2f} nA over each half); the filter reads "
+         f"{resistance / 1e6:.3f} MOhm, vband at rest {rest:.4f} V, so vband settles at {level:.4f} V with the ring running")
+    return {"band": band, "drawn_a": drawn, "resistance_ohm": resistance, "rest_v": rest, "level_v": level}
+
+
 def run_freqstep(corner):
     """Release from vmid at the band-edge level, whole top on transistors, against the model."""
     started = time.time()
@@ -110,6 +265,25 @@ def run_freqstep(corner):
     figure("model_start_error_pct", 100 * (float(params.freq(point["band"], params.vmid)) / point["target"] - 1))
     note("step", f"release from vmid {params.vmid:.4f} V in band {point['band']} at N = {point['divide']}, "
          f"lock voltage {point['vlock']:.4f} V, {1e3 * (point['vlock'] - params.vmid):+.0f} mV from vmid")
+
+    # start vband at rest, or where the running ring's band lines hold it
+    start = os.environ.get(VBAND_VARIABLE, "rest")
+    if start not in VBAND_CHOICES:
+        raise MeasureError(f"{VBAND_VARIABLE} = {start!r}: expected one of {', '.join(VBAND_CHOICES)}")
+    bypass = os.environ.get(BYPASS_VARIABLE, "1")
+    if bypass not in ("0", "1"):
+        raise MeasureError(f"{BYPASS_VARIABLE} = {bypass!r}: expected 0 or 1")
+    bypass = bypass == "1"
+    note("device bypass", "on" if bypass else f"off ({BYPASS_VARIABLE} = 0)")
+    lines = None
+    if start == "running":
+        lines = band_line_probe(corner, point["band"], point["vlock"], params.vmid, point["divide"], point["target"],
+                                bypass)
+        figure("band_lines_na", lines["drawn_a"] * 1e9)
+        figure("band_filter_mohm", lines["resistance_ohm"] / 1e6)
+        figure("vband_running_v", lines["level_v"])
+    note("vband start", "the bias's own level" if lines is None else
+         f"{lines['level_v']:.4f} V, where the running ring holds it ({VBAND_VARIABLE} = running)")
 
     # size the run from the model
     after, fastest = predicted_run(params, point)
@@ -131,10 +305,13 @@ def run_freqstep(corner):
     # run the whole top, released just after a ref edge
     ref_delay = (RELEASE_S - RELEASE_AFTER_REF_S) % T_REF
     ran = time.time()
-    log = simulate(corner, "loop_freqstep",
-                   transistor_deck(corner, point, params.vmid, RELEASE_S, ref_delay, stop, SAVES, "loop_freqstep",
-                                   step),
-                   limit)
+    deck = transistor_deck(corner, point, params.vmid, RELEASE_S, ref_delay, stop, SAVES, "loop_freqstep", step)
+    if lines is not None:
+        filtered = blocks.ring_top(TOP.read_text())[2]["vband"]
+        deck = deck.replace("\n.control\n", f"\n.ic v(xdut.{filtered})={lines['level_v']:.6g}\n\n.control\n", 1)
+    if not bypass:
+        deck = without_bypass(deck)
+    log = simulate(corner, "loop_freqstep", deck, limit)
     ngspice_s = time.time() - ran
     taken = transistor_points(log)
     if taken:
@@ -237,7 +414,11 @@ def run_freqstep(corner):
               "freq_error_pct": errors["frequency"], "phase_error_pct": errors["phase"],
               "vctrl_error_pct": errors["vctrl"], "settle_s": settle_s, "model_settle_s": settle_model_s,
               "tail_phase_s": tail_phase, "tail_ppm": tail_ppm, "vband_release_v": vband[0], "vband_end_v": vband[1],
-              "wall_s": wall_s, "ngspice_s": ngspice_s}
+              "wall_s": wall_s, "ngspice_s": ngspice_s, "vband_start": start,
+              "bypass": int(bypass)}
+    if lines is not None:
+        record.update({"band_lines_a": lines["drawn_a"], "band_filter_ohm": lines["resistance_ohm"],
+                       "vband_running_v": lines["level_v"]})
     np.savez_compressed(corner.folder / RECORD, **record)
     note("wall time", f"{wall_s / 60:.1f} min, ngspice {ngspice_s / 60:.1f} min")
     if settled is None:

@@ -15,6 +15,7 @@ from model.freqstep_plot import NEEDED, frequency_step  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = "build/signoff/lynpll.freqstep.{corner}/spec/loop_freqstep/{corner}"
 LOGS = "build/freqstep"
+LATER_HEADING = "## Second attempt"
 TABLE_KEYS = ["divide", "code", "vbot_v", "vtop_v", "f_held_hz", "f_model_start_hz", "phase_s", "phase_error_pct",
               "vctrl_error_pct", "settle_s", "model_settle_s", "stop_s", "points_taken", "ngspice_s", "wall_s",
               "tail_phase_s", "tail_ppm", "vband_release_v", "vband_end_v"]
@@ -160,7 +161,10 @@ def page(results):
         "ff_n40C_1v89 at once, each with one ngspice thread and in its own folder under",
         "`build/signoff/`, then plots both runs into `doc/img/` and writes this page. It exits non-zero",
         "when a run fails or misses. To check the deck quickly, set FREQSTEP_SMOKE_US to a run length",
-        "after release in microseconds; such a run writes no record.", "",
+        "after release in microseconds; such a run writes no record. Two options serve the second",
+        "attempt below. FREQSTEP_VBAND=running first measures the current that the running ring's band",
+        "lines draw from vband and starts vband where that current holds it, and FREQSTEP_BYPASS=0",
+        "runs every deck of the bench with device bypass off, at about twice the run time.", "",
         "## Results", "",
     ]
     lines += rows(results)
@@ -202,8 +206,13 @@ def main():
             print(f"wrote {path}", flush=True)
         results.append(result)
 
-    # write the page
-    Path(arguments.record).write_text(page(results))
+    # write the page, keeping the later attempts that were run by hand with the bench's options
+    record = Path(arguments.record)
+    text = page(results)
+    earlier = record.read_text() if record.is_file() else ""
+    if LATER_HEADING in earlier:
+        text = text.rstrip("\n") + "\n\n" + earlier[earlier.index(LATER_HEADING):]
+    record.write_text(text)
     print(f"wrote {arguments.record}")
     return 0 if all(result["passed"] for result in results) else 1
 

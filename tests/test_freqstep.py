@@ -3,7 +3,9 @@
 import numpy as np
 import pytest
 
-from model.freqstep import band_edge_level, cycle_trajectories, settle_index
+from model.freqstep import (
+    band_edge_level, cycle_trajectories, echoed, mean_over_cycles, running_level, settle_index, without_bypass,
+)
 from model.freqstep_plot import NEEDED
 from model.freqstep_record import TABLE_KEYS, judge
 from model.measure import MeasureError, frequency_errors_hz, normalised_error_pct, phase_errors_s
@@ -190,3 +192,72 @@ def test_judge_needs_the_limit_the_settling_and_a_clean_exit(changes, status, pa
 def test_judge_fails_a_missing_or_short_record(given):
     result = judge("ff_n40C_1v89", given, 0, "error: ngspice ran past 4200 s")
     assert not result["passed"] and result["verdict"] == "failed"
+
+
+# ---- the band lines' current and vband with the ring running ----
+
+PERIOD = 1.5e-9
+WAVE_T = np.linspace(0.0, 60e-9, 24001)
+
+
+def test_mean_over_cycles_drops_the_ripple():
+    # 40 nA drawn under a 2 uA ripple at the ring's period, edges off the time grid
+    current = -40e-9 + 2e-6 * np.sin(2 * np.pi * WAVE_T / PERIOD)
+    edges = 0.37e-9 + PERIOD * np.arange(30)
+    mean = mean_over_cycles(WAVE_T, current, edges)
+    print(mean)
+    assert mean == pytest.approx(-40e-9, abs=0.05e-9)
+
+
+def test_mean_over_cycles_of_a_ramp_is_its_middle():
+    mean = mean_over_cycles(WAVE_T, 1e6 * WAVE_T, [10e-9, 30e-9])
+    assert mean == pytest.approx(0.02, rel=1e-9)
+
+
+@pytest.mark.parametrize("t, value, edges", [
+    (WAVE_T, np.full(WAVE_T.size, np.nan), [1e-9, 2e-9]),
+    (WAVE_T, np.zeros(WAVE_T.size), [1e-9]),
+    (WAVE_T, np.zeros(WAVE_T.size), [2e-9, 1e-9]),
+    (WAVE_T, np.zeros(WAVE_T.size), [1e-9, 70e-9]),
+    (WAVE_T[::-1], np.zeros(WAVE_T.size), [1e-9, 2e-9]),
+    (WAVE_T, np.zeros(10), [1e-9, 2e-9]),
+])
+def test_mean_over_cycles_refuses_garbled_input(t, value, edges):
+    with pytest.raises(MeasureError):
+        mean_over_cycles(t, value, edges)
+
+
+@pytest.mark.parametrize("drawn, level", [(44e-9, 0.8 - 0.044), (-10e-9, 0.81)])
+def test_running_level_known_answer_either_sign(drawn, level):
+    # current drawn out of vband pulls it below the bias's level, current into it pushes it up
+    assert running_level(0.8, drawn, 1e6) == pytest.approx(level, abs=1e-12)
+
+
+@pytest.mark.parametrize("fitted, drawn, resistance", [(0.8, 40e-9, 0.0), (0.8, 40e-9, -1e6), (np.nan, 40e-9, 1e6),
+                                                       (0.8, "forty", 1e6)])
+def test_running_level_refuses_garbled_input(fitted, drawn, resistance):
+    with pytest.raises(MeasureError):
+        running_level(fitted, drawn, resistance)
+
+
+def test_without_bypass_turns_it_off_once():
+    deck = "* title\n.option klu bypass=1\n.end\n"
+    assert without_bypass(deck) == "* title\n.option klu bypass=0\n.end\n"
+
+
+@pytest.mark.parametrize("deck", ["* title\n.end\n", "* title\n.option klu bypass=1\n.option klu bypass=1\n"])
+def test_without_bypass_refuses_a_deck_without_one_bypass_line(deck):
+    with pytest.raises(MeasureError):
+        without_bypass(deck)
+
+
+def test_echoed_reads_one_line():
+    log = "op done\nfilter at rest 0.798753\nfilter loaded 0.679376\n"
+    assert echoed(log, "filter at rest") == pytest.approx(0.798753)
+    assert echoed(log, "filter loaded") == pytest.approx(0.679376)
+
+
+@pytest.mark.parametrize("log", ["op done\n", "filter at rest 0.79\nfilter at rest 0.80\n", "filter at rest volts\n"])
+def test_echoed_refuses_a_missing_repeated_or_garbled_line(log):
+    with pytest.raises(MeasureError):
+        echoed(log, "filter at rest")
