@@ -164,7 +164,9 @@ def page(results):
         "after release in microseconds; such a run writes no record. Two options serve the second",
         "attempt below. FREQSTEP_VBAND=running first measures the current that the running ring's band",
         "lines draw from vband and starts vband where that current holds it, and FREQSTEP_BYPASS=0",
-        "runs every deck of the bench with device bypass off, at about twice the run time.", "",
+        "runs every deck of the bench with device bypass off, at about twice the run time. The record",
+        "below was made with bypass on, which the second attempt shows is wrong for vband, so set",
+        "FREQSTEP_BYPASS=0 in the environment of the next `make freqstep`.", "",
         "## Results", "",
     ]
     lines += rows(results)

@@ -356,3 +356,26 @@ did not reach the ring. Not mended. A run of the ring with its bias long enough 
 settle with the ring running (about 200 us) gives the level from which the loop runs should
 start, and shows how far vband moves during calibration, which starts the ring after vband has
 settled with the ring held off.
+
+## Frequency step at ss, second attempt: the pull on vband came from device bypass
+The first attempt's note above put the ss miss down to the running ring pulling vband. For the
+second attempt the current that the ring's band lines draw from vband was measured directly. A
+150 ns run of the ring with its buffers and divider at ss_105C_1v71 and the fitted lock voltage
+(0.6395 V) held the lines from an ideal source at the fitted vband (0.7987 V), while two
+operating points read the band gate filter as 1.194 MOhm at this corner. With the decks' usual
+device bypass the lines drew 1.5 nA in band 0, 44 nA in band 4 and 113 nA in band 7. This has
+the sign of the first run's fall of vband, and it would settle vband 52 mV (band 4) and 134 mV
+(band 7) below its level with the ring held off, far beyond the band_kick row's 1 mV. With bypass
+off the same probe read 0.04, 0.10 and 0.09 nA, so vband settles within 0.12 mV of its rest
+level in every band and a band switch moves it by less than 0.1 mV. With bypass on and the step
+cut from 30.8 to 10 ps, band 7 read 6.1 nA. The current is charge that bypass loses on vband's
+high-impedance node, so the first attempt's cause was the bench, not the design.
+
+A run that started vband at the level found with bypass on (0.7463 V) made matters worse: the
+ring ran 2.2% fast at vmid against the model's curves fitted at rest, the model's frequency
+trajectory was 430% off and the loop had not settled by 3.74 us. The mend for the bench is to
+run the frequency step with FREQSTEP_BYPASS=0. So run, the ss transistor loop settled at 2.48 us
+(model 2.62 us) with vband still to 0.007 mV, and the model's frequency trajectory was 12.3% off.
+Mended in the bench. The other benches still run with bypass on, and their high-impedance nodes
+(vband during the ring fit and in the bias bench, the loop filter) have not been checked for the
+same error.

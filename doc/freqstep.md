@@ -32,7 +32,12 @@ is saved as well, because the model holds the band gate still.
 ff_n40C_1v89 at once, each with one ngspice thread and in its own folder under
 `build/signoff/`, then plots both runs into `doc/img/` and writes this page. It exits non-zero
 when a run fails or misses. To check the deck quickly, set FREQSTEP_SMOKE_US to a run length
-after release in microseconds; such a run writes no record.
+after release in microseconds; such a run writes no record. Two options serve the second
+attempt below. FREQSTEP_VBAND=running first measures the current that the running ring's band
+lines draw from vband and starts vband where that current holds it, and FREQSTEP_BYPASS=0
+runs every deck of the bench with device bypass off, at about twice the run time. The record
+below was made with bypass on, which the second attempt shows is wrong for vband, so set
+FREQSTEP_BYPASS=0 in the environment of the next `make freqstep`.
 
 ## Results
 
@@ -71,3 +76,80 @@ after release in microseconds; such a run writes no record.
 - ss_105C_1v71: the run exited with 1 (error: the transistor loop had not settled by 3.74 us).
 
 Each design failure found this way has its cause and fix in Design failures.
+
+## Second attempt
+
+The first attempt left the ss transistor loop unsettled while vband fell 2.66 mV in its run, so
+the second attempt first measured how much current the running ring's band lines draw from
+vband. The bench's band-line probe runs the ring with its buffers and divider for 150 ns at the
+fitted lock voltage, with the lines held from an ideal source at the fitted vband (vmid) and the
+bias's own vband left on its filter. The mean current is taken over the whole ph0 cycles after
+50 ns, and two operating points with 0 and 100 nA drawn from the filter node read its resistance.
+The settled level with the ring running is the fitted vband less that current times the
+resistance. Every figure below is from the schematic blocks with the drawn ring's extraction at
+ss_105C_1v71, with vctrl 0.6395 V and vband held at 0.7987 V. Band 4 comes from the bench runs
+below, bands 0 and 7 from the same probe called by hand on the first run's netlists.
+
+| band | ring (MHz) | current drawn, bypass on (nA) | settled vband, bypass on (V) | current drawn, bypass off (nA) | settled vband, bypass off (V) |
+|---|---|---|---|---|---|
+| 0 | 273 | 1.49 | 0.7970 | 0.04 | 0.7987 |
+| 4 | 646 | 43.95 | 0.7463 | 0.10 | 0.7986 |
+| 7 | 919 | 112.50 | 0.6645 | 0.09 | 0.7986 |
+
+The filter reads 1.194 MOhm at this corner. With device bypass on, as every deck of the model
+bench runs, the current has the sign of the first run's fall and would move vband by 134 mV from
+band 0 to band 7. With bypass off it falls to 0.1 nA, so vband's settled level moves by less than
+0.1 mV between bands. The current is charge that bypass loses on vband's high-impedance node
+(Design failures, "Frequency step at ss, second attempt"). A hand run of the band 7 probe deck
+with bypass on and a 10 ps step in place of 30.8 ps read 6.1 nA, which points the same way.
+
+Two runs of the frequency step followed at ss_105C_1v71. The first started vband at the probe's
+level with bypass on, as the second attempt had been planned:
+
+```
+FREQSTEP_VBAND=running signoff sim signoff/lynpll.toml loop_freqstep --corner ss_105C_1v71 --out build/signoff/lynpll.freqstep2.ss_105C_1v71
+```
+
+At 0.7463 V the ring ran 2.2% fast at vmid instead of 8.7% slow, so the step was small and of the
+other sign, while the model kept the ring curves fitted with vband at rest. The model's frequency
+trajectory was 430% off, the transistor loop had not settled by 3.74 us (248 ps and 435 ppm over
+its last 20 cycles) and vband still fell 0.62 mV. The run exited with 1 after 20.2 min. It only
+shows that the level came from the simulator, not from the ring.
+
+The second run turned bypass off in the probe and in the loop deck, and started vband at the
+probe's level, 0.7986 V:
+
+```
+FREQSTEP_VBAND=running FREQSTEP_BYPASS=0 signoff sim signoff/lynpll.toml loop_freqstep --corner ss_105C_1v71 --out build/signoff/lynpll.freqstep2b.ss_105C_1v71
+```
+
+| | first attempt | second attempt |
+|---|---|---|
+| device bypass, vband at release (V) | on, 0.7977 | off, 0.7985 |
+| ring at vmid before release (MHz) | 593.2 | 591.5 |
+| initial frequency error, transistors (%) | -8.7 | -9.0 |
+| first phase error (ns) | +2.04 | +2.16 |
+| normalised error, frequency (%) | 10.9 | 12.3 |
+| normalised error, phase (%) | 9.0 | 9.6 |
+| normalised error, vctrl (%) | 2.7 | 6.9 |
+| phase error over the last 20 cycles, largest (ps) | 117 | 11.5 |
+| mean frequency error over the last 20 cycles (ppm) | 108 | 1.5 |
+| vband's move over the run (mV) | -2.66 | +0.007 |
+| settling, transistors (us) | not settled in the run | 2.48 |
+| settling, model (us) | 2.62 | 2.62 |
+| ngspice points, time (min) | 124163, 14 | 124162, 23 |
+| wall time of the bench (min) | 15 | 25 |
+| frequency error at most 20% | met | met |
+| transistor loop settled in the run | no | yes |
+
+With bypass off vband held still, the transistor loop settled at 2.48 us against the model's
+2.62 us, and the model's frequency trajectory was 12.3% off the transistors', within the 20%
+bound. The run exited with 0. vctrl settled about 12 mV below the model's lock voltage, because
+the ring ran 0.6% slower at vmid than its fit (591.5 against 595.0 MHz). Together with the ff
+record above, the frequency step now meets the bound and settles at both corners.
+
+![Frequency step at ss_105C_1v71, second attempt with device bypass off, run of 2026-12-23 into build/signoff/lynpll.freqstep2b.ss_105C_1v71, whole top on transistors (extracted ring) against the model](img/freqstep2_ss_105C_1v71.png)
+
+ff_n40C_1v89 was not run again, so its record above stands as run, with bypass on. Its level
+lies in band 0, where the probe read 1.5 nA with bypass on at ss, so its 6.65 mV rise of vband
+did not reach the ring.
