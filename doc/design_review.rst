@@ -91,9 +91,10 @@ part stands in ``signoff/pending``.
        ss_105C_1v71 and 450 MHz in band 0 at ff_n40C_1v89. In the run of 2026-12-23 the model's
        output-frequency trajectory was 10.9% (ss) and 7.7% (ff) off the transistors' in
        normalised rms, within the 20%. At ss the transistor loop had not settled when its
-       3.74 us run ended (the model settled at 2.62 us), because the running ring pulls vband,
-       which the model holds still (Design failures, "Frequency step at ss not settled within
-       its run"); it stays in the open items as ``freqstep``.
+       3.74 us run ended, because ngspice's device bypass drew a false current from vband's
+       high-impedance node. With bypass off (``FREQSTEP_BYPASS=0``, second attempt in
+       Frequency step) the ss step settled in 2.48 us against the model's 2.62 us, and the
+       model was 12.3% off.
    * - R8
      - The phase margin leaves out the detector's sampling delay.
      - medium
