@@ -10,7 +10,7 @@ LOOP_RUN := build/signoff/lynpll.sim.loop/spec/loop/$(CORNER)
 FULL_RUN := build/signoff/lynpll.fullloop/spec/loop_full/$(CORNER)
 FREQSTEP_CORNERS := ss_105C_1v71 ff_n40C_1v89
 
-.PHONY: all setup loop fullloop freqstep plots test pytest signoff bench bringup crossings layout layout-plot clean
+.PHONY: all setup loop fullloop freqstep plots test pytest signoff bench bringup crossings layout layout-plot flow clean
 
 all: loop
 
@@ -59,6 +59,10 @@ crossings: setup layout
 
 pytest:
 	$(PYTHON) -m pytest -q tests
+
+# The logic through the stock OpenROAD flow ($FLOW_HOME, sky130hd), alone, into build/flow (doc/flow.md)
+flow:
+	$(PYTHON) flow/run_flow.py
 
 # Draw the ring's layout into build/gds, and plot it
 layout: setup

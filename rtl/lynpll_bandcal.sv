@@ -73,6 +73,11 @@ module lynpll_bandcal #(
   logic signed [WIDTH+1:0] margin [0:7];
   logic        [2:0]       best;
   logic signed [WIDTH+1:0] best_margin;
+  // a tree of comparisons, three deep rather than a chain of seven (which missed timing at the
+  // slow corner): pick 0..3 hold bands 0/1, 2/3, 4/5 and 6/7, pick 4 and 5 their pairs, pick 6
+  // all eight. The higher side wins only with a greater margin, so a tie keeps the lower band.
+  logic        [2:0]       pick_band   [0:6];
+  logic signed [WIDTH+1:0] pick_margin [0:6];
 
   always_comb begin
     for (int b = 0; b < 8; b++) begin
@@ -80,14 +85,26 @@ module lynpll_bandcal #(
       below[b]  = $signed({1'b0, target}) - $signed({2'b00, reach_low[b]});
       margin[b] = (above[b] < below[b]) ? above[b] : below[b];
     end
-    best = 3'd0;
-    best_margin = margin[0];
-    for (int b = 1; b < 8; b++) begin
-      if (margin[b] > best_margin) begin
-        best = 3'(b);
-        best_margin = margin[b];
+    for (int p = 0; p < 4; p++) begin
+      if (margin[2*p+1] > margin[2*p]) begin
+        pick_band[p]   = 3'(2*p+1);
+        pick_margin[p] = margin[2*p+1];
+      end else begin
+        pick_band[p]   = 3'(2*p);
+        pick_margin[p] = margin[2*p];
       end
     end
+    for (int p = 0; p < 3; p++) begin
+      if (pick_margin[2*p+1] > pick_margin[2*p]) begin
+        pick_band[4+p]   = pick_band[2*p+1];
+        pick_margin[4+p] = pick_margin[2*p+1];
+      end else begin
+        pick_band[4+p]   = pick_band[2*p];
+        pick_margin[4+p] = pick_margin[2*p];
+      end
+    end
+    best = pick_band[6];
+    best_margin = pick_margin[6];
   end
 
   // a 24-cycle count scaled to 64 cycles, 683/256 standing for 8/3
@@ -124,6 +141,22 @@ module lynpll_bandcal #(
     if (sum > $signed((RecipBits+2*WIDTH+4)'({WIDTH{1'b1}}))) return '1;
     return sum[WIDTH-1:0];
   endfunction
+
+  // one multiplier for each band, fed the lows, mids or highs by the step, rather than one for
+  // each stored count (24 multipliers took 30,000 cells through the flow)
+  logic [WIDTH-1:0] scale_in  [0:7];
+  logic [WIDTH-1:0] scale_out [0:7];
+
+  always_comb begin
+    for (int b = 0; b < 8; b++) begin
+      case (scale_step)
+        2'd0:    scale_in[b] = reach_low[b];
+        2'd1:    scale_in[b] = reach_mid[b];
+        default: scale_in[b] = reach_high[b];
+      endcase
+      scale_out[b] = proportional(scale_in[b], gain);
+    end
+  end
 
   // count over the window, whose settle time includes the synchroniser's three cycles
   assign counted = q4_count - start;
@@ -265,9 +298,9 @@ module lynpll_bandcal #(
             scale_step <= scale_step + 1'b1;
             for (int b = 0; b < 8; b++) begin
               case (scale_step)
-                2'd0:    reach_low[b]  <= proportional(reach_low[b], gain);
-                2'd1:    reach_mid[b]  <= proportional(reach_mid[b], gain);
-                default: reach_high[b] <= proportional(reach_high[b], gain);
+                2'd0:    reach_low[b]  <= scale_out[b];
+                2'd1:    reach_mid[b]  <= scale_out[b];
+                default: reach_high[b] <= scale_out[b];
               endcase
             end
             if (scale_step == 2'd2) state <= Choose;
