@@ -1,0 +1,172 @@
+# lynpll datasheet
+
+lynpll is a clock PLL for one tile of a many-core accelerator on SKY130. From a 50 MHz reference
+it gives eight phases, 45 degrees apart, at 400 to 750 MHz in 50 MHz levels (N = 8 to 15), from
+1.8 V (5% either way) over -40 to 105 C. The loop is a type II charge-pump PLL of third order.
+Its oscillator is a four-stage ring of negative-skewed dual-input cells with a 3-bit bank of
+switched control legs that sets the band. The control logic calibrates the bands at power-up,
+holds the loop bandwidth with a pump table, and relocks after a level change within 4 us.
+
+The IP is two macros. `lynpll_top` holds the analog blocks as hand-written SPICE on SKY130
+transistors, with the ring drawn (`layout/lynpll_ring.py`) and the other blocks as schematics.
+`lynpll_ctrl` holds the logic as synthesisable SystemVerilog, placed and routed on sky130hd by
+`flow/`.
+
+```
+ref ─► PFD ─ up,dn ─► pump with replica ─┬─ vctrl ─► ring, 4 cells ─ r0…r7 ─► 8 × obuf ─► ph0…ph7
+ ▲      ▲               and preset       LF         fixed leg on vctrl          │ ph0
+ │      │ fb                 ▲ ib, window           3 band legs on vband        ▼
+ │      └────────────────────┼──────────────────────────────────────────── divider ÷8…15 ─► q4
+ │   lockwin ─ inwin         │                          ▲ vband                 │
+ │      │             constant-gm bias ─────────────────┘                       │
+ │      ▼                    ▲                                                  │
+ └── lynpll_ctrl: sequencer, band calibration, pump table, lock detector, registers ◄── fb, q4
+```
+
+## Pins
+`lynpll_top` (analog, one supply pair and the ring's own supply):
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| ref | in | vdd | 50 MHz reference |
+| ph0 to ph7 | out | vdd | eight phases, rail to rail, each for up to 50 fF |
+| vdd | supply | vdd | 1.8 V for every block but the ring, the filter's reference and the bias's replica |
+| vddr | supply | vddr | 1.8 V for the ring; the filter's capacitors, the band gate and the window levels are referred to it |
+| vss | supply | | ground |
+| en_bias, en_ring | in | vdd | bias and ring enables, from lynpll_ctrl |
+| b0 to b2 | in | vdd | ring band, from `band[2:0]` |
+| p0 to p2 | in | vdd | divider setting, N = 8 + p |
+| i0 to i3 | in | vdd | pump code, Icp = 10 uA + 5 uA × code |
+| preset, psel0, psel1 | in | vdd | filter preset and its level (0 vbot, 1 vmid, 2 vtop) |
+| rst, rstb | in | vdd | detector reset (high holds), divider reset (low holds) |
+| fb, q4 | out | vdd | divider output and fvco/4 for the band counts, to lynpll_ctrl |
+| inwin | out | vdd | lock window flag, to lynpll_ctrl |
+| up, dn, vctrl | out | vdd, vddr | detector outputs and control voltage, for test only |
+
+`lynpll_ctrl` (sky130hd cells on vdd):
+
+| pin | direction | function |
+|---|---|---|
+| ref_clk | in | 50 MHz reference, the logic's clock |
+| rst_n | in | asynchronous reset, active low |
+| addr[3:0], wdata[7:0], we | in | register bus, written on the rising edge of ref_clk |
+| rdata[7:0] | out | register read data, combinational from addr |
+| lock, cal_done, cal_fail | out | status, also in STATUS |
+| fb, q4, inwin | in | from lynpll_top |
+| en_bias, en_ring, band[2:0], p[2:0], icp[3:0], preset, psel[1:0], pfd_rst, rstb | out | to lynpll_top |
+
+## Modes
+The sequencer's state reads in STATUS[7:4].
+
+| state | mode | what runs |
+|---|---|---|
+| 0 | off | everything off, the ring held in its rest state |
+| 1 | bias | the bias starts and the band gate's filter settles, 250 us |
+| 2 | ring | the ring is enabled |
+| 3 | calibration | each band counted at vbot, vtop and vmid (24 counts of 64 reference cycles) |
+| 4 | level change | preset at vmid, one confirming count of 24 cycles, band kept or chosen again |
+| 5 | recovery | after a loss of lock, the band in use is counted again and stepped by one if the level lies outside it |
+| 6 | release | detector reset, divider reset and preset let go together, just after a ref edge |
+| 7 | tracking | the loop runs; lock is flagged after 16 in-window cycles |
+| 8 | failed | cal_fail: no band reaches the level, or a second failure in a row at one level |
+
+## Sequences
+You power the PLL up by writing the level to LEVEL and then setting CTRL.enable. You change the
+level by writing LEVEL at any time. The times below come from the bring-up sequences of the
+logic bench (`python3 benches/logic/run.py`), the RTL on Icarus closed around the time-domain
+loop model at the tt fit of the extracted ring.
+
+| power-up at N = 12, from the enable | time |
+|---|---|
+| en_bias rises | 1 reference cycle |
+| en_ring rises | 250.0 us |
+| calibration, 24 counts | 36.7 us |
+| cal_done to release | 0.74 us |
+| release to lock flag | 1.48 us |
+| enable to lock flag | 289.3 us |
+
+| level change, from the write to LEVEL | 8 to 15 | 15 to 8 | 11 to 12 | 12 to 11 |
+|---|---|---|---|---|
+| lock flag | 2.26 us | 2.28 us | 2.24 us | 2.76 us |
+
+A level change releases the loop 0.76 us after the write (request, preset and the confirming
+count) and leaves acquisition and the lock flag to the rest. The relock row takes the worst of
+all 56 ordered pairs of levels on the model at each corner, with the logic calibrated at that
+corner and at the opposite supply and temperature. A loss of lock (4 missed in-window cycles,
+or the fb count off by more than one over 64 cycles) starts recovery; in the bench a 0.3 V
+drop of vctrl was relocked in the same band 6.4 us after the disturbance.
+
+## Registers
+Reads are combinational from addr, and writes take effect on the rising edge of ref_clk on which
+we is high. Every register reads 0 after reset apart from LOOP and TABLE_CODE, which show the
+default table's code for band 0 and level 0.
+
+| address | name | access | bits |
+|---|---|---|---|
+| 0x0 | CTRL | read, write | [0] enable: power-up when set, everything off when cleared |
+| 0x1 | LEVEL | read, write | [2:0] level, 0 for 400 MHz to 7 for 750 MHz; a write starts a level change |
+| 0x2 | STATUS | read | [0] lock, [1] cal_done, [2] cal_fail, [7:4] sequencer state |
+| 0x3 | LOOP | read | [2:0] band in use, [7:4] pump code in use |
+| 0x4 | TABLE_INDEX | read, write | [5:0] pump table entry, 8 × band + level |
+| 0x5 | TABLE_CODE | read, write | [3:0] pump code of the entry at TABLE_INDEX |
+| 0x6 | COUNT_LOW | read | last q4 count [7:0] |
+| 0x7 | COUNT_HIGH | read | [1:0] last q4 count [9:8] |
+| 0x8 | REACH_INDEX | read, write | [4:0] 4 × band + point (0 vbot, 1 vmid, 2 vtop) |
+| 0x9 | REACH_LOW | read | stored 64-cycle count at that band and point [7:0] |
+| 0xA | REACH_HIGH | read | [1:0] stored count [9:8] |
+
+## Performance
+Every row of the specification and of the project's own configuration, with its worst value over
+the corners (tt_025C_1v80; ss_105C_1v71 with high R and C; ff_n40C_1v89 with low R and C), the
+range over every run, and where the figure comes from. "Extracted ring" means the drawn ring's
+extraction (Magic, capacitance only) with the other blocks as schematics carrying junction areas
+and estimated wire loads. Jitter and the figure of merit are estimates from the ring's impulse
+sensitivity function and the devices' noise from .noise; no run shows random jitter, because
+ngspice's devices are silent in transient.
+
+<!-- rows: begin -->
+<!-- rows: end -->
+
+## Power by block
+At 750 MHz and tt, all eight phases into 50 fF, from the block benches of the same run.
+
+| block | power | bench |
+|---|---|---|
+| ring (vddr) | 0.96 mW | model bench, extracted ring |
+| 8 × obuf into 50 fF | 2.85 mW at 759 MHz | buffer bench, extracted ring into schematic buffers |
+| divider | 0.19 mW | div bench, schematic |
+| detector and pump | 0.40 mW | cp bench, schematic |
+| bias | 0.12 mW | bias bench, schematic |
+| lock window | 0.03 mW | lockwin bench, schematic |
+| logic | see below | flow bench |
+| whole loop, every supply | 4.53 mW | loop bench, extracted ring, row power |
+
+## Layout
+The ring is the one drawn block: 66.0 um by 31.0 um, 2047.6 um2 (`lynpll_ring.area_um2` of
+`signoff run signoff/ring.toml`). It passes DRC, LVS against its schematic and the sign-off
+command's extraction. It runs at 0.71 to 0.73 of its bare schematic.
+
+![The ring's layout](img/ring_layout.png)
+
+## Plots
+![Tuning curves of the extracted ring, model fits at the three corners](img/tuning_curves.png)
+
+![Lock from a 2 ns phase step at tt, settling run fitted to the extracted ring](img/loop_lock.png)
+
+![Phase noise by source at tt, model estimate](img/phase_noise_tt.png)
+
+## Not measured
+- Random jitter and phase noise in a run: they are estimates from the ISF and .noise, because
+  ngspice has no periodic noise analysis and its devices are silent in transient.
+- Resistance in the ring's extraction: the extraction carries capacitance only, so the poly
+  resistance of the skewed inputs' gate runs is in no figure.
+- Layout of every block but the ring: the detector, pump, filter (about 13,500 um2 of MIM for
+  C1), bias, divider, buffers and lock window are schematics with estimated wire loads, and
+  their area is not measured.
+- Power-up and calibration on transistors: they run on the logic closed around the model. The
+  transistor loop starts from the preset codes at 750 MHz.
+- Mismatch beyond the buffer's duty cycle and the ring's start: no mismatch run of the loop,
+  pump, divider or lock window.
+- Supply noise: the ring's pushing is printed, and no jitter from supply noise is estimated.
+- The crossings (ss cold, ff hot at 1.71 V, passives against transistors) run outside CI; their
+  misses are listed below.
