@@ -379,3 +379,55 @@ run the frequency step with FREQSTEP_BYPASS=0. So run, the ss transistor loop se
 Mended in the bench. The other benches still run with bypass on, and their high-impedance nodes
 (vband during the ring fit and in the bias bench, the loop filter) have not been checked for the
 same error.
+
+## The logic's scaling as 24 multipliers
+The first synthesis of lynpll_ctrl through the stock flow gave 30,306 cells and 0.29 mm² of
+cells: the scaling after a confirming count wrote each of the 24 stored counts through its own
+multiplier of 11 by 30 bits, and Yosys kept all 24. Each band's multiplier is now fed the lows,
+mids or highs by the scaling step, eight in all, with the same results on the same cycles. The
+logic bench passes; the flow gives 28,256 cells (doc/flow.md).
+
+## The logic at the slow corner with the kit's full-adder cells
+Mapped with the kit's full-adder cells and ABC's area script, the design after clock tree synthesis
+missed at sky130_fd_sc_hd__ss_100C_1v60 with the 5% derate: -14.2 ns on the band calibration's
+gain (two multipliers in series behind the count), -5.6 ns on the scaling, -5.2 ns on the band
+choice and -2.4 ns on the q4 counter at 2.8 ns, each carry rippling through fa_2 cells at about
+0.8 ns a bit. ABC's speed script was worse (-4.9 ns on the band choice). Without the adder map,
+with the area script, three misses were left after the clock tree: -0.76 ns on the band choice, a
+chain of seven comparisons; -0.64 ns on the q4 counter, a ten-bit ripple of NOR gates; and
+-0.20 ns on the gain. The band choice is now a tree three deep and the q4 and fb counters carry
+into their upper half from a register set a count ahead, both cycle for cycle as before; the
+routed design then holds +0.18 ns at the slow corner.
+
+## Clock groups that unbound the Gray buses
+With `set_clock_groups -asynchronous` between ref_clk and q4 beside the `set_max_delay` on the
+Gray bus, OpenSTA reported the bus's paths as unconstrained on the routed design: the groups
+override the bound. The SDC bounds the buses with `set_max_delay -ignore_clock_latency` and
+`set_false_path -hold` instead, and groups only fb against q4.
+
+## A global-routing script that the flow reads at the floorplan
+Layer derates for global routing given as `FASTROUTE_TCL` at the routing step left the routing
+as it was: ORFS sources that script at the floorplan and stores it there. They now go in a
+`PRE_GLOBAL_ROUTE_TCL` script. With 45% utilisation, a placement density of 0.62 and the
+platform's derates, the first detailed routing pass left 13,160 violations and each pass took
+4.5 minutes; at 40%, 0.50 and met1 and met2 derated further it left 8,302, took 2.5 minutes a
+pass and reached none in seven.
+
+## The flow's run time against CI
+The routed logic takes 38.6 minutes on 3 cores against the 6 minutes that CI can spare: 28,000
+cells, 28 minutes of them in detailed routing, with 2 minutes of pin access at each of its four
+rounds (the last three follow the antenna repair's diodes). One multiplier used over 24
+cycles in place of the eight gave 12,400 cells and 17.7 minutes in a trial that was not kept,
+since it lengthens each level change by 21 reference cycles. Not mended; the flow bench's time
+allows 55 minutes.
+
+## The logic's power against its budget line
+At tt, with the clocks as in lock at 750 MHz and every data net toggling on a tenth of the
+reference cycles, OpenSTA gives the routed logic 14.8 mW; with no data switching at all the clock
+tree and the registers' clock pins alone draw 3.74 mW, against the 0.5 mW line of the
+architecture's budget. About 800 registers clocked at 50 MHz in every cycle set that floor. Not
+mended.
+
+## OpenROAD's report of the most powerful instances
+`report_power -highest_power_instances` stopped the power session with `invalid command name
+"highest_power_instances"` in this OpenROAD build. The script no longer asks for it.
