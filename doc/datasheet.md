@@ -128,7 +128,10 @@ ngspice's devices are silent in transient.
 <!-- rows: end -->
 
 ## Power by block
-At 750 MHz and tt, all eight phases into 50 fF, from the block benches of the same run.
+At 750 MHz and tt, all eight phases into 50 fF. The analog figures come from the block benches of
+`signoff run signoff/lynpll.toml --release` at commit 2460a6a (the design as released, before the
+logic's flow was added), and the logic's from the flow bench (`signoff sim signoff/lynpll.toml
+flow`, doc/flow.md).
 
 | block | power | bench |
 |---|---|---|
@@ -138,8 +141,16 @@ At 750 MHz and tt, all eight phases into 50 fF, from the block benches of the sa
 | detector and pump | 0.40 mW | cp bench, schematic |
 | bias | 0.12 mW | bias bench, schematic |
 | lock window | 0.03 mW | lockwin bench, schematic |
-| logic | see below | flow bench |
 | whole loop, every supply | 4.53 mW | loop bench, extracted ring, row power |
+| logic | 14.8 mW (3.74 mW with no data switching) | flow bench, OpenSTA at tt on the routed logic |
+
+The analog loop meets the specification's 14 mW, which its row holds on the loop's transistors.
+The logic does not meet its 0.5 mW line in the architecture's budget. OpenSTA gives the routed
+logic 14.8 mW with the clocks as in lock at 750 MHz and every data net toggling on a tenth of the
+reference cycles, and 3.74 mW for the clock tree and the registers' clock pins alone, so the IP
+as a whole draws about 19.3 mW at tt. About 800 registers clocked at 50 MHz on every cycle set
+that floor, and the stored reaches and the pump table need clock gating to bring it down. This
+miss stands in the open items as `budget_logic_power`.
 
 ## Layout
 The ring is the one drawn block: 66.0 um by 31.0 um, 2047.6 um2 (`lynpll_ring.area_um2` of
@@ -168,5 +179,10 @@ command's extraction. It runs at 0.71 to 0.73 of its bare schematic.
 - Mismatch beyond the buffer's duty cycle and the ring's start: no mismatch run of the loop,
   pump, divider or lock window.
 - Supply noise: the ring's pushing is printed, and no jitter from supply noise is estimated.
-- The crossings (ss cold, ff hot at 1.71 V, passives against transistors) run outside CI; their
-  misses are listed below.
+- The routed logic in simulation: its bench runs the RTL on Icarus, and no gate-level run of the
+  flow's netlist was made. Its power is OpenSTA's estimate at stated activities.
+- The crossings (ss cold, ff hot at 1.71 V, passives against transistors) run outside CI. Their
+  misses, recorded in `doc/crossings_drawn.md`, stand in the open items of `signoff/pending`.
+- ngspice's device bypass: a frequency-step run showed that it draws a false current from the band
+  gate's high-impedance node (`doc/freqstep.md`). The bias bench's crossing misses read the same
+  with bypass off; the other benches were not run again without it.
