@@ -9,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+STRETCH = re.compile(r"^stretch row (?P<name>\S+), (?P<status>met|missed)[^:]*: (?P<text>.*)$")
 BEGIN = "<!-- rows: begin -->"
 END = "<!-- rows: end -->"
 ITEM = re.compile(r"^(?P<value>-?\d[\d.]*(?:e[-+]?\d+)?) (?P<unit>\S+) \((?P<limit>[^)]*)\) at (?P<where>[^;]+?)"
@@ -58,7 +59,15 @@ def source_of(figure):
 
 
 def table(report, rows):
-    items = {item["name"]: item for item in report["checks"]["spec"]["items"]}
+    spec = report["checks"]["spec"]
+    items = {item["name"]: item for item in spec["items"]}
+
+    # stretch rows gate nothing, so the report keeps them among the notes
+    for text in spec.get("notes", []):
+        match = STRETCH.match(text)
+        if match:
+            items[match.group("name")] = {"name": match.group("name"), "status": match.group("status"),
+                                          "text": match.group("text")}
     lines = ["| row | figure | limit | worst, where | range over runs | source | status |",
              "|---|---|---|---|---|---|---|"]
     for row in rows:

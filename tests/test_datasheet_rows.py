@@ -61,3 +61,11 @@ def test_splice_needs_both_markers():
         rows.splice("no markers", "| new |", "a run")
     with pytest.raises(rows.RowError):
         rows.splice(f"{rows.END}\n{rows.BEGIN}", "| new |", "a run")
+
+
+def test_stretch_row_read_from_notes():
+    data = report(("range_low", "pass", "293.713 MHz (at most 400) at tt_025C_1v80"))
+    data["checks"]["spec"]["notes"] = ["stretch row jitter_stretch, met on the schematic: 6.50806 ps (at most 9) at "
+                                       "tt_025C_1v80"]
+    text = rows.table(data, [ROWS[0], ROWS[2]])
+    assert "6.50806 ps, tt_025C_1v80" in text.splitlines()[3] and text.endswith("| stretch |")
