@@ -2,6 +2,7 @@
 """lynpll_ctrl through the stock OpenROAD flow"""
 
 import argparse
+import math
 import os
 import re
 import shutil
@@ -138,6 +139,11 @@ def need(figures, name):
     return value
 
 
+def slack_text(value):
+    """A slack in ns rounded down to the picosecond, so that no miss prints as 0."""
+    return f"{math.floor(value * 1e3) / 1e3:.3f}"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR, else build/flow)")
@@ -195,6 +201,9 @@ def main():
 
     slack = {(kind, corner): need(timing, f"{kind}_slack_{corner}_ns")
              for kind in ("setup", "hold") for corner in ("slow", "fast")}
+    for (kind, corner), value in slack.items():
+        if abs(value) > 1e3:
+            raise FlowError(f"{kind} slack at the {corner} corner reads {value:g} ns: no path was timed")
     power_mw = 1e3 * need(power, "power_w")
     cells = int(need(timing, "std_cells"))
     area = need(timing, "core_area_um2")
@@ -207,18 +216,22 @@ def main():
         f"clock pins) {1e3 * need(power, 'power_clocks_only_w'):.3f} mW; the logic's budget line is 0.5 mW")
     say(f"note: {cells} standard cells (no fill, tap or decap), core area {area:.0f} um2, "
         f"die {need(timing, 'die_area_um2'):.0f} um2")
-    say(f"note: ORFS took {flow_s:.0f} s to route on {args.cores} cores, {total_s:.0f} s with timing and power")
+    if args.analyse_only:
+        say(f"note: an earlier run's routed design in {work}, timed and measured in {total_s:.0f} s")
+    else:
+        say(f"note: ORFS took {flow_s:.0f} s to route on {args.cores} cores, {total_s:.0f} s with timing and power")
     for corner in ("slow", "fast"):
-        say(f"setup_slack_{corner}_ns = {slack['setup', corner]:.3f}")
-        say(f"hold_slack_{corner}_ns = {slack['hold', corner]:.3f}")
+        say(f"setup_slack_{corner}_ns = {slack_text(slack['setup', corner])}")
+        say(f"hold_slack_{corner}_ns = {slack_text(slack['hold', corner])}")
     say(f"drc_violations = {drc}")
     say(f"antenna_violations = {antenna_nets}")
     say(f"note: antenna pin violations {antenna_pins}")
-    say(f"setup_slack_ns = {min(slack['setup', c] for c in ('slow', 'fast')):.3f}")
-    say(f"hold_slack_ns = {min(slack['hold', c] for c in ('slow', 'fast')):.3f}")
+    say(f"setup_slack_ns = {slack_text(min(slack['setup', c] for c in ('slow', 'fast')))}")
+    say(f"hold_slack_ns = {slack_text(min(slack['hold', c] for c in ('slow', 'fast')))}")
     say(f"violations = {drc + antenna_nets}")
     say(f"power_mw = {power_mw:.3f}")
-    say(f"flow_minutes = {total_s / 60:.1f}")
+    if not args.analyse_only:
+        say(f"flow_minutes = {total_s / 60:.1f}")
 
 
 if __name__ == "__main__":

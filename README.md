@@ -38,8 +38,9 @@ other blocks are schematics with junction areas and estimated wire loads. "Extra
 the source column means that mix. Rows whose figure is `model.*` come from the phase-domain model
 fitted at that corner to block decks run on the same netlists; all other rows come from
 transistor-level runs. Unless a row says otherwise, the figures are from one `signoff run
-signoff/lynpll.toml` on this design (SIGNOFF OPEN, 30 of 33 rows met; the three open rows are
-the logic's flow, which is not built).
+signoff/lynpll.toml --release` on this design before the logic's flow was added (commit 2460a6a,
+30 of 33 rows met, the three missing rows being the flow's), and the flow's rows from `signoff sim
+signoff/lynpll.toml flow`.
 
 | row of the specification | figure | limit | worst value, where | source |
 |---|---|---|---|---|
@@ -59,8 +60,10 @@ the logic's flow, which is not built).
 | power | loop.power_mw | at most 14 mW at tt | 4.53 mW tt (4.00 ss, 5.17 ff) | loop bench, extracted ring |
 | duty | buffer.duty_pct, worst of eight phases | 45 to 55% | 49.75 to 50.90% over the corners | buffer bench, extracted ring |
 | duty_mismatch | buffer.duty_pct | 45 to 55% in each sample | 48.54 to 51.34% over 20 samples at tt | buffer bench, extracted ring |
-| logic_bench, logic_cases | logic.failures, logic.tests | 0 failures, at least 5 tests | 0 of 15 | logic bench, RTL on Icarus with the model at the tt fit |
-| flow_setup, flow_hold, flow_routed | flow.* | | not measured, the flow is not built | none |
+| logic_bench, logic_cases | logic.failures, logic.tests | 0 failures, at least 5 tests | 0 of 20, bring-up sequences included | logic bench, RTL on Icarus with the model at the tt fit |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.181 ns at the slow Liberty corner (1.945 fast) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.091 ns at the fast Liberty corner (0.443 slow) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
+| flow_routed | flow.violations | none | 0 routing and 0 antenna violations | flow bench, detailed routing and check_antennas |
 
 Rows of the project's own configuration, from the same run:
 
