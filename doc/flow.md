@@ -117,12 +117,13 @@ equal to the old from reset by induction:
 ## Results
 Run with `signoff sim signoff/lynpll.toml flow --out build/signoff/flowsim` on 3 cores (rows
 flow_setup, flow_hold and flow_routed met); a run of `python3 flow/run_flow.py` before it gave the
-same figures:
+same figures. That run printed the slacks rounded to the nearest picosecond (0.182 and 0.092 ns);
+the table gives them as the script now prints them, rounded down (`--analyse-only` on that run):
 
 | figure | value |
 |---|---|
-| setup_slack_ns (slow; fast) | 0.182 (0.182; 1.945) |
-| hold_slack_ns (fast; slow) | 0.092 (0.092; 0.444) |
+| setup_slack_ns (slow; fast) | 0.181 (0.181; 1.945) |
+| hold_slack_ns (fast; slow) | 0.091 (0.091; 0.443) |
 | violations (DRC; antenna nets) | 0 (0; 0) |
 | power_mw at tt | 14.8 (3.74 with no data switching) |
 | standard cells | 28,256 (fill, tap and decap cells not counted) |
