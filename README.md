@@ -40,7 +40,7 @@ fitted at that corner to block decks run on the same netlists; all other rows co
 transistor-level runs. Unless a row says otherwise, the figures are from one `signoff run
 signoff/lynpll.toml --release` on this design before the logic's flow was added (commit 2460a6a,
 30 of 33 rows met, the three missing rows being the flow's), and the flow's rows from `signoff sim
-signoff/lynpll.toml flow`.
+signoff/lynpll.toml flow`. The clean-clone CI run below met all 33 rows with the same figures.
 
 | row of the specification | figure | limit | worst value, where | source |
 |---|---|---|---|---|
@@ -83,11 +83,11 @@ The drawn ring's own configuration, `signoff/ring.toml` (kind analog), passes DR
 KLayout deck and Magic's full rules, LVS (Magic and netgen, 127 devices and 16 ports), the
 extraction, its bench row `drawn_top` at the three corners and its planted fault (SIGNOFF PASS).
 
-Wall times on 8 cores, from the clean-clone run of `.ci/run` on this design with an empty HOME
-(exit 0, the same figures as above, `signoff/ring.toml` SIGNOFF PASS): `.ci/run` 15.1 min, of
-which `signoff run signoff/lynpll.toml` 13.9 min; the model bench 4.8 min at tt, 4.6 min at ss
-and 5.3 min at ff; the loop bench 5.3 min at tt, 4.8 min at ss and 6.7 min at ff. In the same
-clone `make loop` ran 5.7 min, exited 0 and wrote the two loop plots below.
+Wall times on 8 cores, from the clean-clone run of `.ci/run` at commit 34cd86d with an empty
+HOME (exit 0, pytest 350 passed, `signoff/lynpll.toml` SIGNOFF PASS with all 33 rows and 3 faults,
+`signoff/ring.toml` SIGNOFF PASS): `.ci/run` 75.5 min, far past the 30 minute aim, because the
+flow bench took 47.3 min of it (`flow_time` in the open items); the spec check took 61.3 min and
+the faults 13.1 min. The datasheet's rows come from that run.
 
 ### Layout
 `layout/lynpll_ring.py` draws the ring with gdstk into `build/gds/lynpll_ring.gds` (`make
