@@ -40,7 +40,7 @@ fitted at that corner to block decks run on the same netlists; all other rows co
 transistor-level runs. Unless a row says otherwise, the figures are from one `signoff run
 signoff/lynpll.toml --release` on this design before the logic's flow was added (commit 2460a6a,
 30 of 33 rows met, the three missing rows being the flow's), and the flow's rows from `signoff sim
-signoff/lynpll.toml flow`. The clean-clone CI run below met all 33 rows with the same figures.
+signoff/lynpll.toml flow`. The clean-clone CI run below met all 33 rows, and the datasheet gives its figures.
 
 | row of the specification | figure | limit | worst value, where | source |
 |---|---|---|---|---|
