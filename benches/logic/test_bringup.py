@@ -357,26 +357,26 @@ async def change_level(loop, releases, level):
     return relock
 
 
-@cocotb.test()
-async def farthest_level_changes(dut):
-    """N = 8 to 15 and 15 to 8 over the register bus, each within the 4 us relock budget."""
-    loop = ClosedLoop(dut, example(), seed=211, log=LOG)
+async def level_pair(dut, seed, first, second):
+    """Power up at one level, then change to the other and back over the register bus."""
+    loop = ClosedLoop(dut, example(), seed=seed, log=LOG)
     await loop.reset()
     releases = Releases(dut)
-    await power_up(loop, 0)
-    for level in (7, 0):
+    await power_up(loop, first)
+    for level in (second, first):
         await change_level(loop, releases, level)
+
+
+@cocotb.test()
+async def farthest_level_changes(dut):
+    """N = 8 to 15 and 15 to 8, each within the 4 us relock budget."""
+    await level_pair(dut, 211, 0, 7)
 
 
 @cocotb.test()
 async def adjacent_level_changes(dut):
-    """N = 11 to 12 and 12 to 11 over the register bus, each within the 4 us relock budget."""
-    loop = ClosedLoop(dut, example(), seed=221, log=LOG)
-    await loop.reset()
-    releases = Releases(dut)
-    await power_up(loop, 3)
-    for level in (4, 3):
-        await change_level(loop, releases, level)
+    """N = 11 to 12 and 12 to 11, each within the 4 us relock budget."""
+    await level_pair(dut, 221, 3, 4)
 
 
 # ---- loss-of-lock recovery ----
