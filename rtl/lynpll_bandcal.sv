@@ -21,8 +21,10 @@ module lynpll_bandcal #(
     output logic             busy,
     output logic             done,
     output logic             fail,
+    output logic             count_clk,
     output logic [WIDTH-1:0] last_count,
-    output logic [WIDTH-1:0] reach_read
+    output logic [WIDTH-1:0] reach_read,
+    output logic [11:0]      ratio_read
 );
 
   localparam logic [1:0] Vbot = 2'd0;
@@ -30,16 +32,20 @@ module lynpll_bandcal #(
   localparam logic [1:0] Vtop = 2'd2;
   localparam int LongWindow = 64;
   localparam int ShortWindow = 24;
-  // A counted band that still holds the level by this many counts (12.5 MHz) is kept after
-  // its confirming count: its counts are measured, the other bands' only moved in proportion,
-  // and a 24-cycle count reads within about 3 counts once scaled.
-  localparam int KeepMargin = 4;
+
+  // The ratio in use is the calibrated vmid count over the present one, as a fraction with
+  // ten bits after the point and two before it.
+  localparam int RatioBits = 12;
+  localparam int RatioPoint = 10;
+  localparam logic [RatioBits-1:0] One = RatioBits'(1 << RatioPoint);
+  localparam int DigitsPerCycle = 2;
+  localparam int DivideCycles = RatioBits / (2 * DigitsPerCycle);
 
   typedef enum logic [2:0] {
     Idle,
     Settle,
     Count,
-    Scale,
+    Divide,
     Choose
   } state_t;
 
@@ -56,16 +62,38 @@ module lynpll_bandcal #(
   logic [5:0]       timer;
   logic [WIDTH-1:0] start;
   logic [WIDTH-1:0] counted;
+  logic [RatioBits-1:0] ratio;
 
-  // Keep each band's q4 counts over 64 cycles at vtop, vmid and vbot. The vmid count lets a
-  // confirming count at vmid correct the band without the bow of the curve between its ends.
+  // Each band's q4 counts over 64 cycles at vbot, vmid and vtop, written by calibration
+  // alone. The vmid count gives the confirming count its ratio without the bow of the curve
+  // between the window's ends.
   logic [WIDTH-1:0] reach_low  [0:7];
   logic [WIDTH-1:0] reach_mid  [0:7];
   logic [WIDTH-1:0] reach_high [0:7];
 
-  // target count of a level, 16 N
-  logic [WIDTH:0] target;
-  assign target = (WIDTH + 1)'(16 * (8 + level));
+  // clocks: the sequencing registers run only while an operation is under way, the stored
+  // counts only on the edge that writes one
+  logic active;
+  logic store;
+  logic cal_clk;
+  logic store_clk;
+
+  assign active = state != Idle || cal_start || change_start || recover_start || done || fail;
+  assign store = state == Count && operation == Calibrate && timer == 6'(LongWindow - 1);
+
+  lynpll_clock_gate u_active_gate (.clk(ref_clk), .enable(active), .gated(cal_clk));
+  lynpll_clock_gate u_store_gate (.clk(ref_clk), .enable(store), .gated(store_clk));
+
+  assign count_clk = cal_clk;
+
+  // level's target 16 N, scaled by the ratio in use: N x ratio / 64, rounded
+  logic [RatioBits+3:0] level_ratio;
+  logic [WIDTH:0]       target;
+
+  assign level_ratio = {ratio, 3'b000} + (level[0] ? (RatioBits + 4)'(ratio) : '0) +
+                       (level[1] ? (RatioBits + 4)'({ratio, 1'b0}) : '0) +
+                       (level[2] ? (RatioBits + 4)'({ratio, 2'b00}) : '0);
+  assign target = (WIDTH + 1)'((level_ratio + (RatioBits + 4)'(32)) >> 6);
 
   // band with the most margin, the lower band on a tie
   logic signed [WIDTH+1:0] above  [0:7];
@@ -107,88 +135,97 @@ module lynpll_bandcal #(
     best_margin = pick_margin[6];
   end
 
-  // a 24-cycle count scaled to 64 cycles, 683/256 standing for 8/3
-  logic [WIDTH+9:0]        scaled_wide;
-  logic [WIDTH-1:0]        scaled;
-  logic signed [WIDTH+1:0] shift;
+  // Dividend of the ratio: the calibrated vmid count x 1024 over a 64-cycle count, or x 384
+  // (1024 x 3/8) over a 24-cycle one
+  logic [WIDTH+RatioBits-1:0] dividend;
+  logic                       overflow;
 
-  assign scaled_wide = counted * 10'd683 + 20'd128;
-  assign scaled = (scaled_wide[WIDTH+9:8] > (WIDTH + 2)'({WIDTH{1'b1}})) ? '1 : scaled_wide[WIDTH+7:8];
-  assign shift = $signed({2'b00, scaled}) - $signed({2'b00, reach_mid[band]});
+  assign dividend = (operation == Change) ?
+                    (WIDTH + RatioBits)'({reach_mid[band], 8'd0}) + (WIDTH + RatioBits)'({reach_mid[band], 7'd0}) :
+                    (WIDTH + RatioBits)'({reach_mid[band], 10'd0});
+  assign overflow = (dividend >> RatioBits) >= (WIDTH + RatioBits)'(counted);
 
-  // Supply and temperature scale every band's frequency by about one factor, so a confirming
-  // count moves every stored count v by v * shift / mid, mid being the counted band's stored
-  // vmid count. 2^16 / mid is divided out bit by bit during the count (17 of its 24 cycles),
-  // gain = shift * 2^16 / mid is latched when the count ends, and the lows, mids and highs of
-  // all eight bands then move on three cycles, eight multipliers wide.
-  localparam int RecipBits = 17;
-  logic [RecipBits-1:0]    recip;
-  logic [WIDTH:0]          remainder;
-  logic [4:0]              divide_step;
-  logic [WIDTH:0]          trial;
-  logic signed [RecipBits+WIDTH+2:0] gain;
-  logic [1:0]              scale_step;
+  // Radix-4 restoring division, two digits (four quotient bits) a cycle against d, 2d and 3d,
+  // shifted into the ratio. Three cycles take the place of the three that moving every stored
+  // count used to take, so a level change is no longer than before.
+  logic [WIDTH-1:0]     remainder;
+  logic [WIDTH+1:0]     divisor;
+  logic [WIDTH+1:0]     divisor_2;
+  logic [WIDTH+1:0]     divisor_3;
+  logic [RatioBits-1:0] dividend_low;
+  logic [1:0]           divide_cycle;
+  logic [WIDTH-1:0]     digit_remainder [0:DigitsPerCycle];
+  logic [2*DigitsPerCycle-1:0] quotient_bits;
 
-  assign trial = {remainder[WIDTH-1:0], divide_step == 5'(RecipBits) ? 1'b1 : 1'b0};
-
-  function automatic logic [WIDTH-1:0] proportional(input logic [WIDTH-1:0] value,
-                                                    input logic signed [RecipBits+WIDTH+2:0] by);
-    logic signed [RecipBits+2*WIDTH+3:0] product;
-    logic signed [RecipBits+2*WIDTH+3:0] sum;
-    product = $signed({1'b0, value}) * by + $signed((RecipBits+2*WIDTH+4)'(1) <<< 15);
-    sum = $signed({1'b0, value}) + (product >>> 16);
-    if (sum < 0) return '0;
-    if (sum > $signed((RecipBits+2*WIDTH+4)'({WIDTH{1'b1}}))) return '1;
-    return sum[WIDTH-1:0];
-  endfunction
-
-  // one multiplier for each band, fed the lows, mids or highs by the step, rather than one for
-  // each stored count (24 multipliers took 30,000 cells through the flow)
-  logic [WIDTH-1:0] scale_in  [0:7];
-  logic [WIDTH-1:0] scale_out [0:7];
-
-  always_comb begin
-    for (int b = 0; b < 8; b++) begin
-      case (scale_step)
-        2'd0:    scale_in[b] = reach_low[b];
-        2'd1:    scale_in[b] = reach_mid[b];
-        default: scale_in[b] = reach_high[b];
-      endcase
-      scale_out[b] = proportional(scale_in[b], gain);
+  always_comb begin : divide_digits
+    logic [WIDTH+1:0] trial;
+    logic [1:0]       digit;
+    digit_remainder[0] = remainder;
+    for (int s = 0; s < DigitsPerCycle; s++) begin
+      trial = {digit_remainder[s], dividend_low[RatioBits-1-2*s -: 2]};
+      if (trial >= divisor_3) begin
+        digit = 2'd3;
+        digit_remainder[s+1] = WIDTH'(trial - divisor_3);
+      end else if (trial >= divisor_2) begin
+        digit = 2'd2;
+        digit_remainder[s+1] = WIDTH'(trial - divisor_2);
+      end else if (trial >= divisor) begin
+        digit = 2'd1;
+        digit_remainder[s+1] = WIDTH'(trial - divisor);
+      end else begin
+        digit = 2'd0;
+        digit_remainder[s+1] = WIDTH'(trial);
+      end
+      quotient_bits[2*(DigitsPerCycle-1-s) +: 2] = digit;
     end
   end
 
   // count over the window, whose settle time includes the synchroniser's three cycles
   assign counted = q4_count - start;
   assign busy = state != Idle;
+  assign ratio_read = ratio;
   assign reach_read = (reach_index[1:0] == 2'd0) ? reach_high[reach_index[4:2]] :
                       (reach_index[1:0] == 2'd1) ? reach_mid[reach_index[4:2]] :
                       (reach_index[1:0] == 2'd2) ? reach_low[reach_index[4:2]] : '0;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  // store a calibration count; the clock runs on that edge alone
+  always_ff @(posedge store_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state          <= Idle;
-      operation      <= Calibrate;
-      band           <= 3'd0;
-      psel           <= Vmid;
-      div_run        <= 1'b0;
-      done           <= 1'b0;
-      fail           <= 1'b0;
-      settle         <= '0;
-      free_age       <= '0;
-      timer          <= '0;
-      start          <= '0;
-      last_count     <= '0;
-      recip          <= '0;
-      remainder      <= '0;
-      divide_step    <= '0;
-      gain           <= '0;
-      scale_step     <= '0;
       for (int b = 0; b < 8; b++) begin
         reach_low[b]  <= '0;
         reach_mid[b]  <= '0;
         reach_high[b] <= '0;
       end
+    end else begin
+      case (psel)
+        Vbot:    reach_high[band] <= counted;
+        Vtop:    reach_low[band]  <= counted;
+        default: reach_mid[band]  <= counted;
+      endcase
+    end
+  end
+
+  always_ff @(posedge cal_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state        <= Idle;
+      operation    <= Calibrate;
+      band         <= 3'd0;
+      psel         <= Vmid;
+      div_run      <= 1'b0;
+      done         <= 1'b0;
+      fail         <= 1'b0;
+      settle       <= '0;
+      free_age     <= '0;
+      timer        <= '0;
+      start        <= '0;
+      last_count   <= '0;
+      ratio        <= One;
+      remainder    <= '0;
+      divisor      <= '0;
+      divisor_2    <= '0;
+      divisor_3    <= '0;
+      dividend_low <= '0;
+      divide_cycle <= '0;
     end else begin
       done <= 1'b0;
       fail <= 1'b0;
@@ -209,20 +246,16 @@ module lynpll_bandcal #(
               settle    <= 4'(CAL_SETTLE);
               state     <= Settle;
             end else if (change_start) begin
+              // count the band that the ratio in use gives the level
               operation <= Change;
+              band      <= best;
               psel      <= Vmid;
-              if (best_margin < 0) begin
-                done  <= 1'b1;
-                fail  <= 1'b1;
-              end else begin
-                band    <= best;
-                div_run <= 1'b1;
-                settle  <= 4'(CHANGE_SETTLE);
-                state   <= Settle;
-              end
+              div_run   <= 1'b1;
+              settle    <= 4'(CHANGE_SETTLE);
+              state     <= Settle;
             end else if (recover_start) begin
               operation <= Recover;
-              psel      <= Vbot;
+              psel      <= Vmid;
               div_run   <= 1'b1;
               settle    <= 4'(CAL_SETTLE);
               state     <= Settle;
@@ -233,54 +266,29 @@ module lynpll_bandcal #(
           Settle: begin
             if (settle != 0) settle <= settle - 1'b1;
             else if (free_age == 2'd3) begin
-              start       <= q4_count;
-              timer       <= '0;
-              state       <= Count;
-              recip       <= '0;
-              remainder   <= '0;
-              divide_step <= 5'(RecipBits);
+              start <= q4_count;
+              timer <= '0;
+              state <= Count;
             end
           end
 
-          // let the divider stop three cycles before the count is read, then store it
+          // let the divider stop three cycles before the count is read
           Count: begin
             timer <= timer + 1'b1;
-            // one quotient bit of 2^16 / mid a cycle, the dividend's one bit first
-            if (divide_step != 0) begin
-              divide_step <= divide_step - 1'b1;
-              if (trial >= {1'b0, reach_mid[band]}) begin
-                remainder <= trial - {1'b0, reach_mid[band]};
-                recip     <= {recip[RecipBits-2:0], 1'b1};
-              end else begin
-                remainder <= trial;
-                recip     <= {recip[RecipBits-2:0], 1'b0};
-              end
-            end
             if (operation == Change && timer == 6'(ShortWindow - 4)) div_run <= 1'b0;
-            if (operation == Recover && psel == Vmid && timer == 6'(LongWindow - 4)) div_run <= 1'b0;
+            if (operation == Recover && timer == 6'(LongWindow - 4)) div_run <= 1'b0;
             if (operation == Change ? timer == 6'(ShortWindow - 1) : timer == 6'(LongWindow - 1)) begin
               last_count <= counted;
-              state      <= Settle;
-              settle     <= 4'(CAL_SETTLE);
-              if (operation == Change) begin
-                gain       <= shift * $signed({1'b0, recip});
-                scale_step <= '0;
-                state      <= Scale;
-              end else begin
+              if (operation == Calibrate) begin
+                settle <= 4'(CAL_SETTLE);
+                state  <= Settle;
                 case (psel)
-                  Vbot: begin
-                    reach_high[band] <= counted;
-                    psel <= Vtop;
-                  end
-                  Vtop: begin
-                    reach_low[band] <= counted;
-                    psel <= Vmid;
-                  end
+                  Vbot: psel <= Vtop;
+                  Vtop: psel <= Vmid;
                   default: begin
-                    reach_mid[band] <= counted;
-                    if (operation == Recover) state <= Choose;
-                    else if (band == 3'd7) begin
+                    if (band == 3'd7) begin
                       div_run <= 1'b0;
+                      ratio   <= One;
                       state   <= Idle;
                       done    <= 1'b1;
                     end else begin
@@ -289,37 +297,37 @@ module lynpll_bandcal #(
                     end
                   end
                 endcase
+              end else if (overflow) begin
+                ratio <= '1;
+                state <= Choose;
+              end else begin
+                remainder    <= WIDTH'(dividend >> RatioBits);
+                divisor      <= (WIDTH + 2)'(counted);
+                divisor_2    <= (WIDTH + 2)'({counted, 1'b0});
+                divisor_3    <= (WIDTH + 2)'(counted) + (WIDTH + 2)'({counted, 1'b0});
+                dividend_low <= dividend[RatioBits-1:0];
+                divide_cycle <= '0;
+                state        <= Divide;
               end
             end
           end
 
-          // move the stored counts of every band in proportion, lows, mids, then highs
-          Scale: begin
-            scale_step <= scale_step + 1'b1;
-            for (int b = 0; b < 8; b++) begin
-              case (scale_step)
-                2'd0:    reach_low[b]  <= scale_out[b];
-                2'd1:    reach_mid[b]  <= scale_out[b];
-                default: reach_high[b] <= scale_out[b];
-              endcase
-            end
-            if (scale_step == 2'd2) state <= Choose;
+          Divide: begin
+            ratio        <= {ratio[RatioBits-2*DigitsPerCycle-1:0], quotient_bits};
+            remainder    <= digit_remainder[DigitsPerCycle];
+            dividend_low <= dividend_low << (2 * DigitsPerCycle);
+            divide_cycle <= divide_cycle + 1'b1;
+            if (divide_cycle == 2'(DivideCycles - 1)) state <= Choose;
           end
 
-          // after the confirming count: keep the band while it holds the level by KeepMargin,
-          // else take the band with the most margin on the corrected counts, without a
-          // second count
-          // after a loss: keep the band unless the level lies outside it, then step towards it
+          // after a confirming count, the band with the most margin for the scaled target;
+          // after a loss, a step towards the level only when it lies outside the band
           Choose: begin
             state <= Idle;
             done  <= 1'b1;
             if (operation == Change) begin
-              if (best_margin < 0) begin
-                fail <= 1'b1;
-                div_run <= 1'b0;
-              end else if (margin[band] < (WIDTH + 2)'(KeepMargin)) begin
-                band <= best;
-              end
+              if (best_margin < 0) fail <= 1'b1;
+              else band <= best;
             end else if ({1'b0, reach_high[band]} < target) begin
               if (band == 3'd7) fail <= 1'b1;
               else band <= band + 1'b1;

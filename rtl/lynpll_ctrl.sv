@@ -35,9 +35,14 @@ module lynpll_ctrl (
   logic [4:0] reach_index;
   logic [9:0] reach_read;
   logic [9:0] last_count;
+  logic [11:0] ratio_read;
   logic [3:0] state_code;
-  logic [9:0] fb_count;
+  logic [7:0] fb_count;
   logic [9:0] q4_count;
+  logic       q4_gated;
+  logic       count_open;
+  logic       count_clk;
+  logic       sample_clk;
   logic       cal_start;
   logic       change_start;
   logic       recover_start;
@@ -51,13 +56,16 @@ module lynpll_ctrl (
   logic       locked;
   logic       loss;
 
-  // fb and q4 counted in their own domains
-  lynpll_edgecount #(.WIDTH(10)) u_fb_count (
-      .clk(fb), .ref_clk(ref_clk), .rst_n(rst_n), .count(fb_count)
+  // fb and q4 counted in their own domains, each sampled on the ref clock of its reader. q4
+  // is counted only while the band calibration counts.
+  lynpll_edgecount #(.WIDTH(8)) u_fb_count (
+      .clk(fb), .ref_clk(sample_clk), .rst_n(rst_n), .count(fb_count)
   );
 
+  lynpll_clock_gate u_q4_gate (.clk(q4), .enable(count_open), .gated(q4_gated));
+
   lynpll_edgecount #(.WIDTH(10)) u_q4_count (
-      .clk(q4), .ref_clk(ref_clk), .rst_n(rst_n), .count(q4_count)
+      .clk(q4_gated), .ref_clk(count_clk), .rst_n(rst_n), .count(q4_count)
   );
 
   lynpll_regs u_regs (
@@ -65,7 +73,8 @@ module lynpll_ctrl (
       .enable(enable), .level(level), .change(change), .table_write(table_write),
       .table_index(table_index), .table_code(table_code), .reach_index(reach_index),
       .lock(lock), .cal_done(cal_done), .cal_fail(cal_fail), .state(state_code), .band(band),
-      .icp(icp), .read_code(read_code), .last_count(last_count), .reach_read(reach_read)
+      .icp(icp), .read_code(read_code), .last_count(last_count), .reach_read(reach_read),
+      .ratio_read(ratio_read)
   );
 
   lynpll_seq u_seq (
@@ -73,9 +82,9 @@ module lynpll_ctrl (
       .cal_busy(cal_busy), .cal_done_pulse(cal_done_pulse), .cal_fail_pulse(cal_fail_pulse),
       .div_run(div_run), .locked(locked), .loss(loss), .cal_start(cal_start),
       .change_start(change_start), .recover_start(recover_start), .abort(abort),
-      .level_next(level_next), .div_free(div_free), .track(track), .en_bias(en_bias),
-      .en_ring(en_ring), .pfd_rst(pfd_rst), .rstb(rstb), .p(p), .preset(preset), .lock(lock),
-      .cal_done(cal_done), .cal_fail(cal_fail), .state_code(state_code)
+      .level_next(level_next), .div_free(div_free), .count_open(count_open), .track(track),
+      .en_bias(en_bias), .en_ring(en_ring), .pfd_rst(pfd_rst), .rstb(rstb), .p(p), .preset(preset),
+      .lock(lock), .cal_done(cal_done), .cal_fail(cal_fail), .state_code(state_code)
   );
 
   lynpll_bandcal u_bandcal (
@@ -83,7 +92,7 @@ module lynpll_ctrl (
       .recover_start(recover_start), .abort(abort), .level(level_next), .div_free(div_free),
       .q4_count(q4_count), .reach_index(reach_index), .band(band), .psel(psel),
       .div_run(div_run), .busy(cal_busy), .done(cal_done_pulse), .fail(cal_fail_pulse),
-      .last_count(last_count), .reach_read(reach_read)
+      .count_clk(count_clk), .last_count(last_count), .reach_read(reach_read), .ratio_read(ratio_read)
   );
 
   lynpll_pump_table u_pump_table (
@@ -92,9 +101,9 @@ module lynpll_ctrl (
       .code(icp), .read_code(read_code)
   );
 
-  lynpll_lockdet #(.WIDTH(10)) u_lockdet (
+  lynpll_lockdet #(.WIDTH(8)) u_lockdet (
       .ref_clk(ref_clk), .rst_n(rst_n), .enable(track), .inwin(inwin), .fb_count(fb_count),
-      .lock(locked), .loss(loss)
+      .sample_clk(sample_clk), .lock(locked), .loss(loss)
   );
 
 endmodule

@@ -36,7 +36,9 @@ module lynpll_edgecount #(
     end
   end
 
-  // bring the Gray count into the ref domain
+  // Bring the Gray count into the ref domain. ref_clk may be gated: every sample is a whole
+  // Gray word within one count of the counted clock, so the count is good three sampling
+  // edges after the gate opens.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
       meta  <= '0;

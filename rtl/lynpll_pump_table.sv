@@ -28,15 +28,27 @@ module lynpll_pump_table (
 `endif
 
   logic [3:0] entries [0:63];
+  logic [3:0] selected;
+  logic       table_clk;
+  logic       code_clk;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  // the table's clock runs only on a write, the code's only when the entry in use differs
+  assign selected = entries[{band, level}];
+
+  lynpll_clock_gate u_table_gate (.clk(ref_clk), .enable(write), .gated(table_clk));
+  lynpll_clock_gate u_code_gate (.clk(ref_clk), .enable(selected != code), .gated(code_clk));
+
+  always_ff @(posedge table_clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int entry = 0; entry < 64; entry++) entries[entry] <= default_code(entry);
-      code <= default_code(0);
     end else begin
-      if (write) entries[write_index] <= write_code;
-      code <= entries[{band, level}];
+      entries[write_index] <= write_code;
     end
+  end
+
+  always_ff @(posedge code_clk or negedge rst_n) begin
+    if (!rst_n) code <= default_code(0);
+    else code <= selected;
   end
 
   assign read_code = entries[read_index];

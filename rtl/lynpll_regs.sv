@@ -22,7 +22,8 @@ module lynpll_regs (
     input  logic [3:0] icp,
     input  logic [3:0] read_code,
     input  logic [9:0] last_count,
-    input  logic [9:0] reach_read
+    input  logic [9:0] reach_read,
+    input  logic [11:0] ratio_read
 );
 
   localparam logic [3:0] Ctrl = 4'h0;
@@ -36,9 +37,16 @@ module lynpll_regs (
   localparam logic [3:0] ReachIndex = 4'h8;
   localparam logic [3:0] ReachLow = 4'h9;
   localparam logic [3:0] ReachHigh = 4'hA;
+  localparam logic [3:0] RatioLow = 4'hB;
+  localparam logic [3:0] RatioHigh = 4'hC;
+
+  // the written registers change only on a write and the change pulse's end
+  logic bus_clk;
+
+  lynpll_clock_gate u_gate (.clk(ref_clk), .enable(we || change), .gated(bus_clk));
 
   // writes, on the reference clock
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  always_ff @(posedge bus_clk or negedge rst_n) begin
     if (!rst_n) begin
       enable      <= 1'b0;
       level       <= 3'd0;
@@ -76,6 +84,8 @@ module lynpll_regs (
       ReachIndex: rdata = {3'd0, reach_index};
       ReachLow:   rdata = reach_read[7:0];
       ReachHigh:  rdata = {6'd0, reach_read[9:8]};
+      RatioLow:   rdata = ratio_read[7:0];
+      RatioHigh:  rdata = {4'd0, ratio_read[11:8]};
       default:    rdata = 8'd0;
     endcase
   end

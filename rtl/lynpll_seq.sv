@@ -22,6 +22,7 @@ module lynpll_seq #(
     output logic       abort,
     output logic [2:0] level_next,
     output logic       div_free,
+    output logic       count_open,
     output logic       track,
     output logic       en_bias,
     output logic       en_ring,
@@ -54,6 +55,8 @@ module lynpll_seq #(
   logic       failed_once;
   logic       failure;
   logic       measuring;
+  logic       quiet;
+  logic       seq_clk;
 
   assign state_code = state;
   assign track = state == Track;
@@ -69,7 +72,21 @@ module lynpll_seq #(
   assign abort = !enable;
   assign level_next = change_start ? level : level_run;
 
-  always_ff @(posedge ref_clk or negedge rst_n) begin
+  // Nothing moves while tracking in lock, or while off with the level written, so the clock
+  // stops there
+  assign quiet = (enable && state == Track && lock && locked && !loss && !change && !pending && !failed_once) ||
+                 (!enable && state == Off && level_run == level && !count_open && !div_run);
+
+  lynpll_clock_gate u_gate (.clk(ref_clk), .enable(!quiet), .gated(seq_clk));
+
+  // q4's count gate opens and closes only while rstb holds the divider, so that no q4 edge is
+  // cut short
+  always_ff @(posedge seq_clk or negedge rst_n) begin
+    if (!rst_n) count_open <= 1'b0;
+    else if (!rstb) count_open <= div_run;
+  end
+
+  always_ff @(posedge seq_clk or negedge rst_n) begin
     if (!rst_n) begin
       state       <= Off;
       timer       <= '0;
@@ -100,16 +117,18 @@ module lynpll_seq #(
       cal_done    <= 1'b0;
       cal_fail    <= 1'b0;
     end else begin
-      timer <= timer + 1'b1;
+      if (!(state == Track && lock)) timer <= timer + 1'b1;
       if (change) pending <= 1'b1;
 
-      // while measuring: rstb low before p moves, p = 0 for counts, then the level's p
+      // while measuring: rstb low before p moves, p = 0 for counts once q4's count gate is
+      // open, then the level's p
       if (measuring) begin
         if (div_run && p != 3'd0) begin
           if (rstb) rstb <= 1'b0;
           else p <= 3'd0;
-        end else if (div_run) rstb <= 1'b1;
-        else if (rstb) rstb <= 1'b0;
+        end else if (div_run) begin
+          if (count_open) rstb <= 1'b1;
+        end else if (rstb) rstb <= 1'b0;
         else p <= level_run;
       end
 

@@ -41,8 +41,14 @@ PROBE = (("en_bias", 1), ("en_ring", 1), ("band", 3), ("p", 3), ("icp", 4), ("pr
          ("count_state", 2), ("last_count", 10), ("seq_state", 4))
 
 CTRL, LEVEL, STATUS, LOOP, TABLE_INDEX, TABLE_CODE = 0, 1, 2, 3, 4, 5
-COUNT_LOW, COUNT_HIGH, REACH_INDEX, REACH_LOW, REACH_HIGH = 6, 7, 8, 9, 10
+COUNT_LOW, COUNT_HIGH, REACH_INDEX, REACH_LOW, REACH_HIGH, RATIO_LOW, RATIO_HIGH = 6, 7, 8, 9, 10, 11, 12
 COUNT_STATE = 2
+
+# The ratio in use has ten bits after the point. A 24-cycle count stands for 8/3 of itself over
+# the 64 cycles of a calibration count, so its ratio is 1024 x 3/8 = 384 x the calibrated vmid
+# count over it.
+RATIO_ONE = 1024
+CONFIRM_SCALE = 384
 
 
 class BenchError(AssertionError):
@@ -71,6 +77,32 @@ def check_counts(loop, windows, what):
             raise BenchError(f"{what}: count {window['count']} against fvco/4 of {window['expected']:.2f}")
     loop.log.info("%s: %d counts, worst %.2f from fvco/4", what, len(windows),
                   max(abs(window["count"] - window["expected"]) for window in windows))
+
+
+def calibration_counts(loop):
+    """The 64-cycle calibration counts of every band at vbot, vmid and vtop, from the probe."""
+    counts = {}
+    for window in loop.windows:
+        if window["cycles"] == 64 and (window["band"], window["psel"]) not in counts:
+            counts[window["band"], window["psel"]] = window["count"]
+    if len(counts) != 24:
+        raise BenchError(f"{len(counts)} calibration counts seen, 24 expected")
+    return [[counts[band, point] for point in range(3)] for band in range(8)]
+
+
+def ratio_of(calibrated, count, cycles):
+    """The logic's ratio from a calibrated vmid count and a later count over 24 or 64 cycles."""
+    scale = CONFIRM_SCALE if cycles == 24 else RATIO_ONE
+    return min(scale * calibrated // count, 4095) if count else 4095
+
+
+def scaled_target(level, ratio):
+    """The level's 16 N scaled by the ratio in use, rounded as the logic does."""
+    return ((FIRST_DIVIDE + level) * ratio + 32) >> 6
+
+
+async def read_ratio(loop):
+    return await loop.read_now(RATIO_LOW) + 256 * await loop.read_now(RATIO_HIGH)
 
 
 def scaled_params(params, scale):

@@ -50,6 +50,17 @@ module reset_tb;
     end
   endtask
 
+  // an index register written on one edge, read back on the next
+  task automatic write_index(input logic [3:0] address, input int index);
+    @(negedge ref_clk);
+    addr = address;
+    wdata = 8'(index);
+    we = 1'b1;
+    @(negedge ref_clk);
+    we = 1'b0;
+    #1 check($sformatf("index register %0d at %0d", address, index));
+  endtask
+
   initial begin
     // assert reset from a known level so that every flop sees its falling edge
     #1000 rst_n = 1'b0;
@@ -69,6 +80,20 @@ module reset_tb;
         addr = 4'(address);
         #1 check("after reset");
       end
+    end
+
+    // every stored count and every table entry, each through its index register
+    for (int index = 0; index < 32; index++) begin
+      write_index(4'h8, index);
+      for (int address = 9; address <= 10; address++) begin
+        addr = 4'(address);
+        #1 check($sformatf("at reach index %0d", index));
+      end
+    end
+    for (int index = 0; index < 64; index++) begin
+      write_index(4'h4, index);
+      addr = 4'h5;
+      #1 check($sformatf("at table index %0d", index));
     end
 
     $display("reset checks = %0d", checks);

@@ -16,6 +16,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 from model.measure import MeasureError  # noqa: E402
 from model.params import Params  # noqa: E402
 from simulate import BENCH, MODULES, ROOT, RTL, SimulationError, build, packed_table, run, say, tools  # noqa: E402
+from walk import walks  # noqa: E402
 
 PARAMS = ROOT / "model" / "fits" / "tt_025C_1v80.json"
 CASES = ("test_logic", "test_bringup")
@@ -107,11 +108,13 @@ def main():
         tools()
         say(f"logic bench in {folder}, loop model from {params}")
         tests, failed = cocotb_cases(folder, params)
+        walked, walk_failed = walks(folder / "walk")
         reset_failure = reset_test(folder)
     except (MeasureError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    tests += 1
+    tests += walked + 1
+    failed += walk_failed
     if reset_failure:
         failed.append(reset_failure)
     for name in failed:

@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
 RTL = ROOT / "rtl"
-MODULES = ["lynpll_edgecount", "lynpll_lockdet", "lynpll_bandcal", "lynpll_pump_table", "lynpll_regs",
+MODULES = ["lynpll_clock_gate", "lynpll_edgecount", "lynpll_lockdet", "lynpll_bandcal", "lynpll_pump_table", "lynpll_regs",
            "lynpll_seq", "lynpll_ctrl"]
 TOP = "tb_lynpll_ctrl"
 

@@ -6,8 +6,9 @@ import cocotb
 from cocotb.simtime import get_sim_time
 
 from harness import (
-    BIAS_CYCLES, COUNT_HIGH, COUNT_LOW, CTRL, FIRST_REF_PS, LEVEL, LOOP, POWER_UP_CYCLES, REACH_HIGH, REACH_INDEX,
-    REACH_LOW, STATUS, T_REF_PS, BenchError, ClosedLoop, best_band, check_counts, example, scaled_params,
+    BIAS_CYCLES, COUNT_HIGH, COUNT_LOW, CTRL, FIRST_REF_PS, LEVEL, LOOP, POWER_UP_CYCLES, RATIO_ONE, REACH_HIGH,
+    REACH_INDEX, REACH_LOW, STATUS, T_REF_PS, BenchError, ClosedLoop, best_band, calibration_counts, check_counts,
+    example, ratio_of, read_ratio, scaled_params, scaled_target,
 )
 from model.params import FIRST_DIVIDE, F_REF
 from model.timeloop import T_REF
@@ -115,9 +116,10 @@ async def read_reaches(loop):
     return reaches
 
 
-def band_from_counts(reaches, level):
-    """The logic's rule on stored counts: most margin to 16 N, the lower band on a tie."""
-    target = 16 * (FIRST_DIVIDE + level)
+def band_from_counts(reaches, level, ratio):
+    """The logic's rule on stored counts: most margin to 16 N scaled by the ratio in use, the lower
+    band on a tie."""
+    target = scaled_target(level, ratio)
     margins = [min(counts[VBOT] - target, target - counts[VTOP]) for counts in reaches]
     band = max(range(8), key=lambda index: (margins[index], -index))
     return band, margins[band]
@@ -265,14 +267,20 @@ async def power_up_from_cold(dut):
              span_us(release, flag), LOCK_CYCLES, span_us(release, in_window), (model - loop.edge_time(release)) * US,
              span_us(enable, flag))
 
-    # every level's band from the stored counts, which must hold that level on the model's curves
+    # every level's band from the stored counts and the ratio in use, which must hold that level on
+    # the model's curves
     reaches = await read_reaches(loop)
+    ratio = await read_ratio(loop)
     for band, counts in enumerate(reaches):
         LOG.info("band %d stored: %.1f, %.1f and %.1f MHz at vbot, vmid and vtop (counts %d, %d, %d)", band,
                  *(count * MHZ_PER_COUNT for count in counts), *counts)
+    expected = ratio_of(reaches[confirm[0]["band"]][VMID], confirm[0]["count"], CONFIRM_CYCLES)
+    LOG.info("ratio in use %.4f from the confirming count of band %d", ratio / RATIO_ONE, confirm[0]["band"])
+    if ratio != expected:
+        raise BenchError(f"{stage}: ratio reads {ratio}, the confirming count gives {expected}")
     chosen = []
     for target in range(8):
-        band, margin = band_from_counts(reaches, target)
+        band, margin = band_from_counts(reaches, target, ratio)
         low, high = params.reach(band)
         frequency = (FIRST_DIVIDE + target) * F_REF
         chosen.append(f"N = {FIRST_DIVIDE + target} band {band}")
@@ -280,8 +288,9 @@ async def power_up_from_cold(dut):
             raise BenchError(f"N = {FIRST_DIVIDE + target}: band {band} from the stored counts (margin {margin}) "
                              f"spans {low / 1e6:.1f} to {high / 1e6:.1f} MHz on the model")
     LOG.info("bands from the stored counts: %s", ", ".join(chosen))
-    if band_from_counts(reaches, level)[0] != out["band"]:
-        raise BenchError(f"{stage}: band {out['band']} in use, the stored counts give {band_from_counts(reaches, level)[0]}")
+    if band_from_counts(reaches, level, ratio)[0] != out["band"]:
+        raise BenchError(f"{stage}: band {out['band']} in use, the stored counts give "
+                         f"{band_from_counts(reaches, level, ratio)[0]}")
 
 
 # ---- level changes ----
@@ -395,16 +404,15 @@ async def recover(loop, releases, disturb, what):
     await loop.until(lambda out: not out["lock"], 200, f"{what}: loss of lock")
     fall = loop.index - 1
     await read_status(loop, f"{what}, recovery", 0, 1, 0, {RECOVERY})
-    await loop.until(lambda out: out["lock"] or out["cal_fail"], 4 * MEASURE_CYCLES + ACQUIRE_CYCLES, f"{what}: relock")
+    await loop.until(lambda out: out["lock"] or out["cal_fail"], 2 * MEASURE_CYCLES + ACQUIRE_CYCLES, f"{what}: relock")
     await read_status(loop, f"{what}, relock", 1, 1, 0, {TRACKING})
     await read_loop(loop, what)
     await hold_lock(loop, what)
 
-    # the band measured again at vbot, vtop and vmid, then the release
+    # the band counted again at vmid, then the release
     counts = loop.windows[windows:]
-    if [(window["cycles"], window["psel"], window["band"]) for window in counts] != \
-            [(MEASURE_CYCLES, point, old_band) for point in (VBOT, VTOP, VMID)]:
-        raise BenchError(f"{what}: counts {counts}, band {old_band} at vbot, vtop and vmid expected")
+    if [(window["cycles"], window["psel"], window["band"]) for window in counts] != [(MEASURE_CYCLES, VMID, old_band)]:
+        raise BenchError(f"{what}: counts {counts}, band {old_band} at vmid expected")
     check_counts(loop, counts, what)
     released = releases.edges(loop, fall, what)
     if len(released) != 1:
@@ -419,13 +427,20 @@ async def recover(loop, releases, disturb, what):
     if loop.history[release]["p"] != level:
         raise BenchError(f"{what}: p {loop.history[release]['p']} at the release, {level} before")
 
-    # the band steps by one towards the level only when the new counts leave the level outside it
-    target = 16 * (FIRST_DIVIDE + level)
-    top, bottom = counts[0]["count"], counts[1]["count"]
+    # the count's ratio becomes the one in use, and the band steps by one towards the level only
+    # when the scaled target lies outside its calibrated counts
+    top, middle, bottom = calibration_counts(loop)[old_band]
+    ratio = await read_ratio(loop)
+    if ratio != ratio_of(middle, counts[0]["count"], MEASURE_CYCLES):
+        raise BenchError(f"{what}: ratio reads {ratio}, {middle} over the count {counts[0]['count']} gives "
+                         f"{ratio_of(middle, counts[0]['count'], MEASURE_CYCLES)}")
+    target = scaled_target(level, ratio)
     expected = old_band + (top < target) - (bottom > target)
     if loop.history[release]["band"] != expected:
-        raise BenchError(f"{what}: band {loop.history[release]['band']} released, counts {bottom} to {top} about "
-                         f"{target} give band {expected}")
+        raise BenchError(f"{what}: band {loop.history[release]['band']} released, calibrated counts {bottom} to "
+                         f"{top} about the scaled target {target} give band {expected}")
+    LOG.info("%s: ratio in use %.4f, scaled target %d counts against band %d's %d to %d", what, ratio / RATIO_ONE,
+             target, old_band, bottom, top)
     misses = misses_before(loop, fall)
     if misses > MISS_CYCLES:
         raise BenchError(f"{what}: lock fell after {misses} missed cycles, {MISS_CYCLES} allowed")

@@ -3,8 +3,9 @@
 import cocotb
 
 from harness import (
-    BIAS_CYCLES, CTRL, LEVEL, LOOP, POWER_UP_CYCLES, REACH_HIGH, REACH_INDEX, REACH_LOW, STATUS, TABLE_CODE,
-    TABLE_INDEX, BenchError, ClosedLoop, SyntheticFb, best_band, check_counts, example, scaled_params,
+    BIAS_CYCLES, CTRL, LEVEL, LOOP, POWER_UP_CYCLES, RATIO_HIGH, RATIO_LOW, RATIO_ONE, REACH_HIGH, REACH_INDEX,
+    REACH_LOW, STATUS, TABLE_CODE, TABLE_INDEX, BenchError, ClosedLoop, SyntheticFb, best_band, check_counts,
+    calibration_counts, example, ratio_of, read_ratio, scaled_params,
 )
 from model.params import FIRST_DIVIDE, F_REF
 from model.timeloop import T_REF, in_lock
@@ -254,11 +255,30 @@ async def band_search_crossovers(dut):
         await band_search(dut, band, crossing, (-8.5e6, 0.0, 8.5e6))
 
 
-# ---- reaches made stale by supply and temperature ----
+# ---- calibration made stale by supply and temperature ----
+
+async def check_stored(loop, calibrated, what):
+    """Every stored count reads back as calibration wrote it."""
+    for band in range(8):
+        stored = await read_reach(loop, band)
+        if stored != calibrated[band]:
+            raise BenchError(f"{what}: band {band} reads {stored}, calibrated {calibrated[band]}")
+
+
+async def check_ratio(loop, calibrated, window, what):
+    """The ratio in use against the calibrated vmid count of the counted band over the count."""
+    ratio = await read_ratio(loop)
+    expected = ratio_of(calibrated[window["band"]][1], window["count"], window["cycles"])
+    if ratio != expected:
+        raise BenchError(f"{what}: ratio reads {ratio}, {calibrated[window['band']][1]} over the {window['cycles']}-cycle "
+                         f"count {window['count']} gives {expected}")
+    return ratio
+
 
 @cocotb.test()
-async def stale_reaches_corrected(dut):
-    """Calibrated on a ring 15% slow: one confirming count a change corrects every band's reaches and relock holds."""
+async def stale_calibration_ratio(dut):
+    """Calibrated on a ring 15% slow: each change's one confirming count gives the ratio, the band holds
+    and relock holds, and the stored counts stay as calibrated."""
     params = example()
     stale_ring = scaled_params(params, 0.85)
     loop = ClosedLoop(dut, stale_ring, seed=91)
@@ -266,6 +286,7 @@ async def stale_reaches_corrected(dut):
     loop.write(LEVEL, 0)
     loop.write(CTRL, 1)
     await loop.until(lambda out: out["cal_done"], POWER_UP_CYCLES, "power-up calibration")
+    calibrated = calibration_counts(loop)
     loop.model.use_params(params)
     await loop.until(lambda out: out["lock"], 600, "first lock")
     await loop.cycles(40)
@@ -279,24 +300,63 @@ async def stale_reaches_corrected(dut):
         if len(windows) != 1 or not low <= (FIRST_DIVIDE + level) * F_REF <= high:
             raise BenchError(f"level {level}: {len(windows)} confirming counts (one expected), "
                              f"band {band} spans {low / 1e6:.1f}..{high / 1e6:.1f} MHz")
-        counted = windows[0]["band"]
         if relock > RELOCK_LIMIT:
-            raise BenchError(f"relock to level {level} on stale reaches took {relock * 1e6:.3f} us")
+            raise BenchError(f"relock to level {level} on a stale calibration took {relock * 1e6:.3f} us")
+        ratio = await check_ratio(loop, calibrated, windows[0], f"level {level}")
+        loop.log.info("level %d: band %d counted, band %d chosen, ratio %.4f (calibration ring 0.85 of the true one)",
+                      level, windows[0]["band"], band, ratio / RATIO_ONE)
+        if abs(ratio / RATIO_ONE - 0.85) > 0.03:
+            raise BenchError(f"level {level}: ratio {ratio / RATIO_ONE:.4f}, the rings differ by 0.85")
+    await check_stored(loop, calibrated, "after three changes")
 
-    # the band counted last reads its true mid within the 24-cycle count's resolution, and every
-    # stored count lies at least half way from the calibration ring's count to the true one
-    for band in range(8):
-        corrected = await read_reach(loop, band)
-        for point, volts in enumerate((params.vbot, params.vmid, params.vtop)):
-            true = params.freq(band, volts) / 4 * 64 * T_REF
-            stale = stale_ring.freq(band, volts) / 4 * 64 * T_REF
-            loop.log.info("band %d reach %d: calibrated %.1f, corrected %d, true %.1f", band, point, stale,
-                          corrected[point], true)
-            if band == counted and point == 1 and abs(corrected[point] - true) > 3:
-                raise BenchError(f"corrected mid of band {band} reads {corrected[point]}, fvco/4 gives {true:.1f}")
-            if abs(corrected[point] - true) > 0.5 * abs(stale - true):
-                raise BenchError(f"reach {point} of band {band} moved from {stale:.1f} to {corrected[point]}, "
-                                 f"true {true:.1f}")
+
+# ---- recovery, then bands not counted since calibration ----
+
+@cocotb.test()
+async def recovery_then_uncounted_bands(dut):
+    """The ring slows in lock until recovery steps the band; level changes then count bands not
+    counted since calibration, each relocking within 4 us on the recovery's ratio."""
+    params = example()
+    loop = ClosedLoop(dut, params, seed=45)
+    await power_up(loop, 7)
+    calibrated = calibration_counts(loop)
+    band = loop.previous["band"]
+    scale = 0.97 * (FIRST_DIVIDE + 7) * F_REF / params.reach(band)[1]
+    slower = scaled_params(params, scale)
+    loop.model.use_params(slower)
+    before = len(loop.windows)
+    await loop.until(lambda out: not out["lock"], 200, "loss of lock after the ring slowed")
+    await loop.until(lambda out: out["lock"] or out["cal_fail"], 1500, "relock in the next band")
+    await loop.cycles(40)
+    counts = loop.windows[before:]
+    if loop.previous["band"] != band + 1 or len(counts) != 1 or counts[0]["psel"] != 1:
+        raise BenchError(f"recovery: band {loop.previous['band']} (was {band}), counts {counts}")
+    ratio = await check_ratio(loop, calibrated, counts[0], "recovery")
+    loop.log.info("ring at %.3f: band %d counted again at vmid, ratio %.4f, band %d released", scale, band,
+                  ratio / RATIO_ONE, band + 1)
+
+    counted = {band}
+    fresh = 0
+    for level in (0, 3, 5, 7):
+        before = len(loop.windows)
+        relock, _ = await lock_at(loop, level)
+        windows = loop.windows[before:]
+        check_counts(loop, windows, f"confirming count at level {level} after the recovery")
+        chosen = loop.previous["band"]
+        low, high = slower.reach(chosen)
+        if len(windows) != 1 or not low <= (FIRST_DIVIDE + level) * F_REF <= high:
+            raise BenchError(f"level {level}: {len(windows)} counts, band {chosen} spans {low / 1e6:.1f}.."
+                             f"{high / 1e6:.1f} MHz on the slowed ring")
+        if relock > RELOCK_LIMIT:
+            raise BenchError(f"relock to level {level} after the recovery took {relock * 1e6:.3f} us")
+        fresh += windows[0]["band"] not in counted
+        loop.log.info("level %d: band %d counted%s, band %d chosen, relock %.3f us", level, windows[0]["band"],
+                      "" if windows[0]["band"] in counted else " (not counted since calibration)", chosen, relock * 1e6)
+        counted.add(windows[0]["band"])
+        await check_ratio(loop, calibrated, windows[0], f"level {level}")
+    if fresh < 2:
+        raise BenchError(f"only {fresh} changes counted a band not counted since calibration")
+    await check_stored(loop, calibrated, "after the recovery and four changes")
 
 
 async def read_reach(loop, band):
@@ -357,7 +417,8 @@ async def registers_and_table(dut):
     params = example()
     loop = ClosedLoop(dut, params, seed=81)
     await loop.reset()
-    for address, expected in ((CTRL, 0), (LEVEL, 0), (STATUS, 0), (LOOP, pump_table()[0][0] << 4)):
+    for address, expected in ((CTRL, 0), (LEVEL, 0), (STATUS, 0), (LOOP, pump_table()[0][0] << 4),
+                              (RATIO_LOW, RATIO_ONE & 0xFF), (RATIO_HIGH, RATIO_ONE >> 8)):
         value = await loop.read_now(address)
         if value != expected:
             raise BenchError(f"register {address} reads {value:#04x} after reset, {expected:#04x} expected")
@@ -378,25 +439,19 @@ async def registers_and_table(dut):
     if loop.previous["icp"] != 9:
         raise BenchError(f"icp reads {loop.previous['icp']} after the override, 9 expected")
 
-    # stored reach of the band in use reads back as calibrated, then moved by the confirming count
-    # The level's confirming count scales every stored count by its 24-cycle reading over the
-    # stored vmid count, so a reach can move a count or two from fvco/4 of its own level.
-    counts = await read_reach(loop, band)
-    calibrated = {window["psel"]: window for window in loop.windows if window["band"] == band and window["cycles"] == 64}
-    confirms = [window for window in loop.windows if window["band"] == band and window["cycles"] == 24]
-    if sorted(calibrated) != [0, 1, 2] or not confirms:
-        raise BenchError(f"band {band} has calibration counts at {sorted(calibrated)} and {len(confirms)} confirming counts")
-    ratio = confirms[-1]["count"] * 683 / 256 / calibrated[1]["count"]
+    # the stored counts read back as calibrated, and the ratio of the confirming count
+    calibrated = calibration_counts(loop)
+    await check_stored(loop, calibrated, "after power-up")
+    confirms = [window for window in loop.windows if window["cycles"] == 24]
+    if not confirms:
+        raise BenchError("no confirming count after power-up")
+    ratio = await check_ratio(loop, calibrated, confirms[-1], "after power-up")
     for point, volts in enumerate((params.vbot, params.vmid, params.vtop)):
         true = params.freq(band, volts) / 4 * 64 * T_REF
-        if abs(calibrated[point]["count"] - true) > 1.0:
-            raise BenchError(f"band {band} counted {calibrated[point]['count']} at point {point}, fvco/4 gives {true:.1f}")
-        expected = calibrated[point]["count"] * ratio
-        if abs(counts[point] - expected) > 1.5:
-            raise BenchError(f"reach {point} of band {band} reads {counts[point]}, the calibration count moved by the "
-                             f"confirming count gives {expected:.1f}")
-    loop.log.info("band %d reach %s, calibrated %s, confirming ratio %.4f", band, counts,
-                  [calibrated[point]["count"] for point in range(3)], ratio)
+        if abs(calibrated[band][point] - true) > 1.0:
+            raise BenchError(f"band {band} counted {calibrated[band][point]} at point {point}, fvco/4 gives {true:.1f}")
+    loop.log.info("band %d stored %s, ratio %.4f from its confirming count %d", band, calibrated[band],
+                  ratio / RATIO_ONE, confirms[-1]["count"])
 
     # disable: everything off
     loop.write(CTRL, 0)
