@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, and again by a second reading of the plan and the
-specification. This table keeps every failing case that was found, how the design answers it, and
+specification. The first-cut loop, the finished design and the change to a regulated ring supply
+were reviewed in the same way. This table keeps every failing case that was found, how the design answers it, and
 the test or run that covers it. Where no test or run exists yet, the last column says so, and the
 part stands in ``signoff/pending``.
 
@@ -218,3 +219,119 @@ part stands in ``signoff/pending``.
        when the phase error has not settled; every res_high_po is drawn at 0.35 or 1.41 um.
      - Row ``preset_settle`` (cp bench); the loop bench's exit status; the netlists in
        ``circuits/`` (read for this table).
+   * - D1
+     - Every level change rescaled all 24 stored counts with rounding, so they drifted: with the
+       ring held still, the first band that cannot hold its level came after a few hundred
+       random changes.
+     - high
+     - The calibrated counts are written by calibration alone. A change's 24-cycle count gives
+       one ratio against the counted band's calibrated vmid count, from a radix-4 serial divider
+       in three cycles, and the level's target is scaled by it before the comparison tree picks
+       the band (doc/logic.md, Band calibration).
+     - Logic bench walks, 5,000 random changes at the tt, ss and ff fits with the ring held
+       still: no band that cannot hold its level (least margin 27.7 MHz at ff), and 24 of 24
+       stored counts read back unchanged at each fit. The same walk on the old logic saw the
+       first miss after 427, 731 and 235 changes. ``model.relock_us`` 3.02, 3.42 and 2.88 us at
+       tt, ss and ff (model bench, with the logic on Icarus), as before the change.
+   * - D2
+     - The logic broke its 0.5 mW line and CI's time: eight multipliers of 11 by 30 bits,
+       28,256 routed cells, 744 registers clocked on every reference cycle, 14.8 mW from a
+       default activity, and 38.6 minutes of flow.
+     - high
+     - D1's design removes the multipliers. Every group of registers that holds still in lock is
+       clocked through a clock gate, and q4's counter runs only during a count (doc/logic.md,
+       Clock gates). The flow bench takes the power from a simulation of the routed netlist in
+       lock at 750 MHz and through one level change.
+     - Row ``flow_power`` (``flow.power_mw`` at most 0.5 mW at tt), the flow bench's cell count
+       and wall time, and the wall time of ``.ci/run`` (doc/flow.md, README).
+   * - D3
+     - A recovery rewrote the counted band alone, leaving the stored counts on two scales.
+     - medium
+     - A recovery counts the band at vmid for 64 cycles and keeps that count's ratio as the one
+       in use. It writes no stored count.
+     - Logic bench ``recovery_then_uncounted_bands``: the ring slowed to 0.816 until recovery
+       steps the band (ratio 1.231), then four changes, three of which count a band not counted
+       since calibration, each relocking within 4 us (1.92 to 2.62 us) with every stored count
+       as calibrated. ``recovery_in_band`` and ``recovery_with_band_step`` check the ratio and
+       the step rule on the scaled target.
+   * - D4
+     - Supply ripple of a few mV near 1 MHz breaks lock, since every bench uses ideal supplies
+       and the ring's pushing from its supply reaches 49 to 194 MHz/V.
+     - high
+     - A regulated ring supply, ``lynpll_reg``, with a bandgap reference.
+     - Not built yet; stands in ``signoff/pending`` as ``supply_regulator``.
+   * - D5
+     - The ISF is sampled at nine phases a node and joined point to point, so the ring's
+       thermal and flicker lines could be 0.4 to 1.9 of the truth.
+     - high
+     - At least 36 kicks a node, settled steps, a few Fourier terms a node, a second schedule.
+     - Not built yet; stands in ``signoff/pending`` as ``review_noise_estimate``.
+   * - D6
+     - The noise estimate's known-answer tests restate the code's own conventions.
+     - medium
+     - Tests anchored on answers derived apart from the code (an LC tank, a synthesised phase
+       series).
+     - Not built yet; stands in ``signoff/pending`` as ``review_noise_estimate``.
+   * - D7
+     - The static phase offset is unmeasured at pump code 0, which the default table uses, and
+       reaches 44.3 ps at code 1 against a 71.5 ps lock window.
+     - medium
+     - Measure every code that the table uses and hold the offset within 36 ps.
+     - Not built yet; stands in ``signoff/pending`` as ``review_static_offset``.
+   * - D8
+     - The duty cycle is thinnest at ss 1.71 V -40 C and unmeasured at ff 1.71 V 105 C.
+     - medium
+     - Measure from a settled ring and hold the duty rows at both temperature ends.
+     - Not built yet; stands in ``signoff/pending`` as ``review_duty_temperature_ends``.
+   * - D9
+     - The reset test read REACH and TABLE at index 0 alone; the divider bench stops at
+       1.3 GHz; wire loads sit only on r0 to r7; the pump's sweep stops below vtop at one
+       crossing; the README's detector overlap is out of date.
+     - low
+     - The reset test reads every index. The other points are not mended yet.
+     - The reset test reads every REACH_INDEX (32) and TABLE_INDEX (64) through REACH_LOW,
+       REACH_HIGH and TABLE_CODE (1268 checks); a copy without reset on one stored count fails
+       it. The rest stands in ``signoff/pending`` as ``review_bench_reach``.
+   * - D10
+     - The loop bench's transistor run does not start in lock, and loop decks run with device
+       bypass on.
+     - low
+     - Find the lock point on the transistor deck itself; run with bypass off where it moves a
+       figure.
+     - Not built yet; stands in ``signoff/pending`` as ``review_transistor_run_in_lock``.
+   * - D11
+     - The model and loop benches cannot run at ss 1.71 V -40 C, where band 0 of the drawn ring
+       stops above 1.664 V.
+     - medium
+     - A ring that keeps oscillating up to its rail in every band.
+     - Not built yet; stands in ``signoff/pending`` as ``review_ss_cold_loop``.
+   * - G1
+     - The regulated rail closes the control window from the top, so band overlaps fall to 5
+       to 18%.
+     - high
+     - The pump's up sink and the preset buffer work down to about 0.25 V, and the ring is
+       re-centred for the rail.
+     - Not built yet; stands in ``signoff/pending`` as ``supply_regulator``.
+   * - G2
+     - A reference of ib through res_high_po moves more than the whole dropout.
+     - high
+     - A bandgap of the kit's vertical PNP sets the rail.
+     - Not built yet; stands in ``signoff/pending`` as ``supply_regulator``.
+   * - G3
+     - Decoupling alone cannot give the rejection at 1 to 3 MHz, and a slow regulator moves
+       vddr through the confirming count.
+     - high
+     - The regulator's own loop carries the rejection, with vddr within 2 mV 150 ns after a band
+       switch.
+     - Not built yet; stands in ``signoff/pending`` as ``supply_regulator``.
+   * - G4
+     - The ripple figure left out the divider, detector and reference path on vdd.
+     - medium
+     - The figure is taken at ph0 with every block on vdd through its own transfer.
+     - Not built yet; stands in ``signoff/pending`` as ``supply_regulator``.
+   * - G5
+     - With the regulator off, the bias rests its levels at vdd and forward-biases a p+ junction
+       on vddr.
+     - medium
+     - The bias's levels rest at vddr when it is off.
+     - Not built yet; stands in ``signoff/pending`` as ``supply_regulator``.

@@ -431,3 +431,26 @@ mended.
 ## OpenROAD's report of the most powerful instances
 `report_power -highest_power_instances` stopped the power session with `invalid command name
 "highest_power_instances"` in this OpenROAD build. The script no longer asks for it.
+
+## Stored counts that drifted over level changes
+Each level change moved all 24 stored counts by its confirming count's ratio, rounded to whole
+counts, and took the counted band's vmid count as the 24-cycle count × 683/256. The rounding
+accumulated. With the ring held still, a walk of 5,000 random changes saw its first band that
+cannot hold its level after 427, 731 and 235 changes at the tt, ss and ff fits, and 1306, 775 and
+333 such bands in all. The stored counts are now written by calibration alone, and each change
+scales the level's target by the ratio of its own count. The same walk now sees none.
+
+## A ratio divided two bits a cycle
+The first serial divider gave the ratio two quotient bits a cycle, six cycles for twelve bits,
+three more than the scaling that it replaced. model.relock_us rose from 3.42 to 3.48 µs at ss
+(2.92 to 2.98 at tt, 2.88 to 2.94 at ff), the worst pairs unchanged. A radix-4 recurrence against
+c, 2c and 3c, two digits a cycle, gives the same quotient in three cycles, and the relock is back
+at 3.42, 3.02 and 2.88 µs.
+
+## The walk's ring frozen at the first band of calibration
+The testbench's ring took q4's period once, when rstb rose. Calibration keeps rstb high across
+all 24 counts, so every band was counted at band 0's vbot frequency and the first change ended
+in cal_fail. The ring now takes its period again on every half cycle. Before that, the testbench
+held its reset low from time 0 with no falling edge, so the flip-flops behind clock gates stayed
+unknown until the gates' enables did; it now asserts reset from a known level, as the reset test
+does.

@@ -4,7 +4,9 @@ lynpll_ctrl is the PLL's control logic, written as synthesisable SystemVerilog i
 module a file. It runs on the 50 MHz reference (`ref_clk`). The divider outputs fb and q4 are
 clocks of their own: each is counted in its own domain by `lynpll_edgecount`, and the count crosses
 to the reference domain in Gray code through two flip-flops. Every register has an active-low
-asynchronous reset, and every output is registered.
+asynchronous reset, and every output is registered. Registers that hold still in lock sit behind
+clock gates (below), so that the logic stays within its 0.5 mW line in the architecture's power
+budget.
 
 | module | function |
 |---|---|
@@ -15,6 +17,7 @@ asynchronous reset, and every output is registered.
 | lynpll_lockdet | lock and loss of lock from inwin and the fb count |
 | lynpll_regs | register block |
 | lynpll_edgecount | edge counter of fb or q4 with its Gray-code crossing |
+| lynpll_clock_gate | clock gate, a latch open while the clock is low and an AND |
 
 ## Ports
 | port | direction | function |
@@ -34,7 +37,7 @@ asynchronous reset, and every output is registered.
 ## Registers
 Writes take effect on the rising edge of ref_clk on which `we` is high. Reads are combinational
 from `addr`. Every register reads 0 after reset apart from LOOP and TABLE_CODE, which show the
-default table's code for band 0 and level 0.
+default table's code for band 0 and level 0, and RATIO_HIGH, which reads 0x04 (a ratio of 1).
 
 | address | name | access | bits |
 |---|---|---|---|
@@ -49,6 +52,8 @@ default table's code for band 0 and level 0.
 | 0x8 | REACH_INDEX | read, write | [4:0] 4 × band + point (0 vbot, 1 vmid, 2 vtop) |
 | 0x9 | REACH_LOW | read | stored 64-cycle count at that band and point [7:0] |
 | 0xA | REACH_HIGH | read | [1:0] stored count [9:8] |
+| 0xB | RATIO_LOW | read | ratio in use [7:0], ten bits after the point |
+| 0xC | RATIO_HIGH | read | [3:0] ratio in use [11:8] |
 
 Sequencer states in STATUS are 0 off, 1 bias, 2 ring, 3 calibration, 4 level change,
 5 recovery, 6 release, 7 tracking and 8 failed.
@@ -61,7 +66,7 @@ written, and the cycle counts come from the logic bench.
 |---|---|
 | 1 | en_bias rises, with the detector reset, divider reset and preset held |
 | 12501 | en_ring rises, 12,500 cycles (0.25 ms) after en_bias |
-| 12505 | calibration starts in band 0 at vbot, and rstb rises with p = 0 on edge 12506 |
+| 12505 | calibration starts in band 0 at vbot; q4's count gate opens on edge 12506 and rstb rises with p = 0 on edge 12507 |
 | 12518 + 77 k | count k of 24, 64 cycles each, after 13 cycles of settling: every band at vbot, vtop and vmid |
 | 14354 | cal_done rises and the level change below starts |
 | 14391 | release |
@@ -84,15 +89,16 @@ taken.
 | 3 | rstb rises, so q4 runs at fvco/4 |
 | 9 to 33 | confirming count of 24 cycles, on the q4 edges from edge 6 to edge 30 |
 | 31 | rstb falls |
-| 32 | the level's p loads |
-| 33 | the count ends, and its difference from the stored vmid count, over that count, is latched |
-| 34 to 36 | the lows, mids and highs of all eight bands move in proportion |
-| 37 | the band is kept, or selected again |
+| 32 | the level's p loads, and q4's count gate closes |
+| 33 | the count ends, and the division of the stored vmid count by it starts |
+| 34 to 36 | four bits of the ratio a cycle |
+| 37 | the band with the most margin for the scaled target is selected |
 | 38 | detector reset, divider reset and preset let go together |
 
-The loop is therefore released 0.76 µs after the request, against the 0.63 µs that the
-architecture's relock budget gives request, preset and confirming count. The rest of the 4 µs is
-acquisition and the lock flag (16 in-window cycles after two cycles of synchronisation).
+The loop is therefore released 0.76 µs after the request, against the 0.85 µs that the
+architecture's relock budget gives request, preset, confirming count and division. The rest of
+the 4 µs is acquisition and the lock flag (16 in-window cycles after two cycles of
+synchronisation).
 
 ## Band calibration
 Every count holds preset and the detector reset and releases rstb with p = 0, so q4 is fvco/4
@@ -104,27 +110,50 @@ At power-up each band is counted at vbot, vtop and vmid. The level's target is 1
 each level takes the band with the most margin, min(count at vbot − target, target − count at
 vtop), the lower band on a tie. No band with a margin of zero or more gives cal_fail.
 
-The vmid count is there for the confirming count. A level change counts the stored band at vmid
-for 24 cycles and scales the count to 64 cycles (× 683/256). Supply and temperature scale every
-band's frequency by about one factor, so every stored count v of every band moves by
-v × d / m, where d is the scaled count's difference from the band's stored vmid count m. The
-logic divides 2^16 by m one bit a cycle during the count, latches d × 2^16 / m when the count
-ends, and moves the lows, mids and highs of the eight bands on the next three cycles. Taking
-the mean of the window ends instead of the vmid count would carry the curve's bow into every
-correction (17 MHz on band 3 of the example), and moving only the counted band left its
-neighbours stale: calibrated on a ring 15% slow, the tt fit chose a stale neighbour at 700 MHz
-and ended in cal_fail. The counted band is kept while the level lies inside it by 4 counts
-(12.5 MHz) or more, since a 24-cycle count reads within about 3 counts once scaled. Otherwise
-the band with the most margin on the corrected counts is selected without a second count, so a
-change takes one confirming count. A second count when the choice moved put the relock at ss
-1.71 V 105 C, calibrated at 1.89 V -40 C, at 4.12 us.
+The calibrated counts are written by calibration alone and are never rescaled. Supply and
+temperature move every band's frequency by about one factor, so a level change measures that
+factor once and scales the level's target by it instead. The change presets vmid in the band
+that the ratio in use gives the level, counts q4 for 24 cycles, and divides the band's calibrated
+vmid count m by the count c: the ratio in use becomes 384 m / c (1024 × 3/8, since a 24-cycle
+count stands for 8/3 of itself over 64 cycles), with ten bits after the point and two before it.
+The division is a radix-4 restoring recurrence against c, 2c and 3c, two digits a cycle, so the
+twelve bits take three cycles. The level's target is then 16 N × ratio, rounded to whole counts,
+and the same comparison tree takes the band with the most margin for it. A ratio of 4 or more
+(a count under a quarter of the calibrated one, or none) saturates at 4095/1024, which no band
+can hold, so the change ends in cal_fail. Because nothing is written back, thousands of changes
+leave the calibration as it was, and the only error of a change is its own count's (about 1% at
+400 MHz). The vmid count is used rather than the mean of the window ends, which would carry the
+curve's bow into every ratio (17 MHz on band 3 of the example).
 
-A loss of lock measures the band in use again at vbot, vtop and vmid. The band steps by one,
-towards the level, only when the level lies outside the new counts, and otherwise the loop relocks
-in the same band. A second failure in a row at one level (a loss of lock, or no lock within 511
-cycles of release) raises cal_fail. The logic then holds the detector reset, the divider reset
-and preset and counts nothing until the next write to LEVEL or CTRL. Lock clears the failure
-count.
+A loss of lock counts the band in use again at vmid for 64 cycles. The ratio of that count,
+1024 m / c, becomes the ratio in use, and nothing is stored. The band steps by one, towards the
+level, only when the scaled target lies outside the band's calibrated counts, and otherwise the
+loop relocks in the same band. A second failure in a row at one level (a loss of lock, or no lock
+within 511 cycles of release) raises cal_fail. The logic then holds the detector reset, the
+divider reset and preset and counts nothing until the next write to LEVEL or CTRL. Lock clears
+the failure count. After calibration the ratio in use is 1.
+
+## Clock gates
+Each group of registers that holds still for long is clocked through `lynpll_clock_gate`. The
+gate's enable must settle before the rising edge, like a register's input.
+
+| gate | registers | clock runs |
+|---|---|---|
+| lynpll_seq | sequencer state, timer and outputs | except while tracking in lock with nothing pending, and while off with the level written |
+| lynpll_bandcal, cal_clk | operation state, counters, band, psel, ratio and division; the ref side of q4's count | while an operation is under way, and on the edges that start and end one |
+| lynpll_bandcal, store_clk | the 24 calibrated counts | on the edge that stores a calibration count |
+| lynpll_pump_table | the 64 table entries, and the code in use | on a table write, and when the entry in use differs from the code |
+| lynpll_regs | CTRL, LEVEL, TABLE_INDEX, REACH_INDEX | on a bus write and the cycle after |
+| lynpll_lockdet | hits, misses, timer, lock, loss | while tracking, until they are cleared |
+| lynpll_lockdet, sample_clk | the ref side of fb's count and the window's start | in the four cycles before the count is read, at the lock's rise and at each 64-cycle window's end |
+| lynpll_ctrl, q4 | q4's counter in its own domain | while count_open is set |
+
+count_open follows the band calibration's div_run only while rstb is low, and rstb rises for a
+count only once count_open is set, so q4's gate opens and closes only while the divider holds q4
+still and no q4 pulse is ever cut short. This costs calibration one cycle at its start and a
+level change none. In lock at 750 MHz the lock detector, fb's counter and the two flip-flops that
+take inwin are the only registers clocked on every cycle. fb is counted modulo 256, which is
+enough for a window that expects 64 and can see at most about 200.
 
 ## Lock detector
 Lock rises after 16 consecutive in-window cycles of inwin. Lock falls after 4 consecutive misses,
@@ -159,7 +188,8 @@ python3 benches/logic/run.py [--out FOLDER] [--params PARAMS.json]
 ```
 
 It works in FOLDER, else in `$SIGNOFF_DIR`, else in `build/logic_bench`. It runs the cases of
-`test_logic.py`, then the bring-up sequences of `test_bringup.py`, then the reset test. It prints
+`test_logic.py`, then the bring-up sequences of `test_bringup.py`, then the random walks (below),
+then the reset test. It prints
 each case as it runs, each module's count of cases and failures, and ends with `tests = N` and
 `failures = M` over all of them. It exits non-zero only when Icarus or cocotb
 cannot run. The bench also checks, on every reference edge, that the detector reset lets go
@@ -186,14 +216,43 @@ at the end of the stretch.
 | no_band_reaches_the_level | rings at 0.45 and 2.2 of the example: cal_fail and no loop | pass |
 | band_search_low, band_search_high | targets 0, ±8.5 and ±17 MHz about each band's midpoint, random q4 phase: the chosen band holds the target | pass, 40 targets |
 | band_search_crossovers | targets where two adjacent bands have equal margin, and ±8.5 MHz | pass, 21 targets |
-| stale_reaches_corrected | calibrated on a ring 15% slow: levels 6, 0 and 7 each with one confirming count and relock within 4 µs, the counted band's vmid count within 3 of the true one, every stored count at least half way from the calibration ring's to the true one | pass, 2.40 to 2.94 µs, one count each |
+| stale_calibration_ratio | calibrated on a ring 15% slow: levels 6, 0 and 7 each with one confirming count, a band that holds the level on the true curves and relock within 4 µs; the ratio read back equals 384 m / c of the counted band and lies within 0.03 of 0.85; every stored count reads back as calibrated | pass, 2.40 to 2.44 µs, ratio 0.846 to 0.852 |
+| recovery_then_uncounted_bands | ring slowed in lock at 750 MHz until recovery steps the band (one 64-cycle count at vmid, ratio 1024 m / c); then levels 0, 3, 5 and 7, each with one confirming count, a band that holds the level on the slowed ring and relock within 4 µs; at least two of them count a band not counted since calibration; every stored count reads back as calibrated | pass, ring at 0.816, ratio 1.231, relock 1.92 to 2.62 µs, three bands not counted since calibration |
 | lock_holds_with_fb_on_ref | fb at 0 and ±50 ps from ref with 10 ps rms jitter: lock held for 10⁴ cycles each | pass |
 | fb_step_loses_lock | a 2% fb step loses lock within 128 cycles, and so does a 5% step with inwin held high, through the count alone | pass, 9 and 87 cycles |
-| registers_and_table | reset values, the default table read back, an override reaching icp, stored reaches, disable | pass |
-| reset test (plain Icarus) | no unknown or floating output in reset and for 64 cycles after, at every address | pass, 1044 checks |
+| registers_and_table | reset values (RATIO 1), the default table read back, an override reaching icp, the stored counts equal to the calibration counts, the ratio of the confirming count, disable | pass |
+| walk at the tt, ss and ff fits (plain Icarus) | 5,000 random level changes each, below | pass, no miss, 24 of 24 stored counts unchanged |
+| reset test (plain Icarus) | no unknown or floating output in reset and for 64 cycles after, at every address, then at every REACH_INDEX (32) and TABLE_INDEX (64) through REACH_LOW, REACH_HIGH and TABLE_CODE | pass, 1268 checks |
 
-The whole bench, bring-up sequences included, took 91 s on one core on the tt fit
-(`python3 benches/logic/run.py --out build/logic`), against 82 s for the same command without them.
+The whole bench took 96 s on the tt fit (`python3 benches/logic/run.py --out build/logic`), the
+three walks running at once in about 9 s of it.
+
+## Random walk
+`benches/logic/walk.py` compiles lynpll_ctrl with `benches/logic/still_tb.sv` in plain Icarus and
+runs 5,000 random level changes (fixed seed 2027) at each of the three fits in `model/fits/`. The
+testbench's ring is held still: at each band and preset level it runs at the fit's frequency, q4
+is fvco/4 while rstb is high with p = 0, at a random phase after each release, and in tracking
+fb is locked to the reference, so the lock flag rises 19 cycles after each release. After power-up
+it reads the 24 stored counts, then writes LEVEL at random (never the same level twice in a
+row), runs each change to its lock flag and holds 0 to 23 cycles. At every release it checks the
+band against the ring's true reach between vtop and vbot, and at the end it reads the stored
+counts again and compares them with the first reading. It also checks that q4's count gate moves
+only while rstb is low. A change without release, lock flag or with cal_fail counts as an error.
+
+| fit | cycles | bands that cannot hold the level | least margin of a chosen band | stored counts unchanged | ratio at the end |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | 367,491 | 0 | 32.66 MHz | 24 of 24 | 0.9971 |
+| ss_105C_1v71 | 367,491 | 0 | 40.62 MHz | 24 of 24 | 1.0020 |
+| ff_n40C_1v89 | 367,491 | 0 | 27.71 MHz | 24 of 24 | 0.9912 |
+
+The same walk on the logic that rescaled every stored count at each change (commit de308b8,
+compiled without the count gate's check) saw its first band that cannot hold its level after
+427, 731 and 235 changes at the tt, ss and ff fits, and 1306, 775 and 333 such bands in 5,000
+changes, with 1, 0 and 4 of the 24 stored counts left as calibrated.
+
+```
+python3 benches/logic/walk.py [--changes N] [--out FOLDER] [PARAMS.json ...]
+```
 
 ## Bring-up sequences
 `benches/logic/test_bringup.py` runs the sequences that bring up a tile, with the logic closed
@@ -212,7 +271,7 @@ every relock under it still meets 4 µs and the cases of `test_logic.py` all pas
 | power_up_from_cold | LEVEL = 4 (N = 12) and CTRL.enable written after reset. en_bias on the next edge, en_ring 12,500 cycles later, rstb and the first count after en_ring, 24 calibration counts and one confirming count within one count of fvco/4, cal_done before the single release, then lock. STATUS reads bias, ring, calibration, level change and tracking at those stages, with cal_done and lock set only from their own stage on. COUNT and LOOP agree with the outputs. For every level, the band that the stored reaches read back would give must hold that level on the model's curves. |
 | farthest_level_changes | N = 8 to 15 and 15 to 8 written to LEVEL after a power-up at N = 8 |
 | adjacent_level_changes | N = 11 to 12 and 12 to 11 after a power-up at N = 11 |
-| recovery_in_band | vctrl and vc1 knocked 0.3 V down in lock at N = 14, so the ring runs far too fast for the loop to hold the window. Lock falls by the 4th missed cycle, STATUS reads recovery, the band in use is counted again at vbot, vtop and vmid, it is kept because the level lies inside the new counts, and the loop relocks. |
+| recovery_in_band | vctrl and vc1 knocked 0.3 V down in lock at N = 14, so the ring runs far too fast for the loop to hold the window. Lock falls by the 4th missed cycle, STATUS reads recovery, the band in use is counted again at vmid for 64 cycles, the ratio read back equals 1024 m / c of that count, the band is kept because the scaled target lies inside its calibrated counts, and the loop relocks. |
 | recovery_with_band_step | the ring made 1.111 times faster in lock at N = 13, which leaves the level 3% below its band. As above, but the band steps down by one. |
 
 In both level-change cases, each change must show lock falling on the edge after the write,
@@ -237,18 +296,19 @@ Request and preset take 9 cycles against a share of 7.5, and the lock flag 18 cy
 16. The 0.75 µs that the budget leaves covers both.
 
 The power-up at N = 12 gave en_bias on edge 1 after the enable, en_ring on edge 12501, rstb on
-12506, the first count on 12518, cal_done on 14354, the release on 14391 and lock on 14465. In
+12507, the first count on 12518, cal_done on 14354, the release on 14391 and lock on 14465. In
 time that is a bias wait of 250.00 µs, 0.34 µs from en_ring to the first count, 36.72 µs of
 calibration, 0.74 µs of loop close with its confirming count, and 1.48 µs from the release to
 the lock flag (the model in lock 1.64 µs after the release), so 289.30 µs from the enable to
-the lock flag. STATUS read 0x10, 0x20, 0x30, 0x42 and 0x73 at the five stages. The stored
-reaches gave band 1 for N = 8 and 9, band 2 for 10 and 11, band 3 for 12, band 4 for 13 and 14,
-and band 5 for 15, each holding its level on the model's curves.
+the lock flag. STATUS read 0x10, 0x20, 0x30, 0x42 and 0x73 at the five stages. The confirming
+count of band 3 gave a ratio of 0.9922, and the stored counts with it gave band 1 for N = 8 and
+9, band 2 for 10 and 11, band 3 for 12 and 13, and band 4 for 14 and 15, each holding its level
+on the model's curves.
 
-| disturbance | lock falls | band counted again by | release | lock flag | model in lock |
-|---|---|---|---|---|---|
-| vctrl and vc1 down 0.3 V at N = 14 (band 4) | 0.16 µs, 4 missed cycles | 4.78 µs | 4.82 µs, band 4 | 6.36 µs | 6.50 µs |
-| ring 1.111 times faster at N = 13 (band 4) | 0.16 µs, 4 missed cycles | 4.78 µs | 4.82 µs, band 3 | 5.98 µs | 6.12 µs |
+| disturbance | lock falls | band counted again by | ratio, scaled target | release | lock flag | model in lock |
+|---|---|---|---|---|---|---|
+| vctrl and vc1 down 0.3 V at N = 14 (band 4, counts 193 to 250) | 0.16 µs, 4 missed cycles | 1.70 µs | 1.0000, 224 | 1.80 µs, band 4 | 3.34 µs | 3.48 µs |
+| ring 1.111 times faster at N = 13 (band 4, counts 193 to 250) | 0.16 µs, 4 missed cycles | 1.70 µs | 0.9033, 188 | 1.80 µs, band 3 | 2.96 µs | 3.10 µs |
 
 Times in this table run from the disturbance. The architecture gives recovery no budget, so the
 cases only require lock within the 511 cycles after the release that the sequencer allows.
@@ -269,7 +329,7 @@ python3 benches/logic/relock.py PARAMS.json [--calibrate-with OTHER.json] --out 
 
 It prints every pair and `relock_us = X` for the worst pair. From Python, call
 `relock(params, folder, calibrate=None)`, which returns the worst time in µs, its pair and every
-pair's time. It takes about 12 s on the example's parameters.
+pair's time. It takes about 6 s on the fits of the extracted ring.
 
 ## Loop model in time
 `model/timeloop.py` steps the loop one reference cycle at a time with the detector, divider and
