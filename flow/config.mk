@@ -26,9 +26,19 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.05
 export SETUP_SLACK_MARGIN = 0.05
 
-# A small die
+# A small die, with a site of padding either side of every cell in detailed placement (two in
+# global placement), which leaves met1 room for the pins and saves the detailed router passes
 export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.50
+export PLACE_DENSITY = 0.55
+export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
+export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Clock trees of small buffers, without the latency balancing that pads the gates' latches and
+# the ungated sinks to the insertion delay of the trees behind the gates. That balancing put
+# u_q4_gate's latch 1.2 ns late on q4, which failed its clock-gating check, and its delay buffers
+# and dummy loads on ref_clk ran on every cycle.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \
+  -buf_list {sky130_fd_sc_hd__clkbuf_2 sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8}
 
 # conb_1 beside some cells breaks npc.2: pad it before each legalisation
 PAD_TCL = $(FLOW_DIR)/pad_conb.tcl

@@ -35,12 +35,26 @@ set_false_path -hold -from [get_clocks q4] -to [get_clocks ref_clk]
 set_max_delay $fb_period -ignore_clock_latency \
     -from [get_clocks fb] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref_clk]
-# Nothing runs from ref_clk into the fb or q4 domains but the asynchronous reset, whose release
-# lands on any fb or q4 edge: each counter counts on from wherever it starts, and ref_clk only
-# takes differences of its counts, so that release needs no timing.
+# Nothing runs from ref_clk into the fb or q4 domains but count_open (clock gates, below) and the
+# asynchronous reset, whose release lands on any fb or q4 edge: each counter counts on from
+# wherever it starts, and ref_clk only takes differences of its counts, so that release needs no
+# timing.
 set_false_path -from [get_ports rst_n] -to [get_clocks {fb q4}]
 # fb and q4 share no path; they are grouped apart so that none is ever timed between them.
 set_clock_groups -asynchronous -group [get_clocks fb] -group [get_clocks q4]
+
+# ---- Clock gates ----
+# Each gate is a latch, open while its clock is low, and an AND; OpenSTA infers the clock-gating
+# checks on the AND. u_q4_gate latches count_open on q4, but count_open changes only while rstb
+# holds the divider, when q4 does not toggle, so the path from its register on ref_clk into that
+# latch is not timed. The exception names that register (the driver of count_open, whose name
+# carries Yosys's flop type) and that latch input alone.
+set count_open_reg [get_cells -of_objects [get_pins -of_objects [get_nets count_open] -filter "direction == output"]]
+set q4_gate_input [get_pins {u_q4_gate.open$_DLATCH_N_/D}]
+if { [llength $count_open_reg] != 1 || [llength $q4_gate_input] != 1 } {
+  error "lynpll_ctrl.sdc: no count_open register or no D pin of u_q4_gate's latch in the netlist"
+}
+set_false_path -from $count_open_reg -to $q4_gate_input
 
 # ---- Ports ----
 # The register bus (addr, wdata, we) comes from a host on ref_clk: launched at least 0.5 ns

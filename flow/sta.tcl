@@ -1,11 +1,18 @@
-# Timing (STA_MODE timing) and power (STA_MODE power) of the routed lynpll_ctrl, run by
-# flow/run_flow.py, which reads the `figure NAME = VALUE` lines. Environment: ODB, SDC, RCX_RULES,
-# SLOW_LIB, FAST_LIB, TT_LIB, REPORT_DIR; for power also FB_LOCK_PERIOD, Q4_LOCK_PERIOD (ns) and
-# DATA_ACTIVITY.
+# Timing, netlist and power of the routed lynpll_ctrl
 set mode $::env(STA_MODE)
 set out $::env(REPORT_DIR)
 
 read_db $::env(ODB)
+
+# Write the netlist for the activity simulation. Fill and tap cells have no Liberty model and
+# are written as empty instances, which the kit's Verilog models define.
+if { $mode == "netlist" } {
+  write_verilog $::env(NETLIST)
+  set block [ord::get_db_block]
+  puts "figure netlist_cells = [llength [$block getInsts]]"
+  exit
+}
+
 if { $mode == "timing" } {
   define_corners slow fast
   read_liberty -corner slow $::env(SLOW_LIB)
@@ -16,7 +23,7 @@ if { $mode == "timing" } {
 read_sdc $::env(SDC)
 set_propagated_clock [all_clocks]
 
-# Parasitics of the routed wires (one extraction corner, the platform's rules)
+# Extract the routed wires (one extraction corner, the platform's rules)
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
 set spef $out/lynpll_ctrl_$mode.spef
@@ -31,11 +38,24 @@ if { $mode == "timing" } {
       -fields {slew cap fanout} -digits 3 > $out/setup_$corner.rpt
     report_checks -scenes $corner -path_delay min -group_path_count 3 -sort_by_slack -format full_clock_expanded \
       -fields {slew cap fanout} -digits 3 > $out/hold_$corner.rpt
+
+    # Report the clock-gating checks that OpenSTA infers on the gates' AND cells
+    set group [list "gated clock"]
+    foreach {kind delay} {setup max hold min} {
+      set ends [find_timing_paths -scenes $corner -path_delay $delay -path_group $group \
+                  -group_path_count 100 -endpoint_path_count 1 -sort_by_slack]
+      if { [llength $ends] > 0 } {
+        puts "figure gating_${kind}_${corner}_ns = [get_property [lindex $ends 0] slack]"
+        puts "figure gating_checks_${kind}_${corner} = [llength $ends]"
+      }
+      report_checks -scenes $corner -path_delay $delay -path_group $group -group_path_count 100 \
+        -endpoint_path_count 1 -sort_by_slack -format full_clock_expanded -digits 3 > $out/gating_${kind}_$corner.rpt
+    }
   }
   report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/electrical.rpt
   check_setup -verbose > $out/check_setup.rpt
 
-  # Cells without the physical-only ones (fill, tap, decap), and the areas
+  # Count the cells without the physical-only ones (fill, tap, decap), and the areas
   set block [ord::get_db_block]
   set cells 0
   foreach inst [$block getInsts] {
@@ -53,21 +73,78 @@ if { $mode == "timing" } {
   puts "figure std_cells = $cells"
   puts "figure core_area_um2 = [expr {double([$core dx]) * [$core dy] / $dbu / $dbu}]"
   puts "figure die_area_um2 = [expr {double([$die dx]) * [$die dy] / $dbu / $dbu}]"
-} else {
-  # The clocks as they run in lock at 750 MHz: ref at 50 MHz as constrained, fb = fvco/15 and
-  # q4 = fvco/4 in place of the band search's fastest that the SDC times.
-  create_clock -name fb -period $::env(FB_LOCK_PERIOD) [get_ports fb]
-  create_clock -name q4 -period $::env(Q4_LOCK_PERIOD) [get_ports q4]
-  set_propagated_clock [all_clocks]
-  # Data: every net that is not a clock (inputs, register outputs and the logic between) toggles
-  # on DATA_ACTIVITY of the reference cycles. In lock most registers hold, so this is an upper
-  # reckoning; the floor with no data switching at all is printed too.
-  set_power_activity -global -activity $::env(DATA_ACTIVITY) -clock [get_clocks ref_clk]
-  set_power_activity -input -activity $::env(DATA_ACTIVITY) -clock [get_clocks ref_clk]
-  report_power -digits 6 > $out/power_tt.rpt
-  puts "figure power_w = [lindex [sta::design_power [sta::cmd_scene]] 3]"
-  set_power_activity -global -activity 0 -clock [get_clocks ref_clk]
-  set_power_activity -input -activity 0 -clock [get_clocks ref_clk]
-  report_power -digits 6 > $out/power_tt_clocks_only.rpt
-  puts "figure power_clocks_only_w = [lindex [sta::design_power [sta::cmd_scene]] 3]"
+  exit
 }
+
+# Redefine each clock at the mean period that the simulation gave it over the window. OpenSTA
+# prices the pins of a clock's ungated tree (port to buffers, gates and sinks) from the clock's
+# definition and ignores the VCD there, and q4 barely runs in lock.
+create_clock -name ref_clk -period $::env(REF_SIM_PERIOD) [get_ports ref_clk]
+create_clock -name fb -period $::env(FB_SIM_PERIOD) [get_ports fb]
+create_clock -name q4 -period $::env(Q4_SIM_PERIOD) [get_ports q4]
+set_propagated_clock [all_clocks]
+read_vcd -scope $::env(VCD_SCOPE) $::env(VCD)
+
+report_power -digits 6 > $out/power_tt.rpt
+puts "figure power_w = [lindex [sta::design_power [sta::cmd_scene]] 3]"
+
+# Count the pins whose activity came from the simulation
+proc origin { object } {
+  return [lindex [get_property $object activity] 2]
+}
+proc simulated { origin } {
+  return [expr { $origin == "vcd" || $origin == "clock" }]
+}
+
+set pins 0
+set pins_vcd 0
+set pins_clock 0
+set others {}
+foreach pin [get_pins -hierarchical *] {
+  if { [lsearch -exact {input output} [get_property $pin direction]] < 0 } { continue }
+  incr pins
+  set from [origin $pin]
+  if { $from == "vcd" } {
+    incr pins_vcd
+  } elseif { $from == "clock" } {
+    incr pins_clock
+  } else {
+    lappend others "[get_full_name $pin] $from"
+  }
+}
+puts "figure pins = $pins"
+puts "figure pins_simulated = [expr {$pins_vcd + $pins_clock}]"
+puts "figure pins_clock = $pins_clock"
+foreach line [lrange $others 0 19] {
+  puts "not from the simulation: $line"
+}
+
+# Judge a net by its driver, or by its first load where a port drives it, and a register by
+# every pin
+set nets 0
+set nets_simulated 0
+foreach net [get_nets *] {
+  set pins_on [get_pins -quiet -of_objects $net -filter "direction == output"]
+  if { [llength $pins_on] == 0 } {
+    set pins_on [get_pins -quiet -of_objects $net -filter "direction == input"]
+  }
+  if { [llength $pins_on] == 0 } { continue }
+  incr nets
+  if { [simulated [origin [lindex $pins_on 0]]] } { incr nets_simulated }
+}
+puts "figure nets = $nets"
+puts "figure nets_simulated = $nets_simulated"
+
+set registers 0
+set registers_simulated 0
+foreach register [all_registers -cells] {
+  incr registers
+  set all 1
+  foreach pin [get_pins -of_objects $register] {
+    if { [lsearch -exact {input output} [get_property $pin direction]] < 0 } { continue }
+    if { ![simulated [origin $pin]] } { set all 0 }
+  }
+  incr registers_simulated $all
+}
+puts "figure registers = $registers"
+puts "figure registers_simulated = $registers_simulated"

@@ -418,15 +418,17 @@ The routed logic takes 38.6 minutes on 3 cores against the 6 minutes that CI can
 cells, 28 minutes of them in detailed routing, with 2 minutes of pin access at each of its four
 rounds (the last three follow the antenna repair's diodes). One multiplier used over 24
 cycles in place of the eight gave 12,400 cells and 17.7 minutes in a trial that was not kept,
-since it lengthens each level change by 21 reference cycles. Not mended; the flow bench's time
-allows 55 minutes.
+since it lengthens each level change by 21 reference cycles. Mended with the band calibration's
+ratio, which needs no multiplier, and a placement with padding and the antenna repair at global
+routing: 9,740 cells in 8.2 minutes (doc/flow.md).
 
 ## The logic's power against its budget line
 At tt, with the clocks as in lock at 750 MHz and every data net toggling on a tenth of the
 reference cycles, OpenSTA gives the routed logic 14.8 mW; with no data switching at all the clock
 tree and the registers' clock pins alone draw 3.74 mW, against the 0.5 mW line of the
-architecture's budget. About 800 registers clocked at 50 MHz in every cycle set that floor. Not
-mended.
+architecture's budget. About 800 registers clocked at 50 MHz in every cycle set that floor.
+Mended with clock gates on every group of registers that holds still in lock, and measured from a
+simulation of the routed netlist in place of the default activity: 0.2298 mW (doc/flow.md).
 
 ## OpenROAD's report of the most powerful instances
 `report_power -highest_power_instances` stopped the power session with `invalid command name
@@ -454,3 +456,10 @@ in cal_fail. The ring now takes its period again on every half cycle. Before tha
 held its reset low from time 0 with no falling edge, so the flip-flops behind clock gates stayed
 unknown until the gates' enables did; it now asserts reset from a known level, as the reset test
 does.
+
+## The ring's start in band 3 under mismatch at the fast corner
+A run of the start-up bench at ff_n40C_1v89 with its 20 fixed-seed mismatch samples (the row
+holds tt alone) found 2 samples in which the ring, enabled in band 3 with vctrl at vmid, stayed
+at under 0.1 V of differential swing for 24 ns and started only when vctrl stepped to 0 V. The
+same samples started from en in band 0 at vtop and band 7 at vbot. Not mended; it stands in the
+open items as `ring_start_ff`.

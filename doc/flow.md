@@ -2,8 +2,10 @@
 
 `flow/run_flow.py` takes lynpll_ctrl (`rtl/*.sv`, top `rtl/lynpll_ctrl.sv`) through the kit's
 stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) from synthesis to detailed
-routing, times the routed design at the slow and the fast Liberty corner, reads the routing and
-antenna violations from the flow's own reports, and estimates the logic's power at tt.
+routing, times the routed design at the slow and the fast Liberty corner, and reads the routing
+and antenna violations from the flow's own reports. It then simulates the routed netlist in
+Icarus through a power-up and a stretch of lock at 750 MHz, and measures the logic's power at tt
+from that simulation's switching activity.
 
 ## Running it
 
@@ -14,16 +16,18 @@ signoff sim signoff/lynpll.toml flow        # as sign-off runs it, into $SIGNOFF
 ```
 
 It needs OpenROAD-flow-scripts in `$FLOW_HOME` (its Makefile), the sky130 kit in `$PDK_ROOT`,
-and `openroad` and `yosys` on the path; the machine provides them and nothing in the project
-installs them (`.ci/run` stops with a message when `$FLOW_HOME` holds no Makefile). The flow writes
-nothing into `$FLOW_HOME`: `WORK_HOME` puts its logs, reports and results under the work folder,
-which is `--out`, else `$SIGNOFF_DIR/orfs`, else `build/flow`. Each run empties that folder's
-`logs`, `objects`, `reports` and `results` first. `--analyse-only` reads the reports and times the
-routed design of an earlier run in the same folder without running the flow again.
+and `openroad`, `yosys`, `iverilog` and `vvp` on the path. The machine provides OpenROAD, Yosys
+and the flow, and `.ci/run` stops with a message when `$FLOW_HOME` holds no Makefile; it installs
+Icarus where it is missing. The flow writes nothing into `$FLOW_HOME`: `WORK_HOME` puts its logs, reports and
+results under the work folder, which is `--out`, else `$SIGNOFF_DIR/orfs`, else `build/flow`.
+Each run empties that folder's `logs`, `objects`, `reports` and `results` first. `--analyse-only`
+reads the reports, times the routed design of an earlier run in the same folder, simulates it and
+measures its power without running the flow again (about 15 s).
 
-The script exits non-zero when the flow fails, when a report that a figure comes from is missing
-or disagrees with the tool's own count, or when OpenROAD prints no figure; it never prints a
-figure that it did not read. It prints:
+The script exits non-zero when the flow fails, when a tool it needs is missing, when a report
+that a figure comes from is missing or disagrees with the tool's own count, when the simulation
+stops or writes no VCD, when fewer than 99% of the pins take their activity from the simulation,
+or when OpenROAD prints no figure. It never prints a figure that it did not read. It prints:
 
 | figure | what |
 |---|---|
@@ -32,11 +36,14 @@ figure that it did not read. It prints:
 | violations | drc_violations plus antenna_violations (row flow_routed) |
 | drc_violations | entries of detailed routing's last DRC report (`5_route_drc.rpt`), checked against the router's last `Number of violations` |
 | antenna_violations | nets of `check_antennas` after routing (`drt_antennas.log`), checked against its log line ANT-0002; the pin count ANT-0001 is a note |
-| power_mw | OpenSTA at tt on the routed design (below); no row holds it |
-| flow_minutes | wall time of the flow, timing and power |
+| std_cells | standard cells of the routed design, fill, tap and decap cells not counted |
+| power_mw | the routed logic at tt with the simulated activity (row flow_power, below) |
+| flow_minutes | wall time of the flow, timing, simulation and power |
 
-and notes with the clocks' check against the model's fit, the corners, the power's activities and
-its floor, the cell count, the core and die areas and the wall time.
+The notes give the clocks' check against the model's fit, the corners, the clock-gating checks,
+the clock trees that CTS built, the simulated window, the power split of `report_power` (clock
+network, registers, combinational, leakage), the share of pins, nets and registers whose activity
+came from the simulation, the cell count and areas, and the wall time of each ORFS stage.
 
 ## What it runs
 `flow/config.mk` is the ORFS design configuration. Its settings and why:
@@ -48,12 +55,18 @@ its floor, the cell count, the core and die areas and the wall time.
   so that every repair in the flow sees both corners. `HOLD_SLACK_MARGIN` and `SETUP_SLACK_MARGIN`
   are 0.05 ns.
 - `ABC_AREA = 1` and no adder map (`ADDER_MAP_FILE :=`): with the kit's full-adder cells the carry
-  chains of the band calibration's arithmetic missed the slow corner by up to 14 ns, and ABC's
-  speed script did worse than its area script (doc/failures.md). `ABC_CLOCK_PERIOD_IN_PS = 20000`
-  is the reference period.
-- `CORE_UTILIZATION = 40`, `PLACE_DENSITY = 0.50`, and `flow/pre_grt.tcl` derates met1 and met2
-  by a further 0.5 and 0.4 before global routing, so that the detailed router converges in fewer
-  passes.
+  chains of the band calibration's arithmetic missed the slow corner, and ABC's speed script did
+  worse than its area script (doc/failures.md). `ABC_CLOCK_PERIOD_IN_PS = 20000` is the
+  reference period.
+- `CORE_UTILIZATION = 40`, `PLACE_DENSITY = 0.55`, two sites of padding either side of every cell
+  in global placement and one in detailed placement, so that met1 keeps room for the pins and
+  detailed routing converges in few passes. `flow/pre_grt.tcl` derates met1 and met2 by a further
+  0.5 and 0.4 before global routing, and repairs antennas there with a ratio margin of 30, so that
+  detailed routing meets no antenna violation and routes once.
+- `CTS_ARGS`: clock trees of clkbuf_2 to clkbuf_8 without insertion-delay balancing and without
+  dummy loads. With balancing, CTS padded the gates' latches and the ungated sinks to the delay of
+  the trees behind the gates, which put u_q4_gate's latch 1.2 ns late on q4 and failed its
+  clock-gating check, and its delay buffers and dummy loads ran on every cycle of ref_clk.
 - `flow/pad_conb.tcl` pads each `conb_1` tie cell by a site either side before global placement,
   detailed placement, clock tree synthesis and global routing, since conb_1 beside some cells
   breaks npc.2 in the kit's deck.
@@ -62,12 +75,32 @@ its floor, the cell count, the core and die areas and the wall time.
 The script checks the SDC's q4 and fb periods against the model's fit, runs
 `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=... NUM_CORES=3 route` (synthesis,
 floorplan, placement, clock tree, global and detailed routing with the flow's antenna repair,
-fill cells), reads the routing and antenna reports, and runs `flow/sta.tcl` twice in OpenROAD on
-`5_route.odb`: once with both Liberty corners, once with the typical one. Each session extracts
-the routed wires with OpenRCX (the platform's `rcx_patterns.rules`), reads the SDC, and
-propagates the clocks. Timing, power and path reports (`setup_*.rpt`, `hold_*.rpt`,
-`power_tt*.rpt`, `electrical.rpt`) are left in the work folder. The flow's `make lvs` fails as
-installed and is not used; no GDS is written.
+fill cells), reads the routing and antenna reports, and runs `flow/sta.tcl` in OpenROAD on
+`5_route.odb` three times. The timing session reads both Liberty corners, extracts the routed
+wires with OpenRCX (the platform's `rcx_patterns.rules`), reads the SDC, propagates the clocks and
+reports the slacks and the clock-gating checks that OpenSTA infers on the gates' AND cells. The
+netlist session writes the routed netlist. The power session is described below. Timing, power
+and path reports (`setup_*.rpt`, `hold_*.rpt`, `gating_*.rpt`, `power_tt.rpt`,
+`electrical.rpt`) are left in the work folder. The flow's `make lvs` fails as installed and is not
+used; no GDS is written.
+
+## Power
+The logic's power comes from its own switching in a simulation, never from a default activity.
+The routed netlist is compiled in Icarus with the kit's functional cell models
+(`libs.ref/sky130_fd_sc_hd/verilog`, `-DFUNCTIONAL`, a unit delay of 0.1 ns) and
+`flow/activity_tb.sv`, which drives it as a tile would. Its ring and divider are `still_ring` of
+`benches/logic/still_tb.sv`, held still at the band frequencies of the tt fit
+(`model/fits/tt_025C_1v80.json`), with fb locked to the reference and inwin high in tracking. The
+testbench writes LEVEL = 7 and CTRL.enable, waits for lock at 750 MHz (band 5, 14,411 cycles after
+the enable) and 200 cycles more, then dumps a VCD of lynpll_ctrl over a window of 4,000
+reference cycles (80 us): lock at 750 MHz, LEVEL = 6 written on cycle 3,000 with its relock in
+band 4 (lock again 58 cycles later), and lock at 700 MHz to the end. OpenSTA reads the VCD
+(`read_vcd -scope activity_tb/u_ctrl`) at `sky130_fd_sc_hd__tt_025C_1v80` on the routed
+parasitics. It prices the pins of each clock's ungated tree from the clock's definition rather
+than the VCD, so each clock is first defined again at the mean period that the simulation gave it
+over the window (ref_clk 20.000 ns, fb 20.187 ns, q4 842.1 ns, since q4 runs only for the one
+confirming count). Every one of the 30,784 pins took its activity from the simulation, 54 of them
+through the clocks.
 
 ## Constraints (`flow/lynpll_ctrl.sdc`)
 - **ref_clk** is a 20 ns clock (the 50 MHz reference), with 0.1 ns of uncertainty like the others.
@@ -96,59 +129,51 @@ installed and is not used; no GDS is written.
   psel, p, icp, preset, pfd_rst, rstb) and the status flags must settle within a fifth of the
   period (-max 4 ns, -min 0 ns), so that the releases stay next to the reference edge; rdata is
   read combinationally from addr within the same budget. Each output drives 10 fF.
+- **Clock gates.** Each gate is a latch, open while its clock is low, and an AND, and OpenSTA
+  infers the clock-gating checks on the AND. u_q4_gate latches count_open on q4, but count_open
+  changes only while rstb holds the divider, when q4 does not toggle, so the path from its
+  register on ref_clk into that latch's D pin is a false path. The SDC finds that register and that
+  pin by name and stops with an error when either is missing.
 - **Derate.** `set_timing_derate` -early 0.95 and -late 1.05 on cell and net delays, at both
   corners.
 
 ## Changes to the logic for the flow
-Three changes to the RTL keep the logic's behaviour cycle for cycle: the logic bench
-(`python3 benches/logic/run.py --out build/logic`) still passes all 20 cases, bring-up sequences included, and Yosys's SAT
-solver proved the new band choice equal to the old chain for all margins, and the new counter
-equal to the old from reset by induction:
-
-- `lynpll_bandcal`: the scaling after a confirming count used one multiplier for each of the 24
-  stored counts, 30,306 cells through the flow. Each band's multiplier is now fed the lows, mids
-  or highs by the step, eight in all.
-- `lynpll_bandcal`: the band with the most margin is chosen by a tree of comparisons three deep
-  instead of a chain of seven, which missed the slow corner by 5.2 ns (a tie still keeps the lower
-  band).
-- `lynpll_edgecount`: the carry into the upper half of the count is registered a count ahead, so
-  that no carry runs the whole 10 bits within one period of q4 (2.8 ns), which missed by 0.6 ns.
+Two changes to the RTL kept the logic's behaviour cycle for cycle when the flow was first set up:
+the band with the most margin is chosen by a tree of comparisons three deep instead of a chain of
+seven, which missed the slow corner by 5.2 ns (a tie still keeps the lower band), and the carry
+into the upper half of each edge counter is registered a count ahead, so that no carry runs the
+whole 10 bits within one period of q4 (2.8 ns), which missed by 0.6 ns. Yosys's SAT solver proved
+both equal to the old forms. The band calibration's multipliers are gone with the change to a
+ratio of the confirming count (doc/logic.md), and the clock gates of doc/logic.md bring the
+checks above.
 
 ## Results
-Run with `signoff sim signoff/lynpll.toml flow --out build/signoff/flowsim` on 3 cores (rows
-flow_setup, flow_hold and flow_routed met); a run of `python3 flow/run_flow.py` before it gave the
-same figures. That run printed the slacks rounded to the nearest picosecond (0.182 and 0.092 ns);
-the table gives them as the script now prints them, rounded down (`--analyse-only` on that run):
+Run with `signoff sim signoff/lynpll.toml flow --out build/signoff/flowsim2` on 3 cores, with
+`--analyse-only` on the same folder for the notes (rows flow_setup, flow_hold, flow_routed and
+flow_power met):
 
 | figure | value |
 |---|---|
-| setup_slack_ns (slow; fast) | 0.181 (0.181; 1.945) |
-| hold_slack_ns (fast; slow) | 0.091 (0.091; 0.443) |
+| setup_slack_ns (slow; fast) | 0.147 (0.147; 0.927) |
+| hold_slack_ns (fast; slow) | 0.064 (0.064; 0.126) |
+| clock-gating checks, worst setup (slow; fast) and hold (fast; slow) | 0.193; 0.928 and 0.064; 0.415 ns |
 | violations (DRC; antenna nets) | 0 (0; 0) |
-| power_mw at tt | 14.8 (3.74 with no data switching) |
-| standard cells | 28,256 (fill, tap and decap cells not counted) |
-| core area | 366,096 um² (die 370,607 um²) |
-| wall time | 38.6 min |
+| power_mw at tt | 0.2298 |
+| standard cells | 9,740 (fill, tap and decap cells not counted), 771 registers |
+| core area | 137,492 um² (die 139,936 um²) |
+| wall time | 8.2 min |
 
-The worst setup path at the slow corner is the q4 counter (binary[0] to gray[3] at 2.8 ns); the
-reference domain's worst, the scaling of the stored counts in lynpll_bandcal, holds 1.62 ns, and
-the Gray buses hold 1.61 ns against their bound. The worst
-hold path at the fast corner is fb's synchroniser (meta to sync on ref_clk).
+The worst setup path at the slow corner is still the q4 counter (binary[0] to gray[3] at
+2.8 ns). The worst hold check at the fast corner is the clock-gating check of the register block's
+gate. CTS built trees on 12 clock nets: ref_clk (18 sinks, the gates' latches and the two
+flip-flops that take inwin), the nine gated clocks (4 to 256 sinks), q4 and fb.
 
-**Power.** OpenSTA at `sky130_fd_sc_hd__tt_025C_1v80` on the routed parasitics, with the clocks as
-they run in lock at 750 MHz: ref 50 MHz, fb = 750/15 = 50 MHz, q4 = 750/4 = 187.5 MHz; every data
-net (inputs, register outputs and the logic between) toggles on 0.1 of the reference cycles
-(`set_power_activity -global` and `-input`, `-activity 0.1 -clock ref_clk`). In lock most
-registers hold, so that is an upper reckoning; with no data switching at all, the clock tree
-(2.04 mW) and the registers' clock pins (1.70 mW) alone draw 3.74 mW. Both lie far above the
-logic's 0.5 mW line in the architecture's budget: about 800 registers clocked at 50 MHz on every
-cycle set the floor.
+**Power.** Of the 0.2298 mW at tt, the clock network draws 0.1164 mW, the registers 0.1000 mW,
+the combinational cells 0.0134 mW and leakage 0.00004 mW, against the logic's 0.5 mW line in the
+architecture's budget. The same logic before the clock gates and the new band calibration drew
+14.8 mW on a default activity of 0.1 and 3.74 mW with no data switching at all.
 
-**Time.** Of the 38.6 minutes, synthesis takes 1.6, placement 2, the clock tree 0.3, global
-routing 6.1 (pin access 2, timing repair 3.4) and detailed routing 27.8: about 2.5 minutes a pass
-over 28,000 cells, seven passes to no violation, then three more routing rounds after the antenna
-repair adds diodes (41 in all), each with its own 2 minutes of pin access. That is far above the
-6 minutes that CI can spare. The size comes from the band calibration's eight multipliers of 11
-by 30 bits (about 13,000 of the 16,000 cells that lynpll_bandcal takes on its own in a plain
-Yosys mapping). One multiplier used over 24 cycles gave 12,400 cells and 17.7 minutes in a trial
-that was not kept, since it lengthens each level change by 21 reference cycles (0.42 µs).
+**Time.** Of the 8.2 minutes, synthesis takes 0.15, the floorplan 0.10, placement 0.47, the clock
+tree 0.24, global routing 1.53 (with its antenna repair) and detailed routing 5.17; timing, the
+netlist, the simulation and power take about 20 s together. The logic before the change took
+38.6 minutes, 27.8 of them in detailed routing over 28,256 cells.
