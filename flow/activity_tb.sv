@@ -74,13 +74,11 @@ module activity_tb;
   initial begin : run
     string table_path;
     string vcd_path;
-    int file;
     int start;
     int relocked;
     int window;
     int change_at;
     real opened;
-    real value;
 
     window = 4000;
     change_at = 3000;
@@ -90,16 +88,7 @@ module activity_tb;
     void'($value$plusargs("change_at=%d", change_at));
     if (change_at < 1 || change_at >= window) $fatal(1, "activity: a change at %0d lies outside a window of %0d", change_at, window);
 
-    // read each band's frequency at vbot, vmid and vtop
-    file = $fopen(table_path, "r");
-    if (file == 0) $fatal(1, "activity: cannot open %s", table_path);
-    for (int b = 0; b < 8; b++) begin
-      for (int s = 0; s < 3; s++) begin
-        if ($fscanf(file, "%f", value) != 1) $fatal(1, "activity: %s: band %0d point %0d unreadable", table_path, b, s);
-        u_ring.freq[b][s] = value;
-      end
-    end
-    $fclose(file);
+    u_ring.load(table_path);
 
     // reset from a known level, so that every flop sees its falling edge
     #1000 rst_n = 1'b0;

@@ -28,6 +28,21 @@ module still_ring (
     fb = 1'b0;
   end
 
+  // read each band's frequency at vbot, vmid and vtop, one band a line
+  task automatic load(input string path);
+    int file;
+    real value;
+    file = $fopen(path, "r");
+    if (file == 0) $fatal(1, "cannot open %s", path);
+    for (int b = 0; b < 8; b++) begin
+      for (int s = 0; s < 3; s++) begin
+        if ($fscanf(file, "%f", value) != 1) $fatal(1, "%s: band %0d point %0d unreadable", path, b, s);
+        freq[b][s] = value;
+      end
+    end
+    $fclose(file);
+  endtask
+
   function automatic real uniform();
     state ^= state << 13;
     state ^= state >> 17;
@@ -219,28 +234,18 @@ module still_tb;
 
   initial begin : walk
     string table_path;
-    int file;
     int level;
     int hold;
     int stored [0:31];
     int count;
     int ratio;
     int unchanged;
-    real value;
 
     if (!$value$plusargs("table=%s", table_path)) $fatal(1, "no +table= file of band frequencies");
     void'($value$plusargs("seed=%d", seed));
     void'($value$plusargs("changes=%d", changes));
     u_ring.state = seed ^ 32'h9e37_79b9;
-    file = $fopen(table_path, "r");
-    if (file == 0) $fatal(1, "cannot open %s", table_path);
-    for (int b = 0; b < 8; b++) begin
-      for (int s = 0; s < 3; s++) begin
-        if ($fscanf(file, "%f", value) != 1) $fatal(1, "%s: band %0d point %0d unreadable", table_path, b, s);
-        u_ring.freq[b][s] = value;
-      end
-    end
-    $fclose(file);
+    u_ring.load(table_path);
 
     // reset from a known level, so that every flop sees its falling edge, then power up at a
     // random level
