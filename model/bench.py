@@ -2,7 +2,9 @@
 
 import copy
 import os
+import threading
 import time
+from contextlib import contextmanager
 from pathlib import Path
 
 from model import ngspice
@@ -39,12 +41,46 @@ class Corner:
         return other
 
 
+_held = threading.local()
+
+
+def _emit(line):
+    lines = getattr(_held, "lines", None)
+    if lines is None:
+        print(line, flush=True)
+    else:
+        lines.append(line)
+
+
+@contextmanager
+def held(lines):
+    """Collect this thread's notes and figures in lines rather than printing them, so that a part
+    of a bench run beside another prints its lines whole and in the order of the sequential run."""
+    _held.lines = lines
+    try:
+        yield lines
+    finally:
+        _held.lines = None
+
+
+def held_call(function, *args):
+    """Run function(*args) with its lines held; return its result and the lines, for a thread."""
+    with held([]) as lines:
+        return function(*args), lines
+
+
+def emit(lines):
+    """Print lines that a held part collected."""
+    for line in lines:
+        _emit(line)
+
+
 def note(name, text):
-    print(f"{name}: {text}", flush=True)
+    _emit(f"{name}: {text}")
 
 
 def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+    _emit(f"{name} = {value:.6g}")
 
 
 def includes(corner, behavioural):

@@ -2,9 +2,10 @@
 
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 from model import blocks, loop, noise, noiseplot, pump_table
-from model.bench import ROOT, figure, note
+from model.bench import ROOT, emit, figure, held_call, note
 from model.measure import MeasureError
 from model.params import BANDS, CODES, LEVELS, Params, level_hz
 
@@ -141,13 +142,17 @@ def run(corner):
     gain_spread(params)
     level_figures(params, table)
 
-    result = noise.noise_figures(corner, params, table)
-    noise.report(result)
-    plot = corner.folder / "phase_noise.png"
-    noiseplot.write(plot, result.plot)
-    note("phase noise plot", str(plot))
-
-    relock_figures(corner, params, path)
+    # the relocks (the ring at the opposite end, then the logic on Icarus) share no file with the
+    # noise decks, so they run beside them and print after them
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        relocks = pool.submit(held_call, relock_figures, corner, params, path)
+        result = noise.noise_figures(corner, params, table)
+        noise.report(result)
+        plot = corner.folder / "phase_noise.png"
+        noiseplot.write(plot, result.plot)
+        note("phase noise plot", str(plot))
+        _, lines = relocks.result()
+    emit(lines)
 
     seconds = params.extra["seconds"]
     note("deck time", ", ".join(f"{name} {value:.0f} s" for name, value in seconds.items()))

@@ -1,0 +1,42 @@
+"""The lines of a bench part run in a thread: held whole, printed in the sequential order"""
+
+from concurrent.futures import ThreadPoolExecutor
+
+from model.bench import emit, figure, held, held_call, note
+
+
+def part(count):
+    for index in range(count):
+        note("part", f"line {index}")
+    figure("part_figure", 1.5)
+    return count * 2
+
+
+def test_held_call_collects_its_thread_lines(capsys):
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        running = pool.submit(held_call, part, 3)
+        note("main", "first")
+        result, lines = running.result()
+    assert result == 6
+    assert lines == ["part: line 0", "part: line 1", "part: line 2", "part_figure = 1.5"]
+    assert capsys.readouterr().out == "main: first\n"
+
+
+def test_emit_prints_held_lines_in_order(capsys):
+    with held([]) as lines:
+        note("a", "one")
+        figure("b", 2)
+    assert capsys.readouterr().out == ""
+    emit(lines)
+    note("c", "three")
+    assert capsys.readouterr().out == "a: one\nb = 2\nc: three\n"
+
+
+def test_held_ends_after_an_error(capsys):
+    try:
+        with held([]):
+            raise ValueError("stop")
+    except ValueError:
+        pass
+    note("after", "printed")
+    assert capsys.readouterr().out == "after: printed\n"
