@@ -326,7 +326,9 @@ def read_vcd_clocks(vcd):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR, else build/flow)")
-    parser.add_argument("--cores", type=int, default=3)
+    # every core up to eight: in CI the flow is the last long run, alone for its last minutes
+    parser.add_argument("--cores", type=int, default=min(8, os.cpu_count() or 1),
+                        help="threads for ORFS (default: the machine's cores, at most 8)")
     parser.add_argument("--analyse-only", action="store_true",
                         help="read the reports, simulate and time the routed design of an earlier run in the same folder")
     args = parser.parse_args()

@@ -25,7 +25,9 @@ fb ───►│ (rst)   │       │ with replica │ ┌┴─┐  │ draw
 The blocks are hand-written SPICE subcircuits in `circuits/`, one a file, each size with its
 reason beside the device. `circuits/lynpll_top.sp` wires them. The control logic is synthesisable
 SystemVerilog in `rtl/` (`lynpll_ctrl` with its sequencer, band calibration, default pump table,
-lock detector and registers; its rules are in `doc/logic.md`). The phase-domain model in `model/`
+lock detector and registers; its rules are in `doc/logic.md`). Calibration alone writes the 24
+stored band counts; a level change scales its target by one ratio from a serial divider rather
+than rescaling them, and clock gates hold every register that does not change in lock. The phase-domain model in `model/`
 (`loop.py`, `timeloop.py`, `isf.py`, `noise.py`) is fitted from the block decks at each corner.
 The ring is the one drawn block (`layout/lynpll_ring.py`), and every bench runs its extraction
 in place of its schematic; the other blocks run as schematics. The logic is placed and routed

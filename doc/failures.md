@@ -463,3 +463,13 @@ holds tt alone) found 2 samples in which the ring, enabled in band 3 with vctrl 
 at under 0.1 V of differential swing for 24 ns and started only when vctrl stepped to 0 V. The
 same samples started from en in band 0 at vtop and band 7 at vbot. Not mended; it stands in the
 open items as `ring_start_ff`.
+
+## CI at 31.0 minutes after the logic's rework
+The first clean-clone `.ci/run` with the relocks beside the noise decks (commit 275b642, empty
+HOME) passed in 1862 s, over the 30-minute aim: the spec check took 1308 s and the faults 484 s
+(the model bench's relocks beside its noise decks had cut the faults from 684 s). In that run
+the flow bench started 9.0 minutes in, after the 63 runs of the buffer bench, and took 12.8
+minutes on ORFS's 3 threads; every other bench had ended by 15.2 minutes, so the flow ran its
+last 6.6 minutes alone with five cores idle. Fix: the flow script gives ORFS the machine's cores,
+at most eight; alone, the flow then takes 5.5 minutes in place of 8.2, with the same figures
+(doc/flow.md, Results).

@@ -11,7 +11,7 @@ from that simulation's switching activity.
 
 ```
 make flow                                   # the script alone, into build/flow
-python3 flow/run_flow.py [--out FOLDER] [--cores 3] [--analyse-only]
+python3 flow/run_flow.py [--out FOLDER] [--cores N] [--analyse-only]
 signoff sim signoff/lynpll.toml flow        # as sign-off runs it, into $SIGNOFF_DIR/orfs
 ```
 
@@ -73,7 +73,7 @@ came from the simulation, the cell count and areas, and the wall time of each OR
 - `SKIP_REPORT_METRICS = 1`: the script times the routed design itself.
 
 The script checks the SDC's q4 and fb periods against the model's fit, runs
-`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=... NUM_CORES=3 route` (synthesis,
+`make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=... NUM_CORES=N route` (synthesis,
 floorplan, placement, clock tree, global and detailed routing with the flow's antenna repair,
 fill cells), reads the routing and antenna reports, and runs `flow/sta.tcl` in OpenROAD on
 `5_route.odb` three times. The timing session reads both Liberty corners, extracts the routed
@@ -150,7 +150,9 @@ checks above.
 ## Results
 Run with `signoff sim signoff/lynpll.toml flow --out build/signoff/flowsim2` on 3 cores, with
 `--analyse-only` on the same folder for the notes (rows flow_setup, flow_hold, flow_routed and
-flow_power met):
+flow_power met). The same command on 8 cores (`--out build/signoff/flowsim3`, ORFS's threads at
+the script's new default, the machine's cores up to eight) printed the same figures in 5.5
+minutes:
 
 | figure | value |
 |---|---|
@@ -161,7 +163,7 @@ flow_power met):
 | power_mw at tt | 0.2298 |
 | standard cells | 9,740 (fill, tap and decap cells not counted), 771 registers |
 | core area | 137,492 um² (die 139,936 um²) |
-| wall time | 8.2 min |
+| wall time | 8.2 min on 3 cores (detailed routing 5.17, global routing 1.53); 5.5 min on 8 cores (2.73, 1.40) |
 
 The worst setup path at the slow corner is still the q4 counter (binary[0] to gray[3] at
 2.8 ns). The worst hold check at the fast corner is the clock-gating check of the register block's
