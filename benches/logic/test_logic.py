@@ -291,20 +291,10 @@ async def stale_calibration_ratio(dut):
     await loop.until(lambda out: out["lock"], 600, "first lock")
     await loop.cycles(40)
     for level in (6, 0, 7):
-        before = len(loop.windows)
-        relock, _ = await lock_at(loop, level)
-        windows = loop.windows[before:]
-        check_counts(loop, windows, f"confirming counts at level {level}")
-        band = loop.previous["band"]
-        low, high = params.reach(band)
-        if len(windows) != 1 or not low <= (FIRST_DIVIDE + level) * F_REF <= high:
-            raise BenchError(f"level {level}: {len(windows)} confirming counts (one expected), "
-                             f"band {band} spans {low / 1e6:.1f}..{high / 1e6:.1f} MHz")
-        if relock > RELOCK_LIMIT:
-            raise BenchError(f"relock to level {level} on a stale calibration took {relock * 1e6:.3f} us")
-        ratio = await check_ratio(loop, calibrated, windows[0], f"level {level}")
+        window, band, _ = await checked_change(loop, level, params, "on a stale calibration")
+        ratio = await check_ratio(loop, calibrated, window, f"level {level}")
         loop.log.info("level %d: band %d counted, band %d chosen, ratio %.4f (calibration ring 0.85 of the true one)",
-                      level, windows[0]["band"], band, ratio / RATIO_ONE)
+                      level, window["band"], band, ratio / RATIO_ONE)
         if abs(ratio / RATIO_ONE - 0.85) > 0.03:
             raise BenchError(f"level {level}: ratio {ratio / RATIO_ONE:.4f}, the rings differ by 0.85")
     await check_stored(loop, calibrated, "after three changes")
@@ -338,25 +328,32 @@ async def recovery_then_uncounted_bands(dut):
     counted = {band}
     fresh = 0
     for level in (0, 3, 5, 7):
-        before = len(loop.windows)
-        relock, _ = await lock_at(loop, level)
-        windows = loop.windows[before:]
-        check_counts(loop, windows, f"confirming count at level {level} after the recovery")
-        chosen = loop.previous["band"]
-        low, high = slower.reach(chosen)
-        if len(windows) != 1 or not low <= (FIRST_DIVIDE + level) * F_REF <= high:
-            raise BenchError(f"level {level}: {len(windows)} counts, band {chosen} spans {low / 1e6:.1f}.."
-                             f"{high / 1e6:.1f} MHz on the slowed ring")
-        if relock > RELOCK_LIMIT:
-            raise BenchError(f"relock to level {level} after the recovery took {relock * 1e6:.3f} us")
-        fresh += windows[0]["band"] not in counted
-        loop.log.info("level %d: band %d counted%s, band %d chosen, relock %.3f us", level, windows[0]["band"],
-                      "" if windows[0]["band"] in counted else " (not counted since calibration)", chosen, relock * 1e6)
-        counted.add(windows[0]["band"])
-        await check_ratio(loop, calibrated, windows[0], f"level {level}")
+        window, chosen, relock = await checked_change(loop, level, slower, "after the recovery")
+        fresh += window["band"] not in counted
+        loop.log.info("level %d: band %d counted%s, band %d chosen, relock %.3f us", level, window["band"],
+                      "" if window["band"] in counted else " (not counted since calibration)", chosen, relock * 1e6)
+        counted.add(window["band"])
+        await check_ratio(loop, calibrated, window, f"level {level}")
     if fresh < 2:
         raise BenchError(f"only {fresh} changes counted a band not counted since calibration")
     await check_stored(loop, calibrated, "after the recovery and four changes")
+
+
+async def checked_change(loop, level, params, what):
+    """A level change that makes one confirming count, picks a band that holds the level on the
+    ring of params and relocks within the limit; returns the count, the band and the relock."""
+    before = len(loop.windows)
+    relock, _ = await lock_at(loop, level)
+    windows = loop.windows[before:]
+    check_counts(loop, windows, f"confirming count at level {level} {what}")
+    band = loop.previous["band"]
+    low, high = params.reach(band)
+    if len(windows) != 1 or not low <= (FIRST_DIVIDE + level) * F_REF <= high:
+        raise BenchError(f"level {level} {what}: {len(windows)} confirming counts (one expected), "
+                         f"band {band} spans {low / 1e6:.1f}..{high / 1e6:.1f} MHz")
+    if relock > RELOCK_LIMIT:
+        raise BenchError(f"relock to level {level} {what} took {relock * 1e6:.3f} us")
+    return windows[0], band, relock
 
 
 async def read_reach(loop, band):

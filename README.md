@@ -39,10 +39,9 @@ Every bench that holds the ring runs the drawn ring's extraction (Magic, capacit
 other blocks are schematics with junction areas and estimated wire loads. "Extracted ring" in
 the source column means that mix. Rows whose figure is `model.*` come from the phase-domain model
 fitted at that corner to block decks run on the same netlists; all other rows come from
-transistor-level runs. Unless a row says otherwise, the figures are from one `signoff run
-signoff/lynpll.toml --release` on this design before the logic's flow was added (commit 2460a6a,
-30 of 33 rows met, the three missing rows being the flow's), and the flow's rows from `signoff sim
-signoff/lynpll.toml flow`. The clean-clone CI run below met all 33 rows, and the datasheet gives its figures.
+transistor-level runs. The figures are from `signoff run signoff/lynpll.toml` in the clean-clone
+run of `.ci/run` at commit 6c1cd25 (SIGNOFF PASS, 34 of 34 rows met, 3 of 3 faults caught); the
+datasheet's rows table was written from the same report.
 
 | row of the specification | figure | limit | worst value, where | source |
 |---|---|---|---|---|
@@ -62,9 +61,9 @@ signoff/lynpll.toml flow`. The clean-clone CI run below met all 33 rows, and the
 | power | loop.power_mw | at most 14 mW at tt | 4.53 mW tt (4.00 ss, 5.17 ff) | loop bench, extracted ring |
 | duty | buffer.duty_pct, worst of eight phases | 45 to 55% | 49.75 to 50.90% over the corners | buffer bench, extracted ring |
 | duty_mismatch | buffer.duty_pct | 45 to 55% in each sample | 48.54 to 51.34% over 20 samples at tt | buffer bench, extracted ring |
-| logic_bench, logic_cases | logic.failures, logic.tests | 0 failures, at least 5 tests | 0 of 20, bring-up sequences included | logic bench, RTL on Icarus with the model at the tt fit |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.181 ns at the slow Liberty corner (1.945 fast) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.091 ns at the fast Liberty corner (0.443 slow) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
+| logic_bench, logic_cases | logic.failures, logic.tests | 0 failures, at least 5 tests | 0 of 24: bring-up sequences, the 5,000-change walks at the tt, ss and ff fits, the recovery case and the whole reset read included | logic bench, RTL on Icarus with the model at the tt fit (the walks with the ring held still at each fit) |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.147 ns at the slow Liberty corner (0.927 fast) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.064 ns at the fast Liberty corner (0.126 slow) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
 | flow_routed | flow.violations | none | 0 routing and 0 antenna violations | flow bench, detailed routing and check_antennas |
 
 Rows of the project's own configuration, from the same run:
@@ -80,16 +79,38 @@ Rows of the project's own configuration, from the same run:
 | div_release_latency | div.latency_ok | 1 | 1 at every corner | div bench, schematic |
 | duty_spread | buffer.duty_pct, 3 sigma of 20 samples at tt | 45 to 55% | 47.10 to 53.03% | buffer bench, extracted ring |
 | duty_mismatch_corners | buffer.duty_pct, 20 samples at ss and ff | 45 to 55% | 48.61 to 52.61% | buffer bench, extracted ring |
+| flow_power | flow.power_mw | at most 0.5 mW at tt | 0.2298 mW (clock network 0.1164, registers 0.1000, combinational 0.0134) | flow bench, routed logic at tt with OpenRCX parasitics and the activity of its own simulation of the routed netlist |
+
+**Power of the IP at tt.** The loop draws 4.53 mW from every supply at 750 MHz (row power, loop
+bench, extracted ring) and the routed logic 0.23 mW (row flow_power), so the IP draws 4.76 mW at
+tt with the logic in it, against the specification's 14 mW. The logic's figure comes from a
+simulation of its routed netlist over 4,000 reference cycles in lock at 750 MHz with one level
+change, not from a default activity; `doc/datasheet.md` splits the power by block. The logic has
+9,740 standard cells and 771 registers.
 
 The drawn ring's own configuration, `signoff/ring.toml` (kind analog), passes DRC in the kit's
 KLayout deck and Magic's full rules, LVS (Magic and netgen, 127 devices and 16 ports), the
 extraction, its bench row `drawn_top` at the three corners and its planted fault (SIGNOFF PASS).
 
-Wall times on 8 cores, from the clean-clone run of `.ci/run` at commit 34cd86d with an empty
-HOME (exit 0, pytest 350 passed, `signoff/lynpll.toml` SIGNOFF PASS with all 33 rows and 3 faults,
-`signoff/ring.toml` SIGNOFF PASS): `.ci/run` 75.5 min, far past the 30 minute aim, because the
-flow bench took 47.3 min of it (`flow_time` in the open items); the spec check took 61.3 min and
-the faults 13.1 min. The datasheet's rows come from that run.
+Wall times on 8 cores, from the clean-clone run of `.ci/run` at commit 6c1cd25 with an empty
+HOME (exit 0, pytest 360 passed, `signoff/lynpll.toml` SIGNOFF PASS with all 34 rows and 3 faults,
+`signoff/ring.toml` SIGNOFF PASS):
+
+| part | wall time |
+|---|---|
+| `.ci/run`, whole | 1608 s (26.8 min) |
+| `signoff/lynpll.toml`, spec check | 1149 s |
+| `signoff/lynpll.toml`, faults (three planted faults, run beside each other) | 394 s |
+| `signoff/ring.toml`, spec check (DRC, LVS and extraction take a few seconds) | 44 s |
+| pytest | 12 s |
+| flow bench, inside the spec check beside the other benches | ORFS 11.47 min by the script's own timing (placement 4.22, global routing 2.66, detailed routing 3.74), then 15 s of timing, simulation and power |
+| model bench at ff, ss, tt, inside the spec check | 240, 201, 212 s |
+
+Alone on the machine, the flow takes 5.5 minutes (`signoff sim signoff/lynpll.toml flow`,
+doc/flow.md). Before the rework of the band calibration the flow took 38.6 to 47.3 minutes and
+`.ci/run` 52 to 75 minutes; the first run after it took 31.0 minutes, and the flow's threads
+and the model bench's relocks beside its noise decks brought it to the figure above
+(`doc/failures.md`).
 
 ### Layout
 `layout/lynpll_ring.py` draws the ring with gdstk into `build/gds/lynpll_ring.gds` (`make
@@ -259,13 +280,13 @@ both -40 and 105 C.
 | cp_lock | net charge of detector and pump at zero phase error, and the static phase offset it gives |
 | bias | ib, window levels, start-up, spread of ib over temperature, band-gate kick |
 | lockwin | the lock window of lynpll_lockwin on ref and fb at every level |
-| model | `model/characterise.py --model`: fits every band, the pump's codes, the filter, the detector and the divider, and prints bandwidth and margin at every level with the default pump table, spur, relock over the 56 level pairs (with the logic on Icarus, also calibrated at the opposite supply and temperature), and the ISF noise estimate by source |
+| model | `model/characterise.py --model`: fits every band, the pump's codes, the filter, the detector and the divider, and prints bandwidth and margin at every level with the default pump table, spur, relock over the 56 level pairs (with the logic on Icarus, also calibrated at the opposite supply and temperature; run beside the noise decks), and the ISF noise estimate by source |
 | loop | `model/characterise.py --loop`: the settling run and the transistor run described under "Loop" |
 | loop_full | `model/characterise.py --full-loop`, the whole top on transistors until settled (`make fullloop`, not in CI) |
 | loop_freqstep | `model/characterise.py --freq-step`, the whole top on transistors released from vmid at the level whose lock voltage lies farthest from it, against the model (`make freqstep`, not in CI) |
 | ring_drawn | in `signoff/ring.toml`: band 7 at vbot and band 0 at vtop on the ring alone with its buffers (row `drawn_top`, extracted) |
-| logic | `benches/logic/run.py`: the cocotb cases of `lynpll_ctrl` and its bring-up sequences (power-up, level changes, loss-of-lock recovery) closed around the time-domain loop at the tt fit, and a reset test in plain Icarus (`doc/logic.md`) |
-| flow | `flow/run_flow.py`: `lynpll_ctrl` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty corners and a 5% derate, printing the worst setup and hold slack, the routing and antenna violations and the logic's power at tt (`doc/flow.md`) |
+| logic | `benches/logic/run.py`: the cocotb cases of `lynpll_ctrl` and its bring-up sequences (power-up, level changes, loss-of-lock recovery, recovery then bands not counted since calibration) closed around the time-domain loop at the tt fit, a random walk of 5,000 level changes with the ring held still at each of the tt, ss and ff fits (every chosen band checked against the ring's reach, the stored counts read back unchanged), and a reset test in plain Icarus that reads every register and every REACH and TABLE index (`doc/logic.md`) |
+| flow | `flow/run_flow.py`: `lynpll_ctrl` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty corners and a 5% derate, printing the worst setup and hold slack, the routing and antenna violations, the cell count, its own wall time and the logic's power at tt from a simulation of the routed netlist (`doc/flow.md`) |
 
 The fitted parameters of the model bench at each corner are kept in `model/fits/` (generated by
 the model bench); `model/pump_table.py` generated the logic's default pump table from them.
