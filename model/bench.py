@@ -63,10 +63,11 @@ def held(lines):
         _held.lines = None
 
 
-def held_call(function, *args):
-    """Run function(*args) with its lines held; return its result and the lines, for a thread."""
-    with held([]) as lines:
-        return function(*args), lines
+def held_call(lines, function, *args):
+    """Run function(*args) with its lines held in lines, for a thread; they stay there when it
+    raises, so that the caller can print them before the error."""
+    with held(lines):
+        return function(*args)
 
 
 def emit(lines):

@@ -144,15 +144,18 @@ def run(corner):
 
     # the relocks (the ring at the opposite end, then the logic on Icarus) share no file with the
     # noise decks, so they run beside them and print after them
+    relock_lines = []
     with ThreadPoolExecutor(max_workers=1) as pool:
-        relocks = pool.submit(held_call, relock_figures, corner, params, path)
+        relocks = pool.submit(held_call, relock_lines, relock_figures, corner, params, path)
         result = noise.noise_figures(corner, params, table)
         noise.report(result)
         plot = corner.folder / "phase_noise.png"
         noiseplot.write(plot, result.plot)
         note("phase noise plot", str(plot))
-        _, lines = relocks.result()
-    emit(lines)
+        try:
+            relocks.result()
+        finally:
+            emit(relock_lines)
 
     seconds = params.extra["seconds"]
     note("deck time", ", ".join(f"{name} {value:.0f} s" for name, value in seconds.items()))

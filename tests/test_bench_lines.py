@@ -13,10 +13,11 @@ def part(count):
 
 
 def test_held_call_collects_its_thread_lines(capsys):
+    lines = []
     with ThreadPoolExecutor(max_workers=1) as pool:
-        running = pool.submit(held_call, part, 3)
+        running = pool.submit(held_call, lines, part, 3)
         note("main", "first")
-        result, lines = running.result()
+        result = running.result()
     assert result == 6
     assert lines == ["part: line 0", "part: line 1", "part: line 2", "part_figure = 1.5"]
     assert capsys.readouterr().out == "main: first\n"
@@ -40,3 +41,22 @@ def test_held_ends_after_an_error(capsys):
         pass
     note("after", "printed")
     assert capsys.readouterr().out == "after: printed\n"
+
+
+def failing_part():
+    note("part", "before the error")
+    raise RuntimeError("relock failed")
+
+
+def test_held_call_keeps_the_lines_before_an_error(capsys):
+    lines = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        running = pool.submit(held_call, lines, failing_part)
+        try:
+            running.result()
+        except RuntimeError as error:
+            assert str(error) == "relock failed"
+        else:
+            raise AssertionError("the error was not passed on")
+    assert lines == ["part: before the error"]
+    assert capsys.readouterr().out == ""

@@ -464,10 +464,13 @@ at under 0.1 V of differential swing for 24 ns and started only when vctrl stepp
 same samples started from en in band 0 at vtop and band 7 at vbot. Not mended; it stands in the
 open items as `ring_start_ff`.
 
-## CI at 31.0 minutes after the logic's rework
-The first clean-clone `.ci/run` with the relocks beside the noise decks (commit 275b642, empty
-HOME) passed in 1862 s, over the 30-minute aim: the spec check took 1308 s and the faults 484 s
-(the model bench's relocks beside its noise decks had cut the faults from 684 s). In that run
+## CI at 32.2 and 31.0 minutes after the logic's rework
+The clean-clone `.ci/run` of commit 195cd0a (empty HOME), the first with the new logic and its
+flow, passed in 1929 s, over the 30-minute aim: the spec check took 1183 s and the faults 684 s,
+of which the planted filter fault reran the model bench at the three corners, two at a time, for
+11.4 minutes. Fix: the model bench runs its relocks (the ring at the opposite end and the logic
+on Icarus, about a minute) in a thread beside its noise decks. The next clean-clone run (commit
+275b642) passed in 1862 s, still over the aim: the spec check took 1308 s and the faults 484 s. In that run
 the flow bench started 9.0 minutes in, after the 63 runs of the buffer bench, and took 12.8
 minutes on ORFS's 3 threads; every other bench had ended by 15.2 minutes, so the flow ran its
 last 6.6 minutes alone with five cores idle. Fix: the flow script gives ORFS the machine's cores,
