@@ -10,7 +10,7 @@ LOOP_RUN := build/signoff/lynpll.sim.loop/spec/loop/$(CORNER)
 FULL_RUN := build/signoff/lynpll.fullloop/spec/loop_full/$(CORNER)
 FREQSTEP_CORNERS := ss_105C_1v71 ff_n40C_1v89
 
-.PHONY: all setup loop fullloop freqstep plots test pytest signoff bench bringup crossings layout layout-plot flow clean
+.PHONY: all setup loop fullloop freqstep isf plots test pytest signoff bench bringup crossings layout layout-plot flow clean
 
 all: loop
 
@@ -41,6 +41,10 @@ freqstep: setup layout
 	    echo "loop_freqstep at $$corner ended with exit $$(cat build/freqstep/$$corner.status)" ) & \
 	done; wait
 	$(PYTHON) model/freqstep_record.py $(FREQSTEP_CORNERS)
+
+# Run the ring's kicks under the model bench's schedule and three others at one corner, outside CI
+isf: setup layout
+	signoff sim $(CONFIG) isf_schedules --corner $(CORNER) --out build/signoff/lynpll.isf
 
 plots:
 	$(PYTHON) model/plots.py $(LOOP_RUN)

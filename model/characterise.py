@@ -24,6 +24,8 @@ def main():
     what.add_argument("--freq-step", action="store_true",
                       help="the block fits, then the whole top on transistors released from vmid at the band-edge "
                            "level, against the model")
+    what.add_argument("--isf-schedules", action="store_true",
+                      help="the block fits, then the ring's kicks at level 7 under each kick schedule")
     arguments = parser.parse_args()
     corner = Corner()
     try:
@@ -33,6 +35,8 @@ def main():
             loopbench.run_loop(corner)
         elif arguments.full_loop:
             loopbench.run_full(corner)
+        elif arguments.isf_schedules:
+            modelbench.run_schedules(corner)
         else:
             freqstep.run_freqstep(corner)
     except (MeasureError, NgspiceError) as error:

@@ -7,7 +7,11 @@ import numpy as np
 from model import measure
 from model.measure import MeasureError
 
-GRID_POINTS = 2000
+# Fourier terms of a node's ISF: a lobe a fifth of a cycle wide needs about seven harmonics,
+# and the ring's outputs still carry some at the ninth
+MIN_HARMONICS = 2
+MAX_HARMONICS = 12
+MAX_GAP = 0.125
 
 
 def edge_series(t, waves, level):
@@ -146,38 +150,77 @@ def gamma(fit, charges_c, q_max_c):
 
 
 class Isf:
-    """A periodic ISF sampled at phases from 0 to 1, linear between samples."""
+    """A periodic ISF as a short Fourier series: dc, then a cosine and a sine for each harmonic."""
 
-    def __init__(self, phases, values):
+    def __init__(self, dc, cosines, sines):
+        self.cosines = np.asarray(cosines, dtype=float)
+        self.sines = np.asarray(sines, dtype=float)
+        if self.cosines.ndim != 1 or self.cosines.shape != self.sines.shape:
+            raise MeasureError("an ISF needs one cosine and one sine a harmonic")
+        if not (np.isfinite(dc) and np.all(np.isfinite(self.cosines)) and np.all(np.isfinite(self.sines))):
+            raise MeasureError("ISF coefficients hold NaN or infinity")
+        self._dc = float(dc)
+
+    @property
+    def harmonics(self):
+        return self.cosines.size
+
+    @classmethod
+    def fit(cls, phases, values, harmonics=None):
+        """The series fitted to samples by least squares.
+
+        Without a given number of harmonics, the count from MIN_HARMONICS to MAX_HARMONICS with
+        the least generalised cross-validation score is taken, so that noisy samples get a
+        smoother series and clean ones the detail that they carry.
+        """
         phases = np.asarray(phases, dtype=float)
         values = np.asarray(values, dtype=float)
-        if phases.ndim != 1 or phases.shape != values.shape or phases.size < 4:
-            raise MeasureError("an ISF needs four or more samples, one value a phase")
+        if phases.ndim != 1 or phases.shape != values.shape or phases.size < 2 * MIN_HARMONICS + 2:
+            raise MeasureError(f"an ISF fit needs {2 * MIN_HARMONICS + 2} or more samples, one value a phase")
         if not (np.all(np.isfinite(phases)) and np.all(np.isfinite(values))):
             raise MeasureError("ISF samples hold NaN or infinity")
-        phases = np.mod(phases, 1.0)
-        order = np.argsort(phases)
-        self.phases = phases[order]
-        self.values = values[order]
-        if np.any(np.diff(self.phases) <= 0):
-            raise MeasureError("two ISF samples share a phase")
-        if np.max(np.diff(np.concatenate((self.phases, [self.phases[0] + 1])))) > 0.25:
-            raise MeasureError("the ISF samples leave a gap of over a quarter cycle")
+        place = np.sort(np.mod(phases, 1.0))
+        if np.max(np.diff(np.concatenate((place, [place[0] + 1])))) > MAX_GAP:
+            raise MeasureError(f"the ISF samples leave a gap of over {MAX_GAP} of a cycle")
+        if harmonics is None:
+            largest = min(MAX_HARMONICS, (phases.size - 2) // 2)
+            scores = {count: _fit(phases, values, count)[1] for count in range(MIN_HARMONICS, largest + 1)}
+            harmonics = min(scores, key=scores.get)
+        elif not 1 <= harmonics <= (phases.size - 1) // 2:
+            raise MeasureError(f"{phases.size} samples cannot carry {harmonics} harmonics")
+        coefficients, _ = _fit(phases, values, harmonics)
+        return cls(coefficients[0], coefficients[1::2], coefficients[2::2])
 
     def at(self, phases):
-        return np.interp(np.mod(phases, 1.0), self.phases, self.values, period=1.0)
+        angle = 2 * np.pi * np.multiply.outer(np.asarray(phases, dtype=float), np.arange(1, self.harmonics + 1))
+        return self._dc + np.cos(angle) @ self.cosines + np.sin(angle) @ self.sines
 
     def shifted(self, lag):
         """The ISF of a node whose waveform lags this one by lag cycles."""
-        return Isf(self.phases + lag, self.values)
-
-    def _grid(self):
-        return self.at((np.arange(GRID_POINTS) + 0.5) / GRID_POINTS)
+        turn = 2 * np.pi * np.arange(1, self.harmonics + 1) * lag
+        return Isf(self._dc, self.cosines * np.cos(turn) - self.sines * np.sin(turn),
+                   self.sines * np.cos(turn) + self.cosines * np.sin(turn))
 
     @property
     def rms(self):
-        return float(np.sqrt(np.mean(self._grid() ** 2)))
+        return float(np.sqrt(self._dc ** 2 + np.sum(self.cosines ** 2 + self.sines ** 2) / 2))
 
     @property
     def dc(self):
-        return float(np.mean(self._grid()))
+        return self._dc
+
+
+def _fit(phases, values, harmonics):
+    """Least-squares coefficients (dc, then cosine and sine of each harmonic) and their GCV score."""
+    angle = 2 * np.pi * np.multiply.outer(phases, np.arange(1, harmonics + 1))
+    columns = [np.ones(phases.size)]
+    for k in range(harmonics):
+        columns += [np.cos(angle[:, k]), np.sin(angle[:, k])]
+    matrix = np.column_stack(columns)
+    coefficients, _, rank, _ = np.linalg.lstsq(matrix, values, rcond=None)
+    if rank < matrix.shape[1]:
+        raise MeasureError(f"the ISF samples cannot carry {harmonics} harmonics")
+    residual = values - matrix @ coefficients
+    count = matrix.shape[1]
+    score = phases.size * float(residual @ residual) / (phases.size - count) ** 2
+    return coefficients, score

@@ -4,7 +4,7 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from model import blocks, loop, noise, noiseplot, pump_table
+from model import blocks, loop, noisebench, noiseplot, pump_table
 from model.bench import ROOT, emit, figure, held_call, note
 from model.measure import MeasureError
 from model.params import BANDS, CODES, LEVELS, Params, level_hz
@@ -147,8 +147,8 @@ def run(corner):
     relock_lines = []
     with ThreadPoolExecutor(max_workers=1) as pool:
         relocks = pool.submit(held_call, relock_lines, relock_figures, corner, params, path)
-        result = noise.noise_figures(corner, params, table)
-        noise.report(result)
+        result = noisebench.noise_figures(corner, params, table)
+        noisebench.report(result)
         plot = corner.folder / "phase_noise.png"
         noiseplot.write(plot, result.plot)
         note("phase noise plot", str(plot))
@@ -162,3 +162,11 @@ def run(corner):
     note("run time", f"{time.time() - started:.0f} s")
     return params
 
+
+
+def run_schedules(corner):
+    """The ring's noise lines under each kick schedule, on the block fits of this corner."""
+    started = time.time()
+    params = blocks.characterise(corner)
+    noisebench.schedule_figures(corner, params, pump_table.read_table())
+    note("run time", f"{time.time() - started:.0f} s")

@@ -94,25 +94,39 @@ def test_edge_series_rise_and_fall_of_each_wave():
     np.testing.assert_allclose(series[2], series[1], atol=1e-13)
 
 
-def test_isf_rms_dc_and_shift():
-    phases = (np.arange(64) + 0.5) / 64
-    wave = Isf(phases, 0.3 + np.sin(2 * np.pi * phases))
-    assert wave.dc == pytest.approx(0.3, abs=1e-3)
-    assert wave.rms == pytest.approx(np.sqrt(0.3 ** 2 + 0.5), rel=2e-3)
+def test_isf_series_rms_dc_and_shift():
+    phases = np.mod(0.13 + (np.sqrt(5) - 1) / 2 * np.arange(36), 1.0)
+    wave = Isf.fit(phases, 0.3 + np.sin(2 * np.pi * phases) - 0.2 * np.cos(6 * np.pi * phases))
+    assert wave.dc == pytest.approx(0.3, abs=1e-9)
+    assert wave.rms == pytest.approx(np.sqrt(0.3 ** 2 + 0.5 + 0.02), rel=1e-9)
     later = wave.shifted(0.25)
     assert later.at(0.25) == pytest.approx(wave.at(0.0), abs=1e-12)
-    assert later.at(0.5) == pytest.approx(wave.at(0.25), abs=1e-12)
+    assert later.at(0.6) == pytest.approx(wave.at(0.35), abs=1e-12)
+    assert later.rms == pytest.approx(wave.rms, rel=1e-12)
+
+
+def test_isf_fit_keeps_noisy_samples_smooth():
+    generator = np.random.default_rng(11)
+    phases = np.mod((np.sqrt(5) - 1) / 2 * np.arange(36), 1.0)
+    truth = 0.15 * np.sin(2 * np.pi * phases) + 0.05
+    wave = Isf.fit(phases, truth + generator.normal(0, 0.1, phases.size))
+    print(f"{wave.harmonics} harmonics, rms {wave.rms:.4f} against {np.sqrt(0.05 ** 2 + 0.15 ** 2 / 2):.4f}")
+    assert wave.harmonics <= 4
+    assert wave.rms == pytest.approx(np.sqrt(0.05 ** 2 + 0.15 ** 2 / 2), rel=0.25)
 
 
 def test_isf_refuses_gaps_and_bad_samples():
+    phases = np.linspace(0, 0.9, 12)
     with pytest.raises(MeasureError):
-        Isf([0.1, 0.2, 0.3, 0.4], [1, 2, 3, 4])
+        Isf.fit(np.linspace(0.1, 0.4, 12), np.ones(12))
     with pytest.raises(MeasureError):
-        Isf([0.1, 0.3, 0.6, 0.8], [1, 2, np.nan, 4])
+        Isf.fit(phases, np.where(np.arange(12) == 3, np.nan, 1.0))
     with pytest.raises(MeasureError):
-        Isf([0.1, 0.3], [1, 2])
+        Isf.fit(phases[:4], np.ones(4))
     with pytest.raises(MeasureError):
-        Isf([0.1, 0.3, 0.3, 0.8], [1, 2, 3, 4])
+        Isf.fit(phases, np.ones(12), harmonics=6)
+    with pytest.raises(MeasureError):
+        Isf(0.0, [1.0, 2.0], [1.0])
 
 
 def test_fit_refuses_garbled_input():

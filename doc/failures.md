@@ -476,3 +476,27 @@ minutes on ORFS's 3 threads; every other bench had ended by 15.2 minutes, so the
 last 6.6 minutes alone with five cores idle. Fix: the flow script gives ORFS the machine's cores,
 at most eight; alone, the flow then takes 5.5 minutes in place of 8.2, with the same figures
 (doc/flow.md, Results).
+
+## ISF kicks of every node in one transient
+The model bench kicked the output, the two legs' shared nodes and the tail in turn in one
+transient, nine kicks a node 1.65 cycles apart, and joined each node's nine ISF samples point to
+point. The tail read a Γrms of 0.22 and a Γdc of 0.16 at tt, with each sample within 0.12 for one
+standard error, and its flicker carried the ring's flicker line to 3.74 ps. The output's kicks
+are seven times the tail's, and what was left of their step when the tail's kick came was fitted
+as the tail's. Each node now has a deck of its own with 36 kicks, fitted with a Fourier series,
+and the tail reads a Γrms of 0.063 and a Γdc near 0, each sample within 0.005 (model bench at tt,
+extracted ring). The ring's flicker line fell to 1.71 ps and its thermal line from 4.93 to 3.83 ps.
+
+## Kicks placed on the tuning fit's period
+The first deck-a-node runs placed the kicks on the period from the ring's tuning fit, which the
+ring cut's loads make 0.45% short at tt. Over 36 kicks the golden stride then left gaps of up to
+a fifth of a cycle at some errors, and the second schedule's first half left one of 0.13 that the
+fit refused. A short run of the cut ring now measures its period before the kicks are placed.
+
+## Period read before the ring had settled
+The period run first read cycles 3 to 9, while the ring's period was still settling from its
+.ic start, so it was 0.07% off the settled one. The schedule with kicks twice as far apart
+(130 cycles long) then bunched the tail's phases into threes, and 12 harmonics read a tail Γrms
+of 0.118 where each half of the kicks gave 0.070 and 0.063. The period run and the kicks now
+start at cycle 10, where the period lies within 30 ppm of its settled value, and the period run
+agrees with the twin's last cycles within 5 ppm.
