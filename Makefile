@@ -40,7 +40,7 @@ freqstep: setup layout
 	    echo $$? > build/freqstep/$$corner.status; \
 	    echo "loop_freqstep at $$corner ended with exit $$(cat build/freqstep/$$corner.status)" ) & \
 	done; wait
-	$(PYTHON) model/freqstep_record.py $(FREQSTEP_CORNERS)
+	$(PYTHON) benches/freqstep_record.py $(FREQSTEP_CORNERS)
 
 # Run the ring's kicks under the model bench's schedule and three others at one corner, outside CI
 isf: setup layout
@@ -59,7 +59,7 @@ bringup:
 
 # Run each block's bench once at the crossings, outside CI, and record it in doc/crossings_drawn.md
 crossings: setup layout
-	$(PYTHON) model/crossings.py --jobs $(JOBS)
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -89,8 +89,8 @@ XMP3 psum gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=6
 * at vbot, and its pulse width no longer grows with vctrl.
 XMSU vctrl up nsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small channel charge into vctrl, low threshold still conducts at vtop
 XMSUB idle upb nsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the vctrl side
-XMSD vctrl dnb psum psum sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ low threshold and no body effect still conduct at vbot
-XMSDB idle dn psum psum sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the vctrl side
+XMSD vctrl dnb psum psum sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold and no body effect still conduct at vbot, 3 um balances the NMOS pair's switching charge at code 0 (4 um left 67 ps of offset)
+XMSDB idle dn psum psum sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the vctrl side, since any difference moves psum between the two states
 
 * replica buffer input select
 xipre preset presetb vdd vss lynpll_cp_inv

@@ -25,6 +25,7 @@ SOURCES = {
     "logic": "logic bench, RTL on Icarus closed around the model",
     "flow": "flow bench, the logic placed and routed on sky130hd",
     "cp": "cp bench, schematic",
+    "cp_lock": "cp_lock bench, schematic",
     "bias": "bias bench, schematic bias with the extracted ring",
     "lockwin": "lockwin bench, schematic",
     "div": "div bench, schematic",

@@ -178,10 +178,11 @@ part stands in ``signoff/pending``.
      - The ring's 0.92 mW may need a -154 dB figure of merit at equal jitter.
      - medium
      - The ISF estimate decides. On the drawn ring's extraction the ring draws 0.96 mW from vddr
-       at 750 MHz at tt, and the estimate puts the ring's thermal jitter at 4.93 ps, under the
-       budget's 6 ps line, which it would reach at 0.78 mW, so no more power is spent.
-     - Model bench ``fom_db``, ``jitter_ps``, ``jitter_ring_thermal_ps`` and its note on the power
-       that the 6 ps line needs, at every corner on the extracted ring.
+       at 750 MHz at tt, and the estimate of 36 kicks a node puts the ring's thermal jitter at
+       4.16 ps at a 1.5 MHz bandwidth, under the budget's 6 ps line, which it would reach at
+       about 0.46 mW. No power is added, and the margin is kept (Noise estimate, Ring power).
+     - Model bench ``fom_db``, ``jitter_ps``, ``jitter_bw1p5_ring_thermal_ps`` and its note on the
+       power that the 6 ps line needs, at every corner on the extracted ring.
    * - F4
      - The duty row passes by the seeds, on ph0 only.
      - high
@@ -264,41 +265,67 @@ part stands in ``signoff/pending``.
      - The ISF is sampled at nine phases a node and joined point to point, so the ring's
        thermal and flicker lines could be 0.4 to 1.9 of the truth.
      - high
-     - At least 36 kicks a node, settled steps, a few Fourier terms a node, a second schedule.
-     - Not built yet; stands in ``signoff/pending`` as ``review_noise_estimate``.
+     - Each kicked node has a deck of its own with 36 kicks from cycle 10, placed on the ring's
+       measured period and read 1.2 cycles or more after each kick, and its ISF is a Fourier
+       series of 2 to 12 harmonics fitted by least squares.
+     - Model bench prints Γrms and Γdc of each node from all its kicks and from each half.
+       ``make isf`` at tt (Noise estimate, Convergence of the schedule): a second schedule, the
+       kicks twice as far apart and read later, and 200 steps a cycle give thermal and flicker
+       lines within 3.1% of the bench's. pytest: a raised-cosine lobe 0.2 of a cycle wide,
+       sampled at each schedule's phases, returns its rms and dc within 3%.
    * - D6
      - The noise estimate's known-answer tests restate the code's own conventions.
      - medium
-     - Tests anchored on answers derived apart from the code (an LC tank, a synthesised phase
-       series).
-     - Not built yet; stands in ``signoff/pending`` as ``review_noise_estimate``.
+     - Tests anchored on answers derived apart from the code.
+     - pytest (``tests/test_noise_answers.py``): an LC tank gives L = kT / (R C² V² (2πΔf)²);
+       a phase series synthesised from a known L has the jitter that the integrator gives over
+       10 kHz to 25 MHz within 2%.
    * - D7
      - The static phase offset is unmeasured at pump code 0, which the default table uses, and
        reaches 44.3 ps at code 1 against a 71.5 ps lock window.
      - medium
-     - Measure every code that the table uses and hold the offset within 36 ps.
-     - Not built yet; stands in ``signoff/pending`` as ``review_static_offset``.
+     - The pump's PMOS steering pair is 3 um wide in place of 4, which balances the NMOS pair's
+       switching charge at code 0. The worst offset falls from 47.5 to 18.1 ps at the sign-off
+       corners and from 66.7 to 27.8 ps at the crossings.
+     - Row ``static_offset`` on ``cp_lock.offset_ps``: at most 36 ps at every code of the
+       default table (0 to 3), at vbot, vmid and vtop, at every corner; ``make crossings`` runs
+       it at the four crossings. pytest checks that the bench runs every code that
+       ``rtl/lynpll_pump_table.svh`` holds.
    * - D8
      - The duty cycle is thinnest at ss 1.71 V -40 C and unmeasured at ff 1.71 V 105 C.
      - medium
-     - Measure from a settled ring and hold the duty rows at both temperature ends.
-     - Not built yet; stands in ``signoff/pending`` as ``review_duty_temperature_ends``.
+     - The buffer bench holds the enabled band lines at vband through the ring's start, then
+       measures once the last two cycles of ph0 agree within 0.1% of a period (the run fails
+       after 24 cycles). No buffer change was needed.
+     - Rows ``duty_spread`` and ``duty_mismatch_corners`` at -40 and 105 C, and
+       ``duty_temperature_ends`` (the nominal duty at both ends of every corner). Worst sample
+       46.12% at ss 1.71 V -40 C. ``make crossings`` runs the buffer bench at ff 1.71 V 105 C,
+       where the 20 samples read 51.14 to 52.24%.
    * - D9
      - The reset test read REACH and TABLE at index 0 alone; the divider bench stops at
        1.3 GHz; wire loads sit only on r0 to r7; the pump's sweep stops below vtop at one
        crossing; the README's detector overlap is out of date.
      - low
-     - The reset test reads every index. The other points are not mended yet.
+     - The reset test reads every index, and the README's overlap is the model bench's at
+       each corner. The other points are not mended yet.
      - The reset test reads every REACH_INDEX (32) and TABLE_INDEX (64) through REACH_LOW,
        REACH_HIGH and TABLE_CODE (1268 checks); a copy without reset on one stored count fails
-       it. The rest stands in ``signoff/pending`` as ``review_bench_reach``.
+       it. The detector overlap in the README's block table comes from the model bench's
+       ``pfd_overlap_ps``. The rest stands in ``signoff/pending`` as ``review_bench_reach``.
    * - D10
      - The loop bench's transistor run does not start in lock, and loop decks run with device
        bypass on.
      - low
-     - Find the lock point on the transistor deck itself; run with bypass off where it moves a
-       figure.
-     - Not built yet; stands in ``signoff/pending`` as ``review_transistor_run_in_lock``.
+     - The transistor run starts at a vctrl searched on the ring cut of the same netlist to
+       750 MHz (two to four short runs, within 100 ppm). Device bypass is off in the ring cut,
+       release, transistor and full-loop decks and in the block decks of the fits; the
+       settling deck keeps it, since turning it off moved none of its rows beyond the fits'
+       own shift.
+     - Loop bench at every corner: ``transistor_phase_error_ui`` 0.029 (tt), 0.030 (ss) and
+       0.025 (ff) over the 22 cycles, ``transistor_inwin_ok`` = 1 (the lock flag high after
+       every reference edge), ``ring_search_ppm`` within 13 ppm. Bypass off against on at tt is
+       recorded for the loop and ring benches (Design failures, Transistor run in lock that ran
+       away at tt; README, Loop).
    * - D11
      - The model and loop benches cannot run at ss 1.71 V -40 C, where band 0 of the drawn ring
        stops above 1.664 V.

@@ -6,7 +6,7 @@ import control
 import numpy as np
 from scipy.optimize import brentq
 
-from model.measure import MeasureError
+from model.errors import MeasureError
 from model.params import BANDS, CODES, F_REF, LEVELS, level_divide, level_hz
 
 # The pump acts on the phase error once a reference cycle, which costs about half a period of

@@ -6,7 +6,8 @@ import numpy as np
 from scipy.optimize import brentq, least_squares
 
 from model import loop
-from model.measure import MeasureError
+from model.errors import MeasureError
+from model.params import F_REF
 
 BOLTZMANN = 1.380649e-23
 KELVIN = 273.15
@@ -227,3 +228,15 @@ def ring_lines(model, thermal, flicker, f_out):
     return {"thermal": jitter_s(OFFSETS, thermal * error, f_out), "flicker": jitter_s(OFFSETS, flicker * error, f_out),
             "bw1p5_thermal": jitter_s(OFFSETS, thermal * edge_error, f_out),
             "bw1p5_flicker": jitter_s(OFFSETS, flicker * edge_error, f_out)}
+
+
+# ---- reference spur ----
+
+def spur_dbc(kvco_hz_per_v, ripple_v, f_ref=F_REF):
+    """Sideband of a sinusoidal FM ripple: 20 log10(|Kvco| A1 / (2 f_ref))."""
+    values = (kvco_hz_per_v, ripple_v, f_ref)
+    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
+        raise MeasureError(f"spur inputs are not all numbers: {values}")
+    if kvco_hz_per_v == 0 or ripple_v <= 0 or f_ref <= 0:
+        raise MeasureError(f"spur needs a gain, a ripple and a reference above zero: {values}")
+    return float(20 * np.log10(abs(kvco_hz_per_v) * ripple_v / (2 * f_ref)))

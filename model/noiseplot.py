@@ -8,7 +8,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from model.measure import MeasureError  # noqa: E402
+from model.errors import MeasureError  # noqa: E402
 
 SIZE_LIMIT = 100_000
 

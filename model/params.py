@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from model.measure import MeasureError
+from model.errors import MeasureError
 
 F_REF = 50e6
 BANDS = 8

@@ -12,7 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from model import loop  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
+from model.errors import MeasureError  # noqa: E402
 from model.params import BANDS, CODES, LEVELS, Params, level_hz  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent

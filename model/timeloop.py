@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.measure import MeasureError
+from model.errors import MeasureError
 from model.params import BANDS, CODES, F_REF, FIRST_DIVIDE, LEVELS
 
 T_REF = 1.0 / F_REF

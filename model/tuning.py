@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from model.measure import MeasureError
+from model.errors import MeasureError
 
 
 class Curve:

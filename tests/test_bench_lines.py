@@ -2,7 +2,7 @@
 
 from concurrent.futures import ThreadPoolExecutor
 
-from model.bench import emit, figure, held, held_call, note
+from benches.bench import emit, figure, held, held_call, note
 
 
 def part(count):

@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from model import blocks
-from model.bench import TOP
-from model.measure import MeasureError
+from benches import blocks
+from benches.bench import TOP
+from benches.measure import MeasureError
 from model.params import CODES
 
 GRID = np.round(np.arange(0.0, 1.8001, 0.01), 6)

@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from model import buffer_duty
-from model.buffer_duty import cycle_duties, figures, furthest, phase_duties
-from model.measure import MeasureError
+from benches import buffer_duty
+from benches.buffer_duty import cycle_duties, figures, furthest, phase_duties
+from benches.measure import MeasureError
 
 VDD = 1.8
 EDGE = 30e-12
@@ -138,10 +138,10 @@ def test_missing_or_garbled_waveforms_fail():
     with pytest.raises(MeasureError):
         phase_duties(short)
 
-    # a phase whose duty drifts from 45 to 55% over the run has not settled
+    # a phase whose duty moves from 45 to 55% inside the window has not settled
     period = 1 / 750e6
     drifting = dict(good)
-    drifting["v(ph2)"] = np.where(good["time"] < 3.5 * period + 0.3e-9,
+    drifting["v(ph2)"] = np.where(good["time"] < 5.1 * period + 0.3e-9,
                                   clock(period, 0.45, EDGE, 0.3e-9 + 2 * period / 8, good["time"]),
                                   clock(period, 0.55, EDGE, 0.3e-9 + 2 * period / 8, good["time"]))
     with pytest.raises(MeasureError, match="not settled"):
@@ -149,6 +149,38 @@ def test_missing_or_garbled_waveforms_fail():
 
     with pytest.raises(MeasureError, match="750"):
         figures({400: table(400e6, [0.5] * 8)})
+
+
+def test_phase_duties_read_the_last_two_cycles_only():
+    period = 1 / 750e6
+    late = table(750e6, [0.5] * 8)
+    early = table(750e6, [0.45] * 8)
+    start = 0.3e-9 + 4 * period - period / 4
+    mixed = {name: np.where(late["time"] < start, early[name], late[name]) for name in late}
+    buffers, _ = phase_duties(mixed)
+    print("buffers " + " ".join(f"{value:.3f}" for value in buffers))
+    np.testing.assert_allclose(buffers, 50.0, atol=0.01)
+
+
+def test_a_ring_still_slowing_down_fails():
+    period = 1 / 750e6
+    slower = 1.005 * period
+    data = table(750e6, [0.5] * 8)
+    change = 0.3e-9 + 5 * period
+    data["v(ph0)"] = np.where(data["time"] < change,
+                              data["v(ph0)"],
+                              clock(slower, 0.5, EDGE, change - 5 * slower, data["time"]))
+    with pytest.raises(MeasureError, match="ring not settled"):
+        phase_duties(data)
+
+    # the same step of a tenth of that passes
+    slower = 1.0005 * period
+    data["v(ph0)"] = np.where(data["time"] < change,
+                              table(750e6, [0.5] * 8)["v(ph0)"],
+                              clock(slower, 0.5, EDGE, change - 5 * slower, data["time"]))
+    buffers, _ = phase_duties(data)
+    print(f"ph0 {buffers[0]:.3f}")
+    assert buffers[0] == pytest.approx(50.0, abs=0.01)
 
 
 def write_table(path, data):

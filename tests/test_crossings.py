@@ -2,7 +2,7 @@
 
 import pytest
 
-from model.crossings import parse_summary, verdicts
+from benches.crossings import parse_summary, verdicts
 
 
 def test_summary_known_answer():

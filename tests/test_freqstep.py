@@ -3,12 +3,12 @@
 import numpy as np
 import pytest
 
-from model.freqstep import (
+from benches.freqstep import (
     band_edge_level, cycle_trajectories, echoed, mean_over_cycles, running_level, settle_index, without_bypass,
 )
-from model.freqstep_plot import NEEDED
-from model.freqstep_record import TABLE_KEYS, judge
-from model.measure import MeasureError, frequency_errors_hz, normalised_error_pct, phase_errors_s
+from benches.freqstep_plot import NEEDED
+from benches.freqstep_record import TABLE_KEYS, judge
+from benches.measure import MeasureError, frequency_errors_hz, normalised_error_pct, phase_errors_s
 from model.params import Params
 
 T_REF = 20e-9

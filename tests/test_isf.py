@@ -3,8 +3,9 @@
 import numpy as np
 import pytest
 
-from model.isf import Isf, KickFit, edge_series, fit_kicks, gamma
-from model.measure import MeasureError
+from benches.kickfit import KickFit, edge_series, fit_kicks
+from benches.measure import MeasureError
+from model.isf import Isf, gamma
 
 PERIOD = 1.0 / 750e6
 SERIES = 16

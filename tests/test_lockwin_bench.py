@@ -3,17 +3,10 @@
 import numpy as np
 import pytest
 
-from model.lockwin_bench import (
-    PERIOD,
-    bracket,
-    extension,
-    levels_at,
-    pin_offset,
-    power_uw,
-    settle_time,
-    window_edge,
+from benches.lockwin_bench import (
+    PERIOD, bracket, extension, levels_at, pin_offset, power_uw, settle_time, window_edge,
 )
-from model.measure import MeasureError
+from benches.measure import MeasureError
 
 VDD = 1.8
 PS = 1e-12

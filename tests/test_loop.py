@@ -5,8 +5,8 @@ import math
 import numpy as np
 import pytest
 
+from benches.measure import MeasureError
 from model import loop, pump_table
-from model.measure import MeasureError
 from model.params import BANDS, CODES, Params
 
 C1 = 25e-12

@@ -3,20 +3,8 @@
 import numpy as np
 import pytest
 
-from model.measure import (
-    Leg,
-    MeasureError,
-    crossings,
-    differential_edges,
-    duty_pct,
-    freq_error_ppm,
-    leg_falling_pct,
-    mean_frequency,
-    periods,
-    phase_error_ui,
-    phase_errors_s,
-    power_mw,
-    worst,
+from benches.measure import (
+    Leg, MeasureError, crossings, differential_edges, duty_pct, freq_error_ppm, leg_falling_pct, mean_frequency, periods, phase_error_ui, phase_errors_s, power_mw, worst,
 )
 
 VDD = 1.8

@@ -6,9 +6,9 @@ import time
 import numpy as np
 import pytest
 
-from model import measure, ngspice
-from model.measure import crossings, power_mw
-from model.ngspice import NgspiceError, read_wrdata, run
+from benches import measure, ngspice
+from benches.measure import crossings, power_mw
+from benches.ngspice import NgspiceError, read_wrdata, run
 
 VDD = 1.8
 TAU = 1e-9

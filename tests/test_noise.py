@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
+from benches.measure import MeasureError
 from model import loop
-from model.measure import MeasureError
 from model.noise import (
     DeviceNoise, Sources, fit_spectrum, fom_db, jitter_s, output_noise, ring_phase_noise, scaled_loop,
 )

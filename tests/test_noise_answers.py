@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
+from benches.noisebench import SCHEDULE, SCHEDULES, kick_schedule
 from model.isf import Isf
 from model.noise import BOLTZMANN, DeviceNoise, jitter_s, ring_phase_noise
-from model.noisebench import SCHEDULE, SCHEDULES, kick_schedule
 
 PERIOD = 1 / 750e6
 WIDTH = 0.2

@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from model import noisebench
-from model.measure import MeasureError
-from model.noisebench import kick_nodes, kick_schedule, parting_rate, read_subckts, ring_cell, ring_cells
+from benches import noisebench
+from benches.measure import MeasureError
+from benches.noisebench import kick_nodes, kick_schedule, parting_rate, read_subckts, ring_cell, ring_cells
 from tests.test_ringnet import SCHEMATIC, extraction_like
 
 

@@ -3,9 +3,9 @@
 import numpy as np
 import pytest
 
-from model.measure import MeasureError
-from model.ngspice import NgspiceError
-from model.ring_figures import figures, slope_ratio, supply_figures
+from benches.measure import MeasureError
+from benches.ngspice import NgspiceError
+from benches.ring_figures import figures, slope_ratio, supply_figures
 from model.tuning import Curve
 
 VBOT = 0.5
@@ -143,7 +143,7 @@ def write_raw(path, vectors):
 def leg_runs(folder, netlist, worst_label, worst_ratio, ratio=0.03):
     """Each case's run: sine outputs, each leg at its peak while its output rises and at
     ratio of it while the output falls, one leg at worst_ratio."""
-    from model.ringnet import ring_legs
+    from benches.ringnet import ring_legs
 
     t = np.linspace(0, 6 * PERIOD, 6000)
     for case in range(3):
@@ -160,7 +160,7 @@ def leg_runs(folder, netlist, worst_label, worst_ratio, ratio=0.03):
 @pytest.mark.parametrize("form", ["drawn", "flat"])
 @pytest.mark.parametrize("label", ["x1.mcfp", "x4.mc4n"])
 def test_leg_figures_take_the_worst_enabled_leg(tmp_path, form, label):
-    from model.ring_figures import leg_figures
+    from benches.ring_figures import leg_figures
     from tests.test_ringnet import SCHEMATIC, extraction_like
 
     netlist = SCHEMATIC if form == "drawn" else extraction_like(SCHEMATIC)
@@ -177,7 +177,7 @@ def test_leg_figures_take_the_worst_enabled_leg(tmp_path, form, label):
 
 
 def test_leg_figures_ignore_a_disabled_leg(tmp_path):
-    from model.ring_figures import leg_figures
+    from benches.ring_figures import leg_figures
     from tests.test_ringnet import SCHEMATIC
 
     # the 2x leg is off in band 5 and band 0
@@ -188,7 +188,7 @@ def test_leg_figures_ignore_a_disabled_leg(tmp_path):
 
 
 def test_leg_figures_refuse_missing_runs_and_lines(tmp_path):
-    from model.ring_figures import leg_figures
+    from benches.ring_figures import leg_figures
     from tests.test_ringnet import SCHEMATIC
 
     leg_runs(tmp_path, SCHEMATIC, "x1.mcfp", 0.07)

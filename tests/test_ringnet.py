@@ -6,8 +6,8 @@ from pathlib import Path
 
 import pytest
 
-from model.measure import MeasureError
-from model.ringnet import enabled_legs, flat_devices, read_subckts, ring_legs, ring_source
+from benches.measure import MeasureError
+from benches.ringnet import enabled_legs, flat_devices, read_subckts, ring_legs, ring_source
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = (ROOT / "circuits" / "lynpll_ring.sp").read_text()

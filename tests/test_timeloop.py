@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.measure import MeasureError
+from benches.measure import MeasureError
 from model.params import F_REF, Params
 from model.timeloop import (
     T_REF, VBOT, VMID, VTOP, Controls, Edge, TimeLoop, in_lock, lock_time, relock_time,
@@ -215,7 +215,6 @@ def test_run_gives_fb_rises_of_its_edges():
     assert run["fb"][0] == pytest.approx(1.5e-9, abs=1e-15)
     paired = [run["fb"][np.argmin(np.abs(run["fb"] - edge))] - edge for edge in run["t_ref"]]
     np.testing.assert_allclose(paired, run["phase_error"], rtol=0, atol=1e-15)
-
 
 
 # ---- a long hold passed over in one step ----

@@ -3,8 +3,8 @@
 import numpy as np
 import pytest
 
-from model.measure import MeasureError
-from model.ring_figures import figures
+from benches.measure import MeasureError
+from benches.ring_figures import figures
 from model.tuning import Curve, band_overlap_pct, lock_point
 
 VBOT = 0.45

@@ -10,7 +10,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.measure import MeasureError  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
 from model.params import Params  # noqa: E402
 from model.timeloop import worst_pair  # noqa: E402
 from simulate import SimulationError, build, run, say  # noqa: E402

@@ -13,7 +13,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.measure import MeasureError  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
 from model.params import Params  # noqa: E402
 from simulate import BENCH, MODULES, ROOT, RTL, SimulationError, build, packed_table, run, say, tools  # noqa: E402
 from walk import walks  # noqa: E402

@@ -11,7 +11,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model.measure import MeasureError  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
 from model.params import BANDS, Params  # noqa: E402
 from simulate import BENCH, MODULES, ROOT, RTL, SimulationError, packed_table, say, tools  # noqa: E402
 

@@ -7,15 +7,17 @@ from dataclasses import dataclass, field, replace
 
 import numpy as np
 
-from model import blocks, isf, loop, measure, ngspice, spur
-from model.bench import TOP, bits, emit, figure, held_call, note, simulate
-from model.measure import MeasureError
+from benches import blocks, kickfit, measure, ngspice, spurbench
+from benches.bench import TOP, bits, emit, figure, held_call, note, simulate
+from benches.measure import MeasureError
+from benches.ringnet import (
+    CONTROL, LEG_NAMES, RING, Mos, cell_devices, control_legs, flat_devices, output_pairs, read_subckts, subckt_of,
+)
+from model import isf, loop
 from model.noise import (BOLTZMANN, EDGE_BANDWIDTH_HZ, FOM_OFFSET_HZ, KELVIN, LINES, OFFSETS, REFERENCE_FLOOR_DBC,
                          DeviceNoise, Sources, at_offset, fit_spectrum, fom_db, jitter_s, on_grid, output_noise,
                          ring_lines, ring_phase_noise, scaled_loop, single_sideband)
 from model.params import F_REF, LEVELS, level_divide, level_hz
-from model.ringnet import (CONTROL, LEG_NAMES, RING, Mos, cell_devices, control_legs, flat_devices, output_pairs,
-                           read_subckts, subckt_of)
 
 # the output
 TOP_LEVEL = LEVELS - 1
@@ -318,7 +320,7 @@ def ring_deck(corner, wrapper, ports, band, vctrl, period, kicks, band_step_at, 
             bias_levels.append(f"v({net})={value:.6g}")
     bias_text = " ".join(bias_levels)
     return f"""* lynpll ring kicks, band {band} at vctrl {vctrl:.4f} V, {corner.name}
-{spur.exact_includes(corner)}
+{spurbench.exact_includes(corner)}
 {wrapper}
 xdut {instance} noise_ring_top
 xtwin {twin} noise_ring_top
@@ -481,11 +483,11 @@ def kick_deck_run(corner, params, band, vctrl, setup, role, period, schedule, ma
     # kick steps against the twin, timed at the differential crossings, which a common-mode
     # ringing after a kick leaves alone
     t = data["time"]
-    kicked = isf.edge_series(t, [data[f"v(xdut.r{k})"] - data[f"v(xdut.r{k + 4})"] for k in range(4)], 0.0)
-    twin = isf.edge_series(t, [data[f"v(xtwin.r{k})"] - data[f"v(xtwin.r{k + 4})"] for k in range(4)], 0.0)
+    kicked = kickfit.edge_series(t, [data[f"v(xdut.r{k})"] - data[f"v(xdut.r{k + 4})"] for k in range(4)], 0.0)
+    twin = kickfit.edge_series(t, [data[f"v(xtwin.r{k})"] - data[f"v(xtwin.r{k + 4})"] for k in range(4)], 0.0)
     before = [edges[edges < read_to] for edges in kicked]
     twin_before = [edges[edges < read_to] for edges in twin]
-    fit = isf.fit_kicks(before, twin_before, times, schedule.settle_cycles * period, FIT_START_CYCLES * period)
+    fit = kickfit.fit_kicks(before, twin_before, times, schedule.settle_cycles * period, FIT_START_CYCLES * period)
     charges = np.array([kick[2] for kick in kicks])
     return {"fit": fit, "charges": charges, "seconds": seconds, "log": log, "data": data if main else None,
             "kicked": kicked, "twin": twin, "band_step_at": band_step_at}
@@ -890,17 +892,24 @@ def noise_figures(corner, params, table):
     pump_floor, pump_coefficient, pump_slope = fit_spectrum(f_pump[below], s_pump[below])
     duty = params.pfd_overlap_s * F_REF
 
-    # spur decks, which also time the detector, and the divider's delay from its own deck
-    note("noise", "reference spur, one detector and pump deck a pump code")
-    spurs = spur.spur_figures(corner, params, table)
+    # spur decks, which also time the detector, beside the ring's kicks; they share no file, and
+    # their lines print after the kicks'
+    note("noise", "reference spur, one detector and pump deck a pump code, beside the ring's kicks")
+    spur_lines = []
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        pending = pool.submit(held_call, spur_lines, spurbench.spur_figures, corner, params, table)
+
+        # kick transient: ISF, bias points, power and band-gate gain
+        note("noise", f"ring and its twin at {SCHEDULE.steps_per_cycle} steps a cycle, {SCHEDULE.kicks} kicks a "
+                      f"node {SCHEDULE.spacing_cycles:g} cycles apart, each read from {SCHEDULE.settle_cycles:g} "
+                      "cycles after it, a deck a node")
+        try:
+            run = run_ring(corner, params, band, vlock, setup)
+            spurs = pending.result()
+        finally:
+            emit(spur_lines)
     result.seconds["spur"] = spurs.seconds
     divider_delay = divider_delay_s(params)
-
-    # kick transient: ISF, bias points, power and band-gate gain
-    note("noise", f"ring and its twin at {SCHEDULE.steps_per_cycle} steps a cycle, {SCHEDULE.kicks} kicks a node "
-                  f"{SCHEDULE.spacing_cycles:g} cycles apart, each read from {SCHEDULE.settle_cycles:g} cycles after it, "
-                  "a deck a node")
-    run = run_ring(corner, params, band, vlock, setup)
     result.seconds["ring"] = run.seconds
 
     # device noise at the bias points, then the free-running ring

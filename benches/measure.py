@@ -4,9 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-
-class MeasureError(Exception):
-    """A measurement that cannot be made from the waveforms it was given."""
+from model.errors import MeasureError
 
 
 class Leg(NamedTuple):

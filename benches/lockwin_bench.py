@@ -9,9 +9,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import ngspice  # noqa: E402
-from model.bench import Corner, figure, note  # noqa: E402
-from model.measure import MeasureError, crossings  # noqa: E402
+from benches import ngspice  # noqa: E402
+from benches.bench import Corner, figure, note  # noqa: E402
+from benches.measure import MeasureError, crossings  # noqa: E402
 
 F_REF = 50e6
 PERIOD = 1 / F_REF

@@ -1,4 +1,4 @@
-"""Reference spur from the detector and pump in lock"""
+"""The reference spur's decks: the detector and pump in lock at each pump code"""
 
 import re
 import time
@@ -6,10 +6,13 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model import blocks, loop, measure, ngspice
-from model.bench import bits, includes, note, simulate
-from model.measure import MeasureError
+from benches import blocks, measure, ngspice
+from benches.bench import bits, includes, note, simulate
+from benches.measure import MeasureError
+from model import loop
+from model.noise import spur_dbc
 from model.params import F_REF, LEVELS, level_hz
+
 
 T_REF = 1.0 / F_REF
 EDGE_S = 80e-12
@@ -32,16 +35,6 @@ def exact_includes(corner):
     """
     lines = [line for line in includes(corner, []).splitlines() if not line.lower().startswith(".option")]
     return "\n".join(lines + [".option klu"])
-
-
-def spur_dbc(kvco_hz_per_v, ripple_v, f_ref=F_REF):
-    """Sideband of a sinusoidal FM ripple: 20 log10(|Kvco| A1 / (2 f_ref))."""
-    values = (kvco_hz_per_v, ripple_v, f_ref)
-    if not all(isinstance(value, (int, float, np.floating)) and np.isfinite(value) for value in values):
-        raise MeasureError(f"spur inputs are not all numbers: {values}")
-    if kvco_hz_per_v == 0 or ripple_v <= 0 or f_ref <= 0:
-        raise MeasureError(f"spur needs a gain, a ripple and a reference above zero: {values}")
-    return float(20 * np.log10(abs(kvco_hz_per_v) * ripple_v / (2 * f_ref)))
 
 
 def ripple_amplitude(t, v, f_ref, t_from, cycles):
@@ -184,8 +177,14 @@ def levels_by_code(params, table):
     return groups
 
 
-def locked_ripple(leads, charges, phasors):
-    """Offset and ripple amplitude at zero net charge, linear between two runs near it."""
+def locked_ripple(leads, charges, phasors, icp):
+    """Offset at zero net charge and the ripple there, from the search's last two runs.
+
+    Each run's offset is moved to zero charge along the pump current, the slope that the
+    charge keeps against fb's lead, and the two are averaged. Near lock the charge wanders by
+    about 0.05 fC over a few ps of offset, so a slope read between two close runs can point tens
+    of ps away. The ripple is interpolated in offset between the two runs.
+    """
     leads = np.asarray(leads, dtype=float)
     charges = np.asarray(charges, dtype=float)
     phasors = np.asarray(phasors, dtype=complex)
@@ -193,11 +192,13 @@ def locked_ripple(leads, charges, phasors):
         raise MeasureError("locked ripple needs two runs")
     if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges)) and np.all(np.isfinite(phasors))):
         raise MeasureError("a run's offset, charge or ripple is not a number")
-    if charges[0] == charges[1]:
-        raise MeasureError("two runs with equal net charge give no slope")
-    weight = charges[0] / (charges[0] - charges[1])
-    lead = leads[0] + weight * (leads[1] - leads[0])
-    return float(lead), float(abs(phasors[0] + weight * (phasors[1] - phasors[0])))
+    if not (np.isfinite(icp) and icp > 0):
+        raise MeasureError(f"pump current {icp} A is not positive")
+    if leads[0] == leads[1]:
+        raise MeasureError("two runs at one offset")
+    lead = float(np.mean(leads - charges / icp))
+    weight = (lead - leads[0]) / (leads[1] - leads[0])
+    return lead, float(abs(phasors[0] + weight * (phasors[1] - phasors[0])))
 
 
 def edge_delay(t, start, end, level):
@@ -246,11 +247,12 @@ def spur_figures(corner, params, table):
         ref_delays.append(edge_delay(t, data["v(ref)"], data["v(up)"], half))
         fb_delays.append(edge_delay(t, data["v(fb)"], data["v(dn)"], half))
 
-        # read the ripple where the net charge is zero, between the two runs
-        lead, ripple = locked_ripple(leads, charges, phasors)
-        if abs(lead - leads[1]) > OFFSET_TOLERANCE_S:
+        # read the ripple where the net charge is zero, near the last two runs
+        lead, ripple = locked_ripple(leads, charges, phasors, icp)
+        nearest = min(abs(lead - leads[0]), abs(lead - leads[1]))
+        if nearest > OFFSET_TOLERANCE_S:
             raise MeasureError(f"code {code}: the offset that holds the filter's charge, {lead * 1e12:.1f} ps, "
-                               f"lies {abs(lead - leads[1]) * 1e12:.1f} ps from the last run's")
+                               f"lies {nearest * 1e12:.1f} ps from the nearer of the last two runs")
         result.ripples[code] = ripple
         note(f"spur code {code}", f"vctrl {vlock:.4f} V, fb {lead * 1e12:+.1f} ps ahead of ref at zero net charge "
                                   f"(runs at {leads[0] * 1e12:+.1f} and {leads[1] * 1e12:+.1f} ps), "

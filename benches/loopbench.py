@@ -4,9 +4,10 @@ import time
 
 import numpy as np
 
-from model import blocks, loop, measure, ngspice, pump_table, ringnet, timeloop
-from model.bench import bits, figure, includes, note, simulate
-from model.measure import MeasureError
+from benches import blocks, measure, ngspice, ringnet
+from benches.bench import TOP, bits, figure, includes, note, simulate
+from benches.measure import MeasureError
+from model import loop, pump_table, timeloop
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -32,6 +33,13 @@ VCO_SHARPNESS = 20
 VCTRL_LOAD_F = 70e-15
 SETTLING_STEP_S = 100e-12
 SECONDS_PER_POINT = 0.06
+BYPASS_LINE = ".option klu bypass=1"
+SEARCH_PPM = 100
+SEARCH_AIM_PPM = 40
+SEARCH_RUNS = 5
+SEARCH_CYCLES = 24
+SEARCH_STEP_V = 0.1
+INWIN_READ_S = 0.75 * T_REF
 
 
 def loads():
@@ -82,13 +90,153 @@ def control(saves, step, stop, name):
                       "rusage time totiter traniter tranpoints"])
 
 
+def exact_includes(corner, bypass=False):
+    """The corner's include lines, with device bypass off unless asked for.
+
+    Bypass loses charge on high-impedance nodes. In the transistor run at tt it let vband fall
+    4.9 mV in 0.44 us, which drove the phase error to 1.1 ns and moved leg_falling_pct from 3.11
+    to 3.56%, and it moved the ring's frequency at a given vctrl by 0.2%.
+    """
+    text = includes(corner, [])
+    if bypass:
+        return text
+    if text.count(BYPASS_LINE) != 1:
+        raise MeasureError(f"the include lines hold {text.count(BYPASS_LINE)} lines of {BYPASS_LINE!r}, one expected")
+    return text.replace(BYPASS_LINE, ".option klu bypass=0")
+
+
+# ---- the transistor ring's own lock point ----
+
+def settled_frequency(edges, settle_s, cycles):
+    """Mean frequency over the last whole cycles after settle_s, and how far its two halves
+    differ in ppm, which shows whether the ring had settled from its start."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges > settle_s]
+    if edges.size < cycles + 1:
+        raise MeasureError(f"{edges.size} ring edges after {settle_s * 1e9:.1f} ns, {cycles + 1} needed")
+    edges = edges[-cycles - 1:]
+    middle = cycles // 2
+    first = measure.mean_frequency(edges[:middle + 1])
+    second = measure.mean_frequency(edges[middle:])
+    return measure.mean_frequency(edges), (second / first - 1) * 1e6
+
+
+def search_slope(points, kvco):
+    """Slope of the search's first two points, or the fitted gain where that is of the wrong
+    sign or more than twice off it.
+
+    Later points lie too close together for their own slope, because the cut's frequency
+    wanders by up to 150 ppm between readings of 16 ns at ff.
+    """
+    if len(points) < 2 or points[1][0] == points[0][0]:
+        return kvco
+    (v0, f0), (v1, f1) = points[:2]
+    measured = (f1 - f0) / (v1 - v0)
+    return measured if 0.5 <= measured / kvco <= 2 else kvco
+
+
+def next_vctrl(points, slope, target=F_TARGET, largest_step=SEARCH_STEP_V):
+    """The next control voltage to try: the mean of the Newton steps from every point after
+    the first, or from the first alone, each no longer than largest_step.
+
+    Averaging keeps the cut's wander from sending the search back and forth. The first point
+    is left out once others exist, since it lies farthest off, where an error of the slope
+    weighs most.
+    """
+    used = points[1:] or points
+    steps = [volts + float(np.clip((target - frequency) / slope, -largest_step, largest_step))
+             for volts, frequency in used]
+    return float(np.mean(steps))
+
+
+def search_vctrl(frequency_at, start, kvco, target=F_TARGET, aim_ppm=SEARCH_AIM_PPM, limit_ppm=SEARCH_PPM,
+                 runs=SEARCH_RUNS):
+    """Control voltage at which frequency_at(vctrl) meets the target, and every point tried.
+
+    The search stops once a point lies within aim_ppm, and fails unless the best point of its
+    runs lies within limit_ppm.
+    """
+    points = [(start, frequency_at(start))]
+    while len(points) < runs and abs(points[-1][1] / target - 1) * 1e6 > aim_ppm:
+        volts = next_vctrl(points, search_slope(points, kvco), target)
+        points.append((volts, frequency_at(volts)))
+    best_v, best_f = min(points, key=lambda p: abs(p[1] - target))
+    error = (best_f / target - 1) * 1e6
+    if abs(error) > limit_ppm:
+        raise MeasureError(f"the ring came no nearer {target / 1e6:.0f} MHz than {error:+.0f} ppm "
+                           f"in {len(points)} runs, at vctrl {best_v:.5f} V")
+    return best_v, best_f, points
+
+
+def ring_cut_circuit(corner, point):
+    """lynpll_top cut to the ring and its loads, vctrl on a source, started as the loop decks start.
+
+    The cut keeps the bias, ring, buffers, divider and wire loads as the model's ring fit does.
+    The divider is held in reset, as it is before release, and the ring starts from the same .ic
+    as the whole top, so that vband takes the same operating point.
+    """
+    subckt, ports, _ = blocks.ring_top(TOP.read_text())
+    vdd = corner.vdd
+    instance = " ".join("0" if port == "vss" else port for port in ports)
+    return f"""* lynpll ring cut at {corner.name}
+{exact_includes(corner)}
+{subckt}
+xdut {instance} model_ring_top
+{loads()}
+
+Vdd vdd 0 {vdd}
+Vddr vddr 0 {vdd}
+Vvctrl vctrl 0 {point["vlock"]:.6g}
+Ven_ring en_ring 0 {vdd}
+Vrstb rstb 0 0
+{statics(vdd, point, set(ports))}
+
+{kick("xdut.", vdd)}
+.end
+"""
+
+
+def ring_lock_point(corner, point):
+    """vctrl at which the transistor ring runs at 750 MHz, searched on the ring cut from the fit's point.
+
+    Each run reads the cut from 4 ns, over the span in which the whole top runs before and just
+    after its release. The cut still settles from its start there. At tt it held 62 ppm slower
+    from 55 ns on, and its frequency then moved with vctrl at a third of the fitted gain, so
+    settled readings made the search three times longer for no better start.
+    """
+    started = time.time()
+    step = 1 / F_TARGET / 50
+    with ngspice.Session(corner.folder, "ring_search", ring_cut_circuit(corner, point), 300) as session:
+        session.run(["save v(ph0)"], 60)
+
+        def frequency_at(volts):
+            name = "ring_search_run"
+            stop = RING_SETTLE_S + (SEARCH_CYCLES + 1.5) / F_TARGET
+            session.run([f"alter vvctrl dc={volts:.7g}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
+                         f"wrdata {name}.txt v(ph0)", "destroy all"], 300)
+            data = ngspice.read_wrdata(corner.folder / f"{name}.txt")
+            (corner.folder / f"{name}.txt").unlink()
+            edges = measure.crossings(data["time"], data["v(ph0)"], corner.vdd / 2, "rise")
+            frequency, drift = settled_frequency(edges, RING_SETTLE_S, SEARCH_CYCLES)
+            note("ring search", f"vctrl {volts:.5f} V, {frequency / 1e6:.4f} MHz "
+                 f"({(frequency / F_TARGET - 1) * 1e6:+.0f} ppm), halves {drift:+.0f} ppm apart")
+            return frequency
+
+        vctrl, frequency, points = search_vctrl(frequency_at, point["vlock"], point["kvco"])
+    figure("vctrl_750_v", vctrl)
+    figure("ring_search_ppm", (frequency / F_TARGET - 1) * 1e6)
+    note("ring search", f"{len(points)} runs of the ring cut, {1e3 * (vctrl - point['vlock']):+.2f} mV from the fit, "
+         f"{time.time() - started:.0f} s")
+    return vctrl
+
+
 # ---- the whole transistor loop ----
 
-def transistor_deck(corner, point, vlock, release, ref_delay, stop, saves, name, step, detector=None):
+def transistor_deck(corner, point, vlock, release, ref_delay, stop, saves, name, step, detector=None, bypass=True):
     vdd = corner.vdd
     nodes = {"b0", "b1", "b2", "p0", "p1", "p2", "i0", "i1", "i2", "i3", "en_bias", "preset", "psel0", "psel1"}
     return f"""* lynpll loop on transistors at {corner.name}
-{includes(corner, [])}
+{exact_includes(corner, bypass)}
 
 xdut ref en_bias en_ring b0 b1 b2 p0 p1 p2 rstb rst i0 i1 i2 i3 preset psel0 psel1
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb q4 up dn inwin vctrl vdd vddr 0 lynpll_top
@@ -151,9 +299,9 @@ def first_pulse(corner, data, opened, edges):
     return width, which, float(np.max(np.abs(data["v(vctrl)"][inside] - start)))
 
 
-def release_run(corner, point, saves, step):
+def release_run(corner, point, saves, step, vctrl):
     """The logic's release just after a ref edge, on transistors: R5's first pulse and kick,
-    the divider's first fb edge, and the ring's own frequency at the fitted lock voltage.
+    the divider's first fb edge, and the ring's own frequency at vctrl before release.
 
     The release is kept a quarter period or more from a ph0 edge, so that later runs, which
     release at the same time, see the same first fb edge.
@@ -163,8 +311,8 @@ def release_run(corner, point, saves, step):
     for _ in range(3):
         ref_delay = (release - RELEASE_AFTER_REF_S) % T_REF
         stop = release + 2 * T_REF + 5e-9
-        simulate(corner, name, transistor_deck(corner, point, point["vlock"], release, ref_delay, stop,
-                                               saves, name, step), 900)
+        simulate(corner, name, transistor_deck(corner, point, vctrl, release, ref_delay, stop,
+                                               saves, name, step, bypass=False), 900)
         data = ngspice.read_wrdata(corner.folder / f"{name}.txt")
         edges = edges_of(corner, data)
         if edges["rstb"].size != 1 or not np.any(edges["fb"] > edges["rstb"][0]):
@@ -193,34 +341,31 @@ def release_run(corner, point, saves, step):
     figure("release_excursion_mv", excursion * 1e3)
     figure("ring_held_mhz", f_held / 1e6)
     (corner.folder / f"{name}.txt").unlink()
-    return {"release": release, "first_fb": first_fb, "period": period, "f_held": f_held,
-            "latency_s": first_fb - opened}
+    return {"release": release, "first_fb": first_fb, "period": period, "f_held": f_held}
 
 
-def transistor_run(corner, params, point, opened):
-    """Transistors alone, started in lock: the count and a correction of the right sign.
+def transistor_run(corner, params, point, opened, vlock):
+    """Transistors alone, started in lock: the count, a correction of the right sign, and the
+    phase error against the lock window.
 
-    vctrl starts where the ring ran at 750 MHz in the release run, and ref is placed so that
-    the first fb edge comes IN_LOCK_STEP_S after its ref edge, inside the lock window. The
-    divider is released as in the release run, but the detector only a little before that
-    ref edge, since the divider's first edge can come more than a reference period after its
-    release and the detector would then see a ref edge with no fb.
+    vctrl starts at the transistor ring's own 750 MHz point, as the release run did, and ref is
+    placed so that the first fb edge comes IN_LOCK_STEP_S after its ref edge, inside the lock
+    window. The divider is released as in the release run, but the detector only a little
+    before that ref edge, since the divider's first edge can come more than a reference period
+    after its release and the detector would then see a ref edge with no fb.
     """
     legs = leg_names(corner, point["band"])
-    saves = transistor_saves(legs)
+    saves = transistor_saves(legs) + ["v(inwin)"]
     step = opened["period"] / 50
-    vlock = point["vlock"] + (F_TARGET - opened["f_held"]) / point["kvco"]
-    note("transistors", f"vctrl {vlock:.4f} V, moved {1e3 * (vlock - point['vlock']):.1f} mV from the fit, "
-         f"where the ring held {opened['f_held'] / 1e6:.2f} MHz")
+    note("transistors", f"vctrl {vlock:.5f} V, where the ring held {opened['f_held'] / 1e6:.3f} MHz before release")
 
-    # the first fb edge moves with the ring's speed before release
-    latency = opened["latency_s"] * opened["f_held"] / F_TARGET
-    first_fb = opened["release"] + latency
+    # the release run held the same vctrl, so its first fb edge comes as late here
+    first_fb = opened["first_fb"]
     ref_delay = (first_fb - IN_LOCK_STEP_S - 50e-12) % T_REF
     detector = first_fb - IN_LOCK_STEP_S - DETECTOR_LEAD_S
     stop = first_fb + (TRANSISTOR_CYCLES - 0.5) * T_REF
     simulate(corner, "loop_transistors", transistor_deck(corner, point, vlock, opened["release"], ref_delay, stop,
-                                                          saves, "loop_transistors", step, detector), 1500)
+                                                          saves, "loop_transistors", step, detector, False), 1800)
     data = ngspice.read_wrdata(corner.folder / "loop_transistors.txt")
     t = data["time"]
     edges = edges_of(corner, data)
@@ -257,7 +402,14 @@ def transistor_run(corner, params, point, opened):
 
     figure("count_ok", int(count_ok))
     figure("correction_ok", int(right_sign))
-    figure("transistor_phase_error_ui", float(np.max(np.abs(errors[-WINDOW_CYCLES:]))) * f_out)
+    # the phase error over every cycle from the first fb edge, and the lock window's own reading
+    inside = inwin_readings(corner, data, ref_edges)
+    figure("transistor_phase_error_ui", float(np.max(np.abs(errors))) * f_out)
+    figure("lock_window_ui", params.lockwin_s * f_out)
+    figure("transistor_inwin_ok", int(inside.size > 0 and bool(np.all(inside))))
+    note("lock window", f"inwin high after {int(np.sum(inside))} of {inside.size} ref edges, "
+         f"errors {np.min(errors) * 1e12:.1f} to {np.max(errors) * 1e12:.1f} ps against "
+         f"{params.lockwin_s * 1e12:.0f} ps")
     figure("leg_falling_pct", leg_worst)
     note("worst leg", f"{worst_leg} at {per_leg[worst_leg]:.2f} %")
     figure("power_mw", power)
@@ -271,6 +423,15 @@ def transistor_run(corner, params, point, opened):
     return {"leg_name": name, "leg_time_s": t[span], "leg_current_a": data[vector.lower()][span],
             "leg_output_v": data[f"v({output})"][span], "leg_output_name": output,
             "transistor_edge_s": ref_edges, "transistor_error_s": errors}
+
+
+def inwin_readings(corner, data, edges):
+    """inwin's level INWIN_READ_S after each ref edge, once the lock window's register has
+    taken that cycle on falling ref; edges too near the end of the run are left out."""
+    t = data["time"]
+    instants = np.asarray(edges, dtype=float) + INWIN_READ_S
+    instants = instants[instants <= t[-1]]
+    return (np.interp(instants, t, data["v(inwin)"]) > corner.vdd / 2).astype(int)
 
 
 def high_time(corner, data, name, edge):
@@ -316,8 +477,10 @@ def settling_deck(corner, params, point, release, ref_delay, stop, name):
     saves = ["v(ref)", "v(fb)", "v(up)", "v(dn)", "v(vctrl)", "v(vc1)", "v(rstb)"]
     nodes = {"i0", "i1", "i2", "i3", "en_bias", "preset", "psel0", "psel1"}
     vlock = point["vlock"]
+    # Device bypass stays on here. Turning it off moved no row of this run beyond the spread that
+    # a 3 mV change of the fitted lock point gives, and cost a third more time.
     return f"""* lynpll settling run at {corner.name}
-{includes(corner, [])}
+{exact_includes(corner, bypass=True)}
 {vco_standin(params, point["band"], DIVIDE, release)}
 xbias en_bias ib vband vbot vmid vtop vdd vddr 0 lynpll_bias
 xpfd ref fbin rst up upb dn dnb vdd 0 lynpll_pfd
@@ -484,9 +647,11 @@ def run_loop(corner):
               "run": "settling run, ring and divider as stand-ins fitted at the corner"}
     record |= settling_run(corner, params, point)
 
+    vlock = ring_lock_point(corner, point)
     legs = leg_names(corner, point["band"])
-    opened = release_run(corner, point, transistor_saves(legs), 1 / F_TARGET / 50)
-    record |= transistor_run(corner, params, point, opened)
+    opened = release_run(corner, point, transistor_saves(legs), 1 / F_TARGET / 50, vlock)
+    record["vctrl_750_v"] = vlock
+    record |= transistor_run(corner, params, point, opened, vlock)
     np.savez_compressed(corner.folder / "loop.npz", **record)
     note("wall time", f"{(time.time() - started) / 60:.1f} min")
 
@@ -497,14 +662,13 @@ def run_full(corner):
     params, point = prepare(corner)
     legs = leg_names(corner, point["band"])
     saves = transistor_saves(legs)
-    opened = release_run(corner, point, saves, 1 / F_TARGET / 50)
-    vlock = point["vlock"] + (F_TARGET - opened["f_held"]) / point["kvco"]
-    latency = opened["latency_s"] * opened["f_held"] / F_TARGET
-    ref_delay = (opened["release"] + latency - STEP_S - 50e-12) % T_REF
+    vlock = ring_lock_point(corner, point)
+    opened = release_run(corner, point, saves, 1 / F_TARGET / 50, vlock)
+    ref_delay = (opened["first_fb"] - STEP_S - 50e-12) % T_REF
     stop = opened["release"] + predicted_run(params, point)
     note("full run", f"running {stop * 1e6:.2f} us on transistors")
     simulate(corner, "loop_full", transistor_deck(corner, point, vlock, opened["release"], ref_delay, stop, saves,
-                                                  "loop_full", opened["period"] / 50),
+                                                  "loop_full", opened["period"] / 50, bypass=False),
              int(stop / 1e-9 * 37.5 * SECONDS_PER_POINT) + 600)
     data = ngspice.read_wrdata(corner.folder / "loop_full.txt")
     record = {"corner": corner.name, "band": point["band"], "vlock_v": vlock, "kvco_hz_per_v": point["kvco"],

@@ -4,9 +4,10 @@ import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 
-from model import blocks, loop, noisebench, noiseplot, pump_table
-from model.bench import ROOT, emit, figure, held_call, note
-from model.measure import MeasureError
+from benches import blocks, noisebench
+from benches.bench import ROOT, emit, figure, held_call, note
+from benches.measure import MeasureError
+from model import loop, noiseplot, pump_table
 from model.params import BANDS, CODES, LEVELS, Params, level_hz
 
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
@@ -161,7 +162,6 @@ def run(corner):
     note("deck time", ", ".join(f"{name} {value:.0f} s" for name, value in seconds.items()))
     note("run time", f"{time.time() - started:.0f} s")
     return params
-
 
 
 def run_schedules(corner):

@@ -7,13 +7,13 @@ from datetime import datetime, timezone
 
 import numpy as np
 
-from model import blocks, loop, measure, ngspice, pump_table, ringnet, timeloop
-from model.bench import TOP, bits, figure, includes, note, simulate
-from model.loopbench import (
-    HELD_WINDOW_S, RELEASE_AFTER_REF_S, RELEASE_S, RUN_MARGIN, SECONDS_PER_POINT, T_REF, WINDOW_CYCLES,
-    edges_of, settled_from, transistor_deck,
+from benches import blocks, measure, ngspice, ringnet
+from benches.bench import TOP, bits, figure, includes, note, simulate
+from benches.loopbench import (
+    HELD_WINDOW_S, RELEASE_AFTER_REF_S, RELEASE_S, RUN_MARGIN, SECONDS_PER_POINT, T_REF, WINDOW_CYCLES, edges_of, settled_from, transistor_deck,
 )
-from model.measure import MeasureError
+from benches.measure import MeasureError
+from model import loop, pump_table, timeloop
 from model.params import LEVELS, level_divide, level_hz
 
 LIMIT_PCT = 20.0

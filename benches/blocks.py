@@ -7,9 +7,9 @@ import time
 import numpy as np
 from scipy.interpolate import PchipInterpolator, make_smoothing_spline
 
-from model import measure, ngspice, ringnet
-from model.bench import TOP, bits, includes, note
-from model.measure import MeasureError
+from benches import measure, ngspice, ringnet
+from benches.bench import TOP, bits, includes, note
+from benches.measure import MeasureError
 from model.params import BANDS, CODES, F_REF, Params
 
 GRID_STEP_V = 0.01
@@ -215,7 +215,7 @@ def ring_circuit(corner, subckt, ports, nodes, levels=None):
         kick.append(f"v(xdut.{nodes['vband']})={levels[1]:.6g}")
         start = ".ic " + " ".join(kick)
     return f"""* lynpll ring at {corner.name}
-{includes(corner, [])}
+{includes(corner, [], bypass=False)}
 {subckt}
 xdut {instance} model_ring_top
 {loads}
@@ -435,7 +435,7 @@ def pump_deck(corner, points):
                       for index in range(4))
     body = "\n".join(controls)
     return f"""* lynpll pump currents at {corner.name}
-{includes(corner, [])}
+{includes(corner, [], bypass=False)}
 xbias en ib vband vbot vmid vtop vdd vddr 0 lynpll_bias
 xcp up upb dn dnb i0 i1 i2 i3 preset psel0 psel1 vbot vmid vtop ib vctrl vc1 vdd 0 lynpll_cp
 xlf vctrl vc1 vddr 0 lynpll_lf
@@ -541,7 +541,7 @@ def filter_deck(corner, vmid):
     vdd = corner.vdd
     points = " ".join(f"{hz:g}" for hz in FILTER_HZ)
     return f"""* lynpll filter admittances at {corner.name}
-{includes(corner, [])}
+{includes(corner, [], bypass=False)}
 * vctrl driven with vc1 held, and vc1 driven with vctrl held
 xlfa vctrl_a vc1_a vddr 0 lynpll_lf
 Va vctrl_a 0 dc {vmid} ac 1
@@ -621,7 +621,7 @@ def pfd_deck(corner, vmid, edges):
     statics = {"en": 1, "rst": 0, "preset": 0, "psel0": 0, "psel1": 0, "i0": 0, "i1": 1, "i2": 1, "i3": 0}
     sources = "\n".join(held(node, vdd, level) for node, level in statics.items())
     return f"""* lynpll detector overlap at {corner.name}
-{includes(corner, [])}
+{includes(corner, [], bypass=False)}
 {DRIVER}
 Vref ref_src 0 {clock}
 Rref ref_src ref_in {DRIVE_OHM}
@@ -691,7 +691,7 @@ def divider_deck(corner, divide, f_clock, release):
     statics = {"p0": p[0], "p1": p[1], "p2": p[2], "rst": 1, "ref": 0}
     sources = "\n".join(held(node, vdd, level) for node, level in statics.items())
     return f"""* lynpll divider latency, N = {divide}, at {corner.name}
-{includes(corner, [])}
+{includes(corner, [], bypass=False)}
 {DRIVER}
 * differential clock with 60 ps edges through the source impedance, into the phase buffer
 Vclkp clkp_src 0 pulse(0 {vdd} 0 60p 60p {half:.6g} {period:.6g})
@@ -802,7 +802,7 @@ def preset_deck(corner, hold):
     statics = {"en": 1, "up": 0, "upb": 1, "dn": 0, "dnb": 1, "i0": 0, "i1": 1, "i2": 1, "i3": 0}
     sources = "\n".join(held(node, vdd, level) for node, level in statics.items())
     return f"""* lynpll preset steps at {corner.name}
-{includes(corner, [])}
+{includes(corner, [], bypass=False)}
 {DRIVER}
 xbias en ib vband vbot vmid vtop vdd vddr 0 lynpll_bias
 xcp up upb dn dnb i0 i1 i2 i3 preset psel0 psel1 vbot vmid vtop ib vctrl vc1 vdd 0 lynpll_cp

@@ -7,7 +7,7 @@ import time
 from contextlib import contextmanager
 from pathlib import Path
 
-from model import ngspice
+from benches import ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["lynpll_ring", "lynpll_obuf", "lynpll_div", "lynpll_pfd", "lynpll_cp", "lynpll_lf", "lynpll_bias"]
@@ -84,7 +84,7 @@ def figure(name, value):
     _emit(f"{name} = {value:.6g}")
 
 
-def includes(corner, behavioural):
+def includes(corner, behavioural, bypass=True):
     """Lines that load the corner, the blocks and the top level.
 
     ngspice keeps the first definition of a subcircuit, so stand-ins placed ahead of the
@@ -96,8 +96,9 @@ def includes(corner, behavioural):
     lines += [f'.include "{BEHAVIOURAL / (block + "_beh.sp")}"' for block in behavioural]
     lines += [f'.include "{corner.netlist}"', f'.include "{TOP}"']
 
-    # KLU and device bypass halve the run time. Bypass moved the ring's frequency by 0.015%.
-    lines.append(".option klu bypass=1")
+    # KLU and device bypass halve the run time, but bypass loses charge on high-impedance
+    # nodes such as vband, so the decks that a row reads turn it off.
+    lines.append(f".option klu bypass={int(bypass)}")
     return "\n".join(lines)
 
 

@@ -9,13 +9,14 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.measure import MeasureError, crossings  # noqa: E402
-from model.ngspice import NgspiceError, read_wrdata  # noqa: E402
+from benches.measure import MeasureError, crossings  # noqa: E402
+from benches.ngspice import NgspiceError, read_wrdata  # noqa: E402
 
 PHASES = 8
 TARGETS_MHZ = (400, 750)
-SETTLE_RISES = 3
-SPREAD_PCT = 1.0
+WINDOW_CYCLES = 2
+DRIFT = 1e-3
+SPREAD_PCT = 0.1
 
 
 def furthest(values):
@@ -45,8 +46,9 @@ def cycle_duties(t, v, level, t_from):
 def phase_duties(table):
     """Return the duty of ph0 to ph7 and of the ring's crossings r(k) - r(k+4), in %.
 
-    Cycles count from the third rise of ph0, which leaves the start of the run out. A phase
-    whose cycles differ by more than SPREAD_PCT has not settled and fails.
+    Cycles count from the start of the last WINDOW_CYCLES cycles of ph0, where the bench
+    stopped its run once the ring had settled. The run fails if those cycles' periods differ
+    by more than DRIFT of a period, or a phase's duty over them by more than SPREAD_PCT.
     """
     for name in ["time", "v(vddb)"] + [f"v(ph{k})" for k in range(PHASES)] + [f"v(r{k})" for k in range(PHASES)]:
         if name not in table:
@@ -58,9 +60,13 @@ def phase_duties(table):
     level = supply / 2
 
     rises = crossings(t, table["v(ph0)"], level, "rise")
-    if rises.size < SETTLE_RISES:
-        raise MeasureError(f"ph0 rises {rises.size} time(s), the settling window needs {SETTLE_RISES}")
-    t_from = rises[SETTLE_RISES - 1]
+    if rises.size < WINDOW_CYCLES + 1:
+        raise MeasureError(f"ph0 rises {rises.size} time(s), the window needs {WINDOW_CYCLES + 1}")
+    periods = np.diff(rises[-WINDOW_CYCLES - 1:])
+    drift = np.ptp(periods) / np.mean(periods)
+    if drift > DRIFT:
+        raise MeasureError(f"ring not settled, the last {WINDOW_CYCLES} periods of ph0 differ by {drift:.2e} of a period")
+    t_from = rises[-WINDOW_CYCLES - 1]
 
     buffers, ring = [], []
     for k in range(PHASES):

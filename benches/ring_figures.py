@@ -10,9 +10,9 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import measure, ngspice, ringnet  # noqa: E402
-from model.bench import bits  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
+from benches import measure, ngspice, ringnet  # noqa: E402
+from benches.bench import bits  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
 from model.tuning import Curve, band_overlap_pct, lock_point  # noqa: E402
 
 BANDS = 8
@@ -197,7 +197,6 @@ def main():
         print(f"error: {error}")
         return 1
     return 0
-
 
 
 if __name__ == "__main__":

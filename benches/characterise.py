@@ -7,10 +7,10 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import freqstep, loopbench, modelbench  # noqa: E402
-from model.bench import Corner  # noqa: E402
-from model.measure import MeasureError  # noqa: E402
-from model.ngspice import NgspiceError  # noqa: E402
+from benches import freqstep, loopbench, modelbench  # noqa: E402
+from benches.bench import Corner  # noqa: E402
+from benches.measure import MeasureError  # noqa: E402
+from benches.ngspice import NgspiceError  # noqa: E402
 
 
 def main():

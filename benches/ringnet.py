@@ -3,7 +3,7 @@
 import re
 from dataclasses import dataclass
 
-from model.measure import MeasureError
+from benches.measure import MeasureError
 
 RING = "lynpll_ring"
 SUPPLIES = ("vddr", "vss")

@@ -9,8 +9,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model.freqstep import LIMIT_PCT, RECORD  # noqa: E402
-from model.freqstep_plot import NEEDED, frequency_step  # noqa: E402
+from benches.freqstep import LIMIT_PCT, RECORD  # noqa: E402
+from benches.freqstep_plot import NEEDED, frequency_step  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUNS = "build/signoff/lynpll.freqstep.{corner}/spec/loop_freqstep/{corner}"

@@ -1,0 +1,1 @@
+"""lynpll benches and the code that measures the blocks"""

@@ -28,7 +28,9 @@ SystemVerilog in `rtl/` (`lynpll_ctrl` with its sequencer, band calibration, def
 lock detector and registers; its rules are in `doc/logic.md`). Calibration alone writes the 24
 stored band counts; a level change scales its target by one ratio from a serial divider rather
 than rescaling them, and clock gates hold every register that does not change in lock. The phase-domain model in `model/`
-(`loop.py`, `timeloop.py`, `isf.py`, `noise.py`) is fitted from the block decks at each corner.
+(`loop.py`, `timeloop.py`, `isf.py`, `noise.py`) holds the loop's equations and their fitted
+parameters. The decks that measure the blocks, and the code that runs them and reads their logs,
+sit beside the benches in `benches/`.
 The ring is the one drawn block (`layout/lynpll_ring.py`), and every bench runs its extraction
 in place of its schematic; the other blocks run as schematics. The logic is placed and routed
 on sky130hd by the stock OpenROAD flow (`flow/run_flow.py`, `make flow`). The datasheet,
@@ -149,21 +151,41 @@ those fits of the extracted ring (`model/tuningplot.py`, from `model/fits/`).
 ![Tuning curves of the extracted ring, model fits at the three corners](doc/img/tuning_curves.png)
 
 ### Loop
-The loop bench takes the pump code from the logic's default table (code 2 at tt, 3 at ss, 1 at
-ff) and picks band 5 at tt, band 6 at ss and band 3 at ff for 750 MHz, with gains of -346, -273
-and -515 MHz/V on the extracted ring. It makes two runs. The settling run closes the loop from a
+The loop bench takes the pump code from the logic's default table (code 3 at tt and ss, 1 at ff)
+and picks band 5 at tt, band 6 at ss and band 3 at ff for 750 MHz, with gains of -338, -272 and
+-543 MHz/V on the extracted ring. It makes two runs. The settling run closes the loop from a
 2 ns phase step with the ring and divider as stand-ins fitted at the corner and the detector,
 pump, filter and bias on transistors; it gives the lock rows and model_agreement (the
 time-domain model from the run's state at release against the run's phase error), and settled
-in 1.48, 1.68 and 1.36 us. The transistor run puts the whole top on transistors, the extracted
-ring included, for 22 reference cycles after release, starting from the lock point; it gives the
-leg and power rows and checks that the divider counts 15 and that every pump pulse corrects in
-the right direction (`correction_ok = 1` at every corner). In that run the phase error at tt
-went from -3 to -984 ps while the pump pulled vctrl 23 mV, since the starting vctrl lay a little
-off the extracted ring's lock point; at ss it stayed within -109 to -75 ps and at ff within -159
-to 45 ps. `make fullloop` runs the whole top on transistors from the step until settled, outside
-CI (not run on the extracted ring). After release the first up pulse lasted 1.08 to 1.40 ns and
-vctrl moved 9.7 to 13.5 mV in the first reference cycle.
+in 1.34, 1.90 and 1.28 us. The transistor run puts the whole top on transistors, the extracted
+ring included, for 22 reference cycles after release. It starts at the vctrl where the ring cut
+of the same netlist runs at 750 MHz, found in two or three short runs to within 19 ppm, with ref
+placed 40 ps from its fb edge. It gives the leg and power rows, checks that the divider counts 15
+and that every pump pulse corrects in the right direction (`correction_ok = 1`), and reads the
+lock flag after every reference edge (`transistor_inwin_ok = 1` at every corner). Its phase error
+stayed within 6 to 39 ps at tt, 8 to 38 ps at ss and -5 to 35 ps at ff, 0.029 UI at most
+against a lock window of 0.064 UI (runs `build/signoff/final_loop_<corner>`, `signoff sim signoff/lynpll.toml loop`).
+After release the first up pulse lasted 1.04 to 1.59 ns and vctrl moved 9.5 to 15.0 mV in the
+first reference cycle. `make fullloop` runs the whole top on transistors from the step until
+settled, outside CI (not run on the extracted ring).
+
+ngspice's device bypass is off in the block decks of the fits and in the loop bench's ring cut,
+release, transistor and full-loop decks; the settling run keeps it. One run at tt of each bench
+with bypass on and off, on the 4 um steering pair and the earlier table:
+
+| figure | loop bench, bypass on | loop bench, bypass off in the transistor decks | loop bench, off in the fits too |
+|---|---|---|---|
+| transistor_phase_error_ui (start searched on the cut) | 0.840 | 0.0292 | 0.0289 |
+| leg_falling_pct | 3.556 | 3.107 | 3.107 |
+| ring_held_mhz | 750.016 | 750.211 | 750.214 |
+| vctrl_lock_v, kvco_mhz_per_v | 0.9543, -345.8 | 0.9543, -345.8 | 0.9509, -337.7 |
+| phase_error_ui, freq_error_ppm | 0.00928, 0.51 | 0.00962, 0.78 | 0.00914, 15.1 |
+
+With bypass on, vband fell 4.9 mV in 0.44 us of the transistor run while vmid held still, so the
+ring ran fast and the loop chased it. The ring bench already runs without bypass (ngspice's
+default); with bypass turned on it moved f_min_mhz, f_max_mhz, overlap_pct and
+leg_falling_750_pct by at most 0.1%, 0.1%, 0.4% and 1.8% at tt, and band frequencies by up to
+0.23%.
 
 `make freqstep` releases the whole top on transistors from vmid at the level whose lock voltage
 lies farthest from it, at ss and ff, and compares the output frequency over each reference cycle
@@ -177,18 +199,25 @@ holds it still (Frequency step, Results).
 ![A control leg's current through its output edges at tt, transistor run with the extracted ring](doc/img/loop_leg.png)
 
 ### Noise
-The jitter and figure of merit are estimates from the ring's impulse sensitivity function
-(36 small charge kicks in one transient) and the devices' noise currents from .noise at the
-cycle's bias points, thermal and flicker; ngspice's devices are silent in transient, so no run
-shows random jitter. In the model bench at tt of the run above (model of the extracted ring),
-the sources give, 10 kHz to 25 MHz at 750 MHz at the level's 1.86 MHz bandwidth: ring thermal
-4.93 ps, ring flicker 3.74 ps, filter resistor 1.45 ps, pump 1.23 ps, band gate and bias 0.59
-ps, reference 0.23 ps, divider and detector 0.10 ps (total 6.51 ps). The ring draws 0.96 mW
-from vddr at 750 MHz at tt, and the estimate puts its thermal line under the budget's 6 ps at
-0.78 mW, so no more power is spent on the ring. The ring's flicker rose from 1.42 ps on the
-schematic with 0.7 um control devices to 3.74 ps with the drawn ring's 0.5 um devices and the
-default table's lower bandwidth at 750 MHz; it stays inside the budget's 4 ps line. The plot is
-generated by the model bench (`model/noiseplot.py`) at tt and copied here.
+The jitter and figure of merit are estimates from the ring's impulse sensitivity function and
+the devices' noise currents from .noise at 40 points of the cycle, thermal and flicker;
+ngspice's devices are silent in transient, so no run shows random jitter. Each of four nodes of
+the ring's first cell takes 36 charge kicks in a deck of its own beside an unkicked twin, and
+each node's ISF is a Fourier series fitted to its kicks; `doc/noise.md` gives the method, the
+known-answer tests and the run of four kick schedules that agree within 3.1%.
+
+In the model bench at tt (`signoff sim signoff/lynpll.toml model --corner tt_025C_1v80`, run
+`build/signoff/final_model_tt_025C_1v80`, model of the extracted ring), the sources give, 10 kHz to
+25 MHz at 750 MHz at the level's 2.28 MHz bandwidth (pump code 3): ring thermal 3.52 ps, ring
+flicker 1.50 ps, pump 1.32 ps, filter resistor 1.30 ps, band gate and bias 0.48 ps, reference
+0.25 ps, divider and detector 0.11 ps (total 4.29 ps; 5.15 ps at a 1.5 MHz bandwidth, where the
+ring's thermal line reads 4.16 ps against the budget's 6 ps). The same bench gives 5.39 ps at ss
+and 3.83 ps at ff, and a figure of merit of -157.5 dB (tt), -156.7 dB (ss) and -158.7 dB (ff).
+The earlier estimate, nine kicks a node in one transient, gave 6.51, 6.13 and 3.46 ps and
+-154.2, -155.4 and -160.1 dB; its tail samples carried the output's kicks. The ring draws
+0.96 mW from vddr at 750 MHz at tt, and it would reach the 6 ps thermal line at about 0.46 mW,
+so no power is added. The plot is generated by the model bench (`model/noiseplot.py`) in that
+run and copied here.
 
 ![Phase noise by source at tt (model estimate)](doc/img/phase_noise_tt.png)
 
@@ -198,16 +227,16 @@ with the filter and band gate referred to vddr: 49 to 194 MHz/V over the corners
 temperature ends (143 MHz/V at tt -40 C, 49 at tt 105 C), and 325 to 682 MHz/V from vss.
 
 ### Blocks
-The block benches below have no row of their own. Their figures come from `signoff sim
-signoff/lynpll.toml div pfd cp cp_lock bias` at the three corners, run by hand on the schematic
-before the model was built.
+The figures below have no row of their own. Except for the detector's overlap, they come from
+`signoff sim signoff/lynpll.toml div pfd cp bias` at the three corners, run by hand on the
+schematic before the model was built. The static phase offset of detector and pump (cp_lock) has
+its own row, static_offset.
 
 | block | figure | value over tt, ss, ff |
 |---|---|---|
 | lynpll_div | division at 1.3 GHz and 250 MHz, N = 8 and 15 | exact at every corner; 0.16 to 0.19 mW at 750 MHz |
-| lynpll_pfd | up and dn overlap | 229 to 360 ps (with the pump's earlier w = 2 switch load) |
+| lynpll_pfd | up and dn overlap | 285 ps tt, 362 ps ss, 222 ps ff (the model bench's `pfd_overlap_ps` in the runs `build/signoff/final_model_<corner>`, on the pump's present switches) |
 | lynpll_cp | Icp at code 6, up and dn | 35.8 to 46.0 uA; 3.4 to 4.3% mismatch; 2.2 to 2.6% over the window |
-| lynpll_cp | static phase offset at zero error (cp_lock) | within 15.4 ps at code 1, within 25.5 ps at code 15 |
 | lynpll_bias | ib | 4.49 to 5.67 uA; 1.5 to 2.8% over -40 to 105 C at each corner |
 
 ### Crossings
@@ -233,13 +262,19 @@ the ring bench at every crossing but the two hot ff ones. These misses stand in 
 | bias | ff devices, high R and C, 1.89 V | band-gate kick 1.86 mV (1 mV) |
 | ring | ff 1.71 V and ff high R and C, at 105 C | no start from en in band 7 with vctrl at vdd, so the range rows are not measured there |
 | ring_start | ss 1.71 V -40 C, ss low R and C | band 0 with vctrl at vddr stops in 4 and 9 of 20 samples (restarts when vctrl falls) |
-| buffer | ff 1.71 V 105 C | the ring's settle check (1.02 to 1.07% of a period against 1%) stops the nominal run and 13 of 20 samples |
 | cp | ff 1.71 V 105 C | vtop at 1.238 V lies above the bench's 0.4 to 1.2 V sweep, so preset_settle is not measured |
 
 The kick comes from the band lines' MIM dummies, whose charge follows the capacitor corner and
 vband while the lines' gate charge follows the transistor corner and vddr - vband. The two ring
 misses come from the drawn ring's extra load at the control window's rails, outside the window
 that the loop uses in lock.
+
+Since that run the buffer bench measures from a settled ring, and the cp_lock bench runs every
+code of the default pump table. Run alone at the crossings (`signoff sim benches/crossings.toml
+BENCH --corner CORNER`), the buffer bench reads 51.05% nominal and 51.14 to 52.24% over 20
+samples at ff 1.71 V 105 C, and the static offset of the 3 um steering pair is at most 27.8 ps
+over the four crossings (ff devices with high R and C, code 0 at vtop). `make crossings` was not
+run again, so `doc/crossings_drawn.md` still holds the earlier figures of those two benches.
 
 ## Set-up and use
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last line is
@@ -259,7 +294,8 @@ you work on a block, run its bench alone at one corner, for example `make bench 
 CORNER=ss_105C_1v71`. `make fullloop` runs the whole top on transistors from the phase step until
 settled (outside CI). `make freqstep` releases the whole top on transistors from vmid at the
 band-edge level at ss_105C_1v71 and ff_n40C_1v89 at once, compares it with the model and writes
-`doc/freqstep.md` (outside CI). `make crossings` runs each block's bench once at the crossing corners and
+`doc/freqstep.md` (outside CI). `make isf` runs the ring's kicks under four schedules at one
+corner (outside CI). `make crossings` runs each block's bench once at the crossing corners and
 writes `doc/crossings_drawn.md`. `make layout` draws the ring into `build/gds/`, and `make
 layout-plot` redraws `doc/img/ring_layout.png` from it. `make bringup` closes the loop on the behavioural stand-ins in
 `benches/behavioural/`.
@@ -273,17 +309,18 @@ both -40 and 105 C.
 |---|---|
 | ring | tuning curves of the eight bands from 0 V to vdd with the window from lynpll_bias, range, overlap, q4 counts, lock band, voltage and gain of each level, control-leg current through falling edges, supply pushing |
 | ring_start | start from en in band 0 at vtop and band 7 at vbot, band switches and vctrl at each rail while running (`started = 1`), with the smallest swing and band 3's frequency; 20 mismatch samples at tt |
-| buffer | duty cycle of the worst of the eight phases at about 400 and 750 MHz, also in 20 mismatch samples at each corner |
+| buffer | duty cycle of the worst of the eight phases at about 400 and 750 MHz from a settled ring, also in 20 mismatch samples at each corner and at both temperature ends |
 | div | division ratios at 400 MHz and 1.3 GHz, q4 ratio, latency from release, power |
 | pfd | up and dn overlap, pulse widths, reset |
 | cp | pump currents over the window, up and dn mismatch, preset settling |
-| cp_lock | net charge of detector and pump at zero phase error, and the static phase offset it gives |
+| cp_lock | net charge of detector and pump at zero phase error, and the static phase offset it gives, at every code of the default pump table and at vbot, vmid and vtop |
 | bias | ib, window levels, start-up, spread of ib over temperature, band-gate kick |
 | lockwin | the lock window of lynpll_lockwin on ref and fb at every level |
-| model | `model/characterise.py --model`: fits every band, the pump's codes, the filter, the detector and the divider, and prints bandwidth and margin at every level with the default pump table, spur, relock over the 56 level pairs (with the logic on Icarus, also calibrated at the opposite supply and temperature; run beside the noise decks), and the ISF noise estimate by source |
-| loop | `model/characterise.py --loop`: the settling run and the transistor run described under "Loop" |
-| loop_full | `model/characterise.py --full-loop`, the whole top on transistors until settled (`make fullloop`, not in CI) |
-| loop_freqstep | `model/characterise.py --freq-step`, the whole top on transistors released from vmid at the level whose lock voltage lies farthest from it, against the model (`make freqstep`, not in CI) |
+| model | `benches/characterise.py --model`: fits every band, the pump's codes, the filter, the detector and the divider, and prints bandwidth and margin at every level with the default pump table, spur, relock over the 56 level pairs (with the logic on Icarus, also calibrated at the opposite supply and temperature; run beside the noise decks), and the ISF noise estimate by source |
+| loop | `benches/characterise.py --loop`: the settling run and the transistor run described under "Loop" |
+| loop_full | `benches/characterise.py --full-loop`, the whole top on transistors until settled (`make fullloop`, not in CI) |
+| isf_schedules | `benches/characterise.py --isf-schedules`, the ring's kicks under the model bench's schedule and three others (`make isf`, not in CI; Noise estimate in `doc/noise.md`) |
+| loop_freqstep | `benches/characterise.py --freq-step`, the whole top on transistors released from vmid at the level whose lock voltage lies farthest from it, against the model (`make freqstep`, not in CI) |
 | ring_drawn | in `signoff/ring.toml`: band 7 at vbot and band 0 at vtop on the ring alone with its buffers (row `drawn_top`, extracted) |
 | logic | `benches/logic/run.py`: the cocotb cases of `lynpll_ctrl` and its bring-up sequences (power-up, level changes, loss-of-lock recovery, recovery then bands not counted since calibration) closed around the time-domain loop at the tt fit, a random walk of 5,000 level changes with the ring held still at each of the tt, ss and ff fits (every chosen band checked against the ring's reach, the stored counts read back unchanged), and a reset test in plain Icarus that reads every register and every REACH and TABLE index (`doc/logic.md`) |
 | flow | `flow/run_flow.py`: `lynpll_ctrl` through the stock OpenROAD flow on sky130hd with the slow and fast Liberty corners and a 5% derate, printing the worst setup and hold slack, the routing and antenna violations, the cell count, its own wall time and the logic's power at tt from a simulation of the routed netlist (`doc/flow.md`) |
@@ -296,12 +333,12 @@ the model bench); `model/pump_table.py` generated the logic's default pump table
 |---|---|
 | `circuits/` | block subcircuits and the top-level wiring |
 | `rtl/` | the control logic in SystemVerilog |
-| `benches/` | ngspice benches, the logic bench, the crossing corners, and the behavioural stand-ins for bring-up |
-| `model/` | the phase-domain model, its fits, the measurement code, the model and loop benches and their plots |
+| `benches/` | ngspice benches and the Python that runs and reads them (block fits, model, noise, spur and loop benches, post-processing), the logic bench, the crossing corners, and the behavioural stand-ins for bring-up |
+| `model/` | the phase-domain model: loop, time-domain loop, ISF series and noise equations, the pump table's choice, the fitted parameters and the plots |
 | `sizing/` | gm/ID, delay and toggle sweeps in ngspice, the tables they wrote, and the drawn ring's width and dummy-charge sweeps |
 | `layout/` | the ring's gdstk drawing and its plot |
 | `flow/` | the logic's OpenROAD flow script, its configuration and constraints |
-| `tests/` | pytest cases of the model and the measurement code |
+| `tests/` | pytest cases of the model and the measurement code, and known answers of the noise estimate |
 | `signoff/` | the sign-off configurations (the whole design, and the drawn ring alone), the locked limits and the open items |
 | `doc/` | the datasheet, design review, design failures, the logic's rules and flow, the crossings, the frequency step, plots |
 

@@ -226,6 +226,8 @@ command's extraction. It runs at 0.71 to 0.73 of its bare schematic.
   there are not compared with the RTL's.
 - The crossings (ss cold, ff hot at 1.71 V, passives against transistors) run outside CI. Their
   misses, recorded in `doc/crossings_drawn.md`, stand in the open items of `signoff/pending`.
-- ngspice's device bypass: a frequency-step run showed that it draws a false current from the band
-  gate's high-impedance node (`doc/freqstep.md`). The bias bench's crossing misses read the same
-  with bypass off; the other benches were not run again without it.
+- ngspice's device bypass: it draws a false current from the band gate's high-impedance node
+  (`doc/freqstep.md`). The block decks of the fits and the loop bench's ring search, release,
+  transistor and full-loop decks run with it off, and so do the noise and spur decks and the
+  plain ngspice benches. The loop bench's settling run and the frequency-step run keep it on;
+  turning it off in the settling run moved none of its rows beyond the fits' own shift.

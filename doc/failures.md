@@ -500,3 +500,75 @@ The period run first read cycles 3 to 9, while the ring's period was still settl
 of 0.118 where each half of the kicks gave 0.070 and 0.063. The period run and the kicks now
 start at cycle 10, where the period lies within 30 ppm of its settled value, and the period run
 agrees with the twin's last cycles within 5 ppm.
+
+## Static offset at pump code 0
+The lock-point bench (cp_lock), run at every code of the default table, read 47.5 ps at ff
+1.89 V -40 C and 66.7 ps at the crossing with ff devices and high R and C, both at code 0 and
+vtop, against the project's 36 ps. A charge of -0.3 to -0.97 fC a cycle that does not scale with
+the pump current divides by code 0's 10 uA, and it grows with vctrl and at ff. Dummy switches
+were tried and dropped: a half-size shorted NMOS on vctrl driven by upb moved it by 0.04 fC, a
+half-size shorted PMOS driven by dn by 1.3 to 1.6 fC the other way (134 ps), and unmatched
+pairs moved psum or nsum between states (50 to 220 ps). The PMOS steering pair's width is the
+lever, about -0.32 fC an um: at 3 um in place of 4 the worst over the seven corners is 27.8 ps
+(crossing with ff devices and high R and C) and 18.1 ps at the sign-off corners. What is left
+is a term proportional to the current (dn conducting longer at vtop) that the width does not
+move.
+
+## Start-up charge in the lock-point bench
+At ff the detector's operating point came out with up and dn both high, and the first reset put
+-5.2 fC into the first cycle, which drained from vctrl to vc1 over several cycles and read
+2.4 ps high at code 1 and vtop. The bench now holds the detector in reset for the first 1 ns.
+
+## Spur search from its two closest runs
+With the 3 um steering pair the model bench stopped at ss: code 3's spur search ran at -14.3 and
+-11.1 ps of lead, whose charges differ by a quarter of what the pump current gives, and the line
+through them put the zero 17.2 ps past the last run. The net charge wanders by about 0.05 fC
+over 2 ps near lock with either pump, and the same check passed or failed at steering widths of
+2.5 to 3.5 um without order. A line fitted through all three runs of the search passed at ss
+but stopped the bench at ff with the new pump table: code 2's runs lay within 0.44 ps of each
+other, and the first run, whose charge is read over an earlier and shorter window, read 0.1 fC
+less than the other two, so the line fell with the lead. The zero now comes from each of the
+last two runs moved to zero charge along the pump current, averaged, and it must lie within
+10 ps of the nearer of them.
+
+## Transistor run in lock that ran away at tt
+The loop bench's transistor run started from the fitted vctrl, corrected by the release run's
+frequency, and its phase error ran from -3 to -984 ps in 22 cycles (0.74 UI). Started at a
+vctrl searched on the ring cut, where the top held 750.016 MHz, it still ran from 37 to
+-1116 ps (0.84 UI) while vctrl climbed 23.9 mV. Device bypass lost charge on vband, which fell
+4.9 mV in 0.44 us while vmid held still, so the ring ran up to 0.4% fast and the loop chased it.
+With bypass off vband held at 0.87808 V. Bypass is now off in the ring cut, release, transistor
+and full-loop decks and in the block decks of the fits, and the run starts at the searched
+vctrl: the phase error stays within 0.029 UI (tt), 0.030 UI (ss) and 0.025 UI (ff), with the
+lock flag high after all 21 reference edges. leg_falling_pct at tt moved from 3.54 to 3.09%.
+
+## Ring search read from the settled ring
+The first search for the transistor run's vctrl read the ring cut's frequency from 60 ns, where
+it is settled, over 12 cycles. At ff it ended 116 ppm off, because the simulated ring wanders
+by about 75 ppm over 16 ns there, and at tt it took five runs. Reading 24 cycles from 4 ns
+converges in two to four runs at every corner.
+
+## Buffer bench's settle check at ff 1.71 V 105 C, mended
+The ring's start from its stopped state pulled each enabled band line about 11 mV below vband,
+and the line recovered through its pass gate with a 3.6 ns time constant, so the period still
+moved 1.1% over cycles 3 to 7. The bench now holds the enabled band lines at vband (2 mS from an
+ideal copy) until the first rise of ph0, and measures once the last two cycles of ph0 agree
+within 0.1% of a period, failing the run after 24 cycles. A 10 mS hold left 0.25% of a period
+when released, and 2 mS leaves 0.07%. All 21 runs at ff 1.71 V 105 C now settle (51.14 to
+52.24% over the 20 samples).
+
+## Band switch inside a buffer run
+A band switched on in the middle of a run took more than 15 ns to bring its line down from vddr
+to vband, and the period moved by up to 20%. Every band now starts its own run, and only vctrl
+moves inside one.
+
+## Coarse buffer probes and the 400 MHz time step
+Probes at a 27th of a cycle with reltol 3e-3 let the period jump by 2% from cycle to cycle, and
+a 25 ps step read a 400 MHz phase up to 0.04% off as the time grid slid against the period.
+Probes now run at a 55th of a cycle with the default tolerances, and the measured run's step is
+capped at 18 ps. A secant step on an estimated slope at ss 1.71 V -40 C once landed 2.6% off its
+target, so the search stops within 2% until two probes in the band give its own slope.
+
+## The whole divider on ph0
+ph0 drove the whole divider in the buffer bench, which cost 40% of every run and moved ph0's duty
+by 0.002%. ph0 now drives the divider's clock input stage alone, like the other seven phases.
