@@ -9,30 +9,32 @@ module lynpll_edgecount #(
     output logic [WIDTH-1:0] count
 );
 
-  logic [WIDTH-1:0] binary;
+  logic [WIDTH-1:0] ahead;
   logic [WIDTH-1:0] next;
   logic [WIDTH-1:0] gray;
   logic [WIDTH-1:0] meta;
   logic [WIDTH-1:0] sync;
   logic [WIDTH-1:0] decoded;
 
-  // count in the counted clock's own domain, one Gray bit changing an edge. The upper half's
-  // carry is registered a count ahead (low_full: the lower half is all ones), so that no carry
-  // runs the whole width within one period of q4; the count is the same binary + 1.
+  // count in the counted clock's own domain, one Gray bit changing an edge. ahead holds the
+  // count plus one, so that the Gray register takes one XOR level from flops rather than the
+  // incrementer's carry (it missed setup at 2.8 ns on the slow corner). The upper half's carry
+  // is registered a count ahead (low_full: the lower half is all ones), so that no carry runs
+  // the whole width within one period of q4.
   localparam int Low = WIDTH / 2;
   logic low_full;
 
-  assign next = {binary[WIDTH-1:Low] + (WIDTH - Low)'(low_full), binary[Low-1:0] + 1'b1};
+  assign next = {ahead[WIDTH-1:Low] + (WIDTH - Low)'(low_full), ahead[Low-1:0] + 1'b1};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      binary   <= '0;
+      ahead    <= WIDTH'(1);
       gray     <= '0;
       low_full <= 1'b0;
     end else begin
-      binary   <= next;
-      gray     <= next ^ (next >> 1);
-      low_full <= binary[Low-1:0] == {{(Low - 1){1'b1}}, 1'b0};
+      ahead    <= next;
+      gray     <= ahead ^ (ahead >> 1);
+      low_full <= ahead[Low-1:0] == {{(Low - 1){1'b1}}, 1'b0};
     end
   end
 

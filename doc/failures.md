@@ -572,3 +572,13 @@ target, so the search stops within 2% until two probes in the band give its own 
 ## The whole divider on ph0
 ph0 drove the whole divider in the buffer bench, which cost 40% of every run and moved ph0's duty
 by 0.002%. ph0 now drives the divider's clock input stage alone, like the other seven phases.
+
+## q4 counter's setup after the pump table changed
+The clean-clone CI run of commit 0e77c5a failed flow_setup at -0.134 ns on the slow Liberty
+corner (0.147 ns before), on the path from the q4 counter's binary register through its
+incrementer and the Gray encoding into the Gray register, at the SDC's 2.8 ns. The only RTL
+change was two entries of the regenerated pump table, which moved the placement. The counter now
+keeps the count plus one in its register, so that the Gray register takes one XOR level from
+flops; the Gray sequence is unchanged. The flow alone then read 0.130 ns of setup slack on the
+slow corner (worst path now the q4 clock gate's check) and 0.067 ns of hold on the fast one, and the logic bench
+passed its 24 cases.
