@@ -288,9 +288,9 @@ part stands in ``signoff/pending``.
        switching charge at code 0. The worst offset falls from 47.5 to 18.1 ps at the sign-off
        corners and from 66.7 to 27.8 ps at the crossings.
      - Row ``static_offset`` on ``cp_lock.offset_ps``: at most 36 ps at every code of the
-       default table (0 to 3), at vbot, vmid and vtop, at every corner; ``make crossings`` runs
-       it at the four crossings. pytest checks that the bench runs every code that
-       ``rtl/lynpll_pump_table.svh`` holds.
+       default table (0 to 3), at vbot, vmid and vtop, at every corner; run by hand at the four
+       crossings (``signoff sim benches/crossings.toml cp_lock``), 27.8 ps at most. pytest checks
+       that the bench runs every code that ``rtl/lynpll_pump_table.svh`` holds.
    * - D8
      - The duty cycle is thinnest at ss 1.71 V -40 C and unmeasured at ff 1.71 V 105 C.
      - medium
@@ -299,8 +299,8 @@ part stands in ``signoff/pending``.
        after 24 cycles). No buffer change was needed.
      - Rows ``duty_spread`` and ``duty_mismatch_corners`` at -40 and 105 C, and
        ``duty_temperature_ends`` (the nominal duty at both ends of every corner). Worst sample
-       46.12% at ss 1.71 V -40 C. ``make crossings`` runs the buffer bench at ff 1.71 V 105 C,
-       where the 20 samples read 51.14 to 52.24%.
+       46.12% at ss 1.71 V -40 C. Run by hand at ff 1.71 V 105 C (``signoff sim
+       benches/crossings.toml buffer``), the 20 samples read 51.14 to 52.24%.
    * - D9
      - The reset test read REACH and TABLE at index 0 alone; the divider bench stops at
        1.3 GHz; wire loads sit only on r0 to r7; the pump's sweep stops below vtop at one

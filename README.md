@@ -42,7 +42,7 @@ other blocks are schematics with junction areas and estimated wire loads. "Extra
 the source column means that mix. Rows whose figure is `model.*` come from the phase-domain model
 fitted at that corner to block decks run on the same netlists; all other rows come from
 transistor-level runs. The figures are from `signoff run signoff/lynpll.toml` in the clean-clone
-run of `.ci/run` at commit 6c1cd25 (SIGNOFF PASS, 34 of 34 rows met, 3 of 3 faults caught); the
+run of `.ci/run` at commit a9e8b3e (SIGNOFF PASS, 36 of 36 rows met, 3 of 3 faults caught); the
 datasheet's rows table was written from the same report.
 
 | row of the specification | figure | limit | worst value, where | source |
@@ -50,22 +50,22 @@ datasheet's rows table was written from the same report.
 | range_low | ring.f_min_mhz | at most 400 MHz | 293.7 MHz, ff_n40C_1v89 at -40 C | ring bench, extracted ring |
 | range_high | ring.f_max_mhz | at least 750 MHz | 961.6 MHz, ss_105C_1v71 at 105 C | ring bench, extracted ring |
 | band_overlap | ring.overlap_pct | at least 15% | 22.3%, ss_105C_1v71 at -40 C | ring bench, extracted ring |
-| bandwidth | model.bw_mhz, eight levels | 1.5 to 3 MHz | 1.86 to 2.71 over every level and corner | model bench, model of the extracted ring |
-| phase_margin | model.pm_deg, eight levels | at least 50 deg | 53.7 at ff (worst level), 56.4 tt, 55.9 ss | model bench, model of the extracted ring |
-| jitter | model.jitter_ps, 10 kHz to 25 MHz at 750 MHz | at most 12 ps at tt | 6.51 ps tt (6.13 ss, 3.46 ff); 7.33 ps at a 1.5 MHz bandwidth | model bench, model of the extracted ring (estimate) |
-| fom | model.fom_db at 1 MHz | at most -140 dB | -154.2 tt, -155.4 ss, -160.1 ff | model bench, model of the extracted ring (estimate) |
-| ref_spur | model.spur_dbc, eight levels | at most -35 dBc | -63.8 dBc at ff (worst level) | model bench, model of the extracted ring |
-| relock | model.relock_us, worst of 56 level pairs | at most 4 us | 3.02 tt, 3.42 ss, 2.88 ff (worst of calibration at the corner and at the opposite end) | model bench, model of the extracted ring with the logic on Icarus |
-| lock_tt_phase, lock_phase | loop.phase_error_ui | at most 0.1 UI | 0.0093 tt, 0.0197 ss, 0.0085 ff | loop bench, extracted ring |
-| lock_tt_freq, lock_freq | loop.freq_error_ppm | at most 100 ppm | 0.51 tt, 1.52 ss, 3.11 ff | loop bench, extracted ring |
-| leg_off_falling | loop.leg_falling_pct | at most 5% | 3.54 tt, 3.07 ss, 2.00 ff | loop bench, extracted ring |
-| model_agreement | loop.model_error_pct | at most 20% | 7.16 tt, 9.43 ss, 6.03 ff | loop bench, extracted ring against its model |
-| power | loop.power_mw | at most 14 mW at tt | 4.53 mW tt (4.00 ss, 5.17 ff) | loop bench, extracted ring |
-| duty | buffer.duty_pct, worst of eight phases | 45 to 55% | 49.75 to 50.90% over the corners | buffer bench, extracted ring |
-| duty_mismatch | buffer.duty_pct | 45 to 55% in each sample | 48.54 to 51.34% over 20 samples at tt | buffer bench, extracted ring |
+| bandwidth | model.bw_mhz, eight levels | 1.5 to 3 MHz | 1.84 to 2.74 over every level and corner | model bench, model of the extracted ring |
+| phase_margin | model.pm_deg, eight levels | at least 50 deg | 54.1 at ff (worst level), 56.7 tt, 56.8 ss | model bench, model of the extracted ring |
+| jitter | model.jitter_ps, 10 kHz to 25 MHz at 750 MHz | at most 12 ps at tt | 4.29 ps tt (5.39 ss, 3.83 ff); 5.15 ps at a 1.5 MHz bandwidth | model bench, model of the extracted ring (estimate) |
+| fom | model.fom_db at 1 MHz | at most -140 dB | -157.5 tt, -156.7 ss, -158.7 ff | model bench, model of the extracted ring (estimate) |
+| ref_spur | model.spur_dbc, eight levels | at most -35 dBc | -59.4 dBc at ff (worst level) | model bench, model of the extracted ring |
+| relock | model.relock_us, worst of 56 level pairs | at most 4 us | 2.92 tt, 3.42 ss, 2.88 ff (worst of calibration at the corner and at the opposite end) | model bench, model of the extracted ring with the logic on Icarus |
+| lock_tt_phase, lock_phase | loop.phase_error_ui | at most 0.1 UI | 0.0128 tt, 0.0234 ss, 0.0090 ff | loop bench, extracted ring |
+| lock_tt_freq, lock_freq | loop.freq_error_ppm | at most 100 ppm | 18.9 tt, 2.5 ss, 29.3 ff | loop bench, extracted ring |
+| leg_off_falling | loop.leg_falling_pct | at most 5% | 3.09 tt, 2.86 ss, 2.02 ff | loop bench, extracted ring |
+| model_agreement | loop.model_error_pct | at most 20% | 8.92 tt, 9.99 ss, 5.74 ff | loop bench, extracted ring against its model |
+| power | loop.power_mw | at most 14 mW at tt | 4.53 mW tt (3.99 ss, 5.17 ff) | loop bench, extracted ring |
+| duty | buffer.duty_pct, worst of eight phases | 45 to 55% | 49.75 to 50.93% over the corners | buffer bench, extracted ring |
+| duty_mismatch | buffer.duty_pct | 45 to 55% in each sample | 48.51 to 51.34% over 20 samples at tt | buffer bench, extracted ring |
 | logic_bench, logic_cases | logic.failures, logic.tests | 0 failures, at least 5 tests | 0 of 24: bring-up sequences, the 5,000-change walks at the tt, ss and ff fits, the recovery case and the whole reset read included | logic bench, RTL on Icarus with the model at the tt fit (the walks with the ring held still at each fit) |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.147 ns at the slow Liberty corner (0.927 fast) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.064 ns at the fast Liberty corner (0.126 slow) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.130 ns at the slow Liberty corner (0.894 fast) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.067 ns at the fast Liberty corner (0.239 slow) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
 | flow_routed | flow.violations | none | 0 routing and 0 antenna violations | flow bench, detailed routing and check_antennas |
 
 Rows of the project's own configuration, from the same run:
@@ -73,46 +73,50 @@ Rows of the project's own configuration, from the same run:
 | row | figure | limit | worst value, where | source |
 |---|---|---|---|---|
 | preset_settle | cp.preset_settle_ns | at most 100 ns | 67.1 ns, ss | cp bench, schematic |
+| static_offset | cp_lock.offset_ps, codes 0 to 3 at vbot, vmid and vtop | at most 36 ps | 18.1 ps, ff | cp_lock bench, schematic |
 | ring_start | ring_start.started | 1 in each of 20 samples at tt | 1 in all 20 | ring_start bench, extracted ring |
 | ring_leg_falling | ring.leg_falling_750_pct | at most 5% at both temperature ends | 2.85%, ss at 105 C | ring bench, extracted ring |
 | band_kick | bias.band_kick_150ns_mv | at most 1 mV | 0.14 mV, ss | bias bench, extracted ring |
 | window_bottom | bias.vbot_min_v | at least 0.45 V | 0.500 V, ss | bias bench, schematic bias |
 | lock_window, lock_window_levels | lockwin.window_ps | 60 to 133 ps | 71.5 ps ff to 112.5 ps ss | lockwin bench, schematic |
 | div_release_latency | div.latency_ok | 1 | 1 at every corner | div bench, schematic |
-| duty_spread | buffer.duty_pct, 3 sigma of 20 samples at tt | 45 to 55% | 47.10 to 53.03% | buffer bench, extracted ring |
-| duty_mismatch_corners | buffer.duty_pct, 20 samples at ss and ff | 45 to 55% | 48.61 to 52.61% | buffer bench, extracted ring |
-| flow_power | flow.power_mw | at most 0.5 mW at tt | 0.2298 mW (clock network 0.1164, registers 0.1000, combinational 0.0134) | flow bench, routed logic at tt with OpenRCX parasitics and the activity of its own simulation of the routed netlist |
+| duty_spread | buffer.duty_pct, 3 sigma of 20 samples at tt, -40 and 105 C | 45 to 55% | 47.54 to 52.57% | buffer bench, extracted ring |
+| duty_mismatch_corners | buffer.duty_pct, 20 samples at ss and ff, -40 and 105 C | 45 to 55% | 46.12 (ss at -40 C) to 52.67% | buffer bench, extracted ring |
+| duty_temperature_ends | buffer.duty_pct, nominal at -40 and 105 C | 45 to 55% | 48.36 (ss at -40 C) to 51.06% | buffer bench, extracted ring |
+| flow_power | flow.power_mw | at most 0.5 mW at tt | 0.2308 mW (clock network 0.1222, registers 0.0992, combinational 0.0094) | flow bench, routed logic at tt with OpenRCX parasitics and the activity of its own simulation of the routed netlist |
 
 **Power of the IP at tt.** The loop draws 4.53 mW from every supply at 750 MHz (row power, loop
 bench, extracted ring) and the routed logic 0.23 mW (row flow_power), so the IP draws 4.76 mW at
 tt with the logic in it, against the specification's 14 mW. The logic's figure comes from a
 simulation of its routed netlist over 4,000 reference cycles in lock at 750 MHz with one level
 change, not from a default activity; `doc/datasheet.md` splits the power by block. The logic has
-9,740 standard cells and 771 registers.
+9,582 standard cells and 771 registers.
 
 The drawn ring's own configuration, `signoff/ring.toml` (kind analog), passes DRC in the kit's
 KLayout deck and Magic's full rules, LVS (Magic and netgen, 127 devices and 16 ports), the
 extraction, its bench row `drawn_top` at the three corners and its planted fault (SIGNOFF PASS).
 
-Wall times on 8 cores, from the clean-clone run of `.ci/run` at commit 6c1cd25 with an empty
-HOME (exit 0, pytest 360 passed, `signoff/lynpll.toml` SIGNOFF PASS with all 34 rows and 3 faults,
+Wall times on 8 cores, from the clean-clone run of `.ci/run` at commit a9e8b3e with an empty
+HOME (exit 0, pytest 403 passed, `signoff/lynpll.toml` SIGNOFF PASS with all 36 rows and 3 faults,
 `signoff/ring.toml` SIGNOFF PASS):
 
 | part | wall time |
 |---|---|
-| `.ci/run`, whole | 1608 s (26.8 min) |
-| `signoff/lynpll.toml`, spec check | 1149 s |
-| `signoff/lynpll.toml`, faults (three planted faults, run beside each other) | 394 s |
-| `signoff/ring.toml`, spec check (DRC, LVS and extraction take a few seconds) | 44 s |
-| pytest | 12 s |
-| flow bench, inside the spec check beside the other benches | ORFS 11.47 min by the script's own timing (placement 4.22, global routing 2.66, detailed routing 3.74), then 15 s of timing, simulation and power |
-| model bench at ff, ss, tt, inside the spec check | 240, 201, 212 s |
+| `.ci/run`, whole | 1752 s (29.2 min) |
+| `signoff/lynpll.toml`, spec check | 1272 s |
+| `signoff/lynpll.toml`, faults (three planted faults, run beside each other) | 418 s |
+| `signoff/ring.toml`, spec check (DRC, LVS and extraction take a few seconds) | 41 s |
+| pytest | 13 s |
+| flow bench, inside the spec check beside the other benches | ORFS 12.6 min by the script's own timing (placement 5.17, global routing 1.92, detailed routing 4.99) |
+| model bench at tt, ss, ff, inside the spec check | 190, 191, 258 s |
+| loop bench at tt, ss, ff, inside the spec check | 6.7, 5.6, 9.3 min |
 
-Alone on the machine, the flow takes 5.5 minutes (`signoff sim signoff/lynpll.toml flow`,
+Alone on the machine, the flow takes 5.5 to 6.2 minutes (`signoff sim signoff/lynpll.toml flow`,
 doc/flow.md). Before the rework of the band calibration the flow took 38.6 to 47.3 minutes and
-`.ci/run` 52 to 75 minutes; the first run after it took 31.0 minutes, and the flow's threads
-and the model bench's relocks beside its noise decks brought it to the figure above
-(`doc/failures.md`).
+`.ci/run` 52 to 75 minutes. The 36 kicks a node of the noise estimate, device bypass off in
+the loop's transistor decks and the offset and duty rows took the spec check from 1125 to
+1272 s; the CI run of the commit before (0e77c5a) took 31.9 minutes, with the flow's q4 path
+failing (`doc/failures.md`).
 
 ### Layout
 `layout/lynpll_ring.py` draws the ring with gdstk into `build/gds/lynpll_ring.gds` (`make
@@ -164,7 +168,8 @@ placed 40 ps from its fb edge. It gives the leg and power rows, checks that the 
 and that every pump pulse corrects in the right direction (`correction_ok = 1`), and reads the
 lock flag after every reference edge (`transistor_inwin_ok = 1` at every corner). Its phase error
 stayed within 6 to 39 ps at tt, 8 to 38 ps at ss and -5 to 35 ps at ff, 0.029 UI at most
-against a lock window of 0.064 UI (runs `build/signoff/final_loop_<corner>`, `signoff sim signoff/lynpll.toml loop`).
+against a lock window of 0.064 UI (runs `build/signoff/final_loop_<corner>`, `signoff sim signoff/lynpll.toml loop`
+on the tree of commit 0e77c5a; the CI run of a9e8b3e gives the same row figures).
 After release the first up pulse lasted 1.04 to 1.59 ns and vctrl moved 9.5 to 15.0 mV in the
 first reference cycle. `make fullloop` runs the whole top on transistors from the step until
 settled, outside CI (not run on the extracted ring).
@@ -207,7 +212,8 @@ each node's ISF is a Fourier series fitted to its kicks; `doc/noise.md` gives th
 known-answer tests and the run of four kick schedules that agree within 3.1%.
 
 In the model bench at tt (`signoff sim signoff/lynpll.toml model --corner tt_025C_1v80`, run
-`build/signoff/final_model_tt_025C_1v80`, model of the extracted ring), the sources give, 10 kHz to
+`build/signoff/final_model_tt_025C_1v80` on the tree of commit 0e77c5a, model of the extracted
+ring; the CI run of a9e8b3e gives the same figures), the sources give, 10 kHz to
 25 MHz at 750 MHz at the level's 2.28 MHz bandwidth (pump code 3): ring thermal 3.52 ps, ring
 flicker 1.50 ps, pump 1.32 ps, filter resistor 1.30 ps, band gate and bias 0.48 ps, reference
 0.25 ps, divider and detector 0.11 ps (total 4.29 ps; 5.15 ps at a 1.5 MHz bandwidth, where the
@@ -286,7 +292,7 @@ On a fresh machine, two commands do everything:
 
 | command | what it does |
 |---|---|
-| `make loop` | installs the Python packages, runs the loop bench at tt_025C_1v80 (about 5 minutes on 8 cores) and writes its plots to `doc/img/` |
+| `make loop` | installs the Python packages, runs the loop bench at tt_025C_1v80 (about 6.5 minutes on 8 cores) and writes its plots to `doc/img/` |
 | `make test` | installs the Python packages, runs the unit tests, draws the ring, then `signoff run` on every configuration in `signoff/` and prints the open items |
 
 CI runs `.ci/run`, which installs Icarus Verilog where it is missing and calls `make test`. While

@@ -574,8 +574,8 @@ ph0 drove the whole divider in the buffer bench, which cost 40% of every run and
 by 0.002%. ph0 now drives the divider's clock input stage alone, like the other seven phases.
 
 ## q4 counter's setup after the pump table changed
-The clean-clone CI run of commit 0e77c5a failed flow_setup at -0.134 ns on the slow Liberty
-corner (0.147 ns before), on the path from the q4 counter's binary register through its
+The clean-clone CI run of commit 0e77c5a (1912 s, 31.9 minutes, with the flow's ORFS at
+14.5 minutes under load) failed flow_setup at -0.134 ns on the slow Liberty corner (0.147 ns before), on the path from the q4 counter's binary register through its
 incrementer and the Gray encoding into the Gray register, at the SDC's 2.8 ns. The only RTL
 change was two entries of the regenerated pump table, which moved the placement. The counter now
 keeps the count plus one in its register, so that the Gray register takes one XOR level from

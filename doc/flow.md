@@ -148,34 +148,33 @@ ratio of the confirming count (doc/logic.md), and the clock gates of doc/logic.m
 checks above.
 
 ## Results
-Run with `signoff sim signoff/lynpll.toml flow --out build/signoff/flowsim2` on 3 cores, with
-`--analyse-only` on the same folder for the notes (rows flow_setup, flow_hold, flow_routed and
-flow_power met). The same command on 8 cores (`--out build/signoff/flowsim3`, ORFS's threads at
-the script's new default, the machine's cores up to eight) printed the same figures in 5.5
-minutes:
+The figures below are the flow bench's in the clean-clone CI run of commit a9e8b3e (rows
+flow_setup, flow_hold, flow_routed and flow_power met), where ORFS ran 12.6 minutes beside the
+other benches. Alone on 8 cores the same RTL took 6.2 minutes (`signoff sim signoff/lynpll.toml
+flow --out build/signoff/fix_flow`, with the logic bench beside it).
 
 | figure | value |
 |---|---|
-| setup_slack_ns (slow; fast) | 0.147 (0.147; 0.927) |
-| hold_slack_ns (fast; slow) | 0.064 (0.064; 0.126) |
-| clock-gating checks, worst setup (slow; fast) and hold (fast; slow) | 0.193; 0.928 and 0.064; 0.415 ns |
+| setup_slack_ns (slow; fast) | 0.130 (0.130; 0.894) |
+| hold_slack_ns (fast; slow) | 0.067 (0.067; 0.239) |
+| clock-gating checks, worst setup (slow; fast) and hold (fast; slow) | 0.130; 0.894 and 0.067; 0.422 ns |
 | violations (DRC; antenna nets) | 0 (0; 0) |
-| power_mw at tt | 0.2298 |
-| standard cells | 9,740 (fill, tap and decap cells not counted), 771 registers |
-| core area | 137,492 um² (die 139,936 um²) |
-| wall time | 8.2 min on 3 cores (detailed routing 5.17, global routing 1.53); 5.5 min on 8 cores (2.73, 1.40) |
+| power_mw at tt | 0.2308 |
+| standard cells | 9,582 (fill, tap and decap cells not counted), 771 registers |
+| wall time | 13.0 min in CI beside the other benches; 6.2 min alone on 8 cores |
 
-The worst setup path at the slow corner is still the q4 counter (binary[0] to gray[3] at
-2.8 ns). The worst hold check at the fast corner is the clock-gating check of the register block's
-gate. CTS built trees on 12 clock nets: ref_clk (18 sinks, the gates' latches and the two
-flip-flops that take inwin), the nine gated clocks (4 to 256 sinks), q4 and fb.
+The worst setup check at the slow corner is the q4 clock gate's. The q4 counter's Gray path, the
+worst before, missed at -0.134 ns once two entries of the pump table changed and moved the
+placement, and now takes one XOR level from flops (doc/failures.md). CTS built trees on 12
+clock nets: ref_clk, the nine gated clocks, q4 and fb.
 
-**Power.** Of the 0.2298 mW at tt, the clock network draws 0.1164 mW, the registers 0.1000 mW,
-the combinational cells 0.0134 mW and leakage 0.00004 mW, against the logic's 0.5 mW line in the
-architecture's budget. The same logic before the clock gates and the new band calibration drew
-14.8 mW on a default activity of 0.1 and 3.74 mW with no data switching at all.
+**Power.** Of the 0.2308 mW at tt, the clock network draws 0.1222 mW, the registers 0.0992 mW
+and the combinational cells 0.0094 mW, against the logic's 0.5 mW line in the architecture's
+budget. The same logic before the clock gates and the new band calibration drew 14.8 mW on a
+default activity of 0.1 and 3.74 mW with no data switching at all.
 
-**Time.** Of the 8.2 minutes, synthesis takes 0.15, the floorplan 0.10, placement 0.47, the clock
-tree 0.24, global routing 1.53 (with its antenna repair) and detailed routing 5.17; timing, the
-netlist, the simulation and power take about 20 s together. The logic before the change took
+**Time.** An earlier run on 3 cores (`build/signoff/flowsim2`, before the q4 counter's change)
+took 8.2 minutes: synthesis 0.15, the floorplan 0.10, placement 0.47, the clock tree 0.24, global
+routing 1.53 (with its antenna repair) and detailed routing 5.17; timing, the netlist, the
+simulation and power take about 20 s together. The logic before the change took
 38.6 minutes, 27.8 of them in detailed routing over 28,256 cells.
