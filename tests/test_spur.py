@@ -78,38 +78,38 @@ def test_levels_share_a_deck_by_pump_code():
 
 def test_ripple_at_zero_net_charge_along_the_pump_current():
     # 20 uA: -0.1 fC at 5 ps and 0.2 fC at 20 ps both put the zero at 10 ps, a third of the way
-    leads = [5e-12, 20e-12]
+    offsets = [5e-12, 20e-12]
     charges = [-0.1e-15, 0.2e-15]
     phasors = [30e-6 + 0j, 0 + 60e-6j]
-    lead, ripple = locked_ripple(leads, charges, phasors, 20e-6)
-    assert lead == pytest.approx(10e-12, rel=1e-9)
+    offset, ripple = locked_ripple(offsets, charges, phasors, 20e-6)
+    assert offset == pytest.approx(10e-12, rel=1e-9)
     assert ripple == pytest.approx(abs(30e-6 * 2 / 3 + 20e-6j), rel=1e-9)
-    assert locked_ripple(leads[::-1], charges[::-1], phasors[::-1], 20e-6) == pytest.approx((lead, ripple), rel=1e-9)
+    assert locked_ripple(offsets[::-1], charges[::-1], phasors[::-1], 20e-6) == pytest.approx((offset, ripple), rel=1e-9)
 
 
-@pytest.mark.parametrize("leads, charges, icp", [
+@pytest.mark.parametrize("offsets, charges, icp", [
     # ss code 3: two runs 3.2 ps apart whose charges differ by a quarter of what 25 uA gives
     ([-14.3e-12, -11.1e-12], [-0.0930e-15, -0.0785e-15], 25e-6),
-    # ff code 2: two runs 0.44 ps apart whose charges fall as the lead rises
+    # ff code 2: two runs 0.44 ps apart whose charges fall as fb's advance grows
     ([-0.402e-12, 0.035e-12], [0.1151e-15, 0.0849e-15], 20e-6),
 ])
-def test_close_runs_with_a_wandering_charge_keep_the_zero_near_them(leads, charges, icp):
-    lead, _ = locked_ripple(leads, charges, [10e-6 + 0j, 11e-6 + 0j], icp)
-    print(f"zero at {lead * 1e12:.2f} ps, runs at {leads[0] * 1e12:.2f} and {leads[1] * 1e12:.2f} ps")
-    assert min(abs(lead - leads[0]), abs(lead - leads[1])) < 6e-12
+def test_close_runs_with_a_wandering_charge_keep_the_zero_near_them(offsets, charges, icp):
+    offset, _ = locked_ripple(offsets, charges, [10e-6 + 0j, 11e-6 + 0j], icp)
+    print(f"zero at {offset * 1e12:.2f} ps, runs at {offsets[0] * 1e12:.2f} and {offsets[1] * 1e12:.2f} ps")
+    assert min(abs(offset - offsets[0]), abs(offset - offsets[1])) < 6e-12
 
 
 def test_locked_ripple_refuses_garbled_runs():
-    leads = [5e-12, 20e-12]
+    offsets = [5e-12, 20e-12]
     phasors = [30e-6 + 0j, 0 + 60e-6j]
     with pytest.raises(MeasureError):
         locked_ripple([5e-12, 5e-12], [-0.1e-15, 0.1e-15], phasors, 20e-6)
     with pytest.raises(MeasureError):
-        locked_ripple(leads, [np.nan, 0.1e-15], phasors, 20e-6)
+        locked_ripple(offsets, [np.nan, 0.1e-15], phasors, 20e-6)
     with pytest.raises(MeasureError):
-        locked_ripple(leads[:1], [0.1e-15], phasors[:1], 20e-6)
+        locked_ripple(offsets[:1], [0.1e-15], phasors[:1], 20e-6)
     with pytest.raises(MeasureError):
-        locked_ripple(leads, [-0.1e-15, 0.2e-15], phasors, 0.0)
+        locked_ripple(offsets, [-0.1e-15, 0.2e-15], phasors, 0.0)
 
 
 def test_ripple_phasor_keeps_the_phase():

@@ -521,13 +521,13 @@ At ff the detector's operating point came out with up and dn both high, and the 
 
 ## Spur search from its two closest runs
 With the 3 um steering pair the model bench stopped at ss: code 3's spur search ran at -14.3 and
--11.1 ps of lead, whose charges differ by a quarter of what the pump current gives, and the line
+-11.1 ps of fb's advance on ref, whose charges differ by a quarter of what the pump current gives, and the line
 through them put the zero 17.2 ps past the last run. The net charge wanders by about 0.05 fC
 over 2 ps near lock with either pump, and the same check passed or failed at steering widths of
 2.5 to 3.5 um without order. A line fitted through all three runs of the search passed at ss
 but stopped the bench at ff with the new pump table: code 2's runs lay within 0.44 ps of each
 other, and the first run, whose charge is read over an earlier and shorter window, read 0.1 fC
-less than the other two, so the line fell with the lead. The zero now comes from each of the
+less than the other two, so the line fell as fb's advance grew. The zero now comes from each of the
 last two runs moved to zero charge along the pump current, averaged, and it must lie within
 10 ps of the nearer of them.
 
