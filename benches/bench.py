@@ -97,7 +97,9 @@ def includes(corner, behavioural, bypass=True):
     lines += [f'.include "{corner.netlist}"', f'.include "{TOP}"']
 
     # KLU and device bypass halve the run time, but bypass loses charge on high-impedance
-    # nodes such as vband, so the decks that a row reads turn it off.
+    # nodes such as vband (4.9 mV in 0.44 us in the loop's transistor run, 0.2% of the ring's
+    # frequency), and two copies of a circuit take different shortcuts, so the decks that a row
+    # reads turn it off.
     lines.append(f".option klu bypass={int(bypass)}")
     return "\n".join(lines)
 

@@ -33,7 +33,6 @@ VCO_SHARPNESS = 20
 VCTRL_LOAD_F = 70e-15
 SETTLING_STEP_S = 100e-12
 SECONDS_PER_POINT = 0.06
-BYPASS_LINE = ".option klu bypass=1"
 SEARCH_PPM = 100
 SEARCH_AIM_PPM = 40
 SEARCH_RUNS = 5
@@ -88,21 +87,6 @@ def control(saves, step, stop, name):
                       f"tran {step:.4g} {stop:.6g} 0 {step:.4g}",
                       f"wrdata {name}.txt " + " ".join(saves),
                       "rusage time totiter traniter tranpoints"])
-
-
-def exact_includes(corner, bypass=False):
-    """The corner's include lines, with device bypass off unless asked for.
-
-    Bypass loses charge on high-impedance nodes. In the transistor run at tt it let vband fall
-    4.9 mV in 0.44 us, which drove the phase error to 1.1 ns and moved leg_falling_pct from 3.11
-    to 3.56%, and it moved the ring's frequency at a given vctrl by 0.2%.
-    """
-    text = includes(corner, [])
-    if bypass:
-        return text
-    if text.count(BYPASS_LINE) != 1:
-        raise MeasureError(f"the include lines hold {text.count(BYPASS_LINE)} lines of {BYPASS_LINE!r}, one expected")
-    return text.replace(BYPASS_LINE, ".option klu bypass=0")
 
 
 # ---- the transistor ring's own lock point ----
@@ -179,7 +163,7 @@ def ring_cut_circuit(corner, point):
     vdd = corner.vdd
     instance = " ".join("0" if port == "vss" else port for port in ports)
     return f"""* lynpll ring cut at {corner.name}
-{exact_includes(corner)}
+{includes(corner, [], bypass=False)}
 {subckt}
 xdut {instance} model_ring_top
 {loads()}
@@ -236,7 +220,7 @@ def transistor_deck(corner, point, vlock, release, ref_delay, stop, saves, name,
     vdd = corner.vdd
     nodes = {"b0", "b1", "b2", "p0", "p1", "p2", "i0", "i1", "i2", "i3", "en_bias", "preset", "psel0", "psel1"}
     return f"""* lynpll loop on transistors at {corner.name}
-{exact_includes(corner, bypass)}
+{includes(corner, [], bypass=bypass)}
 
 xdut ref en_bias en_ring b0 b1 b2 p0 p1 p2 rstb rst i0 i1 i2 i3 preset psel0 psel1
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 fb q4 up dn inwin vctrl vdd vddr 0 lynpll_top
@@ -480,7 +464,7 @@ def settling_deck(corner, params, point, release, ref_delay, stop, name):
     # Device bypass stays on here. Turning it off moved no row of this run beyond the spread that
     # a 3 mV change of the fitted lock point gives, and cost a third more time.
     return f"""* lynpll settling run at {corner.name}
-{exact_includes(corner, bypass=True)}
+{includes(corner, [])}
 {vco_standin(params, point["band"], DIVIDE, release)}
 xbias en_bias ib vband vbot vmid vtop vdd vddr 0 lynpll_bias
 xpfd ref fbin rst up upb dn dnb vdd 0 lynpll_pfd

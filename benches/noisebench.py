@@ -8,7 +8,7 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 
 from benches import blocks, kickfit, measure, ngspice, spurbench
-from benches.bench import TOP, bits, emit, figure, held_call, note, simulate
+from benches.bench import TOP, bits, emit, figure, held_call, includes, note, simulate
 from benches.measure import MeasureError
 from benches.ringnet import (
     CONTROL, LEG_NAMES, RING, Mos, cell_devices, control_legs, flat_devices, output_pairs, read_subckts, subckt_of,
@@ -320,7 +320,7 @@ def ring_deck(corner, wrapper, ports, band, vctrl, period, kicks, band_step_at, 
             bias_levels.append(f"v({net})={value:.6g}")
     bias_text = " ".join(bias_levels)
     return f"""* lynpll ring kicks, band {band} at vctrl {vctrl:.4f} V, {corner.name}
-{spurbench.exact_includes(corner)}
+{includes(corner, [], bypass=False)}
 {wrapper}
 xdut {instance} noise_ring_top
 xtwin {twin} noise_ring_top

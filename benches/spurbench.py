@@ -26,17 +26,6 @@ MAX_STEP_S = 100e-12
 OFFSET_TOLERANCE_S = 10e-12
 
 
-def exact_includes(corner):
-    """The model bench's include lines with KLU but without device bypass.
-
-    Bypass skips a device's evaluation where its voltages barely move. Two copies of a
-    circuit then take different shortcuts, and a small difference between two waveforms
-    (a kick's step, a net charge) picks up errors as large as itself.
-    """
-    lines = [line for line in includes(corner, []).splitlines() if not line.lower().startswith(".option")]
-    return "\n".join(lines + [".option klu"])
-
-
 def ripple_amplitude(t, v, f_ref, t_from, cycles):
     """Amplitude of v's component at f_ref over whole cycles from t_from, a linear drift removed."""
     return abs(ripple_phasor(t, v, f_ref, t_from, cycles))
@@ -103,7 +92,7 @@ def spur_deck(corner, code, vlock, icp, c1, c2):
     pulse = f"{EDGE_S:.3g} {EDGE_S:.3g} {width:.6g} {T_REF:.6g}"
     run = f"tran {STEP_S:.3g} {stop:.6g} 0 {MAX_STEP_S:.3g}"
     return f"""* lynpll spur, pump code {code} at vctrl {vlock:.4f} V, {corner.name}
-{exact_includes(corner)}
+{includes(corner, [], bypass=False)}
 {blocks.DRIVER}
 Vref ref_src 0 pulse(0 {vdd} {ref_delay:.6g} {pulse})
 Rref ref_src ref_in {blocks.DRIVE_OHM}
@@ -177,28 +166,28 @@ def levels_by_code(params, table):
     return groups
 
 
-def locked_ripple(leads, charges, phasors, icp):
+def locked_ripple(offsets, charges, phasors, icp):
     """Offset at zero net charge and the ripple there, from the search's last two runs.
 
     Each run's offset is moved to zero charge along the pump current, the slope that the
-    charge keeps against fb's lead, and the two are averaged. Near lock the charge wanders by
+    charge keeps against fb's offset, and the two are averaged. Near lock the charge wanders by
     about 0.05 fC over a few ps of offset, so a slope read between two close runs can point tens
     of ps away. The ripple is interpolated in offset between the two runs.
     """
-    leads = np.asarray(leads, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
     charges = np.asarray(charges, dtype=float)
     phasors = np.asarray(phasors, dtype=complex)
-    if leads.shape != (2,) or charges.shape != (2,) or phasors.shape != (2,):
+    if offsets.shape != (2,) or charges.shape != (2,) or phasors.shape != (2,):
         raise MeasureError("locked ripple needs two runs")
-    if not (np.all(np.isfinite(leads)) and np.all(np.isfinite(charges)) and np.all(np.isfinite(phasors))):
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(charges)) and np.all(np.isfinite(phasors))):
         raise MeasureError("a run's offset, charge or ripple is not a number")
     if not (np.isfinite(icp) and icp > 0):
         raise MeasureError(f"pump current {icp} A is not positive")
-    if leads[0] == leads[1]:
+    if offsets[0] == offsets[1]:
         raise MeasureError("two runs at one offset")
-    lead = float(np.mean(leads - charges / icp))
-    weight = (lead - leads[0]) / (leads[1] - leads[0])
-    return lead, float(abs(phasors[0] + weight * (phasors[1] - phasors[0])))
+    offset = float(np.mean(offsets - charges / icp))
+    weight = (offset - offsets[0]) / (offsets[1] - offsets[0])
+    return offset, float(abs(phasors[0] + weight * (phasors[1] - phasors[0])))
 
 
 def edge_delay(t, start, end, level):
@@ -228,7 +217,7 @@ def spur_figures(corner, params, table):
         found = re.findall(r"(?m)^offset (\S+) (\S+)\s*$", log)
         if len(found) != 2:
             raise MeasureError(f"spur deck of code {code} printed {len(found)} offsets, two expected")
-        leads = [float(lead) for _, lead in found]
+        offsets = [float(offset) for _, offset in found]
 
         # net charge and ripple of the last two runs over the same whole cycles
         window = SETTLE_CYCLES * T_REF
@@ -248,14 +237,14 @@ def spur_figures(corner, params, table):
         fb_delays.append(edge_delay(t, data["v(fb)"], data["v(dn)"], half))
 
         # read the ripple where the net charge is zero, near the last two runs
-        lead, ripple = locked_ripple(leads, charges, phasors, icp)
-        nearest = min(abs(lead - leads[0]), abs(lead - leads[1]))
+        offset, ripple = locked_ripple(offsets, charges, phasors, icp)
+        nearest = min(abs(offset - offsets[0]), abs(offset - offsets[1]))
         if nearest > OFFSET_TOLERANCE_S:
-            raise MeasureError(f"code {code}: the offset that holds the filter's charge, {lead * 1e12:.1f} ps, "
+            raise MeasureError(f"code {code}: the offset that holds the filter's charge, {offset * 1e12:.1f} ps, "
                                f"lies {nearest * 1e12:.1f} ps from the nearer of the last two runs")
         result.ripples[code] = ripple
-        note(f"spur code {code}", f"vctrl {vlock:.4f} V, fb {lead * 1e12:+.1f} ps ahead of ref at zero net charge "
-                                  f"(runs at {leads[0] * 1e12:+.1f} and {leads[1] * 1e12:+.1f} ps), "
+        note(f"spur code {code}", f"vctrl {vlock:.4f} V, fb {offset * 1e12:+.1f} ps ahead of ref at zero net charge "
+                                  f"(runs at {offsets[0] * 1e12:+.1f} and {offsets[1] * 1e12:+.1f} ps), "
                                   f"ripple {ripple * 1e6:.2f} uV at 50 MHz")
         for level, _, _, kvco in members:
             spurs[level] = spur_dbc(kvco, ripple)
