@@ -116,7 +116,8 @@ doc/flow.md). Before the rework of the band calibration the flow took 38.6 to 47
 `.ci/run` 52 to 75 minutes. The 36 kicks a node of the noise estimate, device bypass off in
 the loop's transistor decks and the offset and duty rows took the spec check from 1125 to
 1272 s; the CI run of the commit before (0e77c5a) took 31.9 minutes, with the flow's q4 path
-failing (`doc/failures.md`).
+failing (`doc/failures.md`). The clean-clone run of 50c11e8, with the same figures, took 1822 s
+(30.4 minutes, spec 1320 s, faults 438 s), over the 30-minute aim.
 
 ### Layout
 `layout/lynpll_ring.py` draws the ring with gdstk into `build/gds/lynpll_ring.gds` (`make

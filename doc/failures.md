@@ -582,3 +582,11 @@ keeps the count plus one in its register, so that the Gray register takes one XO
 flops; the Gray sequence is unchanged. The flow alone then read 0.130 ns of setup slack on the
 slow corner (worst path now the q4 clock gate's check) and 0.067 ns of hold on the fast one, and the logic bench
 passed its 24 cases.
+
+## CI at 30.4 minutes after the noise estimate's new kicks
+The clean-clone `.ci/run` of commit 50c11e8 passed in 1822 s, over the 30-minute aim (1752 s at
+a9e8b3e with the same figures). The spec check took 1320 s against 1125 s before this work: the
+36 kicks a node run four decks and a period run at each corner, also in the planted filter
+fault's three model runs, device bypass is off in the loop's transistor decks (the loop bench
+at ff went from 6.2 to 9.8 minutes) and in the fits, and the cp_lock and duty rows are new. The
+flow, which ends last, ran 13.6 minutes beside the loop benches. Not mended yet.
