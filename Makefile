@@ -9,8 +9,10 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LOOP_RUN := build/signoff/lynpll.sim.loop/spec/loop/$(CORNER)
 FULL_RUN := build/signoff/lynpll.fullloop/spec/loop_full/$(CORNER)
 FREQSTEP_CORNERS := ss_105C_1v71 ff_n40C_1v89
+CORNERS := tt_025C_1v80,ss_105C_1v71,ff_n40C_1v89
+OFFSET_RUN := build/signoff/lynpll.offset
 
-.PHONY: all setup loop fullloop freqstep isf plots test pytest signoff bench bringup crossings layout layout-plot flow clean
+.PHONY: all setup loop fullloop freqstep isf offset plots test pytest signoff bench bringup crossings layout layout-plot flow clean
 
 all: loop
 
@@ -45,6 +47,13 @@ freqstep: setup layout
 # Run the ring's kicks under the model bench's schedule and three others at one corner, outside CI
 isf: setup layout
 	signoff sim $(CONFIG) isf_schedules --corner $(CORNER) --out build/signoff/lynpll.isf
+
+# Split the static offset's spread over 20 mismatch samples by its sources on the worst samples,
+# and hold each corner's worst offset at the lock window for the lock flag, outside CI
+offset: setup layout
+	signoff sim $(CONFIG) cp_lock_mismatch lockwin -j $(JOBS) --corner $(CORNERS) --samples 20 --out $(OFFSET_RUN)
+	$(PYTHON) benches/offset_split.py $(OFFSET_RUN) --jobs $(JOBS) --out build/offset_split
+	$(PYTHON) benches/offset_lock.py $(OFFSET_RUN) build/offset_split/worst.json --out build/offset_lock
 
 plots:
 	$(PYTHON) model/plots.py $(LOOP_RUN)

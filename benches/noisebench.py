@@ -88,9 +88,10 @@ FIT_MAX_HZ = 2e8
 OFF_VOLTS = 0.05
 ENABLED_BELOW_V = 0.3
 NOISE_SWEEP = (1e3, 1e9, 10)
-# The pump's noise current into a held vctrl rolls off from about 10 MHz, where the loop
-# passes little of it, so its floor and 1/f rise are fitted below that.
-PUMP_FIT_MAX_HZ = 5e6
+# The pump's noise current into a held vctrl rolls off from about 3 MHz at ss, where the code
+# legs' gates on the bias line filter the reference's noise, so its floor and 1/f rise are
+# fitted below that. The flat floor then stands beyond 3 MHz too, which overstates the line.
+PUMP_FIT_MAX_HZ = 3e6
 
 # detector and divider estimate
 UNIT_DEVICES = (("sky130_fd_pr__nfet_01v8", "w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58"),

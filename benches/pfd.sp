@@ -12,8 +12,9 @@ XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 .subckt bench_load up upb dn dnb vdd vss
 XMU1 vn up vm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU2 vn upb vm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMD1 vp dnb vm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMD2 vp dn vm vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMD1 vp dnb vm vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.35 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMD2 vp dn vm vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.35 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98
+XMD3 vn dn vn vdd sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78
 Vm vm vss 0.78
 Vn vn vss 0.7
 Vp vp vss 1.2

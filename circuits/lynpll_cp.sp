@@ -21,12 +21,6 @@ XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 
 XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter PMOS
 .ends lynpll_cp_nand3
 
-* gate switch of a current leg, for bias levels below 1 V
-.subckt lynpll_cp_tgbias a y en enb vdd vss
-XMN y en a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the bias, static
-XMP y enb a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ passes the bias, static
-.ends lynpll_cp_tgbias
-
 * low-threshold preset switch onto the filter
 .subckt lynpll_cp_tgout a y en enb vdd vss
 XMN y en a vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 300 Ohm with the PMOS, small against the filter
@@ -54,43 +48,50 @@ xic1 i1 i1b vdd vss lynpll_cp_inv
 xic2 i2 i2b vdd vss lynpll_cp_inv
 xic3 i3 i3b vdd vss lynpll_cp_inv
 
-* sink legs, 2 + code units of 5 uA
-XMNB nsum ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two units give the 10 uA floor
-xgn0 ib gn0 i0 i0b vdd vss lynpll_cp_tgbias
-XMGN0 gn0 i0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the idle leg off
-XMN0 nsum gn0 vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit for bit 0
-xgn1 ib gn1 i1 i1b vdd vss lynpll_cp_tgbias
-XMGN1 gn1 i1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the idle leg off
-XMN1 nsum gn1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 units for bit 1
-xgn2 ib gn2 i2 i2b vdd vss lynpll_cp_tgbias
-XMGN2 gn2 i2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the idle leg off
-XMN2 nsum gn2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 4 units for bit 2
-xgn3 ib gn3 i3 i3b vdd vss lynpll_cp_tgbias
-XMGN3 gn3 i3b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the idle leg off
-XMN3 nsum gn3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 units for bit 3
+* cascode gate levels, one unit each
+XMCBP vcasn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit into the NMOS level
+XMCBN vcasn vcasn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ narrow and long, 0.96 to 1.03 V over the corners, which holds the floor's drain near 0.29 V
+XMCBM vcasp ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit into the PMOS level
+XMCBQ vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.14 to 1.32 V below vdd over the corners, which holds the floor's drain 0.38 to 0.51 V below vdd
 
-* source legs, 2 + code units of 5 uA
-XMPB psum vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two units give the 10 uA floor
-xgp0 vbp gp0 i0 i0b vdd vss lynpll_cp_tgbias
-XMGP0 gp0 i0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the idle leg off
-XMP0 psum gp0 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit for bit 0
-xgp1 vbp gp1 i1 i1b vdd vss lynpll_cp_tgbias
-XMGP1 gp1 i1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the idle leg off
-XMP1 psum gp1 vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 units for bit 1
-xgp2 vbp gp2 i2 i2b vdd vss lynpll_cp_tgbias
-XMGP2 gp2 i2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the idle leg off
-XMP2 psum gp2 vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 4 units for bit 2
-xgp3 vbp gp3 i3 i3b vdd vss lynpll_cp_tgbias
-XMGP3 gp3 i3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the idle leg off
-XMP3 psum gp3 vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 units for bit 3
+* sink, a cascoded floor of two units and code legs of 1, 2, 4 and 8 units
+* Each code leg keeps its gate on ib and reaches nsum through a static drain switch, so an idle
+* leg's drain leaves the switched node. Any capacitance on nsum times its step between idle and
+* vctrl is charge a cycle.
+XMNB nfl ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two units give the 10 uA floor
+XMCN nsum vcasn nfl vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ floor cascode, a small drain on nsum in place of the floor's
+XMN0 nd0 ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit for bit 0
+XMSN0 nsum i0 nd0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch, under 50 mV at its leg's current
+XMN1 nd1 ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 units for bit 1
+XMSN1 nsum i1 nd1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch, under 50 mV at its leg's current
+XMN2 nd2 ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=4 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 4 units for bit 2
+XMSN2 nsum i2 nd2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drain switch, under 50 mV at its leg's current
+XMN3 nd3 ib vss vss sky130_fd_pr__nfet_01v8 w=64 l=4 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 units for bit 3
+XMSN3 nsum i3 nd3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drain switch, under 50 mV at its leg's current
+
+* source, the same arrangement
+XMPB pfl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ two units give the 10 uA floor
+XMCP psum vcasp pfl vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ floor cascode, a small drain on psum in place of the floor's
+XMP0 pd0 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 1 unit for bit 0
+XMSP0 psum i0b pd0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ drain switch, under 50 mV at its leg's current near vtop
+XMP1 pd1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 2 units for bit 1
+XMSP1 psum i1b pd1 vdd sky130_fd_pr__pfet_01v8 w=0.75 l=0.15 nf=1 ad=0.2175 as=0.2175 pd=2.08 ps=2.08 $ drain switch, under 50 mV at its leg's current near vtop
+XMP2 pd2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ 4 units for bit 2
+XMSP2 psum i2b pd2 vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drain switch, under 50 mV at its leg's current near vtop
+XMP3 pd3 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9 $ 8 units for bit 3
+XMSP3 psum i3b pd3 vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drain switch, under 50 mV at its leg's current near vtop
 
 * steering, up sinks from vctrl and dn sources into it
 * The PMOS pair sits in its own n-well tied to psum. Without body effect it keeps its overdrive
 * at vbot, and its pulse width no longer grows with vctrl.
 XMSU vctrl up nsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ small channel charge into vctrl, low threshold still conducts at vtop
 XMSUB idle upb nsum vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the vctrl side
-XMSD vctrl dnb psum psum sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low threshold and no body effect still conduct at vbot, 3 um balances the NMOS pair's switching charge at code 0 (4 um left 67 ps of offset)
-XMSDB idle dn psum psum sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the vctrl side, since any difference moves psum between the two states
+XMSD vctrl dnb psum psum sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.35 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ low threshold and no body effect still conduct at vbot, 2.2 um with the dummy below holds the charge a cycle near zero at vbot and vtop together
+XMSDB idle dn psum psum sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.35 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ matches the vctrl side, since any difference moves psum between the two states
+
+* Put a shorted PMOS on vctrl, driven by dn against XMSD's dnb, so that its gate charge cancels
+* the part of XMSD's that a faster detector edge no longer balances with the NMOS pair's.
+XMSDD vctrl dn vctrl psum sky130_fd_pr__pfet_01v8_lvt w=0.6 l=0.35 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ dummy, +0.5 fC a cycle at vbot and +0.3 fC at vtop for each 0.5 um
 
 * replica buffer input select
 xipre preset presetb vdd vss lynpll_cp_inv
@@ -106,8 +107,8 @@ XMTB cs vbl boost vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.
 
 * input pairs, one for each source, so that the window levels see gates only
 XMSWctrl csctrl preset cs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ selects this pair, a few mV at the boosted tail
-XMActrl o1 vctrl csctrl csctrl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small, little gate charge onto the high-impedance levels
-XMBctrl db idle csctrl csctrl sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the input device
+XMActrl o1 vctrl csctrl csctrl sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ the pump's offset in lock, 64 um2 for 1.9 mV at 1 sigma across the pair, same W/L as the preset pairs
+XMBctrl db idle csctrl csctrl sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches the input device
 XMSWbot csbot selbotb cs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ selects this pair, a few mV at the boosted tail
 XMAbot o1 vbot csbot csbot sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small, little gate charge onto the high-impedance levels
 XMBbot db idle csbot csbot sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the input device
@@ -125,8 +126,8 @@ XMFI vdd idle sfidle vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1
 XMFIS sfidle ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ one unit
 
 * first-stage load
-XMC db db vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ mirror load at the output stage's current density, low threshold leaves the pairs headroom at vbot
-XMD o1 db vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ matches the diode side
+XMC db db vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ mirror load, 48 um2 at the former W/L, so its mismatch adds about 1 mV at the inputs and its gate voltage leaves the pairs headroom at vbot
+XMD o1 db vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=2 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32 $ matches the diode side
 
 * class-AB output stage
 XMO idle o1 vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06 $ 12 replicas, 60 uA at the mirror load's density, 180 uA in preset
@@ -183,6 +184,10 @@ Cwdb db vss 2f
 Cwo1 o1 vss 2f
 Cwvbp vbp vss 2f
 Cwvbl vbl vss 2f
+Cwvcasn vcasn vss 2f
+Cwvcasp vcasp vss 2f
+Cwnfl nfl vss 1f
+Cwpfl pfl vss 1f
 Cwidle idle vss 5f
 Cwoz oz vss 1f
 Cwgp gp vss 3f
@@ -203,12 +208,4 @@ Cwi0b i0b vss 1f
 Cwi1b i1b vss 1f
 Cwi2b i2b vss 1f
 Cwi3b i3b vss 1f
-Cwgn0 gn0 vss 1f
-Cwgn1 gn1 vss 1f
-Cwgn2 gn2 vss 1f
-Cwgn3 gn3 vss 1f
-Cwgp0 gp0 vss 1f
-Cwgp1 gp1 vss 1f
-Cwgp2 gp2 vss 1f
-Cwgp3 gp3 vss 1f
 .ends lynpll_cp

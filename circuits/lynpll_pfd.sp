@@ -1,42 +1,42 @@
 * lynpll_pfd
 
 .subckt lynpll_pfd_inv a y vdd vss
-XMN y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ small, drives one gate pair
-XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS for equal edges
+XMN y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ four times the minimum, so that the widths of up and dn match within 4 ps at 1 sigma
+XMP y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for equal edges
 .ends lynpll_pfd_inv
 
 .subckt lynpll_pfd_nand2 a b y vdd vss
-XMNA y a na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of two at twice the inverter
-XMNB na b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of two at twice the inverter
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+XMNA y a na vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack of two at twice the inverter
+XMNB na b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ stack of two at twice the inverter
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter PMOS
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter PMOS
 .ends lynpll_pfd_nand2
 
 .subckt lynpll_pfd_nand3 a b c y vdd vss
-XMNA y a na vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of three at three times the inverter
-XMNB na b nb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of three at three times the inverter
-XMNC nb c vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ stack of three at three times the inverter
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
-XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+XMNA y a na vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of three at three times the inverter
+XMNB na b nb vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of three at three times the inverter
+XMNC nb c vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ stack of three at three times the inverter
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter PMOS
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter PMOS
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter PMOS
 .ends lynpll_pfd_nand3
 
 .subckt lynpll_pfd_nand4 a b c d y vdd vss
-XMNA y a na vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of four at four times the inverter
-XMNB na b nb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of four at four times the inverter
-XMNC nb c nc vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of four at four times the inverter
-XMND nc d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of four at four times the inverter
-XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
-XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
-XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
-XMPD y d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter PMOS
+XMNA y a na vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stack of four at four times the inverter
+XMNB na b nb vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stack of four at four times the inverter
+XMNC nb c nc vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stack of four at four times the inverter
+XMND nc d vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stack of four at four times the inverter
+XMPA y a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter PMOS
+XMPB y b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter PMOS
+XMPC y c vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter PMOS
+XMPD y d vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter PMOS
 .ends lynpll_pfd_nand4
 
 .subckt lynpll_pfd_nor2 a b y vdd vss
-XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the inverter NMOS
-XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the inverter NMOS
-XMPA pa a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two at twice the inverter
-XMPB y b pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ stack of two at twice the inverter
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter NMOS
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter NMOS
+XMPA pa a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stack of two at twice the inverter
+XMPB y b pa vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ stack of two at twice the inverter
 .ends lynpll_pfd_nor2
 
 * complementary outputs
@@ -44,29 +44,29 @@ XMPB y b pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 
 * that both steering gates of a pair get full-swing edges. A pass gate driving the steering gate
 * directly left the vctrl-side PMOS switch half off.
 .subckt lynpll_pfd_outn a y yb vdd vss
-XMNI p a vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ drives one output inverter
-XMPI p a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twice the NMOS for equal edges
-XMTN q vdd a vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ as the inverter, same delay into the same load
-XMTP q vss a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter, same delay into the same load
-XMNY y q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the NMOS steering gates with full-swing edges
-XMPY y q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for equal edges
-XMNB yb p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches the y driver
-XMPB yb p vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the y driver
-Cwp p vss 1f
-Cwq q vss 1f
+XMNI p a vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives one output inverter
+XMPI p a vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for equal edges
+XMTN q vdd a vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter, same delay into the same load
+XMTP q vss a vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter, same delay into the same load
+XMNY y q vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives the NMOS steering gates with full-swing edges
+XMPY y q vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for equal edges
+XMNB yb p vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the y driver
+XMPB yb p vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the y driver
+Cwp p vss 2f
+Cwq q vss 2f
 .ends lynpll_pfd_outn
 
 .subckt lynpll_pfd_outp a y yb vdd vss
-XMNI p a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives one output inverter of the PMOS side
-XMPI p a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the NMOS for equal edges
-XMTN q vdd a vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the inverter, same delay into the same load
-XMTP q vss a vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as the inverter, same delay into the same load
-XMNY y q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the larger PMOS steering gates with full-swing edges
-XMPY y q vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS for equal edges
-XMNB yb p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches the y driver
-XMPB yb p vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches the y driver
-Cwp p vss 1f
-Cwq q vss 1f
+XMNI p a vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives one output inverter of the PMOS side
+XMPI p a vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ twice the NMOS for equal edges
+XMTN q vdd a vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the inverter, same delay into the same load
+XMTP q vss a vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ as the inverter, same delay into the same load
+XMNY y q vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ drives the larger PMOS steering gates with full-swing edges
+XMPY y q vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the NMOS for equal edges
+XMNB yb p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the y driver
+XMPB yb p vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches the y driver
+Cwp p vss 2f
+Cwq q vss 2f
 .ends lynpll_pfd_outp
 
 .subckt lynpll_pfd ref fb rst up upb dn dnb vdd vss
@@ -89,7 +89,8 @@ xfa4 g1f g2f rstd dnn vdd vss lynpll_pfd_nand3
 
 * reset path
 * The loop of nand4, inverter, nor2 and nand3 is itself the reset delay. It gives
-* 210 to 340 ps of overlap over the corners, so no extra delay stage is needed.
+* 190 to 310 ps of overlap over the corners with the devices at four times their first size,
+* above the 150 ps that the dead zone needs, so no extra delay stage is needed.
 xclr g1r g2r g1f g2f clr vdd vss lynpll_pfd_nand4
 xclrb clr clrb vdd vss lynpll_pfd_inv
 xrst clrb rst rstd vdd vss lynpll_pfd_nor2
@@ -99,17 +100,17 @@ xoup upn up upb vdd vss lynpll_pfd_outn
 xodn dnn dn dnb vdd vss lynpll_pfd_outp
 
 * wire loads
-Cwrefb refb vss 1f
-Cwfbb fbb vss 1f
-Cwg1r g1r vss 1f
-Cwg2r g2r vss 1f
-Cwg3r g3r vss 1f
-Cwupn upn vss 1f
-Cwg1f g1f vss 1f
-Cwg2f g2f vss 1f
-Cwg3f g3f vss 1f
-Cwdnn dnn vss 1f
-Cwclr clr vss 1f
-Cwclrb clrb vss 1f
-Cwrstd rstd vss 1f
+Cwrefb refb vss 2f
+Cwfbb fbb vss 2f
+Cwg1r g1r vss 2f
+Cwg2r g2r vss 2f
+Cwg3r g3r vss 2f
+Cwupn upn vss 2f
+Cwg1f g1f vss 2f
+Cwg2f g2f vss 2f
+Cwg3f g3f vss 2f
+Cwdnn dnn vss 2f
+Cwclr clr vss 2f
+Cwclrb clrb vss 2f
+Cwrstd rstd vss 2f
 .ends lynpll_pfd

@@ -26,6 +26,7 @@ SOURCES = {
     "flow": "flow bench, the logic placed and routed on sky130hd",
     "cp": "cp bench, schematic",
     "cp_lock": "cp_lock bench, schematic",
+    "cp_lock_mismatch": "cp_lock bench over 20 mismatch samples, schematic",
     "bias": "bias bench, schematic bias with the extracted ring",
     "lockwin": "lockwin bench, schematic",
     "div": "div bench, schematic",

@@ -289,8 +289,9 @@ part stands in ``signoff/pending``.
        corners and from 66.7 to 27.8 ps at the crossings.
      - Row ``static_offset`` on ``cp_lock.offset_ps``: at most 36 ps at every code of the
        default table (0 to 3), at vbot, vmid and vtop, at every corner; run by hand at the four
-       crossings (``signoff sim benches/crossings.toml cp_lock``), 27.8 ps at most. pytest checks
-       that the bench runs every code that ``rtl/lynpll_pump_table.svh`` holds.
+       crossings (``signoff sim benches/crossings.toml cp_lock``), 27.8 ps at most. The bench
+       reads its codes from ``rtl/lynpll_pump_table.svh``, and pytest checks that it takes
+       every code there.
    * - D8
      - The duty cycle is thinnest at ss 1.71 V -40 C and unmeasured at ff 1.71 V 105 C.
      - medium
@@ -306,8 +307,9 @@ part stands in ``signoff/pending``.
        1.3 GHz; wire loads sit only on r0 to r7; the pump's sweep stops below vtop at one
        crossing; the README's detector overlap is out of date.
      - low
-     - The reset test reads every index, and the README's overlap is the model bench's at
-       each corner. The other points are not mended yet.
+     - The reset test reads every index, the README's overlap is the model bench's at each
+       corner, and the cp bench sweeps to vtop + 0.1 V of its own bias (E6). The other points
+       are not mended yet.
      - The reset test reads every REACH_INDEX (32) and TABLE_INDEX (64) through REACH_LOW,
        REACH_HIGH and TABLE_CODE (1268 checks); a copy without reset on one stored count fails
        it. The detector overlap in the README's block table comes from the model bench's
@@ -362,3 +364,121 @@ part stands in ``signoff/pending``.
      - medium
      - The bias's levels rest at vddr when it is off.
      - Not built yet; stands in ``signoff/pending`` as ``supply_regulator``.
+   * - E1
+     - A tile calibrates once and changes level while its temperature moves. The bands narrow by
+       about a quarter from 105 to -40 C while their middle moves 7 to 8%, so one ratio measured
+       at a band's vmid chose band 3 with 9.6 MHz of true margin where band 4 had 55 MHz.
+     - medium
+     - A band choice whose guard follows the ratio, with walks on a ring that moves.
+     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+   * - E2
+     - Each clock gate is a latch and an AND in RTL, and the flow never checks that every gate
+       was inferred.
+     - medium
+     - The kit's integrated clock gate, with a gating check on every gate in the flow.
+     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+   * - E3
+     - The power simulation keeps q4 still in lock and makes one level change in 4,000 cycles.
+     - low
+     - q4 toggles in lock, and a second window changes level often.
+     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+   * - E4
+     - The logic's rules give the ratio's quantisation as 1%, where it is 2.1% at 400 MHz.
+     - low
+     - Correct the text and round the last quotient digit.
+     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+   * - E5
+     - The static offset is a matching quantity, and the row held nominal devices only. Over 20
+       mismatch samples a corner the first pump read a sigma of 62 to 82 ps at code 0 (3 sigma
+       -232 to +260 ps at ss), against a lock window of 60 to 133 ps, and its bench converted
+       charge to time by the nominal current and read the filter from 47 ns.
+     - high
+     - ``cp_lock`` converts by the up and dn currents of the same run and reads the filter from
+       127 ns over ten cycles. The detector's devices are four times wider, the pump's floor
+       legs are cascoded and its code legs reach the switched nodes through drain switches, the
+       replica's input pair and mirror are four times larger, and a dummy balances the steering
+       switches' charge (``doc/pump.md``). The charge's sigma at code 0 fell from 0.6 to 0.7 fC
+       to about 0.12 fC, but the row is not met yet.
+     - Row ``static_offset`` on nominal devices; row ``static_offset_mismatch``
+       (``cp_lock_mismatch.tile_offset_ps``, 3 sigma of 20 samples at every corner, at most
+       36 ps), pending with its figure and three attempts (``doc/failures.md``). ``make offset``
+       splits the spread by its sources on the worst samples and holds each corner's worst
+       offset at the lock window for the lock flag.
+   * - E6
+     - The up and dn matching across the window holds by no row, the cp bench runs codes 6 and
+       15 only, and its sweep stops below vtop at one crossing.
+     - medium
+     - The cp bench sweeps vctrl in a dc analysis from vbot - 0.1 V to vtop + 0.1 V at codes 0
+       to 3 and 15.
+     - Rows ``cp_mismatch`` and ``cp_window_var`` (at most 10%) at every corner.
+   * - E7
+     - Device bypass is on by default in the frequency-step bench and the loop bench's settling
+       deck.
+     - medium
+     - Bypass off by default in both.
+     - Not built yet; stands in ``signoff/pending`` as ``review_noise_duty_bypass``.
+   * - E8
+     - The duty rows at ss and ff ask each sample to lie within 45 to 55%, where the
+       architecture asks 3 sigma.
+     - low
+     - 3 sigma rows at ss and ff at both temperature ends.
+     - Not built yet; stands in ``signoff/pending`` as ``review_noise_duty_bypass``.
+   * - E9
+     - The transistor run starts phase-locked but 285 ppm fast in the top's own load.
+     - low
+     - Search vctrl on the top's own load, or print the start's frequency error.
+     - Not built yet; stands in ``signoff/pending`` as ``review_noise_duty_bypass``.
+   * - E10
+     - The band lines' pass gates are left out of the noise estimate.
+     - high
+     - The band gate's .noise deck holds each line's switch and gate load; band lines that carry
+       only filtered noise come with the ring's re-centring.
+     - Not built yet; stands in ``signoff/pending`` as ``review_noise_duty_bypass`` and
+       ``supply_regulator``.
+   * - E11
+     - The pump's noise is not folded through the detector's gating.
+     - medium
+     - Run its noise to several GHz and fold it with the gating's sidebands.
+     - Not built yet; stands in ``signoff/pending`` as ``review_noise_duty_bypass``.
+   * - E12
+     - The model and loop benches do not run at the cold end of any corner.
+     - medium
+     - As D11.
+     - Not built yet; stands in ``signoff/pending`` as ``review_ss_cold_loop``.
+   * - E13
+     - CI runs past its 30 minutes.
+     - low
+     - Aim each fault at the shortest bench whose row catches it.
+     - Not built yet; stands in ``signoff/pending`` as ``review_noise_duty_bypass``.
+   * - E14
+     - The window's levels spread with mismatch, vbot down to 0.432 V at ss, and no row looks.
+     - medium
+     - A sampled row on vbot; the ring's overlap checked with the levels at their 3 sigma spread.
+     - Not built yet; stands in ``signoff/pending`` as ``supply_regulator``.
+   * - H1
+     - The band choice's error is a bias, not the count's step, and the walks never move the
+       ring enough to walk recovery.
+     - high
+     - A guard a band and an end, following the ratio, and walks that drift while locked.
+     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+   * - H2
+     - The margin row may be out of reach where the overlap is least, and committed tables stop
+       being the ring's own once it is re-centred.
+     - medium
+     - The walks print the best band's margin, and the tables are regenerated with the ring.
+     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+   * - H3
+     - Legs switched at their sources take charge from vband and leave off legs floating.
+     - high
+     - Prefer wide pass gates, read with the ISF's harmonics.
+     - Not built yet; stands in ``signoff/pending`` as ``supply_regulator``.
+   * - H4
+     - An ideal rail hides the regulator's noise and its step after a band switch.
+     - medium
+     - A row on the rail's noise, and a relock that waits for the rail.
+     - Not built yet; stands in ``signoff/pending`` as ``supply_regulator``.
+   * - H5
+     - Oscillation up to the rail reads two ways, vddr or vdd.
+     - medium
+     - Every vctrl from 0 V to the corner's vdd in every band.
+     - Not built yet; stands in ``signoff/pending`` as ``review_ss_cold_loop``.

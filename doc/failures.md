@@ -590,3 +590,52 @@ a9e8b3e with the same figures). The spec check took 1320 s against 1125 s before
 fault's three model runs, device bypass is off in the loop's transistor decks (the loop bench
 at ff went from 6.2 to 9.8 minutes) and in the fits, and the cp_lock and duty rows are new. The
 flow, which ends last, ran 13.6 minutes beside the loop benches. Not mended yet.
+
+## Pump currents read on a forced ramp
+The cp bench read pump B's up and dn currents at single time points of a 1.4 V/us ramp on vctrl.
+Trapezoidal integration rang on the forcing source's current from one time point to the next (up
+to 0.07 uA peak to peak in up and 0.6 uA in dn at code 0, tt), the ramp drove about 0.15 uA into
+the 0.1 pF on the pump's output, and the gates of the current mirrors lagged every change of
+vctrl by tens of nanoseconds. At tt the ramp read 3.5 to 3.8% of mismatch at codes 6
+and 15, where the static currents over the same span (0.45 V to vtop) give 2.1 and 1.9%. The bench
+now holds up or dn on and sweeps vctrl in a dc analysis from vbot - 0.1 V to vtop + 0.1 V of pump
+B's own bias, at every code of the default pump table and at code 15.
+
+## Static offset under mismatch, first pump
+The lock-point bench run over 20 mismatch samples a corner (`signoff sim signoff/lynpll.toml
+cp_lock --samples 20`, run `build/signoff/before_mc2`, schematic) read the offset's sigma at code
+0 as 62 to 82 ps and at code 3 as 26 to 36 ps, and the tile's worst offset at 3 sigma as -235 to
++318 ps at ss against the project's 36 ps. Runs of the worst samples with the mismatch of one
+group of devices at a time (`benches/offset_split.py`) put 60 to 95% of each one's offset on the
+replica buffer: its input pair (pfet_01v8_lvt, 8 by 0.5 um) gave idle 16 to 19 mV from vctrl,
+and about 50 to 90 fF of leg drains on the switched nodes turned that into 0.9 to 1.7 fC a cycle.
+At vtop the NMOS steering pair added up to 0.75 fC, and the detector 3 to 15 ps.
+
+## Offset under mismatch, attempt 1: smaller switched nodes and a larger replica
+The detector's devices went to four times their width, the pump's floor legs got cascodes and
+its code legs drain switches, and the replica's input pair went to 32 by 2 um and its mirror to
+12 by 4 um. Over 12 samples at tt (a script outside the repository that calls the bench's own
+runs, codes 0 and 3 at vbot and vtop) the sigma at code 0 fell to 9.5 ps at vbot and 15.0 ps at
+vtop, but the nominal offset went to -84 ps: the faster detector edges and the smaller switched
+nodes left -0.7 fC a cycle of the steering switches' gate charge unbalanced. The mirror's
+longer devices also put vtop's preset 12 mV off at tt and ss, so it went to 24 by 2 um. The
+pump currents read inside the long pulses came out 9% low in this run, because the larger
+replica pair's gate capacitance carried the replica's own reply into vctrl, so the bench now
+takes each current from the charge of a whole cycle.
+
+## Offset under mismatch, attempt 2: the steering charge balanced
+A 0.6 um PMOS shorted on vctrl and driven by dn, with the PMOS steering pair at 2.2 um, brought
+the nominal offset within 9 ps at tt and ss at codes 0 and 3. Over 12 samples at ss (the same
+script) the tile's worst offset read 3 sigma -49 to +61 ps (sigma 18.3 ps). Runs with one group's
+mismatch at a time, on the step before with the pair at 3 um and the dummy at 0.5 um, gave at code 0
+and vtop: the NMOS steering pair 12.1 ps, the replica 7.7 ps,
+the detector 6.6 ps and the currents 4.3 ps; at vbot the PMOS steering pair 5.8 ps. At vtop the
+NMOS pair runs as a follower, since its gate is at vdd and its source near vtop with body effect,
+so its threshold mismatch steps nsum between the two branches.
+
+## Offset under mismatch, attempt 3: NMOS steering pair on its own body
+The NMOS steering pair with its body tied to nsum (an isolated p-well) and 4 um wide, with the
+PMOS pair at 6 um, halved the steering pair's share at vtop (12.1 to 6.1 ps at ss) but left
+-2.6 to -3.2 fC a cycle of nominal charge. At 2 um with the dummy swept from 0.7 to 1 um the
+nominal charge stayed at -0.77 to -0.97 fC at vbot while vtop reached -0.15 fC, so no one dummy
+balances both ends, and the change was not kept.

@@ -7,5 +7,9 @@ on the drawn ring's extraction and the other blocks' schematics. They feed `mode
 table in `rtl/lynpll_pump_table.svh`, and the logic bench, which closes the logic around the
 time-domain loop at the tt fit. The files in the tree come from the runs
 `build/signoff/msim_tt4`, `msim_ss5` and `msim_ff5`, with the pump's 3 um steering pair and
-device bypass off in the block decks.
-
+device bypass off in the block decks. The pump and detector have changed since
+those runs (wider detector devices, the pump's cascoded floor and drain-switched code legs, see
+`doc/pump.md`). The model bench fits its own parameters at every run and holds every model row
+with the table as it stands (run `build/signoff/new_model2`), so the files and the table were not
+regenerated: the generator on the new fits moves nine entries to code 4, which the lock-point
+benches would then have to take in.
