@@ -239,14 +239,14 @@ temperature ends (143 MHz/V at tt -40 C, 49 at tt 105 C), and 325 to 682 MHz/V f
 ### Blocks
 The figures below have no row of their own. Except for the detector's overlap, they come from
 `signoff sim signoff/lynpll.toml div pfd cp bias` at the three corners, run by hand on the
-schematic before the model was built. The static phase offset of detector and pump (cp_lock) has
-its own row, static_offset.
+schematic before the model was built. The pump's matching and the static phase offset of
+detector and pump have their own rows (cp_mismatch, cp_window_var, static_offset and
+static_offset_mismatch), and `doc/pump.md` describes both.
 
 | block | figure | value over tt, ss, ff |
 |---|---|---|
 | lynpll_div | division at 1.3 GHz and 250 MHz, N = 8 and 15 | exact at every corner; 0.16 to 0.19 mW at 750 MHz |
-| lynpll_pfd | up and dn overlap | 285 ps tt, 362 ps ss, 222 ps ff (the model bench's `pfd_overlap_ps` in the runs `build/signoff/final_model_<corner>`, schematic detector on the pump's present switches) |
-| lynpll_cp | Icp at code 6, up and dn | 35.8 to 46.0 uA; 3.4 to 4.3% mismatch; 2.2 to 2.6% over the window |
+| lynpll_pfd | up and dn overlap | 244 ps tt, 311 ps ss, 191 ps ff (the pfd bench in the run `build/signoff/new_lockwin`, schematic detector at four times its first widths on the pump's present switches) |
 | lynpll_bias | ib | 4.49 to 5.67 uA; 1.5 to 2.8% over -40 to 105 C at each corner |
 
 ### Crossings
@@ -285,7 +285,9 @@ BENCH --corner CORNER`, runs `build/signoff/duty_v3_xff` and `offset_final_<cros
 buffer bench (extracted ring into schematic buffers) reads 51.05% nominal and 51.14 to 52.24% over 20
 samples at ff 1.71 V 105 C, and the static offset of the 3 um steering pair (schematic) is at most 27.8 ps
 over the four crossings (ff devices with high R and C, code 0 at vtop). `make crossings` was not
-run again, so `doc/crossings_drawn.md` still holds the earlier figures of those two benches.
+run again, so `doc/crossings_drawn.md` still holds the earlier figures of those two benches. The
+detector and pump have since been redesigned for the offset under mismatch (`doc/pump.md`), and
+none of their benches has been run at the crossings on the new circuits.
 
 ## Set-up and use
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last line is
@@ -306,7 +308,10 @@ CORNER=ss_105C_1v71`. `make fullloop` runs the whole top on transistors from the
 settled (outside CI). `make freqstep` releases the whole top on transistors from vmid at the
 band-edge level at ss_105C_1v71 and ff_n40C_1v89 at once, compares it with the model and writes
 `doc/freqstep.md` (outside CI). `make isf` runs the ring's kicks under four schedules at one
-corner (outside CI). `make crossings` runs each block's bench once at the crossing corners and
+corner (outside CI). `make offset` runs the lock-point bench over 20 mismatch samples and the
+lock-window bench at the three corners, splits the worst samples' static offsets by their sources
+and holds each corner's worst offset at the lock window (outside CI, `doc/pump.md`). `make
+crossings` runs each block's bench once at the crossing corners and
 writes `doc/crossings_drawn.md`. `make layout` draws the ring into `build/gds/`, and `make
 layout-plot` redraws `doc/img/ring_layout.png` from it. `make bringup` closes the loop on the behavioural stand-ins in
 `benches/behavioural/`.
@@ -323,8 +328,9 @@ both -40 and 105 C.
 | buffer | duty cycle of the worst of the eight phases at about 400 and 750 MHz from a settled ring, also in 20 mismatch samples at each corner and at both temperature ends |
 | div | division ratios at 400 MHz and 1.3 GHz, q4 ratio, latency from release, power |
 | pfd | up and dn overlap, pulse widths, reset |
-| cp | pump currents over the window, up and dn mismatch, preset settling |
-| cp_lock | net charge of detector and pump at zero phase error, and the static phase offset it gives, at every code of the default pump table and at vbot, vmid and vtop |
+| cp | `benches/cp_bench.py`: the pump's up and dn currents in a dc sweep of vctrl from vbot - 0.1 V to vtop + 0.1 V at codes 0 to 3 and 15, their mismatch and variation over the sweep, preset settling at codes 3 and 15, and the detector and pump's power |
+| cp_lock | `benches/cp_lock.py`: net charge of detector and pump at zero phase error, the up and dn currents of the same run, and the static phase offset, at every code of the default pump table and at vbot, vmid and vtop (`doc/pump.md`) |
+| cp_lock_mismatch | the same bench at the table's lowest and highest codes over 20 mismatch samples at every corner, with the signed offset of largest magnitude in each sample |
 | bias | ib, window levels, start-up, spread of ib over temperature, band-gate kick |
 | lockwin | the lock window of lynpll_lockwin on ref and fb at every level |
 | model | `benches/characterise.py --model`: fits every band, the pump's codes, the filter, the detector and the divider, and prints bandwidth and margin at every level with the default pump table, spur, relock over the 56 level pairs (with the logic on Icarus, also calibrated at the opposite supply and temperature; run beside the noise decks), and the ISF noise estimate by source |
