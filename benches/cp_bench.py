@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Charge pump bench"""
 
+import argparse
 import sys
 import time
 from pathlib import Path
@@ -239,6 +240,28 @@ def settle_time(t, v, target, t_from, t_to, tolerance=PRESET_TOLERANCE_V):
     return float(entered - t_from)
 
 
+def preset_error(table):
+    """Each pump's signed error of largest magnitude of vctrl and vc1 against the level at the end of
+    each step, as {pump: (level, error)}.
+
+    Each step's last point is the preset's settled value: the buffer's offset, which the settling
+    time cannot show once it lies outside the tolerance.
+    """
+    t = table["time"]
+    if not all(np.all(np.isfinite(table[name])) for name in PROBES[:-1]):
+        raise MeasureError("preset waveform not finite")
+    worst = {}
+    for pump, suffix in (("bias levels", "a"), ("range ends", "c")):
+        nodes = ("v(vctrl)", "v(vc1)") if suffix == "a" else ("v(vctrlc)", "v(vc1c)")
+        errors = []
+        for level, start in PRESET_STEPS:
+            target = float(np.interp(LEVELS_AT, t, table[f"v({level}{suffix})"]))
+            for node in nodes:
+                errors.append((level, float(np.interp(start + PRESET_SPAN, t, table[node])) - target))
+        worst[pump] = max(errors, key=lambda item: abs(item[1]))
+    return worst
+
+
 def preset_settle(table):
     """Worst settling of vctrl and vc1 over the three steps, on the bias's levels and on the range ends."""
     t = table["time"]
@@ -260,11 +283,19 @@ def code_figures(sweeps, table, points, vdd):
     result = {"up": up, "dn": dn, "mismatch": mismatch, "mismatch_at": mismatch_at, "variation": variation,
               "side": side, "variation_at": variation_at}
     if table is not None:
-        missing = [name for name in ["time"] + PROBES if name not in table]
-        if missing:
-            raise MeasureError(f"waveform(s) {', '.join(missing)} missing")
+        result.update(transient_figures(table, vdd))
+    return result
+
+
+def transient_figures(table, vdd):
+    """The presets' error and settling and the detector's power, from one code's transient."""
+    missing = [name for name in ["time"] + PROBES if name not in table]
+    if missing:
+        raise MeasureError(f"waveform(s) {', '.join(missing)} missing")
+    result = {"preset_error": preset_error(table),
+              "power": measure.power_mw(table["time"], [(vdd, table["i(va)"])], *POWER_WINDOW)}
+    if all(abs(error) <= PRESET_TOLERANCE_V for _, error in result["preset_error"].values()):
         result["presets"] = preset_settle(table)
-        result["power"] = measure.power_mw(table["time"], [(vdd, table["i(va)"])], *POWER_WINDOW)
     return result
 
 
@@ -279,8 +310,11 @@ def sweep_commands(vdd, points, direction, name):
     return commands
 
 
-def run_codes(corner, codes):
-    """pump B's levels, its sweep and the figures of every code, from one ngspice session."""
+def run_codes(corner, codes, sweep=True):
+    """pump B's levels, its sweep and the figures of every code, from one ngspice session.
+
+    Without sweep, only the codes' transients run, and their figures hold no currents.
+    """
     results = {}
     with ngspice.Session(corner.folder, "cp", circuit(corner), RUN_TIMEOUT_S) as session:
         levels = read_levels(session.run(["op", 'echo "levels $&v(vbotb) $&v(vmidb) $&v(vtopb)"', "destroy all"],
@@ -295,7 +329,7 @@ def run_codes(corner, codes):
 
             # sweep pump B with up on, then dn
             sweeps = {}
-            for direction in ("up", "dn"):
+            for direction in ("up", "dn") if sweep else ():
                 name = f"cp_code{code}_{direction}"
                 session.run(sweep_commands(corner.vdd, points, direction, name), RUN_TIMEOUT_S)
                 sweeps[direction] = ngspice.read_wrdata(corner.folder / f"{name}.txt")
@@ -306,7 +340,7 @@ def run_codes(corner, codes):
                 session.run([f"tran 10p {STOP:.6g} 0 {MAX_STEP:.6g}", f"wrdata cp_code{code}.txt {' '.join(PROBES)}",
                              "destroy all"], RUN_TIMEOUT_S)
                 table = ngspice.read_wrdata(corner.folder / f"cp_code{code}.txt")
-            results[code] = code_figures(sweeps, table, points, corner.vdd)
+            results[code] = code_figures(sweeps, table, points, corner.vdd) if sweep else transient_figures(table, corner.vdd)
             note(f"code {code}", f"ran in {time.time() - started:.0f} s")
     return levels, points, results
 
@@ -320,9 +354,37 @@ def write_sweep(path, points, results):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def main():
+def print_presets(code, result):
+    """Each pump's preset error and, where both land within the tolerance, the settling time.
+
+    The pump on the bias's levels is the tile's own preset; the one on the range's ends holds the
+    window's extremes.
+    """
+    for pump, name in (("bias levels", "preset_error_mv"), ("range ends", "preset_error_ends_mv")):
+        level, error = result["preset_error"][pump]
+        note(f"code {code}", f"preset error on {pump} worst at {level}, {error * 1e3:+.2f} mV")
+        figure(name, error * 1e3)
+    if "presets" in result:
+        note(f"code {code}", "preset settling " + ", ".join(f"{pump} {level} {seconds * 1e9:.1f} ns"
+                                                          for pump, level, seconds in result["presets"]))
+        figure("preset_settle_ns", max(seconds for _, _, seconds in result["presets"]) * 1e9)
+    else:
+        note(f"code {code}", f"preset not within {PRESET_TOLERANCE_V * 1e3:.0f} mV of its level, "
+             "so no settling time")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--preset", action="store_true",
+                        help="run the presets alone, at the table's highest code, without the sweeps")
+    options = parser.parse_args(argv)
     corner = Corner()
     try:
+        if options.preset:
+            note("corner", f"{corner.name}, presets at code {POWER_CODE}")
+            _, _, results = run_codes(corner, [POWER_CODE], sweep=False)
+            print_presets(POWER_CODE, results[POWER_CODE])
+            return 0
         codes = sorted({code for row in pump_table.read_table() for code in row} | {POWER_CODE, TOP_CODE})
         note("corner", f"{corner.name}, codes {' '.join(map(str, codes))}")
         _, points, results = run_codes(corner, codes)
@@ -341,12 +403,15 @@ def main():
         figure("icp_dn_ua", result["dn"][centre] * 1e6)
         figure("mismatch_pct", result["mismatch"])
         figure("window_var_pct", result["variation"])
-        if "presets" in result:
-            note(f"code {code}", "preset settling " + ", ".join(f"{pump} {level} {seconds * 1e9:.1f} ns"
-                                                              for pump, level, seconds in result["presets"]))
-            figure("preset_settle_ns", max(seconds for _, _, seconds in result["presets"]) * 1e9)
+        if "preset_error" in result:
+            print_presets(code, result)
     note("power", f"detector and pump A at code {POWER_CODE}, nine aligned cycles at vmid")
     figure("power_mw", results[POWER_CODE]["power"])
+    unsettled = [code for code, result in results.items() if "preset_error" in result and "presets" not in result]
+    if unsettled:
+        print(f"error: preset not within {PRESET_TOLERANCE_V * 1e3:.0f} mV at code(s) "
+              f"{', '.join(map(str, unsettled))}", file=sys.stderr)
+        return 1
     return 0
 
 

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from benches.cp_bench import (
-    MARGIN_V, SIDE_STEPS, mismatch_pct, read_levels, settle_time, sweep_commands, sweep_currents,
-    sweep_points, window_var_pct,
+    MARGIN_V, PRESET_STEPS, SIDE_STEPS, mismatch_pct, preset_error, read_levels, settle_time, sweep_commands,
+    sweep_currents, sweep_points, window_var_pct,
 )
 from model.errors import MeasureError
 
@@ -222,3 +222,47 @@ def test_settle_time_fails_on_a_garbled_waveform():
         settle_time(t, v, 0.9, 400 * NS, 699 * NS)
     with pytest.raises(MeasureError):
         settle_time(t, v[:-1], 0.9, 400 * NS, 699 * NS)
+
+
+# preset error
+
+LEVELS = {"vbot": 0.6, "vmid": 0.9, "vtop": 1.2}
+
+
+def preset_table(offsets):
+    """Both pumps' presets through the three steps, each node settling onto its level plus an offset."""
+    t = np.linspace(0, 1600 * NS, 16001)
+    table = {"time": t}
+    for suffix in ("a", "c"):
+        for level, value in LEVELS.items():
+            table[f"v({level}{suffix})"] = np.full_like(t, value)
+        for node in (f"vctrl{'' if suffix == 'a' else 'c'}", f"vc1{'' if suffix == 'a' else 'c'}"):
+            v = np.full_like(t, 0.9)
+            for level, start in PRESET_STEPS:
+                v[t >= start] = LEVELS[level] + offsets.get((node, level), 0.0)
+            table[f"v({node})"] = v
+    return table
+
+
+def test_preset_error_is_zero_on_exact_presets():
+    worst = preset_error(preset_table({}))
+    assert set(worst) == {"bias levels", "range ends"}
+    assert all(error == pytest.approx(0, abs=1e-12) for _, error in worst.values())
+
+
+def test_preset_error_keeps_each_pumps_largest_offset_with_its_sign():
+    offsets = {("vctrl", "vtop"): 0.004, ("vc1", "vmid"): -0.002, ("vc1c", "vbot"): -0.013,
+               ("vctrlc", "vmid"): 0.012}
+    worst = preset_error(preset_table(offsets))
+    print(worst)
+    assert worst["bias levels"][0] == "vtop"
+    assert worst["bias levels"][1] == pytest.approx(0.004, abs=1e-9)
+    assert worst["range ends"][0] == "vbot"
+    assert worst["range ends"][1] == pytest.approx(-0.013, abs=1e-9)
+
+
+def test_preset_error_fails_on_a_garbled_waveform():
+    table = preset_table({})
+    table["v(vc1)"][-1] = np.nan
+    with pytest.raises(MeasureError):
+        preset_error(table)

@@ -639,3 +639,34 @@ PMOS pair at 6 um, halved the steering pair's share at vtop (12.1 to 6.1 ps at s
 -2.6 to -3.2 fC a cycle of nominal charge. At 2 um with the dummy swept from 0.7 to 1 um the
 nominal charge stayed at -0.77 to -0.97 fC at vbot while vtop reached -0.15 fC, so no one dummy
 balances both ends, and the change was not kept.
+
+## Preset under mismatch
+The cp bench over 20 mismatch samples at tt (`signoff sim signoff/lynpll.toml cp --samples 20`,
+run `build/signoff/cp_mc_tt`, schematic) failed in 14 of 20 samples: the preset did not come
+within 10 mV of its level in the step's 299 ns. Each level's error had a sigma of 4.8 to 8.4 mV,
+and the worst over the bias's three levels read -24.6 to +30.8 mV at 3 sigma. The architecture
+asks 10 mV, and calibration counts each band at the preset's ends, so each millivolt is 0.3 to
+0.7 MHz of a band's reach. Cause: the replica buffer's level pairs were 8 by 0.5 um (4 um2 a
+device). Rows `preset_error_mismatch` and `preset_settle_mismatch` (the presets alone over 20
+samples at tt and ss) now hold it.
+
+Attempt 1: the level pairs at 32 by 2 um, as the vctrl pair, and the vtop followers at 16 by
+2 um (run `build/signoff/cp_mc_pre2`). The error fell to a sigma of 1.7 to 3.0 mV, but preset
+settling went from 59 to 132 ns at tt and 178 ns at ss: each pair's channel charge, drawn from
+the level when its tail switch selects it, kicked vbot by 0.34 V, which rang for about 100 ns.
+
+Attempt 2: 64 by 0.5 um and 32 by 1 um (32 um2 each, runs in scratch worktrees, the presets alone
+over 20 samples at tt and ss). The short, wide pair settles in 52 ns at tt and 73 ns at ss, but
+the bias levels' worst error read -8.9 to +11.9 mV at 3 sigma; at 32 by 1 um, -11.3 to +11.3 mV.
+Runs of all 20 samples at ss with the mismatch of the level pairs alone, and of every other
+device alone, gave each level's sigma as 2.0 to 3.1 mV from the pairs and 0.8 to 1.8 mV from the
+rest, with a systematic +1 to +3.4 mV that is there with every device nominal.
+
+Attempt 3: 128 by 0.5 um (64 um2): -7.5 to +8.6 mV at 3 sigma, but settling reached 111 ns in
+three of 40 samples.
+
+Kept: 96 by 0.5 um in 12 fingers (48 um2). Over 20 samples at tt and ss (run
+`build/signoff/fin_pre`, schematic) the bias levels' worst error reads -7.8 to +9.95 mV at
+3 sigma and the settling 58.8 to 89.5 ns, so the row is met with 0.05 mV to spare. The second
+pump of the bench, preset to 0.4, 0.8 and 1.2 V from ideal sources, reads -3.9 to +9.5 mV in the
+samples, with +2 to +3.6 mV of systematic error at 0.4 V, and no row holds it.
