@@ -27,6 +27,7 @@ SOURCES = {
     "cp": "cp bench, schematic",
     "cp_lock": "cp_lock bench, schematic",
     "cp_lock_mismatch": "cp_lock bench over 20 mismatch samples, schematic",
+    "cp_preset_mismatch": "cp bench's presets alone over 20 mismatch samples, schematic",
     "bias": "bias bench, schematic bias with the extracted ring",
     "lockwin": "lockwin bench, schematic",
     "div": "div bench, schematic",

@@ -219,7 +219,10 @@ part stands in ``signoff/pending``.
      - The pump's preset buffer has a class-AB output stage; the loop bench exits with an error
        when the phase error has not settled; every res_high_po is drawn at 0.35 or 1.41 um.
      - Row ``preset_settle`` (cp bench); the loop bench's exit status; the netlists in
-       ``circuits/`` (read for this table).
+       ``circuits/`` (read for this table). Under mismatch, where the first buffer's level pairs
+       left 14 of 20 samples at tt outside 10 mV, rows ``preset_error_mismatch`` (3 sigma of 20
+       samples) and ``preset_settle_mismatch`` (every sample) at tt and ss, on the presets alone
+       (``cp_preset_mismatch``); ``doc/pump.md``.
    * - D1
      - Every level change rescaled all 24 stored counts with rounding, so they drifted: with the
        ring held still, the first band that cannot hold its level came after a few hundred

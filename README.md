@@ -42,25 +42,26 @@ other blocks are schematics with junction areas and estimated wire loads. "Extra
 the source column means that mix. Rows whose figure is `model.*` come from the phase-domain model
 fitted at that corner to block decks run on the same netlists; all other rows come from
 transistor-level runs. The figures are from `signoff run signoff/lynpll.toml` in the clean-clone
-run of `.ci/run` at commit a9e8b3e (SIGNOFF PASS, 36 of 36 rows met, 3 of 3 faults caught); the
-datasheet's rows table was written from the same report.
+run of `.ci/run` at commit 6df723e (SIGNOFF OPEN: 40 of 41 rows met, with the missed row
+static_offset_mismatch on the open items); the datasheet's rows table was written from the same
+report.
 
 | row of the specification | figure | limit | worst value, where | source |
 |---|---|---|---|---|
 | range_low | ring.f_min_mhz | at most 400 MHz | 293.7 MHz, ff_n40C_1v89 at -40 C | ring bench, extracted ring |
 | range_high | ring.f_max_mhz | at least 750 MHz | 961.6 MHz, ss_105C_1v71 at 105 C | ring bench, extracted ring |
 | band_overlap | ring.overlap_pct | at least 15% | 22.3%, ss_105C_1v71 at -40 C | ring bench, extracted ring |
-| bandwidth | model.bw_mhz, eight levels | 1.5 to 3 MHz | 1.84 to 2.74 over every level and corner | model bench, model of the extracted ring |
-| phase_margin | model.pm_deg, eight levels | at least 50 deg | 54.1 at ff (worst level), 56.7 tt, 56.8 ss | model bench, model of the extracted ring |
-| jitter | model.jitter_ps, 10 kHz to 25 MHz at 750 MHz | at most 12 ps at tt | 4.29 ps tt (5.39 ss, 3.83 ff); 5.15 ps at a 1.5 MHz bandwidth | model bench, model of the extracted ring (estimate) |
+| bandwidth | model.bw_mhz, eight levels | 1.5 to 3 MHz | 1.82 to 2.71 over every level and corner | model bench, model of the extracted ring |
+| phase_margin | model.pm_deg, eight levels | at least 50 deg | 53.9 at ff (worst level), 56.7 tt, 56.9 ss | model bench, model of the extracted ring |
+| jitter | model.jitter_ps, 10 kHz to 25 MHz at 750 MHz | at most 12 ps at tt | 4.26 ps tt (5.35 ss, 3.83 ff); 5.11 ps at a 1.5 MHz bandwidth | model bench, model of the extracted ring (estimate) |
 | fom | model.fom_db at 1 MHz | at most -140 dB | -157.5 tt, -156.7 ss, -158.7 ff | model bench, model of the extracted ring (estimate) |
-| ref_spur | model.spur_dbc, eight levels | at most -35 dBc | -59.4 dBc at ff (worst level) | model bench, model of the extracted ring |
-| relock | model.relock_us, worst of 56 level pairs | at most 4 us | 2.92 tt, 3.42 ss, 2.88 ff (worst of calibration at the corner and at the opposite end) | model bench, model of the extracted ring with the logic on Icarus |
-| lock_tt_phase, lock_phase | loop.phase_error_ui | at most 0.1 UI | 0.0128 tt, 0.0234 ss, 0.0090 ff | loop bench, extracted ring |
-| lock_tt_freq, lock_freq | loop.freq_error_ppm | at most 100 ppm | 18.9 tt, 2.5 ss, 29.3 ff | loop bench, extracted ring |
-| leg_off_falling | loop.leg_falling_pct | at most 5% | 3.09 tt, 2.86 ss, 2.02 ff | loop bench, extracted ring |
-| model_agreement | loop.model_error_pct | at most 20% | 8.92 tt, 9.99 ss, 5.74 ff | loop bench, extracted ring against its model |
-| power | loop.power_mw | at most 14 mW at tt | 4.53 mW tt (3.99 ss, 5.17 ff) | loop bench, extracted ring |
+| ref_spur | model.spur_dbc, eight levels | at most -35 dBc | -65.5 dBc at ff (worst level) | model bench, model of the extracted ring |
+| relock | model.relock_us, worst of 56 level pairs | at most 4 us | 2.92 tt, 3.42 ss, 2.90 ff (worst of calibration at the corner and at the opposite end) | model bench, model of the extracted ring with the logic on Icarus |
+| lock_tt_phase, lock_phase | loop.phase_error_ui | at most 0.1 UI | 0.0058 tt, 0.0121 ss, 0.0072 ff | loop bench, extracted ring |
+| lock_tt_freq, lock_freq | loop.freq_error_ppm | at most 100 ppm | 3.8 tt, 3.1 ss, 20.0 ff | loop bench, extracted ring |
+| leg_off_falling | loop.leg_falling_pct | at most 5% | 3.07 tt, 2.86 ss, 2.02 ff | loop bench, extracted ring |
+| model_agreement | loop.model_error_pct | at most 20% | 7.96 tt, 7.44 ss, 5.40 ff | loop bench, extracted ring against its model |
+| power | loop.power_mw | at most 14 mW at tt | 4.64 mW tt (4.09 ss, 5.28 ff) | loop bench, extracted ring |
 | duty | buffer.duty_pct, worst of eight phases | 45 to 55% | 49.75 to 50.93% over the corners | buffer bench, extracted ring |
 | duty_mismatch | buffer.duty_pct | 45 to 55% in each sample | 48.51 to 51.34% over 20 samples at tt | buffer bench, extracted ring |
 | logic_bench, logic_cases | logic.failures, logic.tests | 0 failures, at least 5 tests | 0 of 24: bring-up sequences, the 5,000-change walks at the tt, ss and ff fits, the recovery case and the whole reset read included | logic bench, RTL on Icarus with the model at the tt fit (the walks with the ring held still at each fit) |
@@ -72,8 +73,13 @@ Rows of the project's own configuration, from the same run:
 
 | row | figure | limit | worst value, where | source |
 |---|---|---|---|---|
-| preset_settle | cp.preset_settle_ns | at most 100 ns | 67.1 ns, ss | cp bench, schematic |
-| static_offset | cp_lock.offset_ps, codes 0 to 3 at vbot, vmid and vtop | at most 36 ps | 18.1 ps, ff | cp_lock bench, schematic |
+| preset_settle | cp.preset_settle_ns | at most 100 ns | 82.4 ns, ss | cp bench, schematic |
+| preset_error_mismatch | cp_preset_mismatch.preset_error_mv, 3 sigma of 20 samples at tt and ss | -10 to 10 mV | -7.8 to +9.81 mV tt, -5.0 to +9.95 mV ss | presets alone, schematic |
+| preset_settle_mismatch | cp_preset_mismatch.preset_settle_ns, every one of 20 samples at tt and ss | at most 100 ns | 89.5 ns, ss sample 20 | presets alone, schematic |
+| cp_mismatch | cp.mismatch_pct, codes 0 to 3 and 15, vbot - 0.1 V to vtop + 0.1 V | at most 10% | 5.13%, ss at code 15 (at most 1.36% at codes 0 to 3) | cp bench, schematic |
+| cp_window_var | cp.window_var_pct, the same sweep | at most 10% | 4.11%, ss at code 15 (at most 1.19% at codes 0 to 3) | cp bench, schematic |
+| static_offset | cp_lock.offset_ps, codes 0 to 3 at vbot, vmid and vtop | at most 36 ps | 21.9 ps, ss | cp_lock bench, schematic |
+| static_offset_mismatch | cp_lock_mismatch.tile_offset_ps, 3 sigma of 20 samples at every corner, codes 0 and 3 | -36 to 36 ps | missed: -36.7 to +54.0 tt, -21.4 to +67.7 ss, -77.4 to +53.5 ff (open item, three attempts) | cp_lock bench over 20 samples, schematic |
 | ring_start | ring_start.started | 1 in each of 20 samples at tt | 1 in all 20 | ring_start bench, extracted ring |
 | ring_leg_falling | ring.leg_falling_750_pct | at most 5% at both temperature ends | 2.85%, ss at 105 C | ring bench, extracted ring |
 | band_kick | bias.band_kick_150ns_mv | at most 1 mV | 0.14 mV, ss | bias bench, extracted ring |
@@ -85,8 +91,8 @@ Rows of the project's own configuration, from the same run:
 | duty_temperature_ends | buffer.duty_pct, nominal at -40 and 105 C | 45 to 55% | 48.36 (ss at -40 C) to 51.06% | buffer bench, extracted ring |
 | flow_power | flow.power_mw | at most 0.5 mW at tt | 0.2308 mW (clock network 0.1222, registers 0.0992, combinational 0.0094) | flow bench, routed logic at tt with OpenRCX parasitics and the activity of its own simulation of the routed netlist |
 
-**Power of the IP at tt.** The loop draws 4.53 mW from every supply at 750 MHz (row power, loop
-bench, extracted ring) and the routed logic 0.23 mW (row flow_power), so the IP draws 4.76 mW at
+**Power of the IP at tt.** The loop draws 4.64 mW from every supply at 750 MHz (row power, loop
+bench, extracted ring) and the routed logic 0.23 mW (row flow_power), so the IP draws 4.87 mW at
 tt with the logic in it, against the specification's 14 mW. The logic's figure comes from a
 simulation of its routed netlist over 4,000 reference cycles in lock at 750 MHz with one level
 change, not from a default activity; `doc/datasheet.md` splits the power by block. The logic has
@@ -96,28 +102,33 @@ The drawn ring's own configuration, `signoff/ring.toml` (kind analog), passes DR
 KLayout deck and Magic's full rules, LVS (Magic and netgen, 127 devices and 16 ports), the
 extraction, its bench row `drawn_top` at the three corners and its planted fault (SIGNOFF PASS).
 
-Wall times on 8 cores, from the clean-clone run of `.ci/run` at commit a9e8b3e with an empty
-HOME (exit 0, pytest 403 passed, `signoff/lynpll.toml` SIGNOFF PASS with all 36 rows and 3 faults,
-`signoff/ring.toml` SIGNOFF PASS):
+Wall times on 8 cores, from the clean-clone run of `.ci/run` at commit 6df723e with an empty
+HOME (exit 0, pytest 466 passed, `signoff/lynpll.toml` SIGNOFF OPEN with 40 of 41 rows met and
+3 of 3 faults caught, `signoff/ring.toml` SIGNOFF PASS). For its first eight minutes two runs of
+the cp bench at one crossing ran beside it on the same machine.
 
 | part | wall time |
 |---|---|
-| `.ci/run`, whole | 1752 s (29.2 min) |
-| `signoff/lynpll.toml`, spec check | 1272 s |
-| `signoff/lynpll.toml`, faults (three planted faults, run beside each other) | 418 s |
-| `signoff/ring.toml`, spec check (DRC, LVS and extraction take a few seconds) | 41 s |
-| pytest | 13 s |
-| flow bench, inside the spec check beside the other benches | ORFS 12.6 min by the script's own timing (placement 5.17, global routing 1.92, detailed routing 4.99) |
-| model bench at tt, ss, ff, inside the spec check | 190, 191, 258 s |
-| loop bench at tt, ss, ff, inside the spec check | 6.7, 5.6, 9.3 min |
+| `.ci/run`, whole | 3705 s (61.8 min) |
+| `signoff/lynpll.toml`, spec check | 2992 s |
+| `signoff/lynpll.toml`, faults (three planted faults, run beside each other) | 625 s |
+| `signoff/ring.toml`, spec check (DRC, LVS and extraction take a few seconds) | 62 s |
+| pytest | 16 s |
+| flow bench, inside the spec check beside the other benches | ORFS 32.9 min by the script's own timing (placement 15.16, global routing 4.26, detailed routing 12.56) |
+| buffer bench, 149 runs | spans 2252 s |
+| cp_lock_mismatch, 60 runs | spans 1074 s |
+| cp_preset_mismatch, 40 runs | spans 429 s |
+| model bench at tt, ss, ff, inside the spec check | 363, 364, 402 s |
+| loop bench at tt, ss, ff, inside the spec check | 10.5, 8.7, 15.1 min |
 
 Alone on the machine, the flow takes 5.5 to 6.2 minutes (`signoff sim signoff/lynpll.toml flow`,
 doc/flow.md). Before the rework of the band calibration the flow took 38.6 to 47.3 minutes and
-`.ci/run` 52 to 75 minutes. The 36 kicks a node of the noise estimate, device bypass off in
-the loop's transistor decks and the offset and duty rows took the spec check from 1125 to
-1272 s; the CI run of the commit before (0e77c5a) took 31.9 minutes, with the flow's q4 path
-failing (`doc/failures.md`). The clean-clone run of 50c11e8, with the same figures, took 1822 s
-(30.4 minutes, spec 1320 s, faults 438 s), over the 30-minute aim.
+`.ci/run` 52 to 75 minutes. The clean-clone run of a9e8b3e took 1752 s (29.2 minutes, spec 1272
+s, faults 418 s) and that of 50c11e8 1822 s (30.4 minutes). The pump's sampled offset and its
+sweeps at every corner (3131144) took the spec check to 2512 s, and there the flow ran out of its
+20 minutes beside the other benches (its global placement alone took 13 minutes), so it now has
+40. With the presets over mismatch, CI stands at twice its 30-minute aim, and the open items say
+so.
 
 ### Layout
 `layout/lynpll_ring.py` draws the ring with gdstk into `build/gds/lynpll_ring.gds` (`make
@@ -272,7 +283,7 @@ the ring bench at every crossing but the two hot ff ones. These misses stand in 
 | bias | ff devices, high R and C, 1.89 V | band-gate kick 1.86 mV (1 mV) |
 | ring | ff 1.71 V and ff high R and C, at 105 C | no start from en in band 7 with vctrl at vdd, so the range rows are not measured there |
 | ring_start | ss 1.71 V -40 C, ss low R and C | band 0 with vctrl at vddr stops in 4 and 9 of 20 samples (restarts when vctrl falls) |
-| cp | ff 1.71 V 105 C | vtop at 1.238 V lies above the bench's 0.4 to 1.2 V sweep, so preset_settle is not measured |
+| cp | ff 1.71 V 105 C | run again on the present pump (run `build/signoff/xing_cp`, schematic): the preset to the range end 0.4 V stops 26 mV high, and code 15 reads 22.3% mismatch at vtop + 0.1 V, so the bench gives no figure; codes 0 to 3 hold 3.7% |
 
 The kick comes from the band lines' MIM dummies, whose charge follows the capacitor corner and
 vband while the lines' gate charge follows the transistor corner and vddr - vband. The two ring
@@ -286,8 +297,10 @@ buffer bench (extracted ring into schematic buffers) reads 51.05% nominal and 51
 samples at ff 1.71 V 105 C, and the static offset of the 3 um steering pair (schematic) is at most 27.8 ps
 over the four crossings (ff devices with high R and C, code 0 at vtop). `make crossings` was not
 run again, so `doc/crossings_drawn.md` still holds the earlier figures of those two benches. The
-detector and pump have since been redesigned for the offset under mismatch (`doc/pump.md`), and
-none of their benches has been run at the crossings on the new circuits.
+detector and pump have since been redesigned for the offset under mismatch (`doc/pump.md`). Of
+their benches only the cp bench and the presets alone ran at one crossing, ff 1.71 V 105 C, on
+the new circuits (the table's cp row); the detector, lock-point and lock-window benches have not
+been run at the crossings on them.
 
 ## Set-up and use
 The project needs these tools on the machine: `signoff` (the sign-off command, whose last line is
@@ -328,9 +341,10 @@ both -40 and 105 C.
 | buffer | duty cycle of the worst of the eight phases at about 400 and 750 MHz from a settled ring, also in 20 mismatch samples at each corner and at both temperature ends |
 | div | division ratios at 400 MHz and 1.3 GHz, q4 ratio, latency from release, power |
 | pfd | up and dn overlap, pulse widths, reset |
-| cp | `benches/cp_bench.py`: the pump's up and dn currents in a dc sweep of vctrl from vbot - 0.1 V to vtop + 0.1 V at codes 0 to 3 and 15, their mismatch and variation over the sweep, preset settling at codes 3 and 15, and the detector and pump's power |
+| cp | `benches/cp_bench.py`: the pump's up and dn currents in a dc sweep of vctrl from vbot - 0.1 V to vtop + 0.1 V at codes 0 to 3 and 15, their mismatch and variation over the sweep, preset error and settling at codes 3 and 15, and the detector and pump's power |
 | cp_lock | `benches/cp_lock.py`: net charge of detector and pump at zero phase error, the up and dn currents of the same run, and the static phase offset, at every code of the default pump table and at vbot, vmid and vtop (`doc/pump.md`) |
 | cp_lock_mismatch | the same bench at the table's lowest and highest codes over 20 mismatch samples at every corner, with the signed offset of largest magnitude in each sample |
+| cp_preset_mismatch | `benches/cp_bench.py --preset`: the presets alone at code 3 over 20 mismatch samples at tt and ss, with each pump's signed error of largest magnitude at the steps' ends and the settling time |
 | bias | ib, window levels, start-up, spread of ib over temperature, band-gate kick |
 | lockwin | the lock window of lynpll_lockwin on ref and fb at every level |
 | model | `benches/characterise.py --model`: fits every band, the pump's codes, the filter, the detector and the divider, and prints bandwidth and margin at every level with the default pump table, spur, relock over the 56 level pairs (with the logic on Icarus, also calibrated at the opposite supply and temperature; run beside the noise decks), and the ISF noise estimate by source |

@@ -670,3 +670,13 @@ Kept: 96 by 0.5 um in 12 fingers (48 um2). Over 20 samples at tt and ss (run
 3 sigma and the settling 58.8 to 89.5 ns, so the row is met with 0.05 mV to spare. The second
 pump of the bench, preset to 0.4, 0.8 and 1.2 V from ideal sources, reads -3.9 to +9.5 mV in the
 samples, with +2 to +3.6 mV of systematic error at 0.4 V, and no row holds it.
+
+## CI at 61.8 minutes with the pump's sampled rows
+The clean-clone `.ci/run` of 3131144, with the lock-point bench over 20 samples at every corner
+and the cp bench's sweeps at codes 0 to 3 and 15, ran its spec check for 2512 s, and the flow
+bench ran out of its 20 minutes beside the other benches (global placement alone took 13 of
+them), so CI failed on the four flow rows. Cause: the pump's new runs, about 8,700 core-seconds,
+on a machine that the buffer, loop and model benches already fill; the flow alone takes about 6
+minutes. The flow bench now has 40 minutes. The clean-clone run of 6df723e passed (SIGNOFF OPEN,
+only static_offset_mismatch missed) in 3705 s, with the flow at 32.9 minutes; CI within 30 minutes
+is still open.

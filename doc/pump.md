@@ -73,7 +73,10 @@ The charge's sigma at code 0 fell from 0.51 to 0.71 fC to 0.06 to 0.09 fC (a fit
 against current over the four codes at each level), and the part that scales with the current, a
 time, from 10 to 23 ps to 4 to 9 ps. The tile's worst offset at 3 sigma reads -34.7 to +54.3 ps
 at tt, -22.3 to +67.4 ps at ss and -77.4 to +53.6 ps at ff, against -235 to +318 ps before. The
-row is not met, and stands in the open items with these figures.
+row is not met, and stands in the open items with these figures. In the clean-clone CI run of
+6df723e, whose preset buffer has the larger level pairs of the next section (off in lock, but
+their drains load the buffer's first stage), the row reads -36.7 to +54.0 ps at tt, -21.4 to
++67.7 ps at ss and -77.4 to +53.5 ps at ff, and each code's sigma moves by under 0.2 ps.
 
 The split of the worst samples (`build/offset_split_after`, code 0, in ps) shows what is left.
 
@@ -109,4 +112,44 @@ The first pump's figures are from `build/offset_lock_before` (the lock-window be
 The cp bench holds up or dn of a pump on and sweeps vctrl in a dc analysis from vbot - 0.1 V to
 vtop + 0.1 V of that pump's own bias at 13 points, at codes 0 to 3 and 15. Rows cp_mismatch
 (2|Iup - Idn|/(Iup + Idn)) and cp_window_var (each current against its value at vmid) hold both
-within 10% at every corner. The figures are in the README's results.
+within 10% at every corner. On nominal devices (run `build/signoff/fin_cp`, schematic, the
+present pump), worst over the sweep, in %:
+
+| code | Icp at vmid, tt (uA, up / dn) | mismatch tt, ss, ff | window variation tt, ss, ff |
+|---|---|---|---|
+| 0 | 9.74 / 9.82 | 0.91, 0.95, 1.36 | 0.22, 0.44, 0.16 |
+| 1 | 14.74 / 14.74 | 0.53, 0.97, 0.54 | 0.45, 0.83, 0.43 |
+| 2 | 19.72 / 19.66 | 0.78, 1.04, 0.78 | 0.61, 1.04, 0.57 |
+| 3 | 24.71 / 24.58 | 1.12, 1.17, 1.25 | 0.73, 1.19, 0.69 |
+| 15 | 84.20 / 83.33 | 2.25, 5.13, 2.19 | 1.02, 4.11, 0.89 |
+
+The same bench over 20 mismatch samples at tt and at ss (run `build/signoff/cp_mc_pre2`, a
+step of the preset's redesign whose code legs and steering are the present ones; no row holds
+these) gave at codes 0 to 3 a worst mismatch of 3.4% at tt and 4.1% at ss and a worst window
+variation of 1.0% and 2.9%. At code 15, which the default table does not use, one sample of
+the 20 at ss read 12.4% mismatch and 10.6% variation at the window's ends, where the 85 uA
+legs run short of headroom; the other 19 stay within 8.2%.
+
+## Preset
+
+In preset the replica buffer's level pair for psel drives idle, and through the preset switches
+vctrl and vc1, to vbot, vmid or vtop. Calibration counts every band at the preset's ends, so the
+preset's error at each end is an error of the band's reach (0.3 to 0.7 MHz a mV). Row
+preset_settle holds the settling on nominal devices at every corner, and rows
+preset_error_mismatch and preset_settle_mismatch hold the error at 3 sigma and the settling in
+each of 20 samples at tt and ss (the presets alone, at the table's highest code).
+
+The first buffer's level pairs were 8 by 0.5 um; over 20 samples at tt (run
+`build/signoff/cp_mc_tt`) 14 samples failed to come within 10 mV, with the worst of the three
+levels at -24.6 to +30.8 mV at 3 sigma. The pairs are now 96 by 0.5 um in 12 fingers. A longer
+pair of the same area matches no better, and its larger channel charge, which the level gives
+up when the pair's tail switch selects it, kicked vbot by 0.34 V at 32 by 2 um (`doc/failures.md`).
+Over 20 samples (run `build/signoff/fin_pre`, schematic):
+
+| corner | bias levels' worst error, range of samples | 3 sigma | settling, range of samples | 0.4, 0.8, 1.2 V, range of samples |
+|---|---|---|---|---|
+| tt | -3.1 to +5.9 mV | -7.8 to +9.8 mV | 58.8 to 79.8 ns | -3.9 to +9.2 mV |
+| ss | -2.7 to +6.3 mV | -5.0 to +9.95 mV | 72.6 to 89.5 ns | -3.7 to +9.5 mV |
+
+Each level's sigma is 2 to 3 mV from the level pairs and 1 to 2 mV from every other device, and a
+systematic +1 to +3.4 mV stays with every device nominal, largest at the window's bottom.
