@@ -76,7 +76,7 @@ at tt, -22.3 to +67.4 ps at ss and -77.4 to +53.6 ps at ff, against -235 to +318
 row is not met, and stands in the open items with these figures. In the clean-clone CI run of
 6df723e, whose preset buffer has the larger level pairs of the next section (off in lock, but
 their drains load the buffer's first stage), the row reads -36.7 to +54.0 ps at tt, -21.4 to
-+67.7 ps at ss and -77.4 to +53.5 ps at ff, and each code's sigma moves by under 0.2 ps.
++67.7 ps at ss and -77.4 to +53.5 ps at ff, and each code and level's sigma moves by at most 0.36 ps.
 
 The split of the worst samples (`build/offset_split_after`, code 0, in ps) shows what is left.
 
