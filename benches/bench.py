@@ -110,6 +110,19 @@ def xspice(behavioural):
     return ["set xtrtol=7"] if {"lynpll_div", "lynpll_pfd"} & set(behavioural) else []
 
 
+def inverter_pair(name):
+    """Subcircuit text of two kit inverters, through which a bench drives a digital input with the
+    edges and input load that the logic's own gates would give it."""
+    return f"""* kit inverter pair for every digital input
+.subckt {name} in out vdd vss
+XMN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends {name}
+"""
+
+
 def bits(value, count):
     return [(value >> index) & 1 for index in range(count)]
 

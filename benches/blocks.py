@@ -8,7 +8,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator, make_smoothing_spline
 
 from benches import measure, ngspice, ringnet
-from benches.bench import TOP, bits, includes, note
+from benches.bench import TOP, bits, includes, inverter_pair, note
 from benches.measure import MeasureError
 from model.params import BANDS, CODES, F_REF, Params
 
@@ -57,14 +57,7 @@ RING_LOAD = {"lynpll_bias", "lynpll_ring", "lynpll_obuf", "lynpll_div", "lynpll_
 RING_DRIVEN = {"en_bias", "en_ring", "b0", "b1", "b2", "p0", "p1", "p2", "rstb", "vctrl", "vdd", "vddr", "vss"}
 RING_OUTPUTS = {f"ph{k}" for k in range(8)} | {"fb", "q4"}
 
-DRIVER = """* kit inverter pair for every digital input
-.subckt model_drv in out vdd vss
-XMN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends model_drv
-"""
+DRIVER = inverter_pair("model_drv")
 
 # the pump's reference diode, the load of the bias block's ib
 IB_LOAD = "XMibload {ib} {ib} {vss} {vss} sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58"

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import measure, ngspice  # noqa: E402
-from benches.bench import Corner, bits, figure, note  # noqa: E402
+from benches.bench import Corner, bits, figure, inverter_pair, note  # noqa: E402
 from model import pump_table  # noqa: E402
 from model.errors import MeasureError  # noqa: E402
 
@@ -42,14 +42,7 @@ SWEEP_PROBES = ["v(vforce)", "i(vforce)"]
 PROBES = ["v(vctrl)", "v(vc1)", "v(vctrlc)", "v(vc1c)", "v(vbota)", "v(vmida)", "v(vtopa)",
           "v(vbotc)", "v(vmidc)", "v(vtopc)", "i(va)"]
 
-BENCH_CELLS = """* kit inverter pair for every digital input
-.subckt bench_drv in out vdd vss
-XMN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends bench_drv
-"""
+BENCH_CELLS = inverter_pair("bench_drv")
 
 
 def pwl(points):

@@ -10,7 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches import ngspice  # noqa: E402
-from benches.bench import Corner, figure, note  # noqa: E402
+from benches.bench import Corner, figure, inverter_pair, note  # noqa: E402
 from benches.measure import MeasureError, crossings  # noqa: E402
 
 F_REF = 50e6
@@ -31,14 +31,7 @@ FINER_PASSES = [(5, 5, COARSE_RELTOL), (1, 2, FINE_RELTOL)]
 EXTEND_PS = 6
 EXTENSIONS = 2
 
-BENCH_CELLS = """* kit inverter pair for every digital input
-.subckt bench_drv in out vdd vss
-XMN1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends bench_drv
-
+BENCH_CELLS = inverter_pair("bench_drv") + """
 * steering gates of the pump
 .subckt bench_load up upb dn dnb vdd vss
 XMU1 vn up vm vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
