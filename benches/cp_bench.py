@@ -233,6 +233,16 @@ def settle_time(t, v, target, t_from, t_to, tolerance=PRESET_TOLERANCE_V):
     return float(entered - t_from)
 
 
+def preset_steps(table):
+    """Each preset step of both pumps as (pump, level, start, target, nodes), the target being the
+    level as the pump's own bias holds it after the last step."""
+    t = table["time"]
+    for pump, suffix in (("bias levels", "a"), ("range ends", "c")):
+        nodes = ("v(vctrl)", "v(vc1)") if suffix == "a" else ("v(vctrlc)", "v(vc1c)")
+        for level, start in PRESET_STEPS:
+            yield pump, level, start, float(np.interp(LEVELS_AT, t, table[f"v({level}{suffix})"])), nodes
+
+
 def preset_error(table):
     """Each pump's signed error of largest magnitude of vctrl and vc1 against the level at the end of
     each step, as {pump: (level, error)}.
@@ -244,28 +254,19 @@ def preset_error(table):
     if not all(np.all(np.isfinite(table[name])) for name in PROBES[:-1]):
         raise MeasureError("preset waveform not finite")
     worst = {}
-    for pump, suffix in (("bias levels", "a"), ("range ends", "c")):
-        nodes = ("v(vctrl)", "v(vc1)") if suffix == "a" else ("v(vctrlc)", "v(vc1c)")
-        errors = []
-        for level, start in PRESET_STEPS:
-            target = float(np.interp(LEVELS_AT, t, table[f"v({level}{suffix})"]))
-            for node in nodes:
-                errors.append((level, float(np.interp(start + PRESET_SPAN, t, table[node])) - target))
-        worst[pump] = max(errors, key=lambda item: abs(item[1]))
+    for pump, level, start, target, nodes in preset_steps(table):
+        for node in nodes:
+            error = float(np.interp(start + PRESET_SPAN, t, table[node])) - target
+            if pump not in worst or abs(error) > abs(worst[pump][1]):
+                worst[pump] = (level, error)
     return worst
 
 
 def preset_settle(table):
     """Worst settling of vctrl and vc1 over the three steps, on the bias's levels and on the range ends."""
     t = table["time"]
-    steps = []
-    for pump, suffix in (("bias levels", "a"), ("range ends", "c")):
-        nodes = ("v(vctrl)", "v(vc1)") if suffix == "a" else ("v(vctrlc)", "v(vc1c)")
-        for level, start in PRESET_STEPS:
-            target = float(np.interp(LEVELS_AT, t, table[f"v({level}{suffix})"]))
-            worst = max(settle_time(t, table[node], target, start, start + PRESET_SPAN) for node in nodes)
-            steps.append((pump, level, worst))
-    return steps
+    return [(pump, level, max(settle_time(t, table[node], target, start, start + PRESET_SPAN) for node in nodes))
+            for pump, level, start, target, nodes in preset_steps(table)]
 
 
 def code_figures(sweeps, table, points, vdd):
@@ -303,11 +304,22 @@ def sweep_commands(vdd, points, direction, name):
     return commands
 
 
-def run_codes(corner, codes, sweep=True):
-    """pump B's levels, its sweep and the figures of every code, from one ngspice session.
+def transient_commands(code):
+    """The presets of pumps A and C, then the detector at vmid, written to one file."""
+    return [f"tran 10p {STOP:.6g} 0 {MAX_STEP:.6g}", f"wrdata cp_code{code}.txt {' '.join(PROBES)}", "destroy all"]
 
-    Without sweep, only the codes' transients run, and their figures hold no currents.
-    """
+
+def run_presets(corner, code):
+    """The transient of one code alone, without the levels' operating point or the sweeps."""
+    with ngspice.Session(corner.folder, "cp", circuit(corner), RUN_TIMEOUT_S) as session:
+        session.run([f"alter vi{index} dc={corner.vdd * bit:g}" for index, bit in enumerate(bits(code, 4))],
+                    RUN_TIMEOUT_S)
+        session.run(transient_commands(code), RUN_TIMEOUT_S)
+    return transient_figures(ngspice.read_wrdata(corner.folder / f"cp_code{code}.txt"), corner.vdd)
+
+
+def run_codes(corner, codes):
+    """pump B's levels, its sweep and the figures of every code, from one ngspice session."""
     results = {}
     with ngspice.Session(corner.folder, "cp", circuit(corner), RUN_TIMEOUT_S) as session:
         levels = read_levels(session.run(["op", 'echo "levels $&v(vbotb) $&v(vmidb) $&v(vtopb)"', "destroy all"],
@@ -322,7 +334,7 @@ def run_codes(corner, codes, sweep=True):
 
             # sweep pump B with up on, then dn
             sweeps = {}
-            for direction in ("up", "dn") if sweep else ():
+            for direction in ("up", "dn"):
                 name = f"cp_code{code}_{direction}"
                 session.run(sweep_commands(corner.vdd, points, direction, name), RUN_TIMEOUT_S)
                 sweeps[direction] = ngspice.read_wrdata(corner.folder / f"{name}.txt")
@@ -330,10 +342,9 @@ def run_codes(corner, codes, sweep=True):
             # run the presets of pumps A and C, then the detector at vmid
             table = None
             if code in TRANSIENT_CODES:
-                session.run([f"tran 10p {STOP:.6g} 0 {MAX_STEP:.6g}", f"wrdata cp_code{code}.txt {' '.join(PROBES)}",
-                             "destroy all"], RUN_TIMEOUT_S)
+                session.run(transient_commands(code), RUN_TIMEOUT_S)
                 table = ngspice.read_wrdata(corner.folder / f"cp_code{code}.txt")
-            results[code] = code_figures(sweeps, table, points, corner.vdd) if sweep else transient_figures(table, corner.vdd)
+            results[code] = code_figures(sweeps, table, points, corner.vdd)
             note(f"code {code}", f"ran in {time.time() - started:.0f} s")
     return levels, points, results
 
@@ -375,8 +386,7 @@ def main(argv=None):
     try:
         if options.preset:
             note("corner", f"{corner.name}, presets at code {POWER_CODE}")
-            _, _, results = run_codes(corner, [POWER_CODE], sweep=False)
-            print_presets(POWER_CODE, results[POWER_CODE])
+            print_presets(POWER_CODE, run_presets(corner, POWER_CODE))
             return 0
         codes = sorted({code for row in pump_table.read_table() for code in row} | {POWER_CODE, TOP_CODE})
         note("corner", f"{corner.name}, codes {' '.join(map(str, codes))}")

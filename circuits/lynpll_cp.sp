@@ -107,16 +107,16 @@ XMTB cs vbl boost vdd sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.
 
 * input pairs, one for each source, so that the window levels see gates only
 XMSWctrl csctrl preset cs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ selects this pair, a few mV at the boosted tail
-XMActrl o1 vctrl csctrl csctrl sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ the pump's offset in lock, 64 um2 for 1.9 mV at 1 sigma across the pair, same W/L as the preset pairs
+XMActrl o1 vctrl csctrl csctrl sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ the pump's offset in lock, 64 um2 for 1.9 mV at 1 sigma across the pair
 XMBctrl db idle csctrl csctrl sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 $ matches the input device
 XMSWbot csbot selbotb cs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ selects this pair, a few mV at the boosted tail
-XMAbot o1 vbot csbot csbot sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 48 um2 for the preset's accuracy (8 by 0.5 um read 7 mV sigma), short and wide so that its channel charge, which each selection draws from the level, stays small (32 by 2 um kicked vbot by 0.34 V)
+XMAbot o1 vbot csbot csbot sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 48 um2 for the preset's accuracy (8 by 0.5 um left each level 5 to 8 mV sigma), short and wide so that its channel charge, which each selection draws from the level, stays small (32 by 2 um kicked vbot by 0.34 V)
 XMBbot db idle csbot csbot sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ matches the input device
 XMSWmid csmid selmidb cs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ selects this pair, a few mV at the boosted tail
-XMAmid o1 vmid csmid csmid sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 48 um2 for the preset's accuracy (8 by 0.5 um read 7 mV sigma), short and wide so that its channel charge, which each selection draws from the level, stays small (32 by 2 um kicked vbot by 0.34 V)
+XMAmid o1 vmid csmid csmid sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 48 um2 for the preset's accuracy (8 by 0.5 um left each level 5 to 8 mV sigma), short and wide so that its channel charge, which each selection draws from the level, stays small (32 by 2 um kicked vbot by 0.34 V)
 XMBmid db idle csmid csmid sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ matches the input device
 XMSWtop cstop seltopb cs vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ selects this pair, a few mV at the boosted tail
-XMAtop o1 sftop cstop cstop sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 48 um2 for the preset's accuracy (8 by 0.5 um read 7 mV sigma), short and wide so that its channel charge, which each selection draws from the level, stays small (32 by 2 um kicked vbot by 0.34 V)
+XMAtop o1 sftop cstop cstop sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ 48 um2 for the preset's accuracy (8 by 0.5 um left each level 5 to 8 mV sigma), short and wide so that its channel charge, which each selection draws from the level, stays small (32 by 2 um kicked vbot by 0.34 V)
 XMBtop db sfidle cstop cstop sky130_fd_pr__pfet_01v8_lvt w=96 l=0.5 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06 $ matches the input device
 
 * vtop and idle shifted down by equal followers, so the vtop pair keeps its tail in saturation

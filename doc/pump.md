@@ -151,5 +151,9 @@ Over 20 samples (run `build/signoff/fin_pre`, schematic):
 | tt | -3.1 to +5.9 mV | -7.8 to +9.8 mV | 58.8 to 79.8 ns | -3.9 to +9.2 mV |
 | ss | -2.7 to +6.3 mV | -5.0 to +9.95 mV | 72.6 to 89.5 ns | -3.7 to +9.5 mV |
 
+At the cold end, tt at -40 C (`signoff sim signoff/lynpll.toml cp_preset_mismatch --at temp=-40
+--samples 20`, run `build/signoff/pre_cold`, schematic, outside CI), the error reads -8.2 to
++9.7 mV at 3 sigma and the settling 50.1 to 65.9 ns.
+
 Each level's sigma is 2 to 3 mV from the level pairs and 1 to 2 mV from every other device, and a
 systematic +1 to +3.4 mV stays with every device nominal, largest at the window's bottom.
