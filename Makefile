@@ -11,8 +11,9 @@ FULL_RUN := build/signoff/lynpll.fullloop/spec/loop_full/$(CORNER)
 FREQSTEP_CORNERS := ss_105C_1v71 ff_n40C_1v89
 CORNERS := tt_025C_1v80,ss_105C_1v71,ff_n40C_1v89
 OFFSET_RUN := build/signoff/lynpll.offset
+ENDS_RUN := build/signoff/lynpll.ring_ends
 
-.PHONY: all setup loop fullloop freqstep isf offset plots test pytest signoff bench bringup crossings layout layout-plot flow clean
+.PHONY: all setup loop fullloop freqstep isf offset ring-tables plots test pytest signoff bench bringup crossings layout layout-plot flow clean
 
 all: loop
 
@@ -54,6 +55,13 @@ offset: setup layout
 	signoff sim $(CONFIG) cp_lock_mismatch lockwin -j $(JOBS) --corner $(CORNERS) --samples 20 --out $(OFFSET_RUN)
 	$(PYTHON) benches/offset_split.py $(OFFSET_RUN) --jobs $(JOBS) --out build/offset_split
 	$(PYTHON) benches/offset_lock.py $(OFFSET_RUN) build/offset_split/worst.json --out build/offset_lock
+
+# Run the ring bench at both temperature ends of every corner, write the band tables of the logic
+# bench's walks from it and fit the band choice's guard table again, outside CI
+ring-tables: setup layout
+	signoff sim $(CONFIG) ring -j $(JOBS) --corner $(CORNERS) --out $(ENDS_RUN)
+	$(PYTHON) model/ring_tables.py $(ENDS_RUN)/spec/ring --run "make ring-tables ($(ENDS_RUN))"
+	$(PYTHON) model/band_guard.py --write
 
 plots:
 	$(PYTHON) model/plots.py $(LOOP_RUN)

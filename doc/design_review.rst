@@ -372,24 +372,35 @@ part stands in ``signoff/pending``.
        about a quarter from 105 to -40 C while their middle moves 7 to 8%, so one ratio measured
        at a band's vmid chose band 3 with 9.6 MHz of true margin where band 4 had 55 MHz.
      - medium
-     - A band choice whose guard follows the ratio, with walks on a ring that moves.
-     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+     - Each stored end moves by a guard k x (1024 - ratio) / 128 before the comparison, k a
+       signed two-digit entry a band and an end in a register-writable table, fitted by
+       ``model/band_guard.py`` from the ring bench's band tables at -40 and 105 C; recovery
+       chooses as a level change does.
+     - Logic bench: blend walks (2,000 changes) and drift walks that lose lock, each corner's
+       two temperature ends both ways, and the blends between the fits, printed; row
+       band_choice_margin (logic.walk_margin_mhz at least 15 MHz). Icarus run /tmp/logic5:
+       26.07 MHz worst, against 0.37 MHz and, in the drift walks, 40 bands that could not hold
+       their level on the logic of 4ceea9d (run /tmp/before). Planted fault
+       ``band_guard_held.patch``.
    * - E2
      - Each clock gate is a latch and an AND in RTL, and the flow never checks that every gate
        was inferred.
      - medium
-     - The kit's integrated clock gate, with a gating check on every gate in the flow.
-     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+     - The kit's integrated clock gate, sky130_fd_sc_hd__dlclkp, one instance a gate, with a
+       behavioural model for Icarus.
+     - Flow bench: fails unless OpenSTA reports a gating check on every gate, and prints their
+       count and worst slacks.
    * - E3
      - The power simulation keeps q4 still in lock and makes one level change in 4,000 cycles.
      - low
-     - q4 toggles in lock, and a second window changes level often.
-     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+     - q4 toggles in lock, and a second window changes level every 20 us.
+     - Flow bench: flow.power_mw is the larger of the two windows' figures (row flow_power).
    * - E4
      - The logic's rules give the ratio's quantisation as 1%, where it is 2.1% at 400 MHz.
      - low
      - Correct the text and round the last quotient digit.
-     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+     - Reading of the logic's rules (Band calibration); the logic bench's ratio checks expect
+       the rounded quotient.
    * - E5
      - The static offset is a matching quantity, and the row held nominal devices only. Over 20
        mismatch samples a corner the first pump read a sigma of 62 to 82 ps at code 0 (3 sigma
@@ -463,13 +474,17 @@ part stands in ``signoff/pending``.
        ring enough to walk recovery.
      - high
      - A guard a band and an end, following the ratio, and walks that drift while locked.
-     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+     - As E1: the drift walks run 54 recoveries at tt and check each choice; model.relock_us
+       runs every level pair through the full change (24-cycle count, three division cycles,
+       eight guard cycles, the choice).
    * - H2
      - The margin row may be out of reach where the overlap is least, and committed tables stop
        being the ring's own once it is re-centred.
      - medium
      - The walks print the best band's margin, and the tables are regenerated with the ring.
-     - Not built yet; stands in ``signoff/pending`` as ``review_band_choice_drift``.
+     - The walks print the best band's worst margin beside the chosen one (29.37 MHz at ss,
+       the least); ``make ring-tables`` writes the tables and the guard table again from a
+       ring bench run, which the ring's re-centring under ``supply_regulator`` is to run.
    * - H3
      - Legs switched at their sources take charge from vband and leave off legs floating.
      - high

@@ -7,7 +7,9 @@ export DESIGN_NAME = lynpll_ctrl
 export DESIGN_NICKNAME = lynpll_ctrl
 export PLATFORM = sky130hd
 
-# SystemVerilog through the slang frontend built into Yosys; the pump table is an include
+# SystemVerilog through the slang frontend built into Yosys; the pump table is an include. The
+# Icarus models of kit cells in rtl/sim stay out of synthesis, which takes those cells from the
+# Liberty.
 export SYNTH_HDL_FRONTEND = slang
 export VERILOG_FILES = $(sort $(wildcard $(PROJECT_DIR)/rtl/*.sv))
 export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
@@ -33,8 +35,8 @@ export PLACE_DENSITY = 0.55
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
 
-# Clock trees of small buffers, without the latency balancing that pads the gates' latches and
-# the ungated sinks to the insertion delay of the trees behind the gates. That balancing put
+# Clock trees of small buffers, without the latency balancing that pads the clock gates and the
+# ungated sinks to the insertion delay of the trees behind the gates. That balancing put
 # u_q4_gate's latch 1.2 ns late on q4, which failed its clock-gating check, and its delay buffers
 # and dummy loads on ref_clk ran on every cycle.
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -no_insertion_delay -dont_use_dummy_load \

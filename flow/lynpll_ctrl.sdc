@@ -44,17 +44,21 @@ set_false_path -from [get_ports rst_n] -to [get_clocks {fb q4}]
 set_clock_groups -asynchronous -group [get_clocks fb] -group [get_clocks q4]
 
 # ---- Clock gates ----
-# Each gate is a latch, open while its clock is low, and an AND; OpenSTA infers the clock-gating
-# checks on the AND. u_q4_gate latches count_open on q4, but count_open changes only while rstb
-# holds the divider, when q4 does not toggle, so the path from its register on ref_clk into that
-# latch is not timed. The exception names that register (the driver of count_open, whose name
-# carries Yosys's flop type) and that latch input alone.
+# Each gate is the kit's integrated clock gate (sky130_fd_sc_hd__dlclkp_1), whose Liberty setup
+# and hold arcs on GATE against CLK are the clock-gating checks. u_q4_gate takes count_open from
+# a register on ref_clk, which bears no phase relation to q4, but count_open moves only while
+# rstb holds the divider and q4 low: it rises a reference cycle or more before rstb rises and
+# falls a cycle or more after rstb falls. That path is bounded by one reference period, clock
+# latency excluded, and held from its own launching edge, in place of a check between unrelated
+# edges of ref_clk and q4. The exceptions name that register (the driver of count_open) and that
+# GATE pin alone.
 set count_open_reg [get_cells -of_objects [get_pins -of_objects [get_nets count_open] -filter "direction == output"]]
-set q4_gate_input [get_pins {u_q4_gate.open$_DLATCH_N_/D}]
-if { [llength $count_open_reg] != 1 || [llength $q4_gate_input] != 1 } {
-  error "lynpll_ctrl.sdc: no count_open register or no D pin of u_q4_gate's latch in the netlist"
+set q4_gate_enable [get_pins {u_q4_gate.u_cell/GATE}]
+if { [llength $count_open_reg] != 1 || [llength $q4_gate_enable] != 1 } {
+  error "lynpll_ctrl.sdc: no count_open register or no GATE pin of u_q4_gate's cell in the netlist"
 }
-set_false_path -from $count_open_reg -to $q4_gate_input
+set_max_delay $ref_period -ignore_clock_latency -from $count_open_reg -to $q4_gate_enable
+set_min_delay 0.0 -ignore_clock_latency -from $count_open_reg -to $q4_gate_enable
 
 # ---- Ports ----
 # The register bus (addr, wdata, we) comes from a host on ref_clk: launched at least 0.5 ns

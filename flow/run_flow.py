@@ -17,7 +17,6 @@ CONFIG = FLOW / "config.mk"
 SDC = FLOW / "lynpll_ctrl.sdc"
 STA = FLOW / "sta.tcl"
 ACTIVITY_TB = FLOW / "activity_tb.sv"
-STILL_TB = ROOT / "benches" / "logic" / "still_tb.sv"
 DESIGN = "lynpll_ctrl"
 PLATFORM = "sky130hd"
 LIB_DIR = "sky130A/libs.ref/sky130_fd_sc_hd/lib"
@@ -27,9 +26,11 @@ FAST_FIT = ROOT / "model" / "fits" / "ff_n40C_1v89.json"
 TT_FIT = ROOT / "model" / "fits" / "tt_025C_1v80.json"
 # The SDC's q4 and fb clocks must be this much faster than the fit's fastest band-search count
 MARGIN = 1.05
-# The activity window in reference cycles, and the cycle of its level change
-WINDOW_CYCLES = 4000
-CHANGE_CYCLE = 3000
+# The two activity windows, each of 8,000 reference cycles (160 us): lock at 750 MHz, and a level
+# change in the middle of every 1,000 cycles (20 us)
+WINDOWS = ("lock", "changes")
+WINDOW_CYCLES = 8000
+CHANGE_INTERVAL = 1000
 REF_PERIOD_NS = 20.0
 SIMULATION_LIMIT_S = 600
 VCD_SCOPE = "activity_tb/u_ctrl"
@@ -80,9 +81,11 @@ def run_orfs(flow_home, work, cores):
     log = work / "flow.log"
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={cores}", "route"]
-    say(f"running {' '.join(command)} (log {log})")
+    # Passive OpenMP waits, because spinning threads beside eight ngspice runs took placement from 0.5 to 14.6 min
+    env = dict(os.environ, OMP_WAIT_POLICY="PASSIVE")
+    say(f"running {' '.join(command)} with OMP_WAIT_POLICY=PASSIVE (log {log})")
     with open(log, "w") as handle:
-        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT)
+        result = subprocess.run(command, stdout=handle, stderr=subprocess.STDOUT, env=env)
     if result.returncode != 0:
         tail = log.read_text(errors="replace").splitlines()[-30:]
         raise FlowError("ORFS failed:\n" + "\n".join(tail))
@@ -160,20 +163,21 @@ def count_antenna(reports, logs):
     return int(nets[-1]), int(pins[-1])
 
 
-def openroad(mode, env, work):
-    """One OpenROAD/OpenSTA session of sta.tcl; returns its `figure NAME = VALUE` lines."""
-    env = dict(os.environ, **env, STA_MODE=mode)
-    log = work / f"sta_{mode}.log"
+def openroad(mode, env, work, window=None):
+    """One OpenROAD/OpenSTA session of sta.tcl; returns its `figure NAME = VALUE` lines and its log."""
+    name = f"{mode}_{window}" if window else mode
+    env = dict(os.environ, **env, STA_MODE=mode, POWER_WINDOW=window or "")
+    log = work / f"sta_{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(STA)],
                                 stdout=handle, stderr=subprocess.STDOUT, env=env, cwd=work)
     text = log.read_text(errors="replace")
     if result.returncode != 0 or re.search(r"^\[ERROR", text, re.M):
-        raise FlowError(f"OpenROAD ({mode}) failed, see {log}")
+        raise FlowError(f"OpenROAD ({name}) failed, see {log}")
     figures = dict(re.findall(r"^figure (\S+) = (\S+)$", text, re.M))
     if not figures:
-        raise FlowError(f"OpenROAD ({mode}) printed no figures, see {log}")
-    return figures
+        raise FlowError(f"OpenROAD ({name}) printed no figures, see {log}")
+    return figures, text
 
 
 def need(figures, name):
@@ -190,13 +194,39 @@ def slack_text(value):
     return f"{math.floor(value * 1e3) / 1e3:.3f}"
 
 
-def simulate(folder, netlist, pdk):
-    """The routed netlist around the ring held still, at the tt fit; gives the VCD and the
-    testbench's figures."""
-    sys.path.insert(0, str(ROOT / "benches" / "logic"))
-    from model.params import Params
-    from walk import write_table
+def write_table(path):
+    """The tt fit's ring frequency of every band at vbot, vmid and vtop, one band a line."""
+    from model.params import BANDS, Params
 
+    params = Params.load(TT_FIT)
+    lines = [" ".join(f"{float(params.freq(band, volts)):.6f}" for volts in (params.vbot, params.vmid, params.vtop))
+             for band in range(BANDS)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def window_figures(window, text, log):
+    """The testbench's figures of one window, each one required and checked against the run asked for."""
+    figures = {}
+    for name, pattern in (("span", r"^activity window = ([0-9.]+) to ([0-9.]+) us$"),
+                          ("cycles", r"^activity window cycles = (\d+)$"),
+                          ("changes", r"^activity changes = (\d+)$"),
+                          ("relock", r"^activity worst relock cycles = (\d+)$"),
+                          ("q4_mhz", r"^activity q4 rate mhz = ([0-9.]+)$")):
+        match = re.search(pattern, text, re.M)
+        if not match:
+            raise FlowError(f"the {window} window printed no {name}, see {log}")
+        values = tuple(float(value) for value in match.groups())
+        figures[name] = values if len(values) > 1 else values[0]
+    expected = WINDOW_CYCLES // CHANGE_INTERVAL if window == "changes" else 0
+    if figures["cycles"] != WINDOW_CYCLES or figures["changes"] != expected:
+        raise FlowError(f"the {window} window ran {figures['cycles']:.0f} cycles with {figures['changes']:.0f} "
+                        f"level changes, not {WINDOW_CYCLES} with {expected}")
+    return figures
+
+
+def simulate(folder, netlist, pdk):
+    """The routed netlist in each activity window at the tt fit; gives each window's VCD and the
+    testbench's figures."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise FlowError(f"{tool} is not on PATH")
@@ -204,48 +234,47 @@ def simulate(folder, netlist, pdk):
     for name in ("primitives.v", "sky130_fd_sc_hd.v"):
         if not (models / name).is_file():
             raise FlowError(f"$PDK_ROOT holds no {MODEL_DIR}/{name}")
-    # Write the tt fit's band table
     table = folder / "bands_tt.txt"
-    write_table(Params.load(TT_FIT), table)
+    write_table(table)
 
     # Compile with the kit's functional models and a unit delay on every flop and latch
     image = folder / "activity.vvp"
     command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#0.1", "-DGATE_LEVEL", "-s", "activity_tb",
-               "-o", str(image), str(STILL_TB), str(ACTIVITY_TB), str(models / "primitives.v"),
+               "-o", str(image), str(ACTIVITY_TB), str(models / "primitives.v"),
                str(models / "sky130_fd_sc_hd.v"), str(netlist)]
     built = subprocess.run(command, capture_output=True, text=True)
     (folder / "iverilog.log").write_text(built.stdout + built.stderr)
     if built.returncode != 0 or not image.is_file():
         raise FlowError(f"iverilog failed on the routed netlist, see {folder / 'iverilog.log'}")
 
-    # Run the power-up at level 7 and the window
-    vcd = folder / "activity.vcd"
-    log = folder / "vvp.log"
-    command = ["vvp", "-n", str(image), f"+table={table}", f"+vcd={vcd}", f"+window={WINDOW_CYCLES}",
-               f"+change_at={CHANGE_CYCLE}"]
-    say(f"simulating the routed netlist in Icarus (log {log})")
-    try:
-        ran = subprocess.run(command, capture_output=True, text=True, cwd=folder, timeout=SIMULATION_LIMIT_S)
-    except subprocess.TimeoutExpired:
-        raise FlowError(f"the simulation ran past {SIMULATION_LIMIT_S} s")
-    log.write_text(ran.stdout + ran.stderr)
-    if ran.returncode != 0 or re.search(r"^(FATAL|ERROR|error)", ran.stdout + ran.stderr, re.M):
-        raise FlowError(f"the simulation failed, see {log}")
-    figures = {}
-    for name, pattern in (("window", r"^activity window = ([0-9.]+) to ([0-9.]+) us$"),
-                          ("cycles", r"^activity window cycles = (\d+)$"),
-                          ("change", r"^activity change cycle = (\d+)$"),
-                          ("relock", r"^activity relock cycles = (\d+)$")):
-        match = re.search(pattern, ran.stdout, re.M)
-        if not match:
-            raise FlowError(f"the simulation printed no {name}, see {log}")
-        figures[name] = tuple(float(value) for value in match.groups())
-    for line in ran.stdout.splitlines():
-        if line.startswith("activity: "):
-            say(f"  {line[len('activity: '):]}")
-    if not vcd.is_file() or vcd.stat().st_size == 0:
-        raise FlowError(f"the simulation wrote no VCD {vcd}")
-    return vcd, figures
+    # Run both windows at once, each after its own power-up at level 7
+    runs = {}
+    for window in WINDOWS:
+        vcd = folder / f"activity_{window}.vcd"
+        log = folder / f"vvp_{window}.log"
+        command = ["vvp", "-n", str(image), f"+table={table}", f"+vcd={vcd}", f"+mode={window}",
+                   f"+window={WINDOW_CYCLES}", f"+interval={CHANGE_INTERVAL}"]
+        say(f"simulating the routed netlist in Icarus, {window} window (log {log})")
+        runs[window] = (vcd, log, subprocess.Popen(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                                   text=True, cwd=folder))
+    results = {}
+    for window, (vcd, log, process) in runs.items():
+        try:
+            text, _ = process.communicate(timeout=SIMULATION_LIMIT_S)
+        except subprocess.TimeoutExpired:
+            for _, _, other in runs.values():
+                other.kill()
+            raise FlowError(f"the {window} window's simulation ran past {SIMULATION_LIMIT_S} s")
+        log.write_text(text)
+        if process.returncode != 0 or re.search(r"^(FATAL|ERROR|error)", text, re.M):
+            raise FlowError(f"the {window} window's simulation failed, see {log}")
+        for line in text.splitlines():
+            if line.startswith("activity: "):
+                say(f"  {window}: {line[len('activity: '):]}")
+        if not vcd.is_file() or vcd.stat().st_size == 0:
+            raise FlowError(f"the {window} window's simulation wrote no VCD {vcd}")
+        results[window] = (vcd, window_figures(window, text, log))
+    return results
 
 
 def power_split(report, total_w):
@@ -323,12 +352,78 @@ def read_vcd_clocks(vcd):
     return first * scale, last * scale, counts
 
 
+def count_gates(netlist):
+    """Instances of the kit's clock gate in the routed netlist."""
+    found = re.findall(r"^\s*sky130_fd_sc_hd__dlclkp_\d+\s+(\S+)", netlist.read_text(errors="replace"), re.M)
+    if not found:
+        raise FlowError(f"the routed netlist {netlist.name} holds no sky130_fd_sc_hd__dlclkp cell")
+    return len(found)
+
+
+def gating_checks(timing, log, gates):
+    """Worst slack of the setup and hold checks on the gates' GATE pins at each corner; every gate
+    must have all four."""
+    if int(need(timing, "clock_gates")) != gates:
+        raise FlowError(f"the routed database holds {need(timing, 'clock_gates'):.0f} clock gates, "
+                        f"the routed netlist {gates}")
+    checks = {"found": 0}
+    for kind in ("setup", "hold"):
+        for corner in ("slow", "fast"):
+            found = int(need(timing, f"gating_checks_{kind}_{corner}"))
+            if found != gates:
+                missing = re.findall(rf"^no gating check: (\S+) {kind} {corner}$", log, re.M)
+                raise FlowError(f"OpenSTA reports a {kind} check at the {corner} corner on {found} of {gates} clock "
+                                f"gates (none on {', '.join(missing) or 'a gate it did not name'})")
+            checks["found"] += found
+            checks[kind, corner] = need(timing, f"gating_{kind}_{corner}_ns")
+    return checks
+
+
+def measure_power(window, vcd, figures, env, work):
+    """OpenSTA's power at tt over one window from its VCD, and the share of pins, nets and
+    registers whose activity came from the simulation."""
+    opened, closed, transitions = read_vcd_clocks(vcd)
+    told = figures["span"]
+    if abs(opened - 1e3 * told[0]) > REF_PERIOD_NS or abs(closed - 1e3 * told[1]) > REF_PERIOD_NS:
+        raise FlowError(f"{vcd.name} spans {opened / 1e3:.3f} to {closed / 1e3:.3f} us, the testbench's window "
+                        f"{told[0]:.3f} to {told[1]:.3f} us")
+    periods = {}
+    for name, count in transitions.items():
+        if count < 2:
+            raise FlowError(f"{name} makes {count} transitions in {vcd.name}")
+        periods[name] = 2 * (closed - opened) / count
+
+    # Check that q4 ran at the divider's rate through the lock window
+    if window == "lock":
+        expected = 1e3 / figures["q4_mhz"]
+        if abs(periods["q4"] - expected) > 0.01 * expected:
+            raise FlowError(f"q4's mean period in the lock window is {periods['q4']:.3f} ns, the divider's "
+                            f"{expected:.3f} ns")
+
+    session = dict(env, VCD=str(vcd), REF_SIM_PERIOD=f"{periods['ref_clk']:.6f}",
+                   FB_SIM_PERIOD=f"{periods['fb']:.6f}", Q4_SIM_PERIOD=f"{periods['q4']:.6f}")
+    power, _ = openroad("power", session, work, window)
+    total_mw = 1e3 * need(power, "power_w")
+    split = {name: 1e3 * watts
+             for name, watts in power_split(work / f"power_{window}_tt.rpt", total_mw / 1e3).items()}
+    measured = {"total": total_mw, "split": split, "periods": periods, "priced": int(need(power, "pins_clock"))}
+    for name in ("pins", "nets", "registers"):
+        measured[name] = int(need(power, name))
+    measured["share"] = {name: int(need(power, f"{name}_simulated")) for name in ("pins", "nets", "registers")}
+    if min(measured[name] for name in ("pins", "nets", "registers")) <= 0:
+        raise FlowError(f"OpenSTA counted no pins, nets or registers in the {window} window")
+    if measured["share"]["pins"] < MIN_ANNOTATED * measured["pins"]:
+        raise FlowError(f"only {measured['share']['pins']} of {measured['pins']} pins took their activity from "
+                        f"the {window} window's simulation")
+    return measured
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--out", type=Path, help="work folder (default $SIGNOFF_DIR, else build/flow)")
-    # every core up to eight: in CI the flow is the last long run, alone for its last minutes
-    parser.add_argument("--cores", type=int, default=min(8, os.cpu_count() or 1),
-                        help="threads for ORFS (default: the machine's cores, at most 8)")
+    # Four threads, because in CI the flow runs beside eight single-threaded simulations
+    parser.add_argument("--cores", type=int, default=min(4, os.cpu_count() or 1),
+                        help="threads for ORFS (default 4, or the machine's cores if fewer)")
     parser.add_argument("--analyse-only", action="store_true",
                         help="read the reports, simulate and time the routed design of an earlier run in the same folder")
     args = parser.parse_args()
@@ -378,33 +473,26 @@ def main():
         "NETLIST": str(netlist),
         "VCD_SCOPE": VCD_SCOPE,
     }
-    timing = openroad("timing", env, work)
+    timing, timing_log = openroad("timing", env, work)
     timed_s = time.monotonic()
 
-    # Simulate the routed netlist through the window for OpenSTA's activity
+    # Write the routed netlist and count its clock gates
     say("writing the routed netlist")
     netlist_start = time.monotonic()
     shutil.rmtree(netlist.parent, ignore_errors=True)
     netlist.parent.mkdir(parents=True)
-    written = openroad("netlist", env, work)
+    written, _ = openroad("netlist", env, work)
     if not netlist.is_file():
         raise FlowError(f"OpenROAD wrote no netlist {netlist}")
-    vcd, simulated = simulate(netlist.parent, netlist, pdk)
-    opened, closed, transitions = read_vcd_clocks(vcd)
-    window_ns = closed - opened
-    told = simulated["window"]
-    if abs(opened - 1e3 * told[0]) > REF_PERIOD_NS or abs(closed - 1e3 * told[1]) > REF_PERIOD_NS:
-        raise FlowError(f"{vcd.name} spans {opened / 1e3:.3f} to {closed / 1e3:.3f} us, the testbench's window "
-                        f"{told[0]:.3f} to {told[1]:.3f} us")
-    periods = {}
-    for name, count in transitions.items():
-        if count < 2:
-            raise FlowError(f"{name} makes {count} transitions in the VCD")
-        periods[name] = 2 * window_ns / count
+    gates = count_gates(netlist)
+    checks = gating_checks(timing, timing_log, gates)
+
+    # Simulate the routed netlist through both windows for OpenSTA's activity
+    simulated = simulate(netlist.parent, netlist, pdk)
     simulated_s = time.monotonic() - netlist_start
-    env.update({"VCD": str(vcd), "REF_SIM_PERIOD": f"{periods['ref_clk']:.6f}",
-                "FB_SIM_PERIOD": f"{periods['fb']:.6f}", "Q4_SIM_PERIOD": f"{periods['q4']:.6f}"})
-    power = openroad("power", env, work)
+    power = {}
+    for window, (vcd, figures) in simulated.items():
+        power[window] = measure_power(window, vcd, figures, env, work)
     total_s = time.monotonic() - start
 
     slack = {(kind, corner): need(timing, f"{kind}_slack_{corner}_ns")
@@ -412,45 +500,43 @@ def main():
     for (kind, corner), value in slack.items():
         if abs(value) > 1e3:
             raise FlowError(f"{kind} slack at the {corner} corner reads {value:g} ns: no path was timed")
-    gating = {(kind, corner): need(timing, f"gating_{kind}_{corner}_ns")
-              for kind in ("setup", "hold") for corner in ("slow", "fast")}
     cells = int(need(timing, "std_cells"))
     area = need(timing, "core_area_um2")
-    power_mw = 1e3 * need(power, "power_w")
-    split = {name: 1e3 * watts for name, watts in power_split(work / "power_tt.rpt", power_mw / 1e3).items()}
-    pins = int(need(power, "pins"))
-    nets = int(need(power, "nets"))
-    registers = int(need(power, "registers"))
-    share = {name: int(need(power, f"{name}_simulated")) for name in ("pins", "nets", "registers")}
-    priced = int(need(power, "pins_clock"))
-    if min(pins, nets, registers) <= 0:
-        raise FlowError("OpenSTA counted no pins, nets or registers")
-    if share["pins"] < MIN_ANNOTATED * pins:
-        raise FlowError(f"only {share['pins']} of {pins} pins took their activity from the simulation")
     if int(need(written, "netlist_cells")) <= 0:
         raise FlowError("the routed netlist holds no cell")
+    power_mw = max(power[window]["total"] for window in WINDOWS)
 
     say("note: slow = sky130_fd_sc_hd__ss_100C_1v60, fast = sky130_fd_sc_hd__ff_n40C_1v95, "
         "5% derate early and late, propagated clocks, OpenRCX parasitics of the routed design")
-    say(f"note: clock-gating checks, worst setup {gating['setup', 'slow']:.3f} ns slow and "
-        f"{gating['setup', 'fast']:.3f} ns fast, worst hold {gating['hold', 'fast']:.3f} ns fast and "
-        f"{gating['hold', 'slow']:.3f} ns slow")
+    say(f"note: {gates} clock gates (sky130_fd_sc_hd__dlclkp) in the routed netlist, each with its setup and hold "
+        f"check on GATE against CLK at both corners; worst setup {checks['setup', 'slow']:.3f} ns slow and "
+        f"{checks['setup', 'fast']:.3f} ns fast, worst hold {checks['hold', 'fast']:.3f} ns fast and "
+        f"{checks['hold', 'slow']:.3f} ns slow")
     gated = ", ".join(f"{net} {sinks}" for net, sinks in trees)
     say(f"note: CTS found {found} clock nets and built trees on {len(trees)} of them (net and sinks: {gated})")
-    say(f"note: power at tt_025C_1v80 on the routed parasitics, from the routed netlist simulated in Icarus "
-        f"(kit's functional models, unit delay 0.1 ns) at the tt fit's band table: power-up at level 7 (750 MHz), "
-        f"then a window of {simulated['cycles'][0]:.0f} reference cycles in lock, {opened / 1e3:.3f} to "
-        f"{closed / 1e3:.3f} us, with level 6 written on cycle {simulated['change'][0]:.0f} and lock again "
-        f"{simulated['relock'][0]:.0f} cycles later")
-    say(f"note: power split, clock network {split['clock']:.4f} mW, registers {split['sequential']:.4f} mW, "
-        f"combinational {split['combinational']:.4f} mW, leakage {split['leakage']:.6f} mW of the total "
-        f"{power_mw:.4f} mW; the logic's budget line is 0.5 mW")
-    say(f"note: activity from the simulation on {share['pins']} of {pins} pins "
-        f"({100 * share['pins'] / pins:.2f}%), {share['nets']} of {nets} nets "
-        f"({100 * share['nets'] / nets:.2f}%) and {share['registers']} of {registers} registers "
-        f"({100 * share['registers'] / registers:.2f}%); {share['pins'] - priced} pins read it from the VCD, "
-        f"and the {priced} pins of the ungated clock trees from the clocks, redefined at the simulated mean "
-        f"periods (ref_clk {periods['ref_clk']:.3f} ns, fb {periods['fb']:.3f} ns, q4 {periods['q4']:.1f} ns)")
+    for window in WINDOWS:
+        figures, measured = simulated[window][1], power[window]
+        split, share, pins, nets, registers = (measured[name] for name in ("split", "share", "pins", "nets", "registers"))
+        periods = measured["periods"]
+        if window == "lock":
+            what = "in lock at 750 MHz with no level change"
+        else:
+            what = (f"with a level change every {CHANGE_INTERVAL} cycles ({figures['changes']:.0f} changes over "
+                    f"every level, lock again within {figures['relock']:.0f} cycles of each write)")
+        say(f"note: {window} window, power at tt_025C_1v80 on the routed parasitics from the routed netlist simulated in "
+            f"Icarus (kit's functional models, unit delay 0.1 ns) at the tt fit's band table, after a power-up at "
+            f"level 7: {figures['cycles']:.0f} reference cycles {what}, {figures['span'][0]:.3f} to "
+            f"{figures['span'][1]:.3f} us; {measured['total']:.4f} mW, clock network {split['clock']:.4f} mW, "
+            f"registers {split['sequential']:.4f} mW, combinational {split['combinational']:.4f} mW, leakage "
+            f"{split['leakage']:.6f} mW")
+        say(f"note: {window} window, activity from the simulation on {share['pins']} of {pins} pins "
+            f"({100 * share['pins'] / pins:.2f}%), {share['nets']} of {nets} nets "
+            f"({100 * share['nets'] / nets:.2f}%) and {share['registers']} of {registers} registers "
+            f"({100 * share['registers'] / registers:.2f}%); {share['pins'] - measured['priced']} pins read it from "
+            f"the VCD, and the {measured['priced']} pins of the ungated clock trees from the clocks, redefined at the "
+            f"simulated mean periods (ref_clk {periods['ref_clk']:.3f} ns, fb {periods['fb']:.3f} ns, "
+            f"q4 {periods['q4']:.3f} ns)")
+    say("note: power_mw is the larger of the two windows' figures, against the logic's budget line of 0.5 mW")
     say(f"note: {cells} standard cells (no fill, tap or decap), core area {area:.0f} um2, "
         f"die {need(timing, 'die_area_um2'):.0f} um2")
     say("note: ORFS stages, " + ", ".join(f"{name} {seconds / 60:.2f} min" for name, seconds in stages.items()))
@@ -469,6 +555,13 @@ def main():
     say(f"hold_slack_ns = {slack_text(min(slack['hold', c] for c in ('slow', 'fast')))}")
     say(f"violations = {drc + antenna_nets}")
     say(f"std_cells = {cells}")
+    say(f"clock_gates = {gates}")
+    say(f"gating_checks = {checks['found']}")
+    for corner in ("slow", "fast"):
+        say(f"gating_setup_{corner}_ns = {slack_text(checks['setup', corner])}")
+        say(f"gating_hold_{corner}_ns = {slack_text(checks['hold', corner])}")
+    for window in WINDOWS:
+        say(f"power_{window}_mw = {power[window]['total']:.4f}")
     say(f"power_mw = {power_mw:.4f}")
     if not args.analyse_only:
         say(f"flow_minutes = {total_s / 60:.1f}")

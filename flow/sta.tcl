@@ -26,7 +26,11 @@ set_propagated_clock [all_clocks]
 # Extract the routed wires (one extraction corner, the platform's rules)
 define_process_corner -ext_model_index 0 X
 extract_parasitics -ext_model_file $::env(RCX_RULES)
-set spef $out/lynpll_ctrl_$mode.spef
+set session $mode
+if { $mode == "power" } {
+  set session power_$::env(POWER_WINDOW)
+}
+set spef $out/lynpll_ctrl_$session.spef
 write_spef $spef
 read_spef $spef
 
@@ -38,25 +42,59 @@ if { $mode == "timing" } {
       -fields {slew cap fanout} -digits 3 > $out/setup_$corner.rpt
     report_checks -scenes $corner -path_delay min -group_path_count 3 -sort_by_slack -format full_clock_expanded \
       -fields {slew cap fanout} -digits 3 > $out/hold_$corner.rpt
+  }
 
-    # Report the clock-gating checks that OpenSTA infers on the gates' AND cells
-    set group [list "gated clock"]
+  # Find the setup and hold checks of each clock gate's GATE pin against its own CLK pin
+  set block [ord::get_db_block]
+  set gates {}
+  foreach inst [$block getInsts] {
+    if { [string match sky130_fd_sc_hd__dlclkp_* [[$inst getMaster] getName]] } {
+      lappend gates [$inst getName]
+    }
+  }
+  puts "figure clock_gates = [llength $gates]"
+  set enables {}
+  foreach gate $gates {
+    lappend enables [get_pins $gate/GATE]
+  }
+  foreach corner {slow fast} {
     foreach {kind delay} {setup max hold min} {
-      set ends [find_timing_paths -scenes $corner -path_delay $delay -path_group $group \
-                  -group_path_count 100 -endpoint_path_count 1 -sort_by_slack]
-      if { [llength $ends] > 0 } {
-        puts "figure gating_${kind}_${corner}_ns = [get_property [lindex $ends 0] slack]"
-        puts "figure gating_checks_${kind}_${corner} = [llength $ends]"
+      set found 0
+      set worst ""
+      foreach gate $gates {
+        set ends [find_timing_paths -scenes $corner -path_delay $delay -to [get_pins $gate/GATE] \
+                    -group_path_count 1 -endpoint_path_count 1]
+        set checked 0
+        foreach end $ends {
+          set clock_pin [get_property $end endpoint_clock_pin]
+          if { [get_full_name [get_property $end endpoint]] != "$gate/GATE" || $clock_pin == ""
+               || [get_full_name $clock_pin] != "$gate/CLK" } {
+            continue
+          }
+          set slack [get_property $end slack]
+          if { $worst == "" || $slack < $worst } { set worst $slack }
+          set checked 1
+        }
+        if { $checked } {
+          incr found
+        } else {
+          puts "no gating check: $gate $kind $corner"
+        }
       }
-      report_checks -scenes $corner -path_delay $delay -path_group $group -group_path_count 100 \
-        -endpoint_path_count 1 -sort_by_slack -format full_clock_expanded -digits 3 > $out/gating_${kind}_$corner.rpt
+      puts "figure gating_checks_${kind}_${corner} = $found"
+      if { $worst != "" } {
+        puts "figure gating_${kind}_${corner}_ns = $worst"
+      }
+      if { [llength $enables] > 0 } {
+        report_checks -scenes $corner -path_delay $delay -to $enables -group_path_count 100 -endpoint_path_count 1 \
+          -sort_by_slack -format full_clock_expanded -digits 3 > $out/gating_${kind}_$corner.rpt
+      }
     }
   }
   report_check_types -max_slew -max_capacitance -max_fanout -violators > $out/electrical.rpt
   check_setup -verbose > $out/check_setup.rpt
 
   # Count the cells without the physical-only ones (fill, tap, decap), and the areas
-  set block [ord::get_db_block]
   set cells 0
   foreach inst [$block getInsts] {
     set master [$inst getMaster]
@@ -85,7 +123,7 @@ create_clock -name q4 -period $::env(Q4_SIM_PERIOD) [get_ports q4]
 set_propagated_clock [all_clocks]
 read_vcd -scope $::env(VCD_SCOPE) $::env(VCD)
 
-report_power -digits 6 > $out/power_tt.rpt
+report_power -digits 6 > $out/power_$::env(POWER_WINDOW)_tt.rpt
 puts "figure power_w = [lindex [sta::design_power [sta::cmd_scene]] 3]"
 
 # Count the pins whose activity came from the simulation

@@ -15,6 +15,8 @@ module lynpll_bandcal #(
     input  logic             div_free,
     input  logic [WIDTH-1:0] q4_count,
     input  logic [4:0]       reach_index,
+    input  logic [79:0]      guard_high,
+    input  logic [79:0]      guard_low,
     output logic [2:0]       band,
     output logic [1:0]       psel,
     output logic             div_run,
@@ -24,7 +26,10 @@ module lynpll_bandcal #(
     output logic             count_clk,
     output logic [WIDTH-1:0] last_count,
     output logic [WIDTH-1:0] reach_read,
-    output logic [11:0]      ratio_read
+    output logic [11:0]      ratio_read,
+    output logic             guard_load,
+    output logic [2:0]       guard_band,
+    output logic             guard_clear
 );
 
   localparam logic [1:0] Vbot = 2'd0;
@@ -46,7 +51,8 @@ module lynpll_bandcal #(
     Settle,
     Count,
     Divide,
-    Choose
+    Choose,
+    Guard
   } state_t;
 
   typedef enum logic [1:0] {
@@ -95,22 +101,27 @@ module lynpll_bandcal #(
                        (level[2] ? (RatioBits + 4)'({ratio, 2'b00}) : '0);
   assign target = (WIDTH + 1)'((level_ratio + (RatioBits + 4)'(32)) >> 6);
 
-  // band with the most margin, the lower band on a tie
-  logic signed [WIDTH+1:0] above  [0:7];
-  logic signed [WIDTH+1:0] below  [0:7];
-  logic signed [WIDTH+1:0] margin [0:7];
+  // Band with the most margin, the lower band on a tie. Each stored end moves by its guard,
+  // which follows the ratio in use, since the ends of a band do not move with its middle.
+  localparam int GuardWidth = 10;
+
+  logic signed [WIDTH+2:0] above  [0:7];
+  logic signed [WIDTH+2:0] below  [0:7];
+  logic signed [WIDTH+2:0] margin [0:7];
   logic        [2:0]       best;
-  logic signed [WIDTH+1:0] best_margin;
+  logic signed [WIDTH+2:0] best_margin;
   // a tree of comparisons, three deep rather than a chain of seven (which missed timing at the
   // slow corner): pick 0..3 hold bands 0/1, 2/3, 4/5 and 6/7, pick 4 and 5 their pairs, pick 6
   // all eight. The higher side wins only with a greater margin, so a tie keeps the lower band.
   logic        [2:0]       pick_band   [0:6];
-  logic signed [WIDTH+1:0] pick_margin [0:6];
+  logic signed [WIDTH+2:0] pick_margin [0:6];
 
   always_comb begin
     for (int b = 0; b < 8; b++) begin
-      above[b]  = $signed({2'b00, reach_high[b]}) - $signed({1'b0, target});
-      below[b]  = $signed({1'b0, target}) - $signed({2'b00, reach_low[b]});
+      above[b]  = $signed({3'b000, reach_high[b]}) + $signed(guard_high[GuardWidth*b+:GuardWidth]) -
+                  $signed({2'b00, target});
+      below[b]  = $signed({2'b00, target}) - $signed({3'b000, reach_low[b]}) -
+                  $signed(guard_low[GuardWidth*b+:GuardWidth]);
       margin[b] = (above[b] < below[b]) ? above[b] : below[b];
     end
     for (int p = 0; p < 4; p++) begin
@@ -183,6 +194,8 @@ module lynpll_bandcal #(
   // count over the window, whose settle time includes the synchroniser's three cycles
   assign counted = q4_count - start;
   assign busy = state != Idle;
+  assign guard_load = state == Guard;
+  assign guard_clear = cal_start && state == Idle;
   assign ratio_read = ratio;
   assign reach_read = (reach_index[1:0] == 2'd0) ? reach_high[reach_index[4:2]] :
                       (reach_index[1:0] == 2'd1) ? reach_mid[reach_index[4:2]] :
@@ -226,6 +239,7 @@ module lynpll_bandcal #(
       divisor_3    <= '0;
       dividend_low <= '0;
       divide_cycle <= '0;
+      guard_band   <= '0;
     end else begin
       done <= 1'b0;
       fail <= 1'b0;
@@ -298,8 +312,9 @@ module lynpll_bandcal #(
                   end
                 endcase
               end else if (overflow) begin
-                ratio <= '1;
-                state <= Choose;
+                ratio      <= '1;
+                guard_band <= '0;
+                state      <= Guard;
               end else begin
                 remainder    <= WIDTH'(dividend >> RatioBits);
                 divisor      <= (WIDTH + 2)'(counted);
@@ -312,29 +327,34 @@ module lynpll_bandcal #(
             end
           end
 
+          // the last digit rounds on the remainder, short of the ratio's top
           Divide: begin
-            ratio        <= {ratio[RatioBits-2*DigitsPerCycle-1:0], quotient_bits};
+            if (divide_cycle == 2'(DivideCycles - 1) && {digit_remainder[DigitsPerCycle], 1'b0} >= divisor &&
+                {ratio[RatioBits-2*DigitsPerCycle-1:0], quotient_bits} != '1)
+              ratio <= {ratio[RatioBits-2*DigitsPerCycle-1:0], quotient_bits} + 1'b1;
+            else
+              ratio <= {ratio[RatioBits-2*DigitsPerCycle-1:0], quotient_bits};
             remainder    <= digit_remainder[DigitsPerCycle];
             dividend_low <= dividend_low << (2 * DigitsPerCycle);
             divide_cycle <= divide_cycle + 1'b1;
-            if (divide_cycle == 2'(DivideCycles - 1)) state <= Choose;
+            if (divide_cycle == 2'(DivideCycles - 1)) begin
+              guard_band <= '0;
+              state      <= Guard;
+            end
           end
 
-          // after a confirming count, the band with the most margin for the scaled target;
-          // after a loss, a step towards the level only when it lies outside the band
+          // each band's guards at the new ratio, one band a cycle
+          Guard: begin
+            guard_band <= guard_band + 1'b1;
+            if (guard_band == 3'd7) state <= Choose;
+          end
+
+          // after a confirming count or a loss, the band with the most margin for the scaled target
           Choose: begin
             state <= Idle;
             done  <= 1'b1;
-            if (operation == Change) begin
-              if (best_margin < 0) fail <= 1'b1;
-              else band <= best;
-            end else if ({1'b0, reach_high[band]} < target) begin
-              if (band == 3'd7) fail <= 1'b1;
-              else band <= band + 1'b1;
-            end else if ({1'b0, reach_low[band]} > target) begin
-              if (band == 3'd0) fail <= 1'b1;
-              else band <= band - 1'b1;
-            end
+            if (best_margin < 0) fail <= 1'b1;
+            else band <= best;
           end
 
           default: state <= Idle;

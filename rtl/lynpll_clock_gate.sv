@@ -6,14 +6,9 @@ module lynpll_clock_gate (
     output logic gated
 );
 
-  logic open;
-
-  // The enable is latched while clk is low, so a change during the high phase cannot cut a
-  // pulse short. It must settle before the rising edge, like a register's input.
-  always_latch begin
-    if (!clk) open = enable;
-  end
-
-  assign gated = clk & open;
+  // The kit's integrated gate latches the enable while clk is low, so a change during the high
+  // phase cannot cut a pulse short. The enable must settle before the rising edge, like a
+  // register's input, and the cell's setup and hold arcs on GATE check exactly that.
+  sky130_fd_sc_hd__dlclkp_1 u_cell (.CLK(clk), .GATE(enable), .GCLK(gated));
 
 endmodule

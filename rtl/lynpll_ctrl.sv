@@ -36,6 +36,15 @@ module lynpll_ctrl (
   logic [9:0] reach_read;
   logic [9:0] last_count;
   logic [11:0] ratio_read;
+  logic       guard_write;
+  logic [3:0] guard_index;
+  logic [7:0] guard_entry;
+  logic [7:0] guard_read;
+  logic [79:0] guard_high;
+  logic [79:0] guard_low;
+  logic       guard_load;
+  logic [2:0] guard_band;
+  logic       guard_clear;
   logic [3:0] state_code;
   logic [7:0] fb_count;
   logic [9:0] q4_count;
@@ -74,7 +83,8 @@ module lynpll_ctrl (
       .table_index(table_index), .table_code(table_code), .reach_index(reach_index),
       .lock(lock), .cal_done(cal_done), .cal_fail(cal_fail), .state(state_code), .band(band),
       .icp(icp), .read_code(read_code), .last_count(last_count), .reach_read(reach_read),
-      .ratio_read(ratio_read)
+      .ratio_read(ratio_read), .guard_write(guard_write), .guard_index(guard_index),
+      .guard_entry(guard_entry), .guard_read(guard_read)
   );
 
   lynpll_seq u_seq (
@@ -90,9 +100,18 @@ module lynpll_ctrl (
   lynpll_bandcal u_bandcal (
       .ref_clk(ref_clk), .rst_n(rst_n), .cal_start(cal_start), .change_start(change_start),
       .recover_start(recover_start), .abort(abort), .level(level_next), .div_free(div_free),
-      .q4_count(q4_count), .reach_index(reach_index), .band(band), .psel(psel),
+      .q4_count(q4_count), .reach_index(reach_index), .guard_high(guard_high), .guard_low(guard_low),
+      .band(band), .psel(psel),
       .div_run(div_run), .busy(cal_busy), .done(cal_done_pulse), .fail(cal_fail_pulse),
-      .count_clk(count_clk), .last_count(last_count), .reach_read(reach_read), .ratio_read(ratio_read)
+      .count_clk(count_clk), .last_count(last_count), .reach_read(reach_read), .ratio_read(ratio_read),
+      .guard_load(guard_load), .guard_band(guard_band), .guard_clear(guard_clear)
+  );
+
+  lynpll_band_guard u_band_guard (
+      .ref_clk(ref_clk), .rst_n(rst_n), .write(guard_write), .write_index(guard_index),
+      .write_entry(guard_entry), .read_index(guard_index), .ratio(ratio_read), .load(guard_load),
+      .load_band(guard_band), .clear(guard_clear), .read_entry(guard_read),
+      .guard_high(guard_high), .guard_low(guard_low)
   );
 
   lynpll_pump_table u_pump_table (

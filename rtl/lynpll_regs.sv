@@ -14,6 +14,9 @@ module lynpll_regs (
     output logic [5:0] table_index,
     output logic [3:0] table_code,
     output logic [4:0] reach_index,
+    output logic       guard_write,
+    output logic [3:0] guard_index,
+    output logic [7:0] guard_entry,
     input  logic       lock,
     input  logic       cal_done,
     input  logic       cal_fail,
@@ -23,7 +26,8 @@ module lynpll_regs (
     input  logic [3:0] read_code,
     input  logic [9:0] last_count,
     input  logic [9:0] reach_read,
-    input  logic [11:0] ratio_read
+    input  logic [11:0] ratio_read,
+    input  logic [7:0] guard_read
 );
 
   localparam logic [3:0] Ctrl = 4'h0;
@@ -39,6 +43,8 @@ module lynpll_regs (
   localparam logic [3:0] ReachHigh = 4'hA;
   localparam logic [3:0] RatioLow = 4'hB;
   localparam logic [3:0] RatioHigh = 4'hC;
+  localparam logic [3:0] GuardIndex = 4'hD;
+  localparam logic [3:0] GuardEntry = 4'hE;
 
   // the written registers change only on a write and the change pulse's end
   logic bus_clk;
@@ -53,6 +59,7 @@ module lynpll_regs (
       change      <= 1'b0;
       table_index <= 6'd0;
       reach_index <= 5'd0;
+      guard_index <= 4'd0;
     end else begin
       change <= we && addr == Level;
       if (we) begin
@@ -61,6 +68,7 @@ module lynpll_regs (
           Level:      level <= wdata[2:0];
           TableIndex: table_index <= wdata[5:0];
           ReachIndex: reach_index <= wdata[4:0];
+          GuardIndex: guard_index <= wdata[3:0];
           default: ;
         endcase
       end
@@ -69,6 +77,8 @@ module lynpll_regs (
 
   assign table_write = we && addr == TableCode;
   assign table_code = wdata[3:0];
+  assign guard_write = we && addr == GuardEntry;
+  assign guard_entry = wdata;
 
   // reads
   always_comb begin
@@ -86,6 +96,8 @@ module lynpll_regs (
       ReachHigh:  rdata = {6'd0, reach_read[9:8]};
       RatioLow:   rdata = ratio_read[7:0];
       RatioHigh:  rdata = {4'd0, ratio_read[11:8]};
+      GuardIndex: rdata = {4'd0, guard_index};
+      GuardEntry: rdata = guard_read;
       default:    rdata = 8'd0;
     endcase
   end

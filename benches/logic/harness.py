@@ -12,6 +12,7 @@ from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
+from model import band_guard  # noqa: E402
 from model.params import FIRST_DIVIDE, F_REF, Params  # noqa: E402
 from model.timeloop import T_REF, VBOT, VMID, VTOP, Controls, TimeLoop, lock_time  # noqa: E402
 
@@ -42,6 +43,7 @@ PROBE = (("en_bias", 1), ("en_ring", 1), ("band", 3), ("p", 3), ("icp", 4), ("pr
 
 CTRL, LEVEL, STATUS, LOOP, TABLE_INDEX, TABLE_CODE = 0, 1, 2, 3, 4, 5
 COUNT_LOW, COUNT_HIGH, REACH_INDEX, REACH_LOW, REACH_HIGH, RATIO_LOW, RATIO_HIGH = 6, 7, 8, 9, 10, 11, 12
+GUARD_INDEX, GUARD_ENTRY = 13, 14
 COUNT_STATE = 2
 
 # The ratio in use has ten bits after the point. A 24-cycle count stands for 8/3 of itself over
@@ -64,6 +66,21 @@ def best_band(params, level):
     target = (FIRST_DIVIDE + level) * F_REF
     margins = [min(params.reach(band)[1] - target, target - params.reach(band)[0]) for band in range(8)]
     return max(range(8), key=lambda band: margins[band])
+
+
+def chosen_band(counts, level, ratio, entries=None):
+    """The logic's band for a level at a ratio: the most margin of the scaled target against every
+    band's calibrated ends moved by their guards, the lower band on a tie, or None when no band
+    has a margin of 0 or more. counts are [vbot, vmid, vtop] a band, entries the guard table."""
+    entries = entries or band_guard.read_header()
+    target = scaled_target(level, ratio)
+    margins = []
+    for band, (top, _, bottom) in enumerate(counts):
+        high = top + band_guard.guard_counts(entries[band][0], ratio)
+        low = bottom + band_guard.guard_counts(entries[band][1], ratio)
+        margins.append(min(high - target, target - low))
+    best = max(range(8), key=lambda band: (margins[band], -band))
+    return best if margins[best] >= 0 else None
 
 
 def check_counts(loop, windows, what):
@@ -93,7 +110,12 @@ def calibration_counts(loop):
 def ratio_of(calibrated, count, cycles):
     """The logic's ratio from a calibrated vmid count and a later count over 24 or 64 cycles."""
     scale = CONFIRM_SCALE if cycles == 24 else RATIO_ONE
-    return min(scale * calibrated // count, 4095) if count else 4095
+    if not count:
+        return 4095
+    quotient, remainder = divmod(scale * calibrated, count)
+    if quotient >= 4095:
+        return 4095
+    return quotient + 1 if 2 * remainder >= count else quotient
 
 
 def scaled_target(level, ratio):

@@ -82,7 +82,7 @@ module reset_tb;
       end
     end
 
-    // every stored count and every table entry, each through its index register
+    // every stored count and every pump and guard entry, each through its index register
     for (int index = 0; index < 32; index++) begin
       write_index(4'h8, index);
       for (int address = 9; address <= 10; address++) begin
@@ -94,6 +94,11 @@ module reset_tb;
       write_index(4'h4, index);
       addr = 4'h5;
       #1 check($sformatf("at table index %0d", index));
+    end
+    for (int index = 0; index < 16; index++) begin
+      write_index(4'hD, index);
+      addr = 4'hE;
+      #1 check($sformatf("at guard index %0d", index));
     end
 
     $display("reset checks = %0d", checks);

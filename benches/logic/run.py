@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
 from benches.measure import MeasureError  # noqa: E402
 from model.params import Params  # noqa: E402
-from simulate import BENCH, MODULES, ROOT, RTL, SimulationError, build, packed_table, run, say, tools  # noqa: E402
+from simulate import BENCH, ROOT, RTL, SOURCES, SimulationError, build, packed_table, run, say, tools  # noqa: E402
 from walk import walks  # noqa: E402
 
 PARAMS = ROOT / "model" / "fits" / "tt_025C_1v80.json"
@@ -73,7 +73,7 @@ def reset_test(folder):
     say("running the reset test in Icarus")
     packed_table(folder)
     image = folder / "reset.vvp"
-    sources = [str(RTL / f"{name}.sv") for name in MODULES] + [str(BENCH / "reset_tb.sv")]
+    sources = [str(path) for path in SOURCES] + [str(BENCH / "reset_tb.sv")]
     compile_command = ["iverilog", "-g2012", "-DLYNPLL_PACKED_TABLE", "-I", str(folder), "-I", str(RTL),
                        "-o", str(image)] + sources
     built = subprocess.run(compile_command, capture_output=True, text=True)
@@ -108,7 +108,7 @@ def main():
         tools()
         say(f"logic bench in {folder}, loop model from {params}")
         tests, failed = cocotb_cases(folder, params)
-        walked, walk_failed = walks(folder / "walk")
+        walked, walk_failed, walk_figures = walks(folder / "walk")
         reset_failure = reset_test(folder)
     except (MeasureError, SimulationError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -119,6 +119,8 @@ def main():
         failed.append(reset_failure)
     for name in failed:
         say(f"failed: {name}")
+    for name, value in walk_figures.items():
+        say(f"{name} = {value:g}")
     say(f"bench took {time.time() - began:.0f} s")
     say(f"tests = {tests}")
     say(f"failures = {len(failed)}")

@@ -10,8 +10,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 BENCH = Path(__file__).resolve().parent
 RTL = ROOT / "rtl"
-MODULES = ["lynpll_clock_gate", "lynpll_edgecount", "lynpll_lockdet", "lynpll_bandcal", "lynpll_pump_table", "lynpll_regs",
-           "lynpll_seq", "lynpll_ctrl"]
+# Sources under rtl/, without the .sv. The kit's clock gate comes first as a behavioural model,
+# which only Icarus reads: synthesis takes the cell from the Liberty.
+MODULES = ["sim/sky130_fd_sc_hd__dlclkp_1", "lynpll_clock_gate", "lynpll_edgecount", "lynpll_lockdet", "lynpll_band_guard", "lynpll_bandcal",
+           "lynpll_pump_table", "lynpll_regs", "lynpll_seq", "lynpll_ctrl"]
+SOURCES = [RTL / f"{name}.sv" for name in MODULES]
 TOP = "tb_lynpll_ctrl"
 
 
@@ -68,7 +71,7 @@ def build(folder):
     folder.mkdir(parents=True, exist_ok=True)
     packed_table(folder)
     runner = get_runner("icarus")
-    sources = [RTL / f"{name}.sv" for name in MODULES] + [BENCH / f"{TOP}.sv"]
+    sources = SOURCES + [BENCH / f"{TOP}.sv"]
     log = folder / "build.log"
     try:
         runner.build(sources=sources, hdl_toplevel=TOP, build_dir=folder / "sim_build",

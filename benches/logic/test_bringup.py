@@ -7,7 +7,7 @@ from cocotb.simtime import get_sim_time
 
 from harness import (
     BIAS_CYCLES, COUNT_HIGH, COUNT_LOW, CTRL, FIRST_REF_PS, LEVEL, LOOP, POWER_UP_CYCLES, RATIO_ONE, REACH_HIGH,
-    REACH_INDEX, REACH_LOW, STATUS, T_REF_PS, BenchError, ClosedLoop, best_band, calibration_counts, check_counts,
+    REACH_INDEX, REACH_LOW, STATUS, T_REF_PS, BenchError, ClosedLoop, best_band, calibration_counts, check_counts, chosen_band,
     example, ratio_of, read_ratio, scaled_params, scaled_target,
 )
 from model.params import FIRST_DIVIDE, F_REF
@@ -427,20 +427,20 @@ async def recover(loop, releases, disturb, what):
     if loop.history[release]["p"] != level:
         raise BenchError(f"{what}: p {loop.history[release]['p']} at the release, {level} before")
 
-    # the count's ratio becomes the one in use, and the band steps by one towards the level only
-    # when the scaled target lies outside its calibrated counts
-    top, middle, bottom = calibration_counts(loop)[old_band]
+    # the count's ratio becomes the one in use, and the band is chosen as a level change chooses it
+    calibrated = calibration_counts(loop)
+    top, middle, bottom = calibrated[old_band]
     ratio = await read_ratio(loop)
     if ratio != ratio_of(middle, counts[0]["count"], MEASURE_CYCLES):
         raise BenchError(f"{what}: ratio reads {ratio}, {middle} over the count {counts[0]['count']} gives "
                          f"{ratio_of(middle, counts[0]['count'], MEASURE_CYCLES)}")
     target = scaled_target(level, ratio)
-    expected = old_band + (top < target) - (bottom > target)
+    expected = chosen_band(calibrated, level, ratio)
     if loop.history[release]["band"] != expected:
-        raise BenchError(f"{what}: band {loop.history[release]['band']} released, calibrated counts {bottom} to "
-                         f"{top} about the scaled target {target} give band {expected}")
-    LOG.info("%s: ratio in use %.4f, scaled target %d counts against band %d's %d to %d", what, ratio / RATIO_ONE,
-             target, old_band, bottom, top)
+        raise BenchError(f"{what}: band {loop.history[release]['band']} released, the guarded calibrated counts "
+                         f"about the scaled target {target} give band {expected}")
+    LOG.info("%s: ratio in use %.4f, scaled target %d counts, band %d (calibrated %d to %d) to band %d", what,
+             ratio / RATIO_ONE, target, old_band, bottom, top, expected)
     misses = misses_before(loop, fall)
     if misses > MISS_CYCLES:
         raise BenchError(f"{what}: lock fell after {misses} missed cycles, {MISS_CYCLES} allowed")
@@ -480,8 +480,8 @@ async def recovery_in_band(dut):
 
 @cocotb.test()
 async def recovery_with_band_step(dut):
-    """The ring jumps faster in lock at N = 13 until the level lies 3% below its band: the band
-    steps down by one, and the loop relocks."""
+    """The ring jumps faster in lock at N = 13 until the level lies 3% below its band: recovery
+    chooses a lower band that holds the level, and the loop relocks."""
     level = 5
     params = example()
     loop = ClosedLoop(dut, params, seed=241, log=LOG)
@@ -501,5 +501,7 @@ async def recovery_with_band_step(dut):
         model.use_params(faster)
 
     before, after = await recover(loop, releases, jump, "ring jump at N = 13")
-    if after != before - 1:
-        raise BenchError(f"band moved from {before} to {after}, one step down expected")
+    low, high = faster.reach(after)
+    if after >= before or not low <= target <= high:
+        raise BenchError(f"band moved from {before} to {after} ({low / 1e6:.1f} to {high / 1e6:.1f} MHz on the "
+                         f"faster ring), a lower band that holds {target / 1e6:.1f} MHz expected")

@@ -4,9 +4,10 @@ import cocotb
 
 from harness import (
     BIAS_CYCLES, CTRL, LEVEL, LOOP, POWER_UP_CYCLES, RATIO_HIGH, RATIO_LOW, RATIO_ONE, REACH_HIGH, REACH_INDEX,
-    REACH_LOW, STATUS, TABLE_CODE, TABLE_INDEX, BenchError, ClosedLoop, SyntheticFb, best_band, check_counts,
+    GUARD_ENTRY, GUARD_INDEX, REACH_LOW, STATUS, TABLE_CODE, TABLE_INDEX, BenchError, ClosedLoop, SyntheticFb, best_band, check_counts,
     calibration_counts, example, ratio_of, read_ratio, scaled_params,
 )
+from model import band_guard
 from model.params import FIRST_DIVIDE, F_REF
 from model.timeloop import T_REF, in_lock
 from simulate import pump_table
@@ -410,7 +411,7 @@ async def fb_step_loses_lock(dut):
 
 @cocotb.test()
 async def registers_and_table(dut):
-    """Reset values, the default table read back, and a table override reaching icp."""
+    """Reset values, the default pump and guard tables read back, and a table override reaching icp."""
     params = example()
     loop = ClosedLoop(dut, params, seed=81)
     await loop.reset()
@@ -426,6 +427,19 @@ async def registers_and_table(dut):
             code = await loop.read_now(TABLE_CODE)
             if code != table[band][level]:
                 raise BenchError(f"table entry band {band} level {level} reads {code}, {table[band][level]} in the default")
+
+    # the default guard table read back, and one entry written and restored
+    guards = band_guard.read_header()
+    for index in range(16):
+        loop.write(GUARD_INDEX, index)
+        entry = await loop.read_now(GUARD_ENTRY)
+        if entry != guards[index // 2][index % 2]:
+            raise BenchError(f"guard entry {index} reads {entry:#04x}, {guards[index // 2][index % 2]:#04x} in the default")
+    loop.write(GUARD_INDEX, 5)
+    loop.write(GUARD_ENTRY, 0xEE)
+    if await loop.read_now(GUARD_ENTRY) != 0xEE:
+        raise BenchError("guard entry 5 does not read back 0xee after the write")
+    loop.write(GUARD_ENTRY, guards[2][1])
 
     # override the entry of the band and level in use
     await power_up(loop, 7)

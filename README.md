@@ -324,6 +324,9 @@ band-edge level at ss_105C_1v71 and ff_n40C_1v89 at once, compares it with the m
 corner (outside CI). `make offset` runs the lock-point bench over 20 mismatch samples and the
 lock-window bench at the three corners, splits the worst samples' static offsets by their sources
 and holds each corner's worst offset at the lock window (outside CI, `doc/pump.md`). `make
+ring-tables` runs the ring bench at both temperature ends of every corner, writes the logic
+walks' band tables into `model/fits/ring_ends` and fits the band choice's guard table
+(`rtl/lynpll_band_guard.svh`) again (outside CI, `doc/logic.md`). `make
 crossings` runs each block's bench once at the crossing corners and
 writes `doc/crossings_drawn.md`. `make layout` draws the ring into `build/gds/`, and `make
 layout-plot` redraws `doc/img/ring_layout.png` from it. `make bringup` closes the loop on the behavioural stand-ins in
@@ -365,7 +368,7 @@ the model bench); `model/pump_table.py` generated the logic's default pump table
 | `circuits/` | block subcircuits and the top-level wiring |
 | `rtl/` | the control logic in SystemVerilog |
 | `benches/` | ngspice benches and the Python that runs and reads them (block fits, model, noise, spur and loop benches, post-processing), the logic bench, the crossing corners, and the behavioural stand-ins for bring-up |
-| `model/` | the phase-domain model: loop, time-domain loop, ISF series and noise equations, the pump table's choice, the fitted parameters and the plots |
+| `model/` | the phase-domain model: loop, time-domain loop, ISF series and noise equations, the pump table's choice, the band choice's guard fit, the fitted parameters, the ring's band tables at the temperature ends and the plots |
 | `sizing/` | gm/ID, delay and toggle sweeps in ngspice, the tables they wrote, and the drawn ring's width and dummy-charge sweeps |
 | `layout/` | the ring's gdstk drawing and its plot |
 | `flow/` | the logic's OpenROAD flow script, its configuration and constraints |
@@ -383,9 +386,11 @@ the project; the run must turn a passing row into a failing one.
 | the lock window's timing inverter left at the plain inverter's sizes | `lockwin_timing_stage.patch` | row lock_window of the lockwin bench (170.5 ps at ss, against 133 ps) |
 | the lock detector's count compared with 16 where 15 is meant | `lock_count_slip.patch` | row logic_bench (five bring-up cases fail on the lock flag's 17 cycles) |
 | a via of the ring's control legs outside the loop over the two halves | `ring_layout_slip.patch` | LVS of `signoff/ring.toml` |
+| the band guard's drift limit at 0, so that every guard reads 0 counts | `band_guard_held.patch` | row band_choice_margin of the logic bench (0.37 MHz in the blend walk at ss, against 15 MHz) |
 
 The figures in the last column come from `signoff run signoff/lynpll.toml --only faults` on
-this design.
+this design, apart from the band guard's, which comes from the walks alone on a patched copy
+(`python3 benches/logic/walk.py`, run /tmp/faultwalk).
 
 ## Open items
 `signoff/pending` lists every row and check that is not met, with its best figure and the

@@ -680,3 +680,44 @@ on a machine that the buffer, loop and model benches already fill; the flow alon
 minutes. The flow bench now has 40 minutes. The clean-clone run of 6df723e passed (SIGNOFF OPEN,
 only static_offset_mismatch missed) in 3705 s, with the flow at 32.9 minutes; CI within 30 minutes
 is still open.
+
+## Project CI of 4ceea9d failed after 4448 s
+The project's CI ran the clean clone of 4ceea9d for 4448 s, about 20% longer than the same
+commit's local clean-clone run (3013 s of spec check, SIGNOFF OPEN), and signoff/lynpll.toml
+ended in SIGNOFF FAIL. Only the end of its output was kept, which does not name the failed item.
+The likely cause is the flow bench's 40-minute time-out: the flow ran 32.4 minutes beside the
+other benches locally, 14.6 of them in global placement, which takes 0.5 minutes alone. ORFS's
+OpenMP threads spin while they wait, so eight of them beside eight ngspice runs burn the cores
+they wait for. The flow now runs ORFS with OMP_WAIT_POLICY=PASSIVE; with it and four threads
+beside eight busy processes (a load test here, /tmp folder), placement took 1.3 minutes and the
+whole ORFS run 21 minutes.
+
+## Band choice on a ring that has moved since calibration
+The logic bench's new walks calibrate on one temperature end's band table and change level while
+the ring moves to the other (run /tmp/before of `python3 benches/logic/walk.py` on the logic of
+4ceea9d). Blended from ss 105 C to ss −40 C, a chosen band held its level with 0.37 MHz of true
+margin where the best band had 29.4 MHz. With the ring drifting under held levels, recovery,
+which stepped the band by one only when the scaled target left it, chose 16 and 22 bands that
+could not hold their level at tt and 2 at ss (−2.60 MHz at worst). A first run of the drift walks
+with a sweep twice as slow also ended 6 and 5 times in cal_fail at tt. Cause: one
+ratio, measured at the counted band's vmid, scales the target against both ends of every band,
+while the ends move unlike the middle, and recovery kept any band with a margin of zero counts.
+Fix: a guard for each band and end that follows the ratio (doc/logic.md, Band calibration), and
+recovery choosing as a level change does.
+
+## q4's clock tree switching in lock
+The flow's activity simulation held q4 still in lock, where the divider runs it at 2 + p[2] times
+fb (150 MHz at 750 MHz). With q4 running, the routed logic of the clean-clone check of 4ceea9d
+(its latch-and-AND gates, folder /tmp/lyngate/old, both windows of the flow's simulation and power
+session run on it from Python) drew 0.2846 mW in lock against the 0.2308 mW of its old window. CTS
+had built a tree of three clkbuf_8 on q4 for its two sinks, the gate's latch and its AND, and
+those three buffers drew 0.061 mW. Fixed by the kit's integrated clock gate, whose CLK pin is q4's
+only sink, so CTS builds no tree on q4. The lock window then drew 0.1973 mW in the routed logic in
+the stock flow (`python3 flow/run_flow.py --out /tmp/lyngate/orfs --cores 4`).
+
+## Band guards computed all at once
+The first guard computed all sixteen guards combinationally from the ratio in use, in front of
+the comparison tree. In the stock flow (run /tmp/lyngate/orfs_wt, routed logic) it took the
+logic from 8,559 to 21,232 cells and missed setup at the slow Liberty corner by 1.147 ns on the
+path from the ratio to the band. Fix: the guards are computed one band a cycle after each new
+ratio into held registers, two guard units in all, which adds eight reference cycles to a change.

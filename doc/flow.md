@@ -4,8 +4,8 @@
 stock OpenROAD flow (OpenROAD-flow-scripts, platform sky130hd) from synthesis to detailed
 routing, times the routed design at the slow and the fast Liberty corner, and reads the routing
 and antenna violations from the flow's own reports. It then simulates the routed netlist in
-Icarus through a power-up and a stretch of lock at 750 MHz, and measures the logic's power at tt
-from that simulation's switching activity.
+Icarus in two windows, one in lock at 750 MHz and one with a level change every 20 µs, and
+measures the logic's power at tt from each window's switching activity.
 
 ## Running it
 
@@ -22,12 +22,18 @@ Icarus where it is missing. The flow writes nothing into `$FLOW_HOME`: `WORK_HOM
 results under the work folder, which is `--out`, else `$SIGNOFF_DIR/orfs`, else `build/flow`.
 Each run empties that folder's `logs`, `objects`, `reports` and `results` first. `--analyse-only`
 reads the reports, times the routed design of an earlier run in the same folder, simulates it and
-measures its power without running the flow again (about 15 s).
+measures its power without running the flow again (about 25 s).
+
+ORFS runs on 4 threads unless you give `--cores`, with `OMP_WAIT_POLICY=PASSIVE` in its
+environment. By default OpenMP threads spin while they wait, and beside the sign-off's eight
+single-threaded ngspice runs they took global placement, which needs 0.5 minutes alone, to 14.6
+minutes (the local clean-clone run of 4ceea9d, with 8 threads).
 
 The script exits non-zero when the flow fails, when a tool it needs is missing, when a report
 that a figure comes from is missing or disagrees with the tool's own count, when the simulation
 stops or writes no VCD, when fewer than 99% of the pins take their activity from the simulation,
-or when OpenROAD prints no figure. It never prints a figure that it did not read. It prints:
+when a clock gate of the routed netlist lacks its setup or hold check at either corner, or
+when OpenROAD prints no figure. It never prints a figure that it did not read. It prints:
 
 | figure | what |
 |---|---|
@@ -37,13 +43,18 @@ or when OpenROAD prints no figure. It never prints a figure that it did not read
 | drc_violations | entries of detailed routing's last DRC report (`5_route_drc.rpt`), checked against the router's last `Number of violations` |
 | antenna_violations | nets of `check_antennas` after routing (`drt_antennas.log`), checked against its log line ANT-0002; the pin count ANT-0001 is a note |
 | std_cells | standard cells of the routed design, fill, tap and decap cells not counted |
-| power_mw | the routed logic at tt with the simulated activity (row flow_power, below) |
+| clock_gates | instances of `sky130_fd_sc_hd__dlclkp` in the routed netlist, checked against the routed database |
+| gating_checks | setup and hold checks found on the gates' GATE pins over both corners, which must be four a gate |
+| gating_setup_slow_ns, gating_setup_fast_ns, gating_hold_slow_ns, gating_hold_fast_ns | worst slack of those checks at each corner, rounded down to the picosecond |
+| power_lock_mw, power_changes_mw | the routed logic at tt in each activity window (below) |
+| power_mw | the larger of the two windows' figures (row flow_power) |
 | flow_minutes | wall time of the flow, timing, simulation and power |
 
-The notes give the clocks' check against the model's fit, the corners, the clock-gating checks,
-the clock trees that CTS built, the simulated window, the power split of `report_power` (clock
-network, registers, combinational, leakage), the share of pins, nets and registers whose activity
-came from the simulation, the cell count and areas, and the wall time of each ORFS stage.
+The notes give the clocks' check against the model's fit, the corners, the clock gates and their
+checks, the clock trees that CTS built, and, for each window, what was simulated, the power split
+of `report_power` (clock network, registers, combinational, leakage) and the share of pins, nets
+and registers whose activity came from the simulation. They end with the cell count and areas and
+the wall time of each ORFS stage.
 
 ## What it runs
 `flow/config.mk` is the ORFS design configuration. Its settings and why:
@@ -76,31 +87,49 @@ The script checks the SDC's q4 and fb periods against the model's fit, runs
 `make -C $FLOW_HOME DESIGN_CONFIG=flow/config.mk WORK_HOME=... NUM_CORES=N route` (synthesis,
 floorplan, placement, clock tree, global and detailed routing with the flow's antenna repair,
 fill cells), reads the routing and antenna reports, and runs `flow/sta.tcl` in OpenROAD on
-`5_route.odb` three times. The timing session reads both Liberty corners, extracts the routed
+`5_route.odb` four times. The timing session reads both Liberty corners, extracts the routed
 wires with OpenRCX (the platform's `rcx_patterns.rules`), reads the SDC, propagates the clocks and
-reports the slacks and the clock-gating checks that OpenSTA infers on the gates' AND cells. The
-netlist session writes the routed netlist. The power session is described below. Timing, power
-and path reports (`setup_*.rpt`, `hold_*.rpt`, `gating_*.rpt`, `power_tt.rpt`,
-`electrical.rpt`) are left in the work folder. The flow's `make lvs` fails as installed and is not
+reports the slacks. It then takes every `sky130_fd_sc_hd__dlclkp` instance of the routed database
+and asks OpenSTA, at each corner, for the setup and the hold check that ends on its GATE pin with
+its own CLK pin as the reference. The netlist session writes the routed netlist. The two power
+sessions are described below. Timing, power and path reports (`setup_*.rpt`, `hold_*.rpt`,
+`gating_*.rpt`, `power_lock_tt.rpt`, `power_changes_tt.rpt`, `electrical.rpt`) are left in the
+work folder. The flow's `make lvs` fails as installed and is not
 used; no GDS is written.
 
 ## Power
 The logic's power comes from its own switching in a simulation, never from a default activity.
 The routed netlist is compiled in Icarus with the kit's functional cell models
-(`libs.ref/sky130_fd_sc_hd/verilog`, `-DFUNCTIONAL`, a unit delay of 0.1 ns) and
-`flow/activity_tb.sv`, which drives it as a tile would. Its ring and divider are `still_ring` of
-`benches/logic/still_tb.sv`, held still at the band frequencies of the tt fit
-(`model/fits/tt_025C_1v80.json`), with fb locked to the reference and inwin high in tracking. The
-testbench writes LEVEL = 7 and CTRL.enable, waits for lock at 750 MHz (band 5, 14,411 cycles after
-the enable) and 200 cycles more, then dumps a VCD of lynpll_ctrl over a window of 4,000
-reference cycles (80 us): lock at 750 MHz, LEVEL = 6 written on cycle 3,000 with its relock in
-band 4 (lock again 58 cycles later), and lock at 700 MHz to the end. OpenSTA reads the VCD
-(`read_vcd -scope activity_tb/u_ctrl`) at `sky130_fd_sc_hd__tt_025C_1v80` on the routed
-parasitics. It prices the pins of each clock's ungated tree from the clock's definition rather
-than the VCD, so each clock is first defined again at the mean period that the simulation gave it
-over the window (ref_clk 20.000 ns, fb 20.187 ns, q4 842.1 ns, since q4 runs only for the one
-confirming count). Every one of the 30,784 pins took its activity from the simulation, 54 of them
-through the clocks.
+(`libs.ref/sky130_fd_sc_hd/verilog`, `-DFUNCTIONAL`, a unit delay of 0.1 ns), which contain the
+clock gate, and `flow/activity_tb.sv`, which drives it as a tile would. Its ring runs at the tt
+fit's frequency (`model/fits/tt_025C_1v80.json`) for the band and preset level. Its divider acts
+as `circuits/lynpll_div.sp` does. While rstb is low, q4 is low and fb high. A count runs q4 at
+fvco/4 and fb at fvco/8 from a random phase. After the release the loop is taken as locked at
+once, with fb rising 20 ps after each reference edge, inwin high, and q4, the clock of the last
+2/3 cell, making 2 + p[2] cycles a reference period (100 MHz at levels 0 to 3 and 150 MHz at
+levels 4 to 7).
+
+Each window is a run of its own, and the two runs go at once. Each writes LEVEL = 7 and
+CTRL.enable, waits for lock at 750 MHz and 200 cycles more, then dumps a VCD of lynpll_ctrl over
+8,000 reference cycles (160 µs).
+
+| window | inside it |
+|---|---|
+| lock | lock at 750 MHz throughout |
+| changes | LEVEL written in the middle of every 1,000 cycles (20 µs), to 3, 0, 5, 1, 6, 2, 4 and 7 in turn |
+
+Every change must run the logic's whole sequence, or the run stops: lock falls, preset holds for
+exactly one count, the loop is released once with the level's p, and lock rises again within
+500 cycles. The changes window holds a whole number of intervals, so its power is that of one
+change every 20 µs, and 8,000 cycles visit every level once, both settings of p[2] included. The
+lock window has the same length.
+
+OpenSTA reads each VCD (`read_vcd -scope activity_tb/u_ctrl`) at `sky130_fd_sc_hd__tt_025C_1v80`
+on the routed parasitics. It prices the pins of each clock's ungated tree from the clock's
+definition rather than the VCD, so each clock is first defined again at the mean period that the
+window gave it. The script stops when q4's mean period in the lock window is more than 1% off
+the divider's rate. power_mw, the figure of row flow_power, is the larger of the two windows'
+figures.
 
 ## Constraints (`flow/lynpll_ctrl.sdc`)
 - **ref_clk** is a 20 ns clock (the 50 MHz reference), with 0.1 ns of uncertainty like the others.
@@ -129,11 +158,14 @@ through the clocks.
   psel, p, icp, preset, pfd_rst, rstb) and the status flags must settle within a fifth of the
   period (-max 4 ns, -min 0 ns), so that the releases stay next to the reference edge; rdata is
   read combinationally from addr within the same budget. Each output drives 10 fF.
-- **Clock gates.** Each gate is a latch, open while its clock is low, and an AND, and OpenSTA
-  infers the clock-gating checks on the AND. u_q4_gate latches count_open on q4, but count_open
-  changes only while rstb holds the divider, when q4 does not toggle, so the path from its
-  register on ref_clk into that latch's D pin is a false path. The SDC finds that register and that
-  pin by name and stops with an error when either is missing.
+- **Clock gates.** Each gate is the kit's integrated clock gate `sky130_fd_sc_hd__dlclkp_1`,
+  whose Liberty setup and hold arcs on GATE against CLK are the clock-gating checks. u_q4_gate
+  takes count_open from a register on ref_clk, which bears no phase relation to q4. count_open
+  moves only while rstb holds the divider and q4 low, a reference cycle or more from rstb's own
+  edges, so that path has `set_max_delay` of one reference period and `set_min_delay` of 0, both
+  with `-ignore_clock_latency`, in place of a check between unrelated edges. The gate's setup and
+  hold times still apply against those bounds. The SDC finds that register and that GATE pin by
+  name and stops with an error when either is missing.
 - **Derate.** `set_timing_derate` -early 0.95 and -late 1.05 on cell and net delays, at both
   corners.
 
@@ -144,36 +176,47 @@ seven, which missed the slow corner by 5.2 ns (a tie still keeps the lower band)
 into the upper half of each edge counter is registered a count ahead, so that no carry runs the
 whole 10 bits within one period of q4 (2.8 ns), which missed by 0.6 ns. Yosys's SAT solver proved
 both equal to the old forms. The band calibration's multipliers are gone with the change to a
-ratio of the confirming count (doc/logic.md), and the clock gates of doc/logic.md bring the
-checks above.
+ratio of the confirming count (Control logic, Band calibration). Each clock gate of Control logic
+(section Clock gates) is one cell of the kit, the integrated clock gate, where a latch and an AND
+before were mapped to two cells with a timed path between them.
 
 ## Results
-The figures below are the flow bench's in the clean-clone CI run of commit a9e8b3e (rows
-flow_setup, flow_hold, flow_routed and flow_power met), where ORFS ran 12.6 minutes beside the
-other benches. Alone on 8 cores the same RTL took 6.2 minutes (`signoff sim signoff/lynpll.toml
-flow --out build/signoff/fix_flow`, with the logic bench beside it).
+The figures below come from the routed logic in the stock flow, run as `python3 flow/run_flow.py
+--out /tmp/flow_guard2/orfs` (four threads) on the logic with the band guard and the kit's clock
+gates, on a machine shared with other simulations.
 
 | figure | value |
 |---|---|
-| setup_slack_ns (slow; fast) | 0.130 (0.130; 0.894) |
-| hold_slack_ns (fast; slow) | 0.067 (0.067; 0.239) |
-| clock-gating checks, worst setup (slow; fast) and hold (fast; slow) | 0.130; 0.894 and 0.067; 0.422 ns |
+| setup_slack_ns (slow; fast) | 0.196 (0.196; 1.933) |
+| hold_slack_ns (fast; slow) | 0.089 (0.089; 0.386) |
+| clock_gates; gating_checks | 11; 44 |
+| gating checks, worst setup (slow; fast) and hold (fast; slow) | 8.717; 14.545 and 0.467; 0.912 ns |
 | violations (DRC; antenna nets) | 0 (0; 0) |
-| power_mw at tt | 0.2308 |
-| standard cells | 9,582 (fill, tap and decap cells not counted), 771 registers |
-| wall time | 13.0 min in CI beside the other benches; 6.2 min alone on 8 cores |
+| power_lock_mw; power_changes_mw; power_mw | 0.2125; 0.2613; 0.2613 |
+| standard cells | 12,530 (fill, tap and decap cells not counted), 1,025 registers, core area 183,670 um2 |
+| wall time | ORFS 10.28 min on 4 cores, 10.9 min with timing, simulation and power |
 
-The worst setup check at the slow corner is the q4 clock gate's. The q4 counter's Gray path, the
-worst before, missed at -0.134 ns once two entries of the pump table changed and moved the
-placement, and now takes one XOR level from flops (doc/failures.md). CTS built trees on 12
-clock nets: ref_clk, the nine gated clocks, q4 and fb.
+The worst setup path at the slow corner is the q4 counter's carry ahead (2.8 ns clock), and the
+worst hold path at the fast corner is a Gray bus flop pair of the q4 count on ref_clk. The
+power-up locked at level 7, and each change of the changes window relocked within 66 cycles of
+its write. Every one of the 40,066 pins took its activity from the simulation in both windows, 42
+of them through the clocks. CTS built trees on 13 clock nets: ref_clk, the gated clocks on
+ref_clk, q4_gated and fb. q4 itself has a single sink, the gate's CLK pin, and no tree.
 
-**Power.** Of the 0.2308 mW at tt, the clock network draws 0.1222 mW, the registers 0.0992 mW
-and the combinational cells 0.0094 mW, against the logic's 0.5 mW line in the architecture's
-budget. The same logic before the clock gates and the new band calibration drew 14.8 mW on a
-default activity of 0.1 and 3.74 mW with no data switching at all.
+The band guard's table and held guards (256 registers, two guard units and the guarded margins)
+took the logic from 8,559 cells and 135,467 um2 of core (the same flow on the logic of 4ceea9d
+with the kit's clock gates, run /tmp/lyngate/orfs) to 12,530 cells and 183,670 um2.
 
-**Time.** An earlier run on 3 cores (`build/signoff/flowsim2`, before the q4 counter's change)
+**Power.** In the changes window the clock network draws 0.1326 mW, the registers 0.1060 mW and
+the combinational cells 0.0227 mW, and in the lock window 0.1188, 0.0850 and 0.0088 mW, against
+the logic's 0.5 mW line in the architecture's budget. Without the guard (run /tmp/lyngate/orfs)
+the two windows drew 0.1973 and 0.2318 mW. The same logic before the clock gates and the band
+calibration of today drew 14.8 mW on a default activity of 0.1 and 3.74 mW with no data
+switching at all.
+
+**Time.** In the run above, ORFS took 0.22 minutes in synthesis, 0.10 in the floorplan, 0.87 in
+placement, 0.31 in the clock tree, 1.74 in global routing and 6.79 in detailed routing, and
+timing, the netlist, both simulations and both power sessions took 34 s. An earlier run on 3 cores (`build/signoff/flowsim2`, before the q4 counter's change)
 took 8.2 minutes: synthesis 0.15, the floorplan 0.10, placement 0.47, the clock tree 0.24, global
 routing 1.53 (with its antenna repair) and detailed routing 5.17; timing, the netlist, the
 simulation and power take about 20 s together. The logic before the change took

@@ -14,10 +14,11 @@ budget.
 | lynpll_seq | power-up order, level changes, loop release, failure count, cal_fail |
 | lynpll_bandcal | q4 counts, the stored reach of each band, band choice and the confirming count |
 | lynpll_pump_table | Icp code for each band and level, reset to the default table and writable |
+| lynpll_band_guard | guard of each band's two ends, reset to the default table and writable, and the guards held at the ratio in use |
 | lynpll_lockdet | lock and loss of lock from inwin and the fb count |
 | lynpll_regs | register block |
 | lynpll_edgecount | edge counter of fb or q4 with its Gray-code crossing |
-| lynpll_clock_gate | clock gate, a latch open while the clock is low and an AND |
+| lynpll_clock_gate | clock gate, one kit cell (`sky130_fd_sc_hd__dlclkp_1`) |
 
 ## Ports
 | port | direction | function |
@@ -37,7 +38,8 @@ budget.
 ## Registers
 Writes take effect on the rising edge of ref_clk on which `we` is high. Reads are combinational
 from `addr`. Every register reads 0 after reset apart from LOOP and TABLE_CODE, which show the
-default table's code for band 0 and level 0, and RATIO_HIGH, which reads 0x04 (a ratio of 1).
+default table's code for band 0 and level 0, RATIO_HIGH, which reads 0x04 (a ratio of 1), and
+GUARD_ENTRY, which shows the default guard of band 0's high end.
 
 | address | name | access | bits |
 |---|---|---|---|
@@ -54,6 +56,8 @@ default table's code for band 0 and level 0, and RATIO_HIGH, which reads 0x04 (a
 | 0xA | REACH_HIGH | read | [1:0] stored count [9:8] |
 | 0xB | RATIO_LOW | read | ratio in use [7:0], ten bits after the point |
 | 0xC | RATIO_HIGH | read | [3:0] ratio in use [11:8] |
+| 0xD | GUARD_INDEX | read, write | [3:0] guard table entry, 2 × band + end (0 high end at vbot, 1 low end at vtop) |
+| 0xE | GUARD_ENTRY | read, write | guard of the entry at GUARD_INDEX: [7] sign and [6:4] shift of the first digit, [3] and [2:0] of the second |
 
 Sequencer states in STATUS are 0 off, 1 bias, 2 ring, 3 calibration, 4 level change,
 5 recovery, 6 release, 7 tracking and 8 failed.
@@ -91,18 +95,20 @@ taken.
 | 31 | rstb falls |
 | 32 | the level's p loads, and q4's count gate closes |
 | 33 | the count ends, and the division of the stored vmid count by it starts |
-| 34 to 36 | four bits of the ratio a cycle |
-| 37 | the band with the most margin for the scaled target is selected |
-| 38 | detector reset, divider reset and preset let go together |
+| 34 to 36 | four bits of the ratio a cycle, the last rounded |
+| 37 to 44 | each band's two guards at the new ratio, one band a cycle |
+| 45 | the band with the most margin for the scaled target is selected |
+| 46 | detector reset, divider reset and preset let go together |
 
-The loop is therefore released 0.76 µs after the request, against the 0.85 µs that the
-architecture's relock budget gives request, preset, confirming count and division. The rest of
+The loop is therefore released 0.92 µs after the request. The architecture's relock budget gives
+request, preset, confirming count and division 0.85 µs, and the guard's 0.16 µs comes out of the
+budget's 0.53 µs reserve; model.relock_us holds the whole. The rest of
 the 4 µs is acquisition and the lock flag (16 in-window cycles after two cycles of
 synchronisation).
 
 ## Band calibration
 Every count holds preset and the detector reset and releases rstb with p = 0, so q4 is fvco/4
-(3.125 MHz of fvco a count over 64 cycles, 8.33 MHz over 24). rstb falls before p moves, and p
+(3.125 MHz of fvco a count over 64 cycles, 8.33 MHz over 24, which is 2.1% at 400 MHz). rstb falls before p moves, and p
 moves only while rstb is low. After the count, rstb falls, the level's p loads, and rst, rstb
 and preset let go on one reference edge.
 
@@ -117,25 +123,53 @@ that the ratio in use gives the level, counts q4 for 24 cycles, and divides the 
 vmid count m by the count c: the ratio in use becomes 384 m / c (1024 × 3/8, since a 24-cycle
 count stands for 8/3 of itself over 64 cycles), with ten bits after the point and two before it.
 The division is a radix-4 restoring recurrence against c, 2c and 3c, two digits a cycle, so the
-twelve bits take three cycles. The level's target is then 16 N × ratio, rounded to whole counts,
-and the same comparison tree takes the band with the most margin for it. A ratio of 4 or more
-(a count under a quarter of the calibrated one, or none) saturates at 4095/1024, which no band
-can hold, so the change ends in cal_fail. Because nothing is written back, thousands of changes
-leave the calibration as it was, and the only error of a change is its own count's (about 1% at
-400 MHz). The vmid count is used rather than the mean of the window ends, which would carry the
-curve's bow into every ratio (17 MHz on band 3 of the example).
+twelve bits take three cycles, and the last digit is rounded on the remainder (2r ≥ c adds one,
+short of 4095). The level's target is then 16 N × ratio, rounded to whole counts, and the same
+comparison tree takes the band with the most margin for it. A ratio of 4 or more (a count under
+a quarter of the calibrated one, or none) saturates at 4095/1024, which no band can hold, so the
+change ends in cal_fail. Because nothing is written back, thousands of changes leave the
+calibration as it was. The vmid count is used rather than the mean of the window ends, which
+would carry the curve's bow into every ratio (17 MHz on band 3 of the example).
+
+One ratio fits the middle of the counted band only. From 105 to −40 C the middle of every band
+speeds up by 7 to 8% while the band narrows by about a quarter, so the scaled target lands too
+far inside a band's high end and too near its low end. Each stored end therefore moves by a
+guard before the comparison,
+
+    count' = count + k × (1024 − ratio) / 128, rounded,
+
+with the drift 1024 − ratio held within ±96 (9.4%, the span of the two temperature ends), so a
+ring far from its calibration keeps the guard at its edge. k is one entry of the guard table, two
+signed power-of-two digits (k = ±2^a ± 2^b, a or b = 7 for no digit), one byte for each band and
+end. The default table (`rtl/lynpll_band_guard.svh`) is generated by `model/band_guard.py` from
+the ring bench's band tables at −40 and 105 C of every corner (`model/fits/ring_ends`, written by
+`model/ring_tables.py`): k is the least-squares slope of each end's error against the drift,
+over the three corners, both ways, with each neighbouring band as the counted one. The high ends
+take k from −14 to −24 and the low ends from +5 to +12. Software can write its own table through
+GUARD_INDEX and GUARD_ENTRY. After each new ratio the guards are computed one band a cycle into
+held registers, which the comparison tree reads, so the guard adds eight cycles (160 ns) to a
+level change and to a recovery. Computed all at once, the sixteen guards took 12,700 cells and
+missed setup by 1.15 ns at the slow corner (doc/failures.md). Calibration clears the held guards.
 
 A loss of lock counts the band in use again at vmid for 64 cycles. The ratio of that count,
-1024 m / c, becomes the ratio in use, and nothing is stored. The band steps by one, towards the
-level, only when the scaled target lies outside the band's calibrated counts, and otherwise the
-loop relocks in the same band. A second failure in a row at one level (a loss of lock, or no lock
+1024 m / c, becomes the ratio in use, and nothing is stored. The band is then chosen as a level
+change chooses it, with the most guarded margin for the scaled target, so a band that the ring
+has pushed to its edge is left for one with room. A second failure in a row at one level (a loss of lock, or no lock
 within 511 cycles of release) raises cal_fail. The logic then holds the detector reset, the
 divider reset and preset and counts nothing until the next write to LEVEL or CTRL. Lock clears
 the failure count. After calibration the ratio in use is 1.
 
 ## Clock gates
-Each group of registers that holds still for long is clocked through `lynpll_clock_gate`. The
-gate's enable must settle before the rising edge, like a register's input.
+Each group of registers that holds still for long is clocked through `lynpll_clock_gate`, which
+instantiates the kit's integrated clock gate `sky130_fd_sc_hd__dlclkp_1` (pins CLK, GATE and
+GCLK). The cell latches GATE while CLK is low and passes CLK while the latched value is high, so a
+change of the enable during the high phase cannot cut a pulse short. The enable must settle before
+the rising edge, like a register's input, and the flow checks the cell's setup and hold on GATE
+against CLK at both Liberty corners (The logic through the stock OpenROAD flow, Constraints).
+Synthesis takes the cell from the kit's Liberty. Icarus reads the behavioural model
+`rtl/sim/sky130_fd_sc_hd__dlclkp_1.sv`, which every bench that compiles the RTL puts ahead of it
+(`SOURCES` in `benches/logic/simulate.py`), and the routed netlist is simulated with the kit's own
+functional models.
 
 | gate | registers | clock runs |
 |---|---|---|
@@ -143,7 +177,9 @@ gate's enable must settle before the rising edge, like a register's input.
 | lynpll_bandcal, cal_clk | operation state, counters, band, psel, ratio and division; the ref side of q4's count | while an operation is under way, and on the edges that start and end one |
 | lynpll_bandcal, store_clk | the 24 calibrated counts | on the edge that stores a calibration count |
 | lynpll_pump_table | the 64 table entries, and the code in use | on a table write, and when the entry in use differs from the code |
-| lynpll_regs | CTRL, LEVEL, TABLE_INDEX, REACH_INDEX | on a bus write and the cycle after |
+| lynpll_band_guard, table_clk | the 16 guard entries | on a guard write |
+| lynpll_band_guard, held_clk | the 16 held guards | in the eight guard cycles after a new ratio, and at the start of calibration |
+| lynpll_regs | CTRL, LEVEL, TABLE_INDEX, REACH_INDEX, GUARD_INDEX | on a bus write and the cycle after |
 | lynpll_lockdet | hits, misses, timer, lock, loss | while tracking, until they are cleared |
 | lynpll_lockdet, sample_clk | the ref side of fb's count and the window's start | in the four cycles before the count is read, at the lock's rise and at each 64-cycle window's end |
 | lynpll_ctrl, q4 | q4's counter in its own domain | while count_open is set |
@@ -152,7 +188,8 @@ count_open follows the band calibration's div_run only while rstb is low, and rs
 count only once count_open is set, so q4's gate opens and closes only while the divider holds q4
 still and no q4 pulse is ever cut short. This costs calibration one cycle at its start and a
 level change none. In lock at 750 MHz the lock detector, fb's counter and the two flip-flops that
-take inwin are the only registers clocked on every cycle. fb is counted modulo 256, which is
+take inwin are the only registers clocked on every cycle. q4 keeps running in lock at 2 + p[2]
+times fb, and only u_q4_gate's CLK pin sees it. fb is counted modulo 256, which is
 enough for a window that expects 64 and can see at most about 200.
 
 ## Lock detector
@@ -220,38 +257,80 @@ at the end of the stretch.
 | recovery_then_uncounted_bands | ring slowed in lock at 750 MHz until recovery steps the band (one 64-cycle count at vmid, ratio 1024 m / c); then levels 0, 3, 5 and 7, each with one confirming count, a band that holds the level on the slowed ring and relock within 4 µs; at least two of them count a band not counted since calibration; every stored count reads back as calibrated | pass, ring at 0.816, ratio 1.231, relock 1.92 to 2.62 µs, three bands not counted since calibration |
 | lock_holds_with_fb_on_ref | fb at 0 and ±50 ps from ref with 10 ps rms jitter: lock held for 10⁴ cycles each | pass |
 | fb_step_loses_lock | a 2% fb step loses lock within 128 cycles, and so does a 5% step with inwin held high, through the count alone | pass, 9 and 87 cycles |
-| registers_and_table | reset values (RATIO 1), the default table read back, an override reaching icp, the stored counts equal to the calibration counts, the ratio of the confirming count, disable | pass |
-| walk at the tt, ss and ff fits (plain Icarus) | 5,000 random level changes each, below | pass, no miss, 24 of 24 stored counts unchanged |
-| reset test (plain Icarus) | no unknown or floating output in reset and for 64 cycles after, at every address, then at every REACH_INDEX (32) and TABLE_INDEX (64) through REACH_LOW, REACH_HIGH and TABLE_CODE | pass, 1268 checks |
+| registers_and_table | reset values (RATIO 1), the default pump and guard tables read back, a guard entry written and read back, an override reaching icp, the stored counts equal to the calibration counts, the ratio of the confirming count, disable | pass |
+| walks (plain Icarus) | 21 walks: still at the three fits, blend and drift at each corner's temperature ends both ways, blends between the fits, below | pass, no band that cannot hold its level, 24 of 24 stored counts unchanged in every walk |
+| reset test (plain Icarus) | no unknown or floating output in reset and for 64 cycles after, at every address, then at every REACH_INDEX (32), TABLE_INDEX (64) and GUARD_INDEX (16) through REACH_LOW, REACH_HIGH, TABLE_CODE and GUARD_ENTRY | pass, 1300 checks |
 
-The whole bench took 96 s on the tt fit (`python3 benches/logic/run.py --out build/logic`), the
-three walks running at once in about 9 s of it.
+The whole bench took 231 s on the tt fit (`python3 benches/logic/run.py --out /tmp/logic5`), with
+four walks at a time.
 
-## Random walk
+## Random walks
 `benches/logic/walk.py` compiles lynpll_ctrl with `benches/logic/still_tb.sv` in plain Icarus and
-runs 5,000 random level changes (fixed seed 2027) at each of the three fits in `model/fits/`. The
-testbench's ring is held still: at each band and preset level it runs at the fit's frequency, q4
-is fvco/4 while rstb is high with p = 0, at a random phase after each release, and in tracking
-fb is locked to the reference, so the lock flag rises 19 cycles after each release. After power-up
-it reads the 24 stored counts, then writes LEVEL at random (never the same level twice in a
-row), runs each change to its lock flag and holds 0 to 23 cycles. At every release it checks the
-band against the ring's true reach between vtop and vbot, and at the end it reads the stored
-counts again and compares them with the first reading. It also checks that q4's count gate moves
-only while rstb is low. A change without release, lock flag or with cal_fail counts as an error.
+walks random level changes (fixed seed 2027) around a testbench ring. At each band and preset
+level the ring runs at its band table's frequency, q4 is fvco/4 while rstb is high with p = 0, at
+a random phase after each release, and in tracking fb is locked to the reference while the band
+holds the level. Once the level leaves the band's reach the lock window's flag falls, so lock is
+lost and recovery runs. After power-up the testbench reads the 24 stored counts, then writes
+LEVEL at random (never the same level twice in a row) and runs each change to its lock flag. At
+every release, after a change or a recovery, it compares the band with the ring's true reach
+between vtop and vbot as the ring is at that moment, and with the band that has the most true
+margin. At the end it reads the stored counts again. A change without release or lock flag, or
+cal_fail, counts as an error, and so does a move of q4's count gate while rstb is high.
 
-| fit | cycles | bands that cannot hold the level | least margin of a chosen band | stored counts unchanged | ratio at the end |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | 367,491 | 0 | 32.66 MHz | 24 of 24 | 0.9971 |
-| ss_105C_1v71 | 367,491 | 0 | 40.62 MHz | 24 of 24 | 1.0020 |
-| ff_n40C_1v89 | 367,491 | 0 | 27.71 MHz | 24 of 24 | 0.9912 |
+There are three kinds of walk.
 
-The same walk on the logic that rescaled every stored count at each change (commit de308b8,
-compiled without the count gate's check) saw its first band that cannot hold its level after
-427, 731 and 235 changes at the tt, ss and ff fits, and 1306, 775 and 333 such bands in 5,000
-changes, with 1, 0 and 4 of the 24 stored counts left as calibrated.
+| walk | ring | changes | hold |
+|---|---|---|---|
+| still | one fit of `model/fits`, held | 5,000 a fit | 0 to 23 cycles |
+| blend | calibrated on one table, then blended to a second, reached half-way and held | 2,000 a pair | 0 to 23 cycles |
+| drift | calibrated on one table, then swept to the second and back every 4,000 cycles, locked or not | 600 a pair | 500 to 4,500 cycles |
+
+The blend and drift walks take each corner's band tables at −40 and 105 C, both ways. The tables
+(`model/fits/ring_ends`) are written by `model/ring_tables.py` from the ring bench's tuning points
+on the drawn ring's extraction, here from the clean-clone CI run of 4ceea9d. The blends between
+the three fits in every order are printed as well, but no row holds them, because process does
+not change after calibration. The row band_choice_margin holds the worst chosen margin over the
+blend and drift walks at 15 MHz or more, and a band that cannot hold its level in any of them
+fails the bench.
+
+Each line below gives the chosen band's worst true margin, the best band's worst margin at the
+same releases, and the most margin lost against the best band, in MHz. Before is the logic of
+4ceea9d (one ratio, recovery stepping by one band) under the same walks (run /tmp/before of
+`python3 benches/logic/walk.py`), after is the guarded choice (run
+`python3 benches/logic/run.py --out /tmp/logic5`). Both are Icarus runs.
+
+| walk | before: worst chosen | before: bands that cannot hold | after: worst chosen | best band | lost | bands that cannot hold | recoveries |
+|---|---|---|---|---|---|---|---|
+| blend tt −40 to 105 C | 27.27 | 0 | 27.27 | 38.85 | 16.32 | 0 | 0 |
+| blend tt 105 to −40 C | 34.77 | 0 | 35.95 | 39.10 | 7.37 | 0 | 0 |
+| drift tt from −40 C | −2.60 | 16 | 28.34 | 38.84 | 13.77 | 0 | 31 |
+| drift tt from 105 C | −2.60 | 22 | 37.16 | 38.81 | 7.55 | 0 | 23 |
+| blend ss −40 to 105 C | 26.54 | 0 | 29.11 | 29.51 | 10.21 | 0 | 0 |
+| blend ss 105 to −40 C | 0.37 | 0 | 29.37 | 29.37 | 4.74 | 0 | 0 |
+| drift ss from −40 C | −1.60 | 2 | 28.79 | 29.70 | 8.31 | 0 | 0 |
+| drift ss from 105 C | 28.75 | 0 | 30.11 | 30.11 | 7.03 | 0 | 0 |
+| blend ff −40 to 105 C | 26.07 | 0 | 26.07 | 31.31 | 20.40 | 0 | 0 |
+| blend ff 105 to −40 C | 23.09 | 0 | 26.67 | 30.91 | 20.94 | 0 | 0 |
+| drift ff from −40 C | 26.90 | 0 | 28.35 | 32.79 | 15.65 | 0 | 0 |
+| drift ff from 105 C | 22.78 | 0 | 31.51 | 31.51 | 22.92 | 0 | 0 |
+| blend fit tt to ss (no row) | 31.21 | 0 | 23.24 | 38.82 | 37.70 | 0 | 0 |
+| blend fit tt to ff (no row) | 20.34 | 0 | 18.05 | 31.50 | 27.63 | 0 | 0 |
+| blend fit ss to tt (no row) | 30.51 | 0 | 23.71 | 38.67 | 32.40 | 0 | 0 |
+| blend fit ss to ff (no row) | 7.43 | 0 | 16.44 | 31.15 | 43.22 | 0 | 0 |
+| blend fit ff to tt (no row) | 24.13 | 0 | 23.84 | 31.21 | 28.10 | 0 | 0 |
+| blend fit ff to ss (no row) | 21.70 | 0 | 15.05 | 31.81 | 52.44 | 0 | 0 |
+
+The blends between the fits move the ratio by up to 30%, beyond the guard's span, and the guard
+fitted on temperature costs some of them margin; none chooses a band that cannot hold its level.
+The still walks read 30.51, 39.83 and 29.23 MHz at the tt, ss and ff fits, before and after,
+with every stored count unchanged.
+
+The logic that rescaled every stored count at each change (commit de308b8) saw its first band
+that cannot hold its level after 427, 731 and 235 changes of the still walk at the tt, ss and ff
+fits, with 1, 0 and 4 of the 24 stored counts left as calibrated.
 
 ```
-python3 benches/logic/walk.py [--changes N] [--out FOLDER] [PARAMS.json ...]
+python3 benches/logic/walk.py [--changes N] [--moving N] [--drift N] [--out FOLDER] [PARAMS.json ...]
 ```
 
 ## Bring-up sequences

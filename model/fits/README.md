@@ -13,3 +13,12 @@ those runs (wider detector devices, the pump's cascoded floor and drain-switched
 with the table as it stands (run `build/signoff/new_model2`), so the files and the table were not
 regenerated: the generator on the new fits moves nine entries to code 4, which the lock-point
 benches would then have to take in.
+
+## Band tables at the temperature ends
+Generated files: each `ring_ends/<corner>_<T>C.json` gives every band's frequency at vbot, vmid and
+vtop and its 64-cycle vmid count, written by `model/ring_tables.py` from the tuning points that
+the ring bench printed at that corner and temperature end (its `run.log`). The files in the tree
+come from the ring bench's folder of the clean-clone CI run of 4ceea9d (drawn ring's extraction),
+and each file names its source. The logic bench's blend and drift walks read them, and
+`model/band_guard.py` fits the band choice's default guard table (`rtl/lynpll_band_guard.svh`)
+from them. `make ring-tables` runs the ring bench and writes both again.
