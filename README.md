@@ -42,7 +42,7 @@ other blocks are schematics with junction areas and estimated wire loads. "Extra
 the source column means that mix. Rows whose figure is `model.*` come from the phase-domain model
 fitted at that corner to block decks run on the same netlists; all other rows come from
 transistor-level runs. The figures are from `signoff run signoff/lynpll.toml` in the clean-clone
-run of `.ci/run` at commit 6df723e (SIGNOFF OPEN: 40 of 41 rows met, with the missed row
+run of `.ci/run` at commit c39c4cb (SIGNOFF OPEN: 41 of 42 rows met, with the missed row
 static_offset_mismatch on the open items); the datasheet's rows table was written from the same
 report.
 
@@ -56,7 +56,7 @@ report.
 | jitter | model.jitter_ps, 10 kHz to 25 MHz at 750 MHz | at most 12 ps at tt | 4.26 ps tt (5.35 ss, 3.83 ff); 5.11 ps at a 1.5 MHz bandwidth | model bench, model of the extracted ring (estimate) |
 | fom | model.fom_db at 1 MHz | at most -140 dB | -157.5 tt, -156.7 ss, -158.7 ff | model bench, model of the extracted ring (estimate) |
 | ref_spur | model.spur_dbc, eight levels | at most -35 dBc | -65.5 dBc at ff (worst level) | model bench, model of the extracted ring |
-| relock | model.relock_us, worst of 56 level pairs | at most 4 us | 2.92 tt, 3.42 ss, 2.90 ff (worst of calibration at the corner and at the opposite end) | model bench, model of the extracted ring with the logic on Icarus |
+| relock | model.relock_us, worst of 56 level pairs | at most 4 us | 3.08 tt, 3.58 ss, 3.06 ff (worst of calibration at the corner and at the opposite end) | model bench, model of the extracted ring with the logic on Icarus |
 | lock_tt_phase, lock_phase | loop.phase_error_ui | at most 0.1 UI | 0.0058 tt, 0.0121 ss, 0.0072 ff | loop bench, extracted ring |
 | lock_tt_freq, lock_freq | loop.freq_error_ppm | at most 100 ppm | 3.8 tt, 3.1 ss, 20.0 ff | loop bench, extracted ring |
 | leg_off_falling | loop.leg_falling_pct | at most 5% | 3.07 tt, 2.86 ss, 2.02 ff | loop bench, extracted ring |
@@ -64,9 +64,9 @@ report.
 | power | loop.power_mw | at most 14 mW at tt | 4.64 mW tt (4.09 ss, 5.28 ff) | loop bench, extracted ring |
 | duty | buffer.duty_pct, worst of eight phases | 45 to 55% | 49.75 to 50.93% over the corners | buffer bench, extracted ring |
 | duty_mismatch | buffer.duty_pct | 45 to 55% in each sample | 48.51 to 51.34% over 20 samples at tt | buffer bench, extracted ring |
-| logic_bench, logic_cases | logic.failures, logic.tests | 0 failures, at least 5 tests | 0 of 24: bring-up sequences, the 5,000-change walks at the tt, ss and ff fits, the recovery case and the whole reset read included | logic bench, RTL on Icarus with the model at the tt fit (the walks with the ring held still at each fit) |
-| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.130 ns at the slow Liberty corner (0.894 fast) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
-| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.067 ns at the fast Liberty corner (0.239 slow) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
+| logic_bench, logic_cases | logic.failures, logic.tests | 0 failures, at least 5 tests | 0 of 42: bring-up sequences, the recovery cases, the 21 walks (ring held still at each fit, blended and drifting between each corner's temperature ends, blended between the fits) and the whole reset read included | logic bench, RTL on Icarus with the model at the tt fit (the walks on the fits' and the ring bench's band tables) |
+| flow_setup | flow.setup_slack_ns | at least 0 ns | 0.196 ns at the slow Liberty corner (1.933 fast) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
+| flow_hold | flow.hold_slack_ns | at least 0 ns | 0.089 ns at the fast Liberty corner (0.386 slow) | flow bench, routed logic with OpenRCX parasitics, 5% derate |
 | flow_routed | flow.violations | none | 0 routing and 0 antenna violations | flow bench, detailed routing and check_antennas |
 
 Rows of the project's own configuration, from the same run:
@@ -89,37 +89,39 @@ Rows of the project's own configuration, from the same run:
 | duty_spread | buffer.duty_pct, 3 sigma of 20 samples at tt, -40 and 105 C | 45 to 55% | 47.54 to 52.57% | buffer bench, extracted ring |
 | duty_mismatch_corners | buffer.duty_pct, 20 samples at ss and ff, -40 and 105 C | 45 to 55% | 46.12 (ss at -40 C) to 52.67% | buffer bench, extracted ring |
 | duty_temperature_ends | buffer.duty_pct, nominal at -40 and 105 C | 45 to 55% | 48.36 (ss at -40 C) to 51.06% | buffer bench, extracted ring |
-| flow_power | flow.power_mw | at most 0.5 mW at tt | 0.2308 mW (clock network 0.1222, registers 0.0992, combinational 0.0094) | flow bench, routed logic at tt with OpenRCX parasitics and the activity of its own simulation of the routed netlist |
+| flow_power | flow.power_mw | at most 0.5 mW at tt | 0.2613 mW with a level change every 20 us (clock network 0.1326, registers 0.1060, combinational 0.0227), 0.2125 mW in lock | flow bench, routed logic at tt with OpenRCX parasitics and the activity of its own simulation of the routed netlist |
+| band_choice_margin | logic.walk_margin_mhz | at least 15 MHz | 26.07 MHz (best band's worst 29.37 MHz, no band that cannot hold its level, 54 recoveries) | logic bench, RTL on Icarus, walks on the ring bench's band tables at -40 and 105 C of every corner |
 
 **Power of the IP at tt.** The loop draws 4.64 mW from every supply at 750 MHz (row power, loop
-bench, extracted ring) and the routed logic 0.23 mW (row flow_power), so the IP draws 4.87 mW at
-tt with the logic in it, against the specification's 14 mW. The logic's figure comes from a
-simulation of its routed netlist over 4,000 reference cycles in lock at 750 MHz with one level
-change, not from a default activity; `doc/datasheet.md` splits the power by block. The logic has
-9,582 standard cells and 771 registers.
+bench, extracted ring) and the routed logic 0.26 mW (row flow_power), so the IP draws 4.90 mW at
+tt with the logic in it, against the specification's 14 mW. The logic's figure is the larger of
+two simulated windows of its routed netlist, 8,000 reference cycles each, in lock at 750 MHz and
+with a level change every 20 us, not a default activity; `doc/datasheet.md` splits the power by
+block. The logic has 12,530 standard cells, 1,025 registers and 11 of the kit's integrated clock
+gates, each with its gating check (44 checks).
 
 The drawn ring's own configuration, `signoff/ring.toml` (kind analog), passes DRC in the kit's
 KLayout deck and Magic's full rules, LVS (Magic and netgen, 127 devices and 16 ports), the
 extraction, its bench row `drawn_top` at the three corners and its planted fault (SIGNOFF PASS).
 
-Wall times on 8 cores, from the clean-clone run of `.ci/run` at commit 6df723e with an empty
-HOME (exit 0, pytest 466 passed, `signoff/lynpll.toml` SIGNOFF OPEN with 40 of 41 rows met and
-3 of 3 faults caught, `signoff/ring.toml` SIGNOFF PASS). For its first eight minutes two runs of
-the cp bench at one crossing ran beside it on the same machine.
+Wall times on 8 cores, from the clean-clone run of `.ci/run` at commit c39c4cb with an empty
+HOME (exit 0, pytest 483 passed, `signoff/lynpll.toml` SIGNOFF OPEN with 41 of 42 rows met and
+4 of 4 faults caught, `signoff/ring.toml` SIGNOFF PASS), alone on the machine.
 
 | part | wall time |
 |---|---|
-| `.ci/run`, whole | 3705 s (61.8 min) |
-| `signoff/lynpll.toml`, spec check | 2992 s |
-| `signoff/lynpll.toml`, faults (three planted faults, run beside each other) | 625 s |
-| `signoff/ring.toml`, spec check (DRC, LVS and extraction take a few seconds) | 62 s |
-| pytest | 16 s |
-| flow bench, inside the spec check beside the other benches | ORFS 32.9 min by the script's own timing (placement 15.16, global routing 4.26, detailed routing 12.56) |
-| buffer bench, 149 runs | spans 2252 s |
-| cp_lock_mismatch, 60 runs | spans 1074 s |
-| cp_preset_mismatch, 40 runs | spans 429 s |
-| model bench at tt, ss, ff, inside the spec check | 363, 364, 402 s |
-| loop bench at tt, ss, ff, inside the spec check | 10.5, 8.7, 15.1 min |
+| `.ci/run`, whole | 3035 s (50.6 min) |
+| `signoff/lynpll.toml`, spec check | 2403 s |
+| `signoff/lynpll.toml`, faults (four planted faults, run beside each other) | 549 s |
+| `signoff/ring.toml`, spec check (DRC, LVS and extraction take a few seconds) | 58 s |
+| pytest | 15 s |
+| flow bench, inside the spec check beside the other benches | ORFS 23.1 min on four threads by the script's own timing (placement 1.05, global routing 4.73, detailed routing 16.33) |
+| logic bench | 5.8 min |
+| buffer bench, 149 runs | spans 1737 s |
+| cp_lock_mismatch, 60 runs | spans 819 s |
+| cp_preset_mismatch, 40 runs | spans 357 s |
+| model bench at tt, ss, ff, inside the spec check | 5.8, 5.6, 5.9 min |
+| loop bench at tt, ss, ff, inside the spec check | 10.6, 8.4, 12.1 min |
 
 Alone on the machine, the flow takes 5.5 to 6.2 minutes (`signoff sim signoff/lynpll.toml flow`,
 doc/flow.md). Before the rework of the band calibration the flow took 38.6 to 47.3 minutes and
@@ -127,8 +129,10 @@ doc/flow.md). Before the rework of the band calibration the flow took 38.6 to 47
 s, faults 418 s) and that of 50c11e8 1822 s (30.4 minutes). The pump's sampled offset and its
 sweeps at every corner (3131144) took the spec check to 2512 s, and there the flow ran out of its
 20 minutes beside the other benches (its global placement alone took 13 minutes), so it now has
-40. With the presets over mismatch, CI stands at twice its 30-minute aim, and the open items say
-so.
+40. With the presets over mismatch CI reached 61.8 minutes (6df723e), and the project's CI of
+4ceea9d failed after 4448 s. ORFS's OpenMP threads spun while they waited beside the
+simulations, and with passive waits placement went from 15.2 to 1.1 minutes beside the other
+benches. CI still stands over its 30-minute aim, and the open items say so.
 
 ### Layout
 `layout/lynpll_ring.py` draws the ring with gdstk into `build/gds/lynpll_ring.gds` (`make

@@ -690,7 +690,9 @@ other benches locally, 14.6 of them in global placement, which takes 0.5 minutes
 OpenMP threads spin while they wait, so eight of them beside eight ngspice runs burn the cores
 they wait for. The flow now runs ORFS with OMP_WAIT_POLICY=PASSIVE; with it and four threads
 beside eight busy processes (a load test here, /tmp folder), placement took 1.3 minutes and the
-whole ORFS run 21 minutes.
+whole ORFS run 21 minutes. In the clean-clone run of c39c4cb the flow took 23.7 minutes beside
+the other benches (placement 1.05), the spec check 2403 s against 3013 s, and `.ci/run` passed
+in 3035 s.
 
 ## Band choice on a ring that has moved since calibration
 The logic bench's new walks calibrate on one temperature end's band table and change level while

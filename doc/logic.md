@@ -366,34 +366,35 @@ latency.
 | change | bands | request and preset | confirming count | band choice and release | acquisition | lock flag | write to lock flag | relock |
 |---|---|---|---|---|---|---|---|---|
 | budget (µs) | | 0.15 | 0.48 | | 2.3 | 0.32 | | 4 |
-| N = 8 to 15 | 1 to 5 | 0.18 | 0.48 | 0.10 | 1.14 | 0.36 | 2.26 | 2.40 |
-| N = 15 to 8 | 5 to 1 | 0.18 | 0.48 | 0.10 | 1.16 | 0.36 | 2.28 | 2.44 |
-| N = 11 to 12 | 2 to 3 | 0.18 | 0.48 | 0.10 | 1.12 | 0.36 | 2.24 | 2.40 |
-| N = 12 to 11 | 3 to 2 | 0.18 | 0.48 | 0.10 | 1.64 | 0.36 | 2.76 | 2.92 |
+| N = 8 to 15 | 1 to 5 | 0.18 | 0.48 | 0.26 | 1.20 | 0.36 | 2.48 | 2.62 |
+| N = 15 to 8 | 5 to 1 | 0.18 | 0.48 | 0.26 | 1.16 | 0.36 | 2.44 | 2.58 |
+| N = 11 to 12 | 2 to 3 | 0.18 | 0.48 | 0.26 | 1.12 | 0.36 | 2.40 | 2.56 |
+| N = 12 to 11 | 3 to 2 | 0.18 | 0.48 | 0.26 | 1.64 | 0.36 | 2.92 | 3.08 |
 
 Request and preset take 9 cycles against a share of 7.5, and the lock flag 18 cycles against
-16. The 0.75 µs that the budget leaves covers both.
+16, and the band choice and release take 13 cycles, eight of them the guards. The 0.75 µs that
+the budget leaves covers all three.
 
 The power-up at N = 12 gave en_bias on edge 1 after the enable, en_ring on edge 12501, rstb on
-12507, the first count on 12518, cal_done on 14354, the release on 14391 and lock on 14465. In
+12507, the first count on 12518, cal_done on 14354, the release on 14399 and lock on 14473. In
 time that is a bias wait of 250.00 µs, 0.34 µs from en_ring to the first count, 36.72 µs of
-calibration, 0.74 µs of loop close with its confirming count, and 1.48 µs from the release to
-the lock flag (the model in lock 1.64 µs after the release), so 289.30 µs from the enable to
+calibration, 0.90 µs of loop close with its confirming count, and 1.48 µs from the release to
+the lock flag (the model in lock 1.64 µs after the release), so 289.46 µs from the enable to
 the lock flag. STATUS read 0x10, 0x20, 0x30, 0x42 and 0x73 at the five stages. The confirming
-count of band 3 gave a ratio of 0.9922, and the stored counts with it gave band 1 for N = 8 and
+count of band 3 gave a ratio of 0.9932, and the stored counts with it gave band 1 for N = 8 and
 9, band 2 for 10 and 11, band 3 for 12 and 13, and band 4 for 14 and 15, each holding its level
 on the model's curves.
 
 | disturbance | lock falls | band counted again by | ratio, scaled target | release | lock flag | model in lock |
 |---|---|---|---|---|---|---|
-| vctrl and vc1 down 0.3 V at N = 14 (band 4, counts 193 to 250) | 0.16 µs, 4 missed cycles | 1.70 µs | 1.0000, 224 | 1.80 µs, band 4 | 3.34 µs | 3.48 µs |
-| ring 1.111 times faster at N = 13 (band 4, counts 193 to 250) | 0.16 µs, 4 missed cycles | 1.70 µs | 0.9033, 188 | 1.80 µs, band 3 | 2.96 µs | 3.10 µs |
+| vctrl and vc1 down 0.3 V at N = 14 (band 4, counts 193 to 249) | 0.16 µs, 4 missed cycles | 1.70 µs | 1.0049, 225 | 1.96 µs, band 4 | 3.50 µs | 3.64 µs |
+| ring 1.111 times faster at N = 13 (band 4, counts 193 to 250) | 0.16 µs, 4 missed cycles | 1.70 µs | 0.9043, 188 | 1.96 µs, band 3 | 3.14 µs | 3.28 µs |
 
 Times in this table run from the disturbance. The architecture gives recovery no budget, so the
 cases only require lock within the 511 cycles after the release that the sequencer allows.
 These figures come from the RTL on Icarus 13 with the loop model at the tt fit
 (`model/fits/tt_025C_1v80.json`, the drawn ring's extraction and the other blocks' schematics),
-run by `python3 benches/logic/run.py --out build/logic`.
+run by the logic bench in the clean-clone CI run of c39c4cb (`signoff run signoff/lynpll.toml`).
 
 ## Relock over every level pair
 `benches/logic/relock.py` powers up once and walks all 56 ordered level pairs as one circuit. Each
@@ -406,7 +407,10 @@ the relock.
 python3 benches/logic/relock.py PARAMS.json [--calibrate-with OTHER.json] --out FOLDER
 ```
 
-It prints every pair and `relock_us = X` for the worst pair. From Python, call
+It prints every pair and `relock_us = X` for the worst pair. In the clean-clone CI run of c39c4cb
+the model bench gave a worst relock of 3.08 µs at tt, 3.58 µs at ss and 3.06 µs at ff (2.92, 3.42
+and 2.90 µs before the guard's eight cycles), each the worse of calibration at the corner and at
+the opposite supply and temperature. From Python, call
 `relock(params, folder, calibrate=None)`, which returns the worst time in µs, its pair and every
 pair's time. It takes about 6 s on the fits of the extracted ring.
 
