@@ -194,16 +194,6 @@ def slack_text(value):
     return f"{math.floor(value * 1e3) / 1e3:.3f}"
 
 
-def write_table(path):
-    """The tt fit's ring frequency of every band at vbot, vmid and vtop, one band a line."""
-    from model.params import BANDS, Params
-
-    params = Params.load(TT_FIT)
-    lines = [" ".join(f"{float(params.freq(band, volts)):.6f}" for volts in (params.vbot, params.vmid, params.vtop))
-             for band in range(BANDS)]
-    Path(path).write_text("\n".join(lines) + "\n")
-
-
 def window_figures(window, text, log):
     """The testbench's figures of one window, each one required and checked against the run asked for."""
     figures = {}
@@ -235,7 +225,11 @@ def simulate(folder, netlist, pdk):
         if not (models / name).is_file():
             raise FlowError(f"$PDK_ROOT holds no {MODEL_DIR}/{name}")
     table = folder / "bands_tt.txt"
-    write_table(table)
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    from model.params import Params
+    from walk import write_table
+
+    write_table(Params.load(TT_FIT), table)
 
     # Compile with the kit's functional models and a unit delay on every flop and latch
     image = folder / "activity.vvp"
