@@ -33,6 +33,11 @@ SOURCES = {
     "div": "div bench, schematic",
 }
 
+# figures whose bench runs more than one kind of simulation
+FIGURE_SOURCES = {
+    "logic.walk_margin_mhz": "logic bench, RTL on Icarus walked on the extracted ring's band tables at -40 and 105 C",
+}
+
 
 class RowError(Exception):
     pass
@@ -55,6 +60,8 @@ def parse_item(text):
 
 
 def source_of(figure):
+    if figure in FIGURE_SOURCES:
+        return FIGURE_SOURCES[figure]
     bench = figure.split(".", 1)[0]
     if bench not in SOURCES:
         raise RowError(f"no source known for the bench of {figure}")

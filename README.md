@@ -90,7 +90,7 @@ Rows of the project's own configuration, from the same run:
 | duty_mismatch_corners | buffer.duty_pct, 20 samples at ss and ff, -40 and 105 C | 45 to 55% | 46.12 (ss at -40 C) to 52.67% | buffer bench, extracted ring |
 | duty_temperature_ends | buffer.duty_pct, nominal at -40 and 105 C | 45 to 55% | 48.36 (ss at -40 C) to 51.06% | buffer bench, extracted ring |
 | flow_power | flow.power_mw | at most 0.5 mW at tt | 0.2613 mW with a level change every 20 us (clock network 0.1326, registers 0.1060, combinational 0.0227), 0.2125 mW in lock | flow bench, routed logic at tt with OpenRCX parasitics and the activity of its own simulation of the routed netlist |
-| band_choice_margin | logic.walk_margin_mhz | at least 15 MHz | 26.07 MHz (best band's worst 29.37 MHz, no band that cannot hold its level, 54 recoveries) | logic bench, RTL on Icarus, walks on the ring bench's band tables at -40 and 105 C of every corner |
+| band_choice_margin | logic.walk_margin_mhz | at least 15 MHz | 26.07 MHz (best band's worst 29.37 MHz, no band that cannot hold its level, 54 recoveries) | logic bench, RTL on Icarus, walks on the band tables that the ring bench measured on the extracted ring at -40 and 105 C of every corner (clean-clone CI run of 4ceea9d) |
 
 **Power of the IP at tt.** The loop draws 4.64 mW from every supply at 750 MHz (row power, loop
 bench, extracted ring) and the routed logic 0.26 mW (row flow_power), so the IP draws 4.90 mW at
@@ -106,7 +106,11 @@ extraction, its bench row `drawn_top` at the three corners and its planted fault
 
 Wall times on 8 cores, from the clean-clone run of `.ci/run` at commit c39c4cb with an empty
 HOME (exit 0, pytest 483 passed, `signoff/lynpll.toml` SIGNOFF OPEN with 41 of 42 rows met and
-4 of 4 faults caught, `signoff/ring.toml` SIGNOFF PASS), alone on the machine.
+4 of 4 faults caught, `signoff/ring.toml` SIGNOFF PASS), alone on the machine. A second
+clean-clone run, of f6adcbe (the same design, the flow script's band table taken from the walk's
+writer), gave the same row figures and verdicts in 3959 s (66.0 min: spec check 3247 s, faults
+636 s; flow 33.1 min, loop bench 14.3, 12.7 and 20.7 min at tt, ss and ff, model bench 5.9, 5.8
+and 8.4 min), every bench slower by a quarter to a half on the same machine.
 
 | part | wall time |
 |---|---|
@@ -221,6 +225,9 @@ holds it still (Frequency step, Results).
 ![Lock from a 2 ns phase step at tt, settling run with the stand-ins fitted to the extracted ring](doc/img/loop_lock.png)
 
 ![A control leg's current through its output edges at tt, transistor run with the extracted ring](doc/img/loop_leg.png)
+
+Both plots were drawn by `model/plots.py` in `make loop` (the loop bench at tt_025C_1v80) in a clean
+clone of f6adcbe with an empty HOME.
 
 ### Noise
 The jitter and figure of merit are estimates from the ring's impulse sensitivity function and
