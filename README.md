@@ -51,7 +51,7 @@ report.
 | range_low | ring.f_min_mhz | at most 400 MHz | 293.7 MHz, ff_n40C_1v89 at -40 C | ring bench, extracted ring |
 | range_high | ring.f_max_mhz | at least 750 MHz | 961.6 MHz, ss_105C_1v71 at 105 C | ring bench, extracted ring |
 | band_overlap | ring.overlap_pct | at least 15% | 22.3%, ss_105C_1v71 at -40 C | ring bench, extracted ring |
-| bandwidth | model.bw_mhz, eight levels | 1.5 to 3 MHz | 1.82 to 2.71 over every level and corner | model bench, model of the extracted ring |
+| bandwidth | model.bw_mhz, closed-loop -3 dB of the output phase, eight levels | 1.5 to 3 MHz | 1.82 to 2.71 over every level and corner | model bench, model of the extracted ring |
 | phase_margin | model.pm_deg, eight levels | at least 50 deg | 53.9 at ff (worst level), 56.7 tt, 56.9 ss | model bench, model of the extracted ring |
 | jitter | model.jitter_ps, 10 kHz to 25 MHz at 750 MHz | at most 12 ps at tt | 4.26 ps tt (5.35 ss, 3.83 ff); 5.11 ps at a 1.5 MHz bandwidth | model bench, model of the extracted ring (estimate) |
 | fom | model.fom_db at 1 MHz | at most -140 dB | -157.5 tt, -156.7 ss, -158.7 ff | model bench, model of the extracted ring (estimate) |
