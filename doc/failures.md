@@ -723,3 +723,13 @@ the comparison tree. In the stock flow (run /tmp/lyngate/orfs_wt, routed logic) 
 logic from 8,559 to 21,232 cells and missed setup at the slow Liberty corner by 1.147 ns on the
 path from the ratio to the band. Fix: the guards are computed one band a cycle after each new
 ratio into held registers, two guard units in all, which adds eight reference cycles to a change.
+
+## Bench time-outs on a slower machine
+The clean-clone `.ci/run` of 19d6565 (empty HOME) ended in SIGNOFF FAIL after 116.6 minutes with
+29 of 42 rows, every miss a time-out: all six runs of the ring bench past their 20 minutes, the
+loop bench at ff past its 30 and the flow past its 40. No figure was missed. On that machine the
+flow took 16.8 minutes alone (`signoff sim signoff/lynpll.toml flow`, against 5.5 to 6.2 minutes
+where the time-outs were set) and the ring bench 10.6 minutes alone at tt. Beside the other
+benches each ring run got about 63% of a core, and a second clean-clone run of the same commit
+again had five of the six ring runs time out at 20 minutes (stopped there). Fix: signoff/lynpll.toml
+triples every time-out (patience = 3). The figures and the benches are unchanged.
