@@ -136,7 +136,11 @@ sweeps at every corner (3131144) took the spec check to 2512 s, and there the fl
 40. With the presets over mismatch CI reached 61.8 minutes (6df723e), and the project's CI of
 4ceea9d failed after 4448 s. ORFS's OpenMP threads spun while they waited beside the
 simulations, and with passive waits placement went from 15.2 to 1.1 minutes beside the other
-benches. CI still stands over its 30-minute aim, and the open items say so.
+benches. CI still stands over its 30-minute aim, and the open items say so. On a slower machine,
+where the flow took 16.8 minutes alone, the ring bench, the loop bench at ff and the flow ran past
+their time-outs beside the other benches, so every time-out is tripled (patience = 3 in
+`signoff/lynpll.toml`). There the clean-clone run of 7f9229f passed in 6919 s (115.3 min: spec
+check 5700 s, faults 1085 s) with the same figures and verdicts.
 
 ### Layout
 `layout/lynpll_ring.py` draws the ring with gdstk into `build/gds/lynpll_ring.gds` (`make

@@ -733,3 +733,5 @@ where the time-outs were set) and the ring bench 10.6 minutes alone at tt. Besid
 benches each ring run got about 63% of a core, and a second clean-clone run of the same commit
 again had five of the six ring runs time out at 20 minutes (stopped there). Fix: signoff/lynpll.toml
 triples every time-out (patience = 3). The figures and the benches are unchanged.
+The clean-clone run of 7f9229f then passed on the same machine in 6919 s (spec check 5700 s,
+faults 1085 s, SIGNOFF OPEN with 41 of 42 rows) with the same row figures.
