@@ -463,7 +463,9 @@ part stands in ``signoff/pending``.
      - CI runs past its 30 minutes.
      - low
      - Aim each fault at the shortest bench whose row catches it.
-     - Not built yet; stands in ``signoff/pending`` as ``review_noise_duty_bypass``.
+     - Not built yet; stands in ``signoff/pending`` as ``review_noise_duty_bypass``. The clean-clone
+       ``.ci/run`` of 7f9229f took 6919 s with every bench's time-out tripled, on a machine where
+       the flow alone took 16.8 minutes.
    * - E14
      - The window's levels spread with mismatch, vbot down to 0.432 V at ss, and no row looks.
      - medium
